@@ -84,7 +84,7 @@ Second review
      - Subtract each slicer's own trim from its level, after conversion to fine codes, before h1 is computed.
      - A logic case with opposite trims in one phase that checks the final codes against the known h1. The logic is not built yet (pending, review2-h1-trim).
    * - R2.2
-     - The idle request and the idle level take about 125 ns to travel through a channel with its bulk delay, while the flush and the first vote end at 120 ns, so the sign bit is decided on live data.
+     - The idle request and the idle level each cross the channel, whose bulk delay is 111 ns in the project's model (doc/blocks/channel.rst), so the shorted inputs go quiet only some 220 ns after the request. The flush and the first vote end at 120 ns, so the sign bit is decided on live data.
      - degrades margin silently
      - After sender_idle and cal_short are asserted, a programmable wait of at least 200 cycles before the first vote, and a far end in the logic testbench with a realistic request-to-idle delay.
      - The logic and its testbench are not built yet (pending, review2-idle-wait).
