@@ -1,0 +1,139 @@
+Support blocks
+==============
+
+Four blocks surround the data path: the pad (rx_pad), the termination with its short switch (rx_term), the bias reference (rx_bias) and the clock buffers (rx_clkbuf). Each is one subcircuit in cir/ built from the kit's devices.
+
+rx_pad
+------
+
+Each pad carries the kit's ESD diodes diodevdd_2kv and diodevss_2kv. The kit's bondpad model is an empty subcircuit, so the pad metal is a plain 148 fF capacitor of the block's own. The diodes give 51.85 fF at 0.6 V at tt, measured by AC, and the metal makes the pad up to 200 fF. The ESD models come from sg13g2_esd.lib, which the corner header includes, so the block includes no model file.
+
+rx_term
+-------
+
+Two rppd arms of 10 µm by 1.65 µm run from inp and inn to a centre tap, which reaches vss only through a 40 µm by 40 µm cap_cmim (about 2.4 pF). The sender therefore sets the DC common mode. Each arm is 49.85 Ω at tt in the kit's DC simulation, of which the two contact heads are 7 Ω. The heads do not follow the sheet resistance corner, so the wide, short arm narrows the spread of the total.
+
+A CMOS transmission gate (NMOS 220 µm, PMOS 440 µm, both 0.25 µm long) shorts inp to inn while cal_short is high. cal_short drives an inverter of 1/2 µm, which drives the PMOS gate and a second inverter for the NMOS gate, so the 0.9 pF of switch gates stays off the pin. The width is set by the worst point, a common mode near 0.65 V at ss and 0 °C, where both halves are in weak inversion. The 0.25 µm length has a lower threshold than the minimum length and, in the sizing runs at ss, about half its resistance at the same width. The price is about 340 fF per side that the open switch adds to the input.
+
+rx_bias
+-------
+
+A beta multiplier sets 12.5 µA a branch. The NMOS diode (2 × 5/1 µm) and the NMOS of four times its width with a 6 kΩ rppd source resistor (1 × 23 µm) sit in opposite branches of a PMOS mirror (2 × 8/1 µm), so no branch stacks two gate-source drops and the core runs from 1.14 V at 0 °C. Three PMOS outputs of four times the mirror width source about 50 µA each, drain at the pin, into the diode-connected NMOS of rx_instage, rx_ctle and rx_dac.
+
+The start-up circuit senses the NMOS gate. While it is low, a 0.15/10 µm PMOS holds the node kick high, and an NMOS on kick pulls the PMOS gate down until the core conducts. The core then clamps kick to about 10 mV through a second NMOS, and the start-up draws under 0.7 µA. The current of a constant-gm reference varies inversely with the mobility, so it rises by about 40% from 0 to 100 °C.
+
+rx_clkbuf
+---------
+
+Each bench phase passes through an input inverter (7/14 µm) that drives two output inverters, one for the slicer clock (16/26 µm) and one for the digital clock (6/12 µm, for 60 fF). Every path has two inversions, so each output is in phase with its input. The slicer clock drives 96 µm of clock gates in two slicers and two DACs plus 20 fF of wire. That load is mostly NMOS gates and slowed the falling edge in simulation, so the PMOS of this stage is only 1.6 times its NMOS. The duty cycle then stays within 0.6% of 50% at every corner.
+
+Ports
+-----
+
+=========  =========================================  ==============================================
+Block      Ports                                      Note
+=========  =========================================  ==============================================
+rx_pad     pad vdd vss                                one pad
+rx_term    inp inn cal_short vdd vss                  cal_short high closes the switch
+rx_bias    ib_instage ib_ctle ib_dac vdd vss          each output sources current into an NMOS diode
+rx_clkbuf  ck0 ck180 cks0 cks180 ckd0 ckd180 vdd vss  ck180 is ck0 delayed by 625 ps
+=========  =========================================  ==============================================
+
+Testbenches
+-----------
+
+Every figure below comes from the schematic, with junction areas from the kit's defaults and the wire loads of each block. The decks in benches/ include ``corner.spice`` first, the corner header of the run folder. The corners are tt (1.2 V, 27 °C), ss (1.14 V, 100 °C, resistors and capacitors wcs) and ff (1.26 V, 0 °C, bcs). The 0 °C and 100 °C runs change only the temperature of that header.
+
+===============  ============================================================================================
+Deck             What it runs
+===============  ============================================================================================
+term.sp          differential DC resistance with the switch open, ±10 mV from a 50 Ω driver at ``cm``
+term_switch.sp   open and closed resistance from 0.2 to 1.0 V common mode, leakage, input capacitance
+pad.sp           pad and diode capacitance by AC at 100 MHz, 0.2 to 1.0 V
+bias.sp          output and supply currents with diode loads, output current at a pin forced to 0.3 and 0.8 V
+bias_startup.sp  supply ramps of 10 µs and 100 ns from 0 V, and a core held at zero current until released
+clkbuf.sp        800 MHz phases through 50 Ω with 50 ps edges, equivalent gate and wire loads
+===============  ============================================================================================
+
+The clock loads in clkbuf.sp are gates of the kit's devices with 20 fF of wire each, because the slicer and DAC cells were not yet in cir/ when the figures were taken. The slicer clock load copies the clock devices of rx_sa and rx_dac as they stood then (a 12 µm tail and four 1 µm resets per slicer, 32 µm of clocked switches per DAC, 88 µm of NMOS and 8 µm of PMOS in all). The digital clock load is about 40 fF of NMOS and PMOS gates. The buffers have their own supply source in the deck, so the current is theirs alone.
+
+Figures
+-------
+
+Termination and pad
+~~~~~~~~~~~~~~~~~~~
+
+The term.sp figures come from ``signoff sim signoff/rx.toml term`` at each corner. The three common modes give the same value to within 1 mΩ, because the open switch leaks at most 21 nA.
+
+==============================================  ==============  =========  =====================================
+Figure                                          Deck            Corner     Value
+==============================================  ==============  =========  =====================================
+differential resistance, cm 0.2 / 0.6 / 1.0 V   term.sp         tt         99.70 / 99.70 / 99.70 Ω
+differential resistance, cm 0.2 / 0.6 / 1.0 V   term.sp         ss         108.67 / 108.67 / 108.67 Ω
+differential resistance, cm 0.2 / 0.6 / 1.0 V   term.sp         ff         91.16 / 91.16 / 91.16 Ω
+differential resistance, cm 0.2 to 1.0 V        term_switch.sp  tt 0 °C    99.69 Ω
+differential resistance, cm 0.2 to 1.0 V        term_switch.sp  tt 100 °C  99.97 Ω
+differential resistance, cm 0.2 to 1.0 V        term_switch.sp  ss 0 °C    108.22 Ω
+differential resistance, cm 0.2 to 1.0 V        term_switch.sp  ff 100 °C  91.28 Ω
+switch resistance, highest from 0.2 to 1.0 V    term_switch.sp  tt         19.2 Ω (19.7 at 0 °C, 18.1 at 100 °C)
+switch resistance, highest from 0.2 to 1.0 V    term_switch.sp  ss         28.3 Ω (36.7 at 0 °C)
+switch resistance, highest from 0.2 to 1.0 V    term_switch.sp  ff         12.9 Ω (12.9 at 100 °C)
+leakage of the open switch, highest             term_switch.sp  ff 100 °C  21 nA
+input capacitance per side, switch open, 0.6 V  term_switch.sp  tt         341 fF (334 at ff, 349 at ss)
+ESD diodes at 0.6 V                             pad.sp          tt         51.85 fF (50.57 at ff, 54.25 at ss)
+whole pad at 0.6 V                              pad.sp          tt         199.85 fF (198.6 at ff, 202.3 at ss)
+whole pad, 0.2 to 1.0 V                         pad.sp          tt         199.85 to 201.0 fF
+==============================================  ==============  =========  =====================================
+
+Bias
+~~~~
+
+Each of the three outputs gives the same current to within the printed digits. Output, supply and pin voltage come from bias.sp with a 4/0.5 µm diode load on each output, the start times from bias_startup.sp. A start time is when an output passes 25 µA, counted from the start of the ramp.
+
+=========  ========  ======  =======  ==================  ==========================
+Corner     Output    Supply  Pin      Pin at 0.3 / 0.8 V  Start, 10 µs / 100 ns ramp
+=========  ========  ======  =======  ==================  ==========================
+tt         49.06 µA  172 µA  0.466 V  49.50 / 47.72 µA    4.48 µs / 89 ns
+tt 0 °C    44.47 µA  156 µA  0.462 V  44.89 / 43.15 µA    4.77 µs / 87 ns
+tt 100 °C  62.60 µA  220 µA  0.483 V  63.13 / 61.19 µA    4.05 µs / 99 ns
+ss         52.12 µA  183 µA  0.509 V  52.68 / 50.84 µA    4.81 µs / 105 ns
+ss 0 °C    36.50 µA  128 µA  0.493 V  36.97 / 35.34 µA    6.29 µs / 97 ns
+ff         53.84 µA  189 µA  0.433 V  54.22 / 52.34 µA    3.87 µs / 78 ns
+ff 100 °C  75.17 µA  263 µA  0.461 V  75.68 / 73.61 µA    3.40 µs / 93 ns
+=========  ========  ======  =======  ==================  ==========================
+
+At 14 µs every output of both ramps equals its DC value. A core held at zero current with the supply up leaves that state within 4 ns at every corner. With xkick taken out of the cell, the same bench leaves the held core at 5 pA at ss and 0 °C, so the start-up circuit is needed.
+
+Clock buffers
+~~~~~~~~~~~~~
+
+Delays run from the 50% crossing of the rising edge at the pin ck0 to that of the output. Duty cycle and edges are read in the fifth period (clkbuf.sp). ck180 to cks180 equals ck0 to cks0 at every corner, because both phases are the same circuit with the same load.
+
+=========  ===========  ===========  ========================  ===========  ========
+Corner     ck0 to cks0  ck0 to ckd0  Duty cycle, four outputs  cks0 20-80%  Supply
+=========  ===========  ===========  ========================  ===========  ========
+tt         84.4 ps      85.1 ps      50.34 to 50.36%           33.9 ps      0.728 mA
+tt 0 °C    84.1 ps      84.8 ps      50.35 to 50.36%           33.1 ps      0.728 mA
+tt 100 °C  85.8 ps      86.3 ps      50.25 to 50.31%           36.1 ps      0.729 mA
+ss         108.7 ps     110.1 ps     50.45 to 50.47%           45.0 ps      0.663 mA
+ss 0 °C    106.9 ps     108.6 ps     50.54 to 50.57%           42.0 ps      0.666 mA
+ff         68.6 ps      68.7 ps      50.11 to 50.15%           26.8 ps      0.800 mA
+ff 100 °C  70.7 ps      70.5 ps      50.01 to 50.09%           29.7 ps      0.807 mA
+=========  ===========  ===========  ========================  ===========  ========
+
+Limits
+------
+
+=======================================================  ===========================  ======
+Requirement                                              Worst case                   Status
+=======================================================  ===========================  ======
+termination 85 to 115 Ω at every corner and common mode  91.16 Ω (ff), 108.67 Ω (ss)  met
+switch under 40 Ω from 0.2 to 1.0 V                      36.7 Ω (ss, 0 °C)            met
+pad 200 fF at 0.6 V                                      199.85 fF (tt)               met
+bias about 50 µA an output and 0.2 mA in all, at tt      49.06 µA, 172 µA             met
+bias start-up on both ramps at every corner              starts everywhere            met
+clock duty cycle 47 to 53%                               50.57% (ss, 0 °C)            met
+clock buffers 1.5 mA at tt                               0.728 mA                     met
+=======================================================  ===========================  ======
+
+The bias supply current exceeds 0.2 mA at 100 °C (220 µA at tt, 263 µA at ff), because the constant-gm current rises with temperature. The budget is stated at tt.
