@@ -1,0 +1,58 @@
+input stage operating points at three input common modes
+.include corner.spice
+.include ../cir/rx_instage.sp
+.include ../cir/rx_ctle.sp
+
+.param cm=0.6
+vsup vdd 0 {vdd}
+vbias vbias 0 {vdd}
+iib vbias ib 50u
+vsp sp 0 {cm}
+vsn sn 0 {cm}
+rsp sp inp 50
+rsn sn inn 50
+xdut inp inn outp outn ib vdd 0 rx_instage
+
+vld vld 0 {vdd}
+ictle vld ibc 50u
+xctle outp outn coutp coutn ccm ibc vld 0 rx_ctle
+cwp outp 0 10f
+cwn outn 0 10f
+
+.control
+set num_threads=1
+let loop_worst = 0
+foreach c 0.2 0.6 1.0
+  alterparam cm = $c
+  reset
+  op
+  let isup = -i(vsup)*1e3
+  echo "cm $c supply_ma $&isup outp $&v(outp) ib $&v(ib)"
+  echo "  fold $&v(xdut.fold_n) sum $&v(xdut.sum_n) sn $&v(xdut.sn1) sp $&v(xdut.sp1) vsw $&v(xdut.vsw) vref $&v(xdut.vref) vctl $&v(xdut.vctl) sx $&v(xdut.sx)"
+  let in = @n.xdut.xmn1.nsg13_lv_nmos[ids]*1e6
+  let ip = @n.xdut.xmp1.nsg13_lv_pmos[ids]*1e6
+  let isw = @n.xdut.xms1.nsg13_lv_pmos[ids]*1e6
+  let ic = @n.xdut.xmc1.nsg13_lv_pmos[ids]*1e6
+  let ig = @n.xdut.xmg1.nsg13_lv_nmos[ids]*1e6
+  let ix = @n.xdut.xmx1.nsg13_lv_nmos[ids]*1e6
+  let im = @n.xdut.xmm1.nsg13_lv_nmos[ids]*1e6
+  echo "  ua nmos_pair $&in pmos_pair $&ip steer $&isw cascode $&ic common_gate $&ig latch $&ix cm_sink $&im"
+  * moderate inversion check on the input devices
+  let gidn = @n.xdut.xmn1.nsg13_lv_nmos[gm]/@n.xdut.xmn1.nsg13_lv_nmos[ids]
+  let gidp = @n.xdut.xmp1.nsg13_lv_pmos[gm]/@n.xdut.xmp1.nsg13_lv_pmos[ids]
+  let vovn = @n.xdut.xmn1.nsg13_lv_nmos[vgs]-@n.xdut.xmn1.nsg13_lv_nmos[vth]
+  let vovp = abs(@n.xdut.xmp1.nsg13_lv_pmos[vgs])-abs(@n.xdut.xmp1.nsg13_lv_pmos[vth])
+  echo "  nmos gm/id $&gidn vov $&vovn  pmos gm/id $&gidp vov $&vovp"
+
+  * latch loop gain, bounded by its gm into the load resistor alone (945 ohm nominal)
+  let gmx = @n.xdut.xmx1.nsg13_lv_nmos[gm]
+  let loop = gmx*945
+  let gmx = gmx*1e3
+  echo "  latch gm_ms $&gmx loop_gain_bound $&loop"
+  if loop > loop_worst
+    let loop_worst = loop
+  end
+end
+print loop_worst
+.endc
+.end

@@ -1,0 +1,42 @@
+rx_instage failures
+===================
+
+Wide single fingers lose their current
+--------------------------------------
+
+The first netlist drew the PMOS cascodes as one 40 µm finger, and the fold current came out at 258 µA where 950 µA was expected. A sweep of finger width at fixed bias showed the sg13_lv_pmos model's current flattening above about 12 µm per finger (a 30 µm finger carries what a 20 µm one does), while four 10 µm fingers match four separate devices. The NMOS model scales further but was treated the same way. Every device is now split with ng so that no finger is wider than 5 µm, and the early pair-only transconductance sweep, which had used single wide fingers, was discarded.
+
+Gain doubled where both pairs conduct
+-------------------------------------
+
+With both pairs on fixed tails, the stage's transconductance rose from 2.0 mS with one pair to 4.1 mS at 0.6 V in at tt, a 2:1 swing against the 4 dB gain window. The PMOS tails are now steered past the pair by a PMOS of the pair's size once the NMOS pair conducts. Steering into vss left the summing currents moving with the input common mode, so the steered current now goes into the summing nodes.
+
+Steering point that did not follow the corners
+----------------------------------------------
+
+vsw was first taken from a low-density NMOS diode and later from an rppd divider on a replica of the NMOS pair and its tail. In both cases vsw moved by less than 35 mV over the corners while the NMOS turn-on moved by about 100 mV, so the gain peaked by 2 dB at ff 0 °C and dipped by about 3 dB at ss 0 °C near 0.3 V in. The divider also drew about half of the replica's feed, whose PMOS mirror ran 30% high at ff 100 °C. The replica now stands on its own tail unit and is fed with about 1.5 µA and no divider, so it sits where the NMOS pair carries a few percent of its tail. The transconductance then varies by at most 1.26:1 over the input common mode at every corner.
+
+Degeneration shorted by the NMOS tails
+--------------------------------------
+
+While the NMOS pair turns on, its tails are in triode and shunt the resistor between the sources, so the pair runs undegenerated and the gain rose by 2 dB near 0.35 V in at ff. Moving the degeneration into series resistors on a common tail removed that peak but lifted the pair's turn-on by the resistor drop and dipped the gain by 2.5 to 3.7 dB near 0.5 V in. The resistor across the sources was kept and the steering point set so that the PMOS tails are moved before the NMOS tails reach saturation.
+
+Latch compression and spread
+----------------------------
+
+A latch of 1 to 3 µm on a 100 to 200 µA tail gave loop gains of 0.3 to 0.5, and its tail current was used up within the output swing, which put the compression at ±250 mV in at 1.7 to 3.0 dB. A tailless latch barely added compression, but its current followed the threshold and its loop gain spread from 0.19 (ss) to 0.34 (ff), which alone widened the gain spread by about 1.9 dB. The latch is now 0.8 µm / 0.5 µm on a 50 µA tail, long for a low threshold above the tail, with a loop gain near 0.1 at every corner. It adds little gain. The load resistors were lengthened to keep the gain.
+
+Common-mode sink loading the gain
+---------------------------------
+
+The output common-mode sinks carried 0.13 to 0.65 mA as the input common mode moved. Unshielded, their output resistance sat in parallel with the loads, cost about 0.4 dB of gain and changed with their current. They are now cascoded by ncas. Moving the sinks to the fold nodes kept the cascode current constant but lost the output common mode at 0.2 V in (1.003 V at ff), because the sinks ran out of range, so it was not kept.
+
+Bandwidth into the real CTLE
+----------------------------
+
+The stage was sized for a CTLE input of one 20 µm / 0.13 µm gate a side, about 23 fF. The rx_ctle that exists uses a 100 µm / 0.2 µm pair with source degeneration, about 190 fF a side at 1 GHz. Into it the bandwidth is 0.76 to 1.00 GHz against 1.5 GHz, while into the planned load it is 1.48 to 1.87 GHz. This is not fixed. The gain-bandwidth product is set by the pairs' transconductance over the output capacitance, so 1.5 GHz into the present CTLE needs about twice the current, or a smaller CTLE input pair.
+
+Gain and compression at the corners
+-----------------------------------
+
+With the stage centred in the 0 to 4 dB window, the gain at ss is -0.40 dB at 0.3 V in, and the compression at ±250 mV reaches 1.15 dB at tt and 1.36 dB at ff near 0.4 V in and 1.46 dB at ss 0 °C at 0.2 V in. The last is the summing path running out of range. At ss 0 °C the PMOS pair's gm is highest, and at +250 mV the common gate on one side falls to 63 µA while the other summing node drops to 0.12 V, where its sink leaves saturation. Raising the summing sinks from 650 to 750 µA brought this from 1.63 dB down to 1.46 dB without changing the supply current, since the sink current comes out of the fold current. More sink current or more PMOS degeneration would cure the rest at the cost of current or gain. These are not fixed.
