@@ -25,4 +25,4 @@ With dac_range set and the select forced to branch p, slicer S(phase, p) tracks 
 
    h1 = ((L(1,1) - trim(1)) - (L(1,0) - trim(0))) / 2
 
-The thresholds are then trim(p) ± h1, plus for branch 1 and minus for branch 0. A code at either end of its range in either range reports ADAPT_RANGE. A testbench case with opposite trims in one phase checks the final codes against the known h1.
+The thresholds are then trim(p) ± h1, plus for branch 1 and minus for branch 0. h1 is clamped at zero, so that the threshold of branch 1 never lies below that of branch 0. With branch 1 deciding 1 and branch 0 deciding 0 in one phase while the other phase holds the opposite pattern, the two cross-fed muxes would form an inverting loop and oscillate until the next decision. A code at either end of its range in either range reports ADAPT_RANGE. A testbench case with opposite trims in one phase checks the final codes against the known h1.

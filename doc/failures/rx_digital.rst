@@ -1,0 +1,17 @@
+Digital back end failures
+=========================
+
+Retiming window over 1 UI at ss
+-------------------------------
+
+The first rx_dff switched its gates on clk and on one local inverter. A rising data edge then had to pass the master gate and the master inverter before the clock edge, and the setup was 130 ps at tt with clock-to-q pushed out by 10%. At ss the slicer budget, the latch and the mux as they then stood took 476 ps, which left 149 ps for a setup that grows by about 40% from tt to ss like the other delays. Two more minimum inverters were put in the local clock, so the gates switch about two inverter delays after the clock edge. Setup fell to -4 ps at tt and at ss, and hold rose to 70 ps at tt and 52 ps at ff, far below the 239 ps that the mux output holds after the retiming edge at ff. The path now sums to 472 ps at ss. The delay is the same in every rx_dff on a clock, so the shift registers keep their hold margin.
+
+Mux select through a stacked gate
+---------------------------------
+
+The first rx_mux made selb with an AOI gate of two-high NMOS stacks for the force logic and drove q with two tristate inverters. The AOI output carried the wide select devices of both tristates, so sel to q took 200 to 310 ps at tt, and the stacked tristates were half as strong as an inverter of the same width against about 15 fF on q. The select is now passed through transmission gates (sel, and an inverted copy of sel), so both polarities come within one stage, and the data go through transmission gates to a single output inverter. Sel to q came down to 149 to 195 ps and d to q to 134 to 156 ps at tt.
+
+Latch and mux delays over 60 ps
+-------------------------------
+
+This is not fixed. At tt a minimum inverter of the kit driving another takes 27 ps, and every output here also carries its route and its next stage, about 18 fF on the mux output. rx_sr takes 74 ps from s and 47 ps from r, and rx_mux takes up to 195 ps from sel and 156 ps from its data inputs. Making the mux 1.5 to 2 times wider took about 30 ps off, but further width mostly adds to the select input of the other mux, which is its own load. The budget exists to close the retiming window, and that window is met at ss with 153 ps to spare, so the blocks were left at this size.
