@@ -1,0 +1,37 @@
+rx_dac failures
+===============
+
+cm moved by 0.25 V every cycle
+------------------------------
+
+The first cells had the clock switch under the replica stack, so every replica channel formed at the rising edge and vanished in reset. The gate charge of the whole array, about 60 fC, was drawn from cm through the 1 kΩ source at every edge and cm swung between 0.70 and 1.0 V. The decisions then alternated from cycle to cycle over tens of millivolts. The stacks now stay on, with their sources at vss, and the clock switch sits on the drain side, so the channels never collapse. A 50 µm by 50 µm cap_cmim on cm takes up what remains. The ripple on cm is now about 2 mV.
+
+Small codes moved the threshold the wrong way
+---------------------------------------------
+
+In the slicer the int nodes fall from vdd to about 0.5 V in about 40 ps at tt, which is the whole integration. With the clock switch under the stack, the mid node of an enabled cell was precharged to vdd minus a threshold through its code switch, and the replica current came out of that node for most of the integration. The int node saw no current from the cell, only its extra capacitance, and code +1 moved the trip by −2.5 mV instead of +2 mV. The mid node is now held at 0 V by the stack through reset and is connected to the int node by the clock switch at the edge. The charge that the int node then puts into the enabled mid nodes adds to the replica current and has the same sign.
+
+Offset of 10 mV at code 0
+-------------------------
+
+A version with the code switch and the sign switch in series on each side left the upper switch on for every bit of one side at code 0, so one int node carried more capacitance than the other. The trip at code 0 was +10 mV. Each bit now has one switch a side, driven by a decoded gate (c and not c6, or not c and c6), and every switch of both sides is off at code 0. The trip at code 0 is now within 0.1 mV.
+
+Codes −1 and −2 tripped at +10 mV
+---------------------------------
+
+The shared nodes dn and dp between the clock switches and the code switches floated in reset. The falling clock pulled a side without an enabled cell to −0.2 V, while a side with one was held at 0 V by its stack. At the next edge the int node on the floating side had more charge to deliver, and code −1 tripped at +10.6 mV. dn and dp are now grounded while clk is low by two small NMOS on an inverted clock inside the block.
+
+Step of 3 to 4 mV and a compressed end of the range
+---------------------------------------------------
+
+Most of the threshold shift comes from the charge that the int node shares with the enabled mid nodes at the edge, not from the replica current. The step therefore follows the cell capacitance against the int node capacitance, and the input pair width, which sets gm, moved it only weakly. With 6 µm clock switches and the weights drawn as one multi-finger device each, the LSB step was 3.5 mV while the end codes stepped by 1.4 mV, because a one-finger cell has more junction per unit than a 32-finger device. Every weight is now m copies of one unit, the clock switches are 12 µm so that the charge reaches the enabled cells inside the integration, and the input pair is 40 µm. The step is then 2.3 to 2.5 mV near code 0 at tt and falls toward the ends. The sharing of charge saturates with the code, so the end steps stay smaller than the centre ones at every corner, and at ff the step from −1 to 0 is 2.89 mV, above the 2.8 mV budget. This is not fixed.
+
+Coarse range near two times instead of four
+-------------------------------------------
+
+Shorting the lower three devices of each stack multiplies the replica current by about four but leaves the cell capacitance unchanged, so the threshold grew by only 1.5 to 2 times. The coarse range now adds six units behind a range switch for every fine unit, which multiplies both the capacitance and the current behind the enabled switches. The ratio is 1.8 to 2.5 over codes and corners, still short of four, and the coarse span at ss is ±198 mV. This is not fixed.
+
+Trip points that alternate over 3 mV
+------------------------------------
+
+At some codes the decisions alternate over a band of up to 2.5 mV around the trip. The gate charge that the replica stacks take from cm depends on the last decision, and cm, behind 1 kΩ and 3.7 pF, has not settled one cycle later. model/trip.py reports the middle of the band and its width. A stiffer cm (a lower source impedance in rx_ctle or a larger cap_cmim) would narrow it. This is not fixed.
