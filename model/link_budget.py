@@ -1,0 +1,147 @@
+"""Pulse response, cursors, statistical eye and bit error rate estimate of the lane."""
+
+import numpy as np
+from scipy.special import log_ndtr, logsumexp
+
+from model import measure
+
+
+class BudgetError(ValueError):
+    pass
+
+
+def _finite(name, values):
+    array = np.asarray(values)
+    if array.size == 0 or not np.all(np.isfinite(array)):
+        raise BudgetError(f"{name} is empty or not finite")
+    return array
+
+
+def bit_spectrum(freq, ui, edge):
+    """Spectrum of one bit of unit height, centred on ui / 2, with linear edges of full width edge."""
+    freq = np.asarray(freq, dtype=float)
+    return ui * np.sinc(freq * ui) * np.sinc(freq * edge) * np.exp(-1j * np.pi * freq * ui)
+
+
+def pulse_response(freq, response, ui, edge, samples_per_ui=32, amplitude=1.0, dc=None):
+    """Pulse response of one bit through response(freq), sampled at ui / samples_per_ui.
+
+    freq must be the uniform grid df, 2 df, ... up to at least half the sample rate. The
+    bit runs from -amplitude to +amplitude about the mid level, so the pulse is half the
+    difference between a lone 1 and a lone 0. dc is the response at zero frequency,
+    taken from the first point when not given.
+    """
+    freq = _finite("frequency", freq).astype(float)
+    response = _finite("response", response).astype(complex)
+    if freq.shape != response.shape:
+        raise BudgetError("frequency and response differ in length")
+    step = freq[0]
+    if step <= 0 or not np.allclose(np.diff(freq), step, rtol=1e-6):
+        raise BudgetError("frequency grid must be uniform and start at one step")
+    dt = ui / samples_per_ui
+    count = int(round(1.0 / (step * dt)))
+    half = count // 2
+    if freq.size < half:
+        raise BudgetError("frequency grid stops short of half the sample rate")
+    grid = np.arange(half + 1) * step
+    spectrum = np.zeros(half + 1, dtype=complex)
+    spectrum[1:] = response[:half]
+    spectrum[0] = response[0].real if dc is None else float(dc)
+    spectrum *= amplitude * bit_spectrum(grid, ui, edge)
+    pulse = np.fft.irfft(spectrum, count) / dt
+    return np.arange(count) * dt, pulse
+
+
+def cursors(time, pulse, sample_time, ui, pre=2, post=160):
+    """Cursor values p(sample_time + k ui) for k = -pre ... post, as a dict.
+
+    Post-cursors past the end of the pulse response are taken as zero.
+    """
+    time = _finite("time", time)
+    pulse = _finite("pulse", pulse)
+    if not time[0] <= sample_time - pre * ui or not sample_time <= time[-1]:
+        raise BudgetError("main or pre-cursor outside the pulse response")
+    post = min(post, int(np.floor((time[-1] - sample_time) / ui)))
+    index = np.arange(-pre, post + 1)
+    return dict(zip(index.tolist(), np.interp(sample_time + index * ui, time, pulse)))
+
+
+def inner_eye(values):
+    """Peak-distortion inner eye with the first post-cursor cancelled by the DFE."""
+    residual = sum(abs(v) for k, v in values.items() if k not in (0, 1))
+    return 2.0 * (values[0] - residual)
+
+
+def best_phase(time, pulse, ui, points=64, pre=2, post=160):
+    """Sampling time of the widest peak-distortion inner eye, near the pulse peak."""
+    peak = time[int(np.argmax(pulse))]
+    candidates = peak + np.linspace(-0.5, 0.5, points + 1) * ui
+    eyes = [inner_eye(cursors(time, pulse, t, ui, pre, post)) for t in candidates]
+    return float(candidates[int(np.argmax(eyes))])
+
+
+def superpose(time, pulse, bits, sample_time, ui, offset=0.0, pre=2, post=160, before=0.0):
+    """Noise-free samples of a bit stream at sample_time + n ui for every bit n.
+
+    The line sits at the symbol value before (0 is the mid level) ahead of the stream
+    and holds the last bit after it.
+    """
+    values = cursors(time, pulse, sample_time, ui, pre, post)
+    symbols = 2.0 * np.asarray(bits, dtype=float) - 1.0
+    count = symbols.size
+    padded = np.concatenate((np.full(post + 1, float(before)), symbols, np.full(pre + 1, symbols[-1])))
+    samples = np.full(count, float(offset))
+    for k, v in values.items():
+        samples += v * padded[post + 1 - k:post + 1 - k + count]
+    return samples
+
+
+def model_eye(time, pulse, bits, first, count, sample_time, ui, thresholds, even_parity, offset=0.0):
+    """Inner eye of the model over bits[first:first + count], defined as the lane's eye."""
+    samples = superpose(time, pulse, bits, sample_time, ui, offset)
+    index = np.arange(first, first + count)
+    if first < 1 or index[-1] >= len(bits):
+        raise BudgetError("counted bits need one bit before them")
+    bits = np.asarray(bits)
+    phases = np.where(index % 2 == even_parity, "even", "odd")
+    return measure.eye_height(samples[index], bits[index], bits[index - 1], phases, thresholds)
+
+
+def _isi_distribution(values, resolution):
+    """Grid and log-probabilities of the residual ISI sum over equiprobable symbols."""
+    residual = [v for k, v in values.items() if k not in (0, 1)]
+    span = sum(abs(v) for v in residual) + (len(residual) + 1) * resolution
+    grid = np.arange(-span, span + resolution / 2, resolution)
+    density = np.zeros(grid.size)
+    density[np.argmin(abs(grid))] = 1.0
+    for v in residual:
+        shift = int(round(v / resolution))
+        if shift == 0:
+            continue
+        density = 0.5 * (np.roll(density, shift) + np.roll(density, -shift))
+    keep = density > 0
+    return grid[keep], np.log(density[keep])
+
+
+def log10_ber(time, pulse, sample_time, ui, thresholds, noise, jitter_ui,
+              offset=0.0, resolution=1e-4, jitter_points=9):
+    """log10 of the estimated bit error rate at one sampling time.
+
+    Gaussian noise of rms noise at the slicer input and random clock jitter of rms
+    jitter_ui. thresholds is (branch 0, branch 1). Equiprobable bits and branches.
+    """
+    if noise <= 0 or jitter_ui < 0:
+        raise BudgetError("noise must be positive and jitter not negative")
+    nodes, weights = np.polynomial.hermite_e.hermegauss(jitter_points)
+    weights = weights / weights.sum()
+    terms = []
+    for node, weight in zip(nodes, weights):
+        values = cursors(time, pulse, sample_time + node * jitter_ui * ui, ui)
+        grid, log_density = _isi_distribution(values, resolution)
+        for branch, threshold in enumerate(thresholds):
+            history = (2 * branch - 1) * values[1]
+            for symbol in (-1, 1):
+                level = offset + symbol * values[0] + history + grid
+                margin = symbol * (level - threshold) / noise
+                terms.append(np.log(weight * 0.25) + logsumexp(log_density + log_ndtr(-margin)))
+    return float(logsumexp(terms) / np.log(10.0))

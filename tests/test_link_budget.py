@@ -1,0 +1,154 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import link_budget, measure  # noqa: E402
+
+UI = 625e-12
+
+
+def _single_pole(bandwidth, delay=0.0):
+    step = 1 / (1024 * UI)
+    freq = np.arange(1, 16385) * step
+    response = np.exp(-2j * np.pi * freq * delay) / (1 + 1j * freq / bandwidth)
+    return freq, response
+
+
+def test_flat_channel_gives_the_bit():
+    step = 1 / (1024 * UI)
+    freq = np.arange(1, 16385) * step
+    time, pulse = link_budget.pulse_response(freq, np.full(freq.size, 0.5), UI, 50e-12, amplitude=0.3)
+    # the bit is centred on half a ui, so it is high at 0.5 ui and gone by 1.5 ui
+    assert np.interp(0.5 * UI, time, pulse) == pytest.approx(0.15, rel=0.01)
+    assert abs(np.interp(1.5 * UI, time, pulse)) < 0.005
+    assert abs(np.interp(-0.5 * UI + time[-1] + time[1], time, pulse)) < 0.005
+
+
+def test_pulse_delay_and_sign():
+    freq, response = _single_pole(20e9, delay=3 * UI)
+    time, pulse = link_budget.pulse_response(freq, -response, UI, 50e-12)
+    assert np.interp(3.5 * UI, time, pulse) == pytest.approx(-1.0, abs=0.02)
+    assert abs(np.interp(2.5 * UI, time, pulse)) < 0.02
+    assert abs(np.interp(4.6 * UI, time, pulse)) < 0.02
+
+
+def test_single_pole_first_postcursor():
+    bandwidth = 400e6
+    freq, response = _single_pole(bandwidth)
+    time, pulse = link_budget.pulse_response(freq, response, UI, 1e-12)
+    tau = 1 / (2 * np.pi * bandwidth)
+    decay = np.exp(-UI / tau)
+    # at the end of the bit the pulse is 1 - decay, one ui later it is (1 - decay) decay
+    values = link_budget.cursors(time, pulse, UI, UI, pre=0, post=3)
+    assert values[0] == pytest.approx(1 - decay, rel=0.02)
+    assert values[1] == pytest.approx((1 - decay) * decay, rel=0.02)
+    assert values[1] / values[0] == pytest.approx(decay, rel=0.02)
+
+
+def test_pulse_rejects_bad_grid():
+    freq, response = _single_pole(1e9)
+    with pytest.raises(link_budget.BudgetError):
+        link_budget.pulse_response(freq[:100], response[:100], UI, 50e-12)
+    with pytest.raises(link_budget.BudgetError):
+        link_budget.pulse_response(freq ** 1.01, response, UI, 50e-12)
+    broken = response.copy()
+    broken[10] = np.nan
+    with pytest.raises(link_budget.BudgetError):
+        link_budget.pulse_response(freq, broken, UI, 50e-12)
+    with pytest.raises(link_budget.BudgetError):
+        link_budget.pulse_response([], [], UI, 50e-12)
+
+
+def _pulse(main, h1, h2, hm1=0.0):
+    time = np.arange(-4, 60) * UI / 32
+    time = np.arange(0, 64 * 32) * UI / 32
+    pulse = np.zeros(time.size)
+    for k, v in ((-1, hm1), (0, main), (1, h1), (2, h2)):
+        pulse += v * np.clip(1 - abs(time - (10 + k) * UI) / UI, 0, None)
+    return time, pulse
+
+
+def test_inner_eye_and_phase():
+    time, pulse = _pulse(0.15, 0.05, -0.02, 0.01)
+    sample = link_budget.best_phase(time, pulse, UI)
+    assert sample == pytest.approx(10 * UI, abs=UI / 64)
+    values = link_budget.cursors(time, pulse, sample, UI)
+    assert values[1] == pytest.approx(0.05)
+    assert link_budget.inner_eye(values) == pytest.approx(2 * (0.15 - 0.02 - 0.01))
+
+
+def test_model_eye_against_thresholds():
+    time, pulse = _pulse(0.15, 0.05, -0.02)
+    bits = measure.prbs7(400)
+    thresholds = {"even": (-0.05, 0.05), "odd": (-0.05, 0.05)}
+    eye, eyes = link_budget.model_eye(time, pulse, bits, 40, 254, 10 * UI, UI, thresholds, 0)
+    assert eye == pytest.approx(2 * (0.15 - 0.02))
+    skew = {"even": (-0.05, 0.07), "odd": (-0.05, 0.05)}
+    eye, eyes = link_budget.model_eye(time, pulse, bits, 40, 254, 10 * UI, UI, skew, 0)
+    assert eyes[("even", 1)] == pytest.approx(2 * (0.15 - 0.02 - 0.02))
+    assert eyes[("even", 0)] == pytest.approx(2 * (0.15 - 0.02))
+    assert eye == pytest.approx(2 * (0.15 - 0.02 - 0.02))
+    skew = {"even": (-0.05, 0.05), "odd": (-0.08, 0.05)}
+    eye, eyes = link_budget.model_eye(time, pulse, bits, 40, 254, 10 * UI, UI, skew, 0)
+    assert eye == pytest.approx(2 * (0.15 - 0.02 - 0.03))
+
+
+def test_ber_of_clean_pulse_matches_gaussian_tail():
+    time, pulse = _pulse(0.01, 0.0, 0.0)
+    # one cursor of 10 mV, 2 mV noise, threshold at zero: q(5) = 2.87e-7
+    result = link_budget.log10_ber(time, pulse, 10 * UI, UI, (0.0, 0.0), 2e-3, 0.0)
+    assert result == pytest.approx(np.log10(2.8665e-7), abs=0.01)
+
+
+def test_ber_counts_isi_and_threshold_side():
+    time, pulse = _pulse(0.01, 0.004, 0.002)
+    clean = link_budget.log10_ber(time, pulse, 10 * UI, UI, (-0.004, 0.004), 2e-3, 0.0)
+    # h2 of 2 mV leaves 8 mV or 12 mV of margin: half of q(4) plus half of q(6)
+    assert clean == pytest.approx(np.log10(0.5 * 3.167e-5 + 0.5 * 9.87e-10), abs=0.01)
+    wrong = link_budget.log10_ber(time, pulse, 10 * UI, UI, (0.004, -0.004), 2e-3, 0.0)
+    assert wrong > clean + 2
+
+
+def test_ber_rises_with_jitter():
+    time, pulse = _pulse(0.02, 0.005, 0.0)
+    quiet = link_budget.log10_ber(time, pulse, 10 * UI, UI, (-0.005, 0.005), 2e-3, 0.0)
+    shaky = link_budget.log10_ber(time, pulse, 10 * UI, UI, (-0.005, 0.005), 2e-3, 0.1)
+    assert shaky > quiet
+
+
+def test_ber_rejects_bad_noise():
+    time, pulse = _pulse(0.01, 0.0, 0.0)
+    with pytest.raises(link_budget.BudgetError):
+        link_budget.log10_ber(time, pulse, 10 * UI, UI, (0.0, 0.0), 0.0, 0.0)
+    with pytest.raises(link_budget.BudgetError):
+        link_budget.cursors(time, pulse, 100 * UI, UI)
+    with pytest.raises(link_budget.BudgetError):
+        link_budget.cursors(time, pulse, 0.5 * UI, UI)
+
+
+def test_superpose_history_before_the_stream():
+    time, pulse = _pulse(0.1, 0.05, 0.02, 0.01)
+    samples = link_budget.superpose(time, pulse, [1, 0, 0, 1], 10 * UI, UI)
+    # bit 0 sees itself, the mid level before it and the 0 after it
+    assert samples[0] == pytest.approx(0.1 - 0.01)
+    held = link_budget.superpose(time, pulse, [1, 0, 0, 1], 10 * UI, UI, before=1.0)
+    assert held[0] == pytest.approx(0.1 + 0.05 + 0.02 - 0.01)
+    assert held[1] == pytest.approx(-0.1 + 0.05 + 0.02 - 0.01)
+    assert samples[2] == pytest.approx(-0.1 - 0.05 + 0.02 + 0.01)
+    assert samples[3] == pytest.approx(0.1 - 0.05 - 0.02 + 0.01)
+
+
+def test_dc_point_sets_the_long_run_level():
+    step = 1 / (1024 * UI)
+    freq = np.arange(1, 8193) * step
+    response = 0.5 / (1 + 1j * 2e6 / freq)
+    time, pulse = link_budget.pulse_response(freq, response, UI, 50e-12, 16, dc=0.0)
+    # the cursors of a high-passed bit sum to its dc response, here none
+    values = link_budget.cursors(time, pulse, 3.5 * UI, UI, pre=3, post=1020)
+    assert sum(values.values()) == pytest.approx(0.0, abs=1e-3)
+    time, pulse = link_budget.pulse_response(freq, np.full(freq.size, 0.5), UI, 50e-12, 16, dc=0.3)
+    values = link_budget.cursors(time, pulse, 3.5 * UI, UI, pre=3, post=1020)
+    assert sum(values.values()) == pytest.approx(0.3, abs=1e-3)
