@@ -72,7 +72,7 @@ Run  Blocks in transistors                  Bits    Errors  Eye (mV)   Model (mV
 
 Runs 8 to 12 used the later revisions of rx_instage and rx_clkbuf, which explains the step in eye height from run 7. Run 13 stopped in the DAC table, because the stand-in DAC injects a current scaled for the stand-in slicer's 1 kΩ integrating nodes, and its end codes trip outside the rough ramp of the transistor slicer. The slicer and its DAC were therefore swapped together in run 14, which is the first lane with every block in transistors (4.87 pJ per bit, 124 bits simulated, 192 s of CPU for the transistor lane alone).
 
-Run 15 took the DAC table through model/trip.py. The eye at the slicer input is in doc/lane_eye_tt.png, with the branch thresholds drawn at the sampling instant (the even and odd codes are equal, so their lines coincide).
+Run 15 took the DAC table through model/trip.py. The eye at the slicer input is in doc/lane_eye_tt.png, which benches/rx_bench.py wrote as lane_eye_tt.png in its work folder during that run, with the branch thresholds drawn at the sampling instant (the even and odd codes are equal, so their lines coincide).
 
 Lane at tt with every block in transistors
 ------------------------------------------

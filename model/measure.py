@@ -152,17 +152,7 @@ def setup_margin(time, data, clock, level, start, stop, period):
 
     Only edges preceded by a data transition within one clock period are counted.
     """
-    edges = crossings(time, clock, level, True)
-    edges = edges[(edges >= start) & (edges <= stop)]
-    changes = any_crossings(time, data, level)
-    margins = []
-    for edge in edges:
-        before = changes[(changes < edge) & (changes > edge - period)]
-        if before.size:
-            margins.append(edge - before[-1])
-    if not margins:
-        raise MeasureError("no data transition before any clock edge")
-    return min(margins)
+    return _edge_margin(time, data, clock, level, start, stop, period, after=False)
 
 
 def hold_margin(time, data, clock, level, start, stop, period):
@@ -170,15 +160,25 @@ def hold_margin(time, data, clock, level, start, stop, period):
 
     Only edges followed by a data transition within one clock period are counted.
     """
+    return _edge_margin(time, data, clock, level, start, stop, period, after=True)
+
+
+def _edge_margin(time, data, clock, level, start, stop, period, after):
     edges = crossings(time, clock, level, True)
     edges = edges[(edges >= start) & (edges <= stop)]
     changes = any_crossings(time, data, level)
     margins = []
     for edge in edges:
-        after = changes[(changes > edge) & (changes < edge + period)]
-        if after.size:
-            margins.append(after[0] - edge)
+        if after:
+            near = changes[(changes > edge) & (changes < edge + period)]
+            if near.size:
+                margins.append(near[0] - edge)
+        else:
+            near = changes[(changes < edge) & (changes > edge - period)]
+            if near.size:
+                margins.append(edge - near[-1])
     if not margins:
-        raise MeasureError("no data transition after any clock edge")
+        side = "after" if after else "before"
+        raise MeasureError(f"no data transition {side} any clock edge")
     return min(margins)
 

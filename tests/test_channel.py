@@ -111,6 +111,15 @@ def test_spice_file_header():
     assert spice_t_line_delay() == pytest.approx(channel.T_LINE_DELAY)
 
 
+def assert_pulses_agree(spice, exact, postcursors):
+    peak = np.argmax(exact)
+    cursor = exact[peak]
+    assert spice[peak] == pytest.approx(cursor, rel=0.05)
+    for k in range(-1, postcursors + 1):
+        index = peak + k * SAMPLES
+        assert abs(spice[index] - exact[index]) < 0.02 * cursor, k
+
+
 def test_spice_pulse_matches_fft(tmp_path):
     shutil.copy(ROOT / "model" / "channel.sp", tmp_path)
     deck = f"""channel pulse response
@@ -133,13 +142,8 @@ wrdata pulse.txt v(rxp)-v(rxn)
     t, v = channel.pulse_response()
     spice = np.interp(t + spice_t_line_delay(), data[:, 0], data[:, 1])
 
-    peak = np.argmax(v)
-    cursor = v[peak]
-    assert cursor > 0.1
-    assert spice[peak] == pytest.approx(cursor, rel=0.05)
-    for k in range(-1, 9):
-        index = peak + k * SAMPLES
-        assert abs(spice[index] - v[index]) < 0.02 * cursor, k
+    assert v.max() > 0.1
+    assert_pulses_agree(spice, v, 8)
 
 
 def test_spice_pulse_with_current_sender(tmp_path):
@@ -184,12 +188,7 @@ wrdata pulse.txt v(rxp)-v(rxn)
     t = np.arange(count) * step
     spice = np.interp(t + spice_t_line_delay(), data[:, 0], data[:, 1])
 
-    peak = np.argmax(v)
-    cursor = v[peak]
-    assert spice[peak] == pytest.approx(cursor, rel=0.05)
-    for k in range(-1, 16):
-        index = peak + k * SAMPLES
-        assert abs(spice[index] - v[index]) < 0.02 * cursor, k
+    assert_pulses_agree(spice, v, 15)
 
 
 def test_spice_passes_dc_common_mode(tmp_path):

@@ -15,15 +15,15 @@ Every block is one hand-written SPICE subcircuit under cir/, sized on the kit's 
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. Nothing is drawn yet, so no figure comes from an extracted layout. Transistor runs in ngspice are noiseless, so a run of a few hundred bits proves no low error rate.
+Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. Nothing is drawn yet, so no figure comes from an extracted layout. The lane's eye at tt is in doc/lane_eye_tt.png and the channel's loss in model/channel_loss.png. Transistor runs in ngspice are noiseless, so a run of a few hundred bits proves no low error rate.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| PRBS7 errors through the channel, tt, 0.6 V common mode | 0 of 254 counted bits (314 simulated) | 0 | schematic, `make lane` (bench lane at tt) |
-| inner eye at the slicer inputs, tt | 233.7 mV | | schematic, bench lane at tt |
-| energy per bit, tt, clock buffers included | 4.92 pJ | 12 pJ | schematic, bench lane at tt, over the 254 counted bits |
-| model eye against the lane, tt | 9.7% | 20% | model (numpy link budget) and schematic, bench lane at tt |
-| estimated bit error rate at 0.25 UI, tt | 10^-13.6 | 10^-12 (stretch) | model, bench model at tt, an estimate assuming 1.0 mV rms noise at the slicer input and 0.02 UI rms random jitter |
+| PRBS7 errors through the channel, 0.6 V common mode | 0 of 254 counted bits at tt, ss and ff (314 simulated each) | 0 | schematic, bench lane at each corner (`signoff sim signoff/rx.toml lane --corner X`) |
+| inner eye at the slicer inputs | 233.7 mV (tt), 207.3 mV (ss), 215.8 mV (ff) | 50 mV at ss, extracted | schematic, bench lane at each corner |
+| energy per bit, clock buffers included | 4.92 pJ (tt), 4.38 pJ (ss), 6.03 pJ (ff) | 12 pJ at tt | schematic, bench lane at each corner, over the 254 counted bits |
+| model eye against the lane | 9.7% (tt), 11.5% (ss), 8.3% (ff) | 20% | model (numpy link budget) and schematic, bench lane at each corner |
+| estimated bit error rate at 0.25 UI | 10^-13.6 (tt), 10^-11.6 (ss), 10^-9.6 (ff) | 10^-12 (stretch) | model, bench lane at each corner, an estimate assuming 1.0 mV rms noise at the slicer input and 0.02 UI rms random jitter |
 | channel loss at 800 MHz | 14.00 dB | 13.8 to 14.2 dB | model, `python3 model/channel.py` |
 | termination at DC, cm 0.2 to 1.0 V | 99.7 Ω (tt), 108.7 Ω (ss), 91.2 Ω (ff) | 85 to 115 Ω | schematic, bench term |
 
