@@ -257,11 +257,10 @@ def trip_groups(setup, name, slots, windows, clocks, cm):
         clock = f"cks0_g{group}" if slot < 2 else f"cks180_g{group}"
         time, outp, outn, inp, inn, clk = columns(data, "time", f"v(op_{s})", f"v(on_{s})",
                                                   f"v(inp_{s})", f"v(inn_{s})", f"v({clock})")
-        edges, bits = trip.decisions(time, clk, outp, outn)
+        edges, inputs, bits = trip.sampled_decisions(time, clk, outp, outn, inp - inn)
         keep = (edges > start) & (edges < stop)
-        inputs = np.interp(edges[keep] - 50e-12, time, inp - inn)
         try:
-            trips.append(trip.trip_point(inputs, bits[keep])[0])
+            trips.append(trip.trip_point(inputs[keep], bits[keep])[0])
         except trip.TripError:
             trips.append(None)
     return trips

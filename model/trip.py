@@ -101,14 +101,19 @@ def trip_point(vin, bits, reach=5e-3):
     return turn, band
 
 
+def sampled_decisions(time, clk, outp, outn, vin, lead=50e-12):
+    """Clock edges, the input read lead before each, and the decision that each edge made."""
+    edges, bits = decisions(time, clk, outp, outn)
+    return edges, np.interp(edges - lead, time, vin), bits
+
+
 def trip_from_file(path, skip=4, lead=50e-12):
     """Trip point and the width of its band for one run, warm-up cycles left out.
 
     The input is read lead before each clock edge, ahead of the kickback of the input pair.
     """
     time, clk, outp, outn, vd, _ = read_wrdata(path)
-    edges, bits = decisions(time, clk, outp, outn)
-    vin = np.interp(edges - lead, time, vd)
+    _, vin, bits = sampled_decisions(time, clk, outp, outn, vd, lead)
     try:
         return trip_point(vin[skip:], bits[skip:])
     except TripError as error:
