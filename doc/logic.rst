@@ -1,28 +1,206 @@
 Training logic
 ==============
 
-rx_logic is not built yet. This page holds the rules that it must follow, so that they are fixed before its RTL is written. It will be synthesisable SystemVerilog in the clk200 domain, with an asynchronous reset that is released synchronously.
+rx_logic is the digital part of the slice. It packs the slice's eight bits at 200 MHz into 16-bit words at 100 MHz, trains the four slicer thresholds and holds the register block through which a user reads and steers the training. It is synthesisable SystemVerilog in the clk200 domain. rst_n resets every flop asynchronously, and a two-flop synchroniser releases the internal reset on a rising edge of clk.
 
-Outputs to the user
--------------------
+The RTL is in rtl/, one module a file:
 
-The 8-to-16 gearbox makes word[15:0] and a 100 MHz word_clk from a toggle flop. word changes on the falling edge of word_clk and is captured by the user on the rising edge, which leaves half a period for a clock tree at the user. word[0] is the oldest bit, in the same order as d[0]. The testbench captures word on the rising edge of word_clk, and the flow constrains word against word_clk.
+=================  ===================================================================
+Module             Contents
+=================  ===================================================================
+rx_pkg             parameters, register addresses, status codes and sequencer states
+rx_logic           top level, reset synchroniser, input register, manual-mode muxes
+rx_regs            APB register block
+rx_gearbox         8-to-16 gearbox and the toggle flop of word_clk
+rx_prbs_check      self-seeding PRBS7 checker with reference bits and error count
+rx_sequencer       training sequencer: calibration, lock, adaptation, verification
+rx_thresholds      h1 from the level sums and the final codes, under the sequencer
+=================  ===================================================================
 
-Flush
+The code is kept to the SystemVerilog that Verilator 5.046, Icarus Verilog 13 (-g2012) and Yosys with read_slang all accept. It holds no latch, initial block or $display. rtl/sources.f lists the files in compile order for every tool.
+
+Ports
 -----
 
-Every change of DAC codes, dac_range, sel_force, sel_value or cal_short is followed by a flush of at least 16 cycles before any vote, update or count. The flush must be longer than the measured path from slicer to logic.
+===========================  =========  =========================================================================
+Port                         Direction  Function
+===========================  =========  =========================================================================
+clk                          in         clk200 from the slice
+rst_n                        in         asynchronous reset, active low, released synchronously inside
+d[7:0]                       in         slice bits, d[0] the oldest, even phase on d[0], d[2], d[4], d[6]
+psel, penable, pwrite        in         APB control
+paddr[7:0], pwdata[31:0]     in         APB byte address and write data
+prdata[31:0]                 out        APB read data, 0 while psel is low
+pready, pslverr              out        pready always high, pslverr high on an unmapped address
+dac_e0, dac_e1[6:0]          out        even phase codes of branch 0 and branch 1, two's complement
+dac_o0, dac_o1[6:0]          out        odd phase codes
+dac_range                    out        coarse range of every DAC
+sel_force, sel_value         out        force the select of both muxes to sel_value
+cal_short                    out        close the termination's short switch
+sender_idle                  out        ask the far end for its idle level
+word[15:0], word_clk         out        16-bit words at 100 MHz, word[0] the oldest bit
+train_done, train_fail       out        training ended with success, or with the status code set
+===========================  =========  =========================================================================
+
+d changes on the falling edge of clk and is captured on the rising edge. Branch 0 of a phase serves a previous bit of 0 and takes the threshold -h1, branch 1 serves a previous bit of 1 and takes +h1. A positive code raises the slicer's threshold, and a slicer decides 1 when its input is above its threshold.
+
+Word timing
+-----------
+
+word_clk is a toggle flop on clk. word changes on the same clk edge that takes word_clk low and is captured by the user on the rising edge of word_clk, so it is stable for one clk period on either side of the capture edge, which leaves half a word_clk period for a clock tree at the user. word[7:0] holds the first of the two d words and word[15:8] the second, so word[0] is the oldest bit, in the same order as d. The testbench captures word on the rising edge of word_clk, and the flow constrains word against word_clk.
+
+Register map
+------------
+
+Every register is 32 bits wide at a byte address. A write is taken at the end of the APB access phase and takes effect one clk cycle later, which keeps the bus inputs off the register enables. A write to a read-only register is ignored. Codes are packed one to a byte, with bit 7 of each byte read as 0.
+
+=======  ==============  ====  ======================  =========================================================================
+Address  Register        Type  Reset                   Fields
+=======  ==============  ====  ======================  =========================================================================
+0x00     CTRL            RW    0x1                     [0] auto_train, [1] start (self-clearing, reads 0), [2] manual
+0x04     STATUS          RO    0x101                   [0] busy, [1] done, [2] fail, [7:4] status code, [11:8] state,
+                                                       [16] checker locked
+0x08     TRIM            RO    0                       trims, [6:0] e0, [14:8] e1, [22:16] o0, [30:24] o1
+0x0C     CODES           RO    0                       codes driven to the slice, same packing
+0x10     MANUAL_CODES    RW    0                       codes driven in manual mode, same packing
+0x14     MANUAL_CTRL     RW    0                       manual mode: [0] dac_range, [1] sel_force, [2] sel_value, [3] cal_short,
+                                                       [4] sender_idle
+0x18     LEVEL_EVEN      RO    0                       [15:0] sum of pass A, [31:16] sum of pass B, signed, 1/32 coarse code
+0x1C     LEVEL_ODD       RO    0                       the same for the odd phase
+0x20     H1              RO    0                       [15:0] h1 even, [31:16] h1 odd, unsigned, 1/16 fine code
+0x24     CHECK_CTRL      RW    0                       [0] checker enable, [1] clear error count (self-clearing)
+0x28     CHECK_ERRORS    RO    0                       [23:0] checker errors, saturating, two cycles behind d
+0x2C     TRAIN_CYCLES    RO    0                       [19:0] clk cycles from the start of training to done or fail
+0x30     SETTLE          RW    200                     [15:0] cycles of each settle step
+0x34     IDLE_WAIT       RW    256                     [15:0] cycles from sender_idle to the first vote, at least 200
+0x38     H1_INIT         RW    8                       [5:0] partner code during trim and ±offset during lock, fine codes
+0x3C     RANGE_RATIO     RW    16                      [7:0] coarse step over fine step, Q4.4
+0x40     ITERATIONS      RW    64                      [7:0] tracking iterations a pass, at least 32
+0x44     CAL_TIMEOUT     RW    1,000                   [15:0] time-out of each calibration branch
+0x48     LOCK_TIMEOUT    RW    2,000                   [15:0] time-out of the checker lock
+0x4C     ADAPT_TIMEOUT   RW    8,000                   [15:0] time-out of both adaptation passes together
+0x50     VERIFY_TIMEOUT  RW    2,064                   [15:0] time-out of flush and verification
+=======  ==============  ====  ======================  =========================================================================
+
+A write of less than 200 to IDLE_WAIT stores 200, and a write of less than 32 to ITERATIONS stores 32, so that the register always reads the value in use. The reset values of H1_INIT and RANGE_RATIO are the localparams H1_INIT_DEFAULT and RANGE_RATIO_DEFAULT in rx_pkg. H1_INIT_DEFAULT is also read by the offset bench. RANGE_RATIO_DEFAULT must be the coarse-to-fine step ratio that the design of rx_dac fixes, and 16 (1.0) stands in until that ratio is set.
+
+CTRL is written as a whole, so a restart is a write of 0x3 when automatic training is to stay on. The STATUS reset value shows busy and the settle state, because training starts at once.
+
+Training sequence
+-----------------
+
+Training starts when the internal reset is released, and again whenever start is written. Clearing auto_train before the end of the first settle step stops the automatic start, and the sequencer then waits for start. A start while training is running restarts it from the first settle step.
+
+Every change of codes, dac_range, sel_force, sel_value or cal_short is followed by a flush of 16 cycles before any vote, update or count. The flush is counted from the clock edge that changes the output to the edge that captures the first counted word at d, so the slice path from slicer to logic (12 to 24 decisions, or 3 cycles) is covered with room. A window is a flush of 16 cycles, then 8 observed cycles in which each phase gives 32 decisions, then one cycle in which the vote is taken and the codes change, 25 cycles in all. Each observed decision adds +1 (a 1) or -1 (a 0) to the score of its phase, and the vote reads the registered score, which keeps the vote off the slow-corner critical path.
+
+=====  ===========================  ===========================================  ==============  ================
+Step   State                        Action                                       Cycles          Time-out
+=====  ===========================  ===========================================  ==============  ================
+1      SETTLE (1)                   wait with the slice in data mode             200             none
+2      IDLE_WAIT (2)                sender_idle and cal_short high               256             none
+3      CAL_SEARCH, CAL_QUIET (3-5)  trim of branch 0, then of branch 1           2 × 225         1,000 a branch
+4      RELEASE (6)                  sender_idle and cal_short low, codes set     200             none
+5      LOCK (7)                     flush, then the checker seeds and locks      16 + about 10   2,000
+6      ACQUIRE, TRACK (8, 9)        level tracking, passes A and B               2 × 1,775       8,000 in all
+7      H1, THRESHOLDS (10, 11)      h1 and the final codes                       14 + 1          none
+8      VERIFY (12)                  flush, then 2,048 counted cycles             2,064           2,064
+9      DONE (13) or FAIL (14)       train_done or train_fail high
+=====  ===========================  ===========================================  ==============  ================
+
+The state number is the one that STATUS[11:8] shows.
+
+A step fails with its time-out code when it is still running in its cycle T + 1, T being its time-out register. The time-out takes precedence over anything the step does in that cycle. Every time-out is a register, so a testbench can make each step time out by writing a small value. The steps of fixed length that can't stall (the settle steps, the idle wait, h1 and thresholds) have none.
+
+On a failure the sequencer releases sender_idle, cal_short, dac_range and the select, leaves the codes as they were, sets train_fail and holds the status code until the next start.
 
 Offset calibration
 ------------------
 
-Calibration asserts sender_idle and cal_short and then waits a programmable time of at least 200 cycles before the first vote, because the idle request and the idle level travel through the whole channel. The logic testbench's far end answers sender_idle after a realistic delay. Each slicer's trim is found by a 7-bit successive approximation on a majority of 32 decisions a bit. The input is then checked to be quiet: at the trim plus and minus 8 codes, at least 31 of 32 decisions must agree each way, or CAL_NOT_QUIET is reported. A trim at either end of the range reports CAL_RANGE.
+sender_idle and cal_short are asserted and the select is forced to branch 0. The first vote comes IDLE_WAIT cycles later, because the idle request and the idle level both cross the channel, whose bulk delay alone is about 111 ns each way in the project's model. The logic testbench's far end answers sender_idle after a realistic delay.
+
+The branch-0 codes of both phases are then found at once by a 7-bit successive approximation. Each bit is one window, and it is kept when at least 17 of the 32 decisions of that phase are 1 (a score above 0, so a tie clears it). While branch p is searched, the partner branch of each phase holds its h1_init code (+H1_INIT for branch 1, -H1_INIT for branch 0), so that the kickback that the searched slicer sees is close to the data-mode one. After the search the trim is checked to be quiet: at trim + 8 at least 31 of 32 decisions of each phase must be 0, and at trim - 8 at least 31 of 32 must be 1. The codes of the quiet check are clamped to -64..63. A trim of -64 or +63 ends the search with CAL_RANGE, and a failed quiet check with CAL_NOT_QUIET. Branch 1 follows in the same way with the select forced to 1. A branch takes 7 + 2 windows, or 225 cycles.
+
+Checker lock
+------------
+
+sender_idle and cal_short are released, and the codes become trim(p) + H1_INIT for branch 1 and trim(p) - H1_INIT for branch 0 with the select free. After the settle step and a flush the PRBS7 checker (x^7 + x^6 + 1, the same sequence as prbs7 in model/measure.py) predicts every received bit from the seven before it, b(k) = b(k-6) xor b(k-7), and locks after 64 correct predictions in a row. A window of seven zeros never counts as a correct prediction, so a dead input does not lock. From then on the checker runs free on its own reference bits and gives, for each received bit, the reference bits b(k) and b(k-1). It keeps running through adaptation, when the received bits are the decisions of a forced slicer and disagree with the reference, and through verification.
 
 Adaptation
 ----------
 
-With dac_range set and the select forced to branch p, slicer S(phase, p) tracks the level L(1, p) by sign-sign updates on the samples whose reference bits are (1, p). The settled codes are averaged, converted to fine codes through the measured range ratio, and each slicer's own trim is subtracted from its level before h1 is formed:
+dac_range is set and the select is forced to branch 1. The branch-1 slicer of each phase then tracks the level of its input in two passes. Pass A counts only the samples whose reference bits are (b(k), b(k-1)) = (1, 1) and finds L11, and pass B counts those that are (1, 0) and finds L10. The branch-0 codes stay at trim(p) - H1_INIT.
 
-   h1 = ((L(1,1) - trim(1)) - (L(1,0) - trim(0))) / 2
+Each pass first finds the level by a 7-bit successive approximation on the matching decisions, 7 windows, because at the slow corner L11 plus a trim of up to 30 mV can sit near coarse code 55, and sign-sign steps from code 0 would not reach it before the averaged iterations begin. It then runs ITERATIONS iterations of sign-sign tracking. An iteration is one window, after which the code steps by +1 if most matching decisions were 1, by -1 if most were 0, and not at all on a tie or with no match. The code of each of the last 32 iterations is added to the level sum, so the sums in LEVEL_EVEN and LEVEL_ODD carry 1/32-code resolution. A pass with 64 iterations takes 71 windows, or 1,775 cycles. A tracked code at -64 or +63 ends adaptation with ADAPT_RANGE.
 
-The thresholds are then trim(p) ± h1, plus for branch 1 and minus for branch 0. h1 is clamped at zero, so that the threshold of branch 1 never lies below that of branch 0. With branch 1 deciding 1 and branch 0 deciding 0 in one phase while the other phase holds the opposite pattern, the two cross-fed muxes would form an inverting loop and oscillate until the next decision. A code at either end of its range in either range reports ADAPT_RANGE. A testbench case with opposite trims in one phase checks the final codes against the known h1.
+h1 of each phase in fine codes is then
+
+   h1 = (L11 - L10) / 2 × RANGE_RATIO
+
+rounded to 1/16 code and clamped at zero. rx_thresholds forms the product by shift and add, one bit of RANGE_RATIO a cycle, and the step takes 15 cycles. Both levels are measured by the same slicer in the same range, so the slicer's own trim and the coarse range's own offset or scale error at those levels appear in both readings and cancel in the difference. What remains is the coarse step near the two levels, which RANGE_RATIO, a constant fixed by the design of rx_dac, converts to fine codes. No table from characterisation and no other assumed ratio of the two ranges is needed. The thresholds become
+
+   code(phase, 1) = trim(phase, 1) + h1(phase),   code(phase, 0) = trim(phase, 0) - h1(phase)
+
+with h1 rounded to whole codes once, so that both branches move by the same amount. A code that reaches -64 or +63 or lies beyond them ends adaptation with ADAPT_RANGE. dac_range is cleared and the select is freed in the same cycle.
+
+h1 is clamped at zero so that the threshold of branch 1 never lies below that of branch 0. With branch 1 deciding 1 and branch 0 deciding 0 in one phase while the other phase holds the opposite pattern, the two cross-fed muxes would form an inverting loop and oscillate until the next decision.
+
+A testbench case with opposite trims in one phase checks the final codes against the known h1.
+
+Verification
+------------
+
+After a flush the checker's errors are counted over 2,048 cycles (16,384 bits) with the DFE running unforced. Any error ends training with VERIFY_ERRORS, and otherwise train_done is set. The count stays readable in CHECK_ERRORS.
+
+Status codes
+------------
+
+====  ===============  ================================================================
+Code  Name             Cause
+====  ===============  ================================================================
+0     NONE             running, done, or idle without a failure
+1     CAL_RANGE        a trim at -64 or +63
+2     CAL_NOT_QUIET    fewer than 31 of 32 decisions agree at trim + 8 or trim - 8
+3     CAL_TIMEOUT      a calibration branch ran past CAL_TIMEOUT
+4     LOCK_TIMEOUT     the checker did not lock within LOCK_TIMEOUT
+5     ADAPT_RANGE      a tracked code or a final code at or beyond -64 or +63
+6     ADAPT_TIMEOUT    adaptation ran past ADAPT_TIMEOUT
+7     VERIFY_ERRORS    one or more checker errors in the 16,384 verified bits
+8     VERIFY_TIMEOUT   verification ran past VERIFY_TIMEOUT
+9     ABORTED          manual mode was set while training ran
+====  ===============  ================================================================
+
+Cycle budget
+------------
+
+The training time must stay under 100 µs, or 20,000 cycles at 200 MHz. With the default registers the steps other than the lock take 6,735 cycles, and the lock takes its flush of 16 cycles and the time the checker needs. A step that times out lasts at most one cycle longer than its time-out. If every step that has one ran to it, the sequence would take at most 200 + 256 + 2 × 1,001 + 200 + 2,001 + 8,001 + 15 + 2,064 = 14,739 cycles, or 73.7 µs. The calibration and adaptation time-outs are far above their fixed lengths (225 a branch and 3,550), so only a slow lock can lengthen a successful training, which then takes at most 6,735 + 2,000 = 8,735 cycles, or 43.7 µs.
+
+Checker and manual mode
+-----------------------
+
+Outside training the checker runs while CHECK_CTRL[0] is set. It seeds itself and locks as above and then counts errors into CHECK_ERRORS, which CHECK_CTRL[1] clears. Clearing the enable drops the lock.
+
+With CTRL[2] (manual) set, MANUAL_CODES and MANUAL_CTRL drive the codes, dac_range, sel_force, sel_value, cal_short and sender_idle directly, for a user or a testbench that steers the slice by hand. Setting manual stops the sequencer, and a training that was running ends with train_fail and ABORTED. start is ignored while manual is set.
+
+Results
+-------
+
+Every figure below is from the RTL. None comes from the slice's model or from transistors.
+
+===================================  =======================================================================
+Check                                Result
+===================================  =======================================================================
+lint (make -C rtl lint)              Verilator 5.046 --lint-only -Wall, no warning, no waiver
+synthesis (make -C rtl synth)        4,851 cells (715 flip-flops) of the typical sg13g2_stdcell Liberty (1.20 V, 25 °C),
+                                     no latch, no unmapped cell
+reset test (bench reset)             unknowns = 0 in Icarus Verilog 13, 86 output bits checked in reset and after release
+training on the stand-in slice       done after 6,761 cycles (33.8 µs), 14 cases passed in Icarus Verilog 13 and
+                                     in Verilator 5.046
+===================================  =======================================================================
+
+The only waiver-like construct is the signal unused_code_pad in rx_regs, which takes the write data bits 23 and 31 that no register holds.
+
+The reset test (tb/reset/reset_tb.sv, run by benches/reset_bench.py) holds every input at a known value, with d moving on the falling edge of clk. It asserts rst_n between clock edges, checks the 86 output bits twice in reset, then releases rst_n and checks them six clocks later and again during a register read. The figure is the number of output bits found X or Z over these checks. The outputs are X before the first reset in Icarus Verilog, and the bench fails if the testbench finds none there, because its count could not then be trusted.
+
+The stand-in slice (tb/reset/standin_tb.sv, ``make -C rtl standin``) is an ideal behavioural stand-in, not the model: noise-free levels (main cursor 120 mV, h1 40 mV, front offset 3 mV), slicer offsets of +20, -20, -8 and +12 mV, a fine step of 1.9 mV, a coarse step of 4.18 mV with RANGE_RATIO 35, a path of 3 cycles from slicer to d, and a PRBS7 far end that answers sender_idle after 44 cycles. It trains to trims of -9, 12, 5 and -5 and codes of -30, 33, -17 and 17 (e0, e1, o0, o1), within one code of the known answer. Without noise the sign-sign codes dither between the two codes around each level, so each level is read to the midpoint between them and h1 is within about one fine code. The other cases end with the expected status code: a far end that ignores sender_idle (CAL_NOT_QUIET), an offset beyond the DAC span (CAL_RANGE), a level beyond the coarse range and a threshold beyond the fine range (ADAPT_RANGE), each time-out forced by a small register value, one flipped bit in the verified window (VERIFY_ERRORS, one error counted), a negative tap (h1 clamped to 0, codes equal to the trims), a restart over APB, auto_train cleared in the first settle, and manual mode.
+
+The logic has not yet been trained on the SystemVerilog model of the slice, so no figure here holds the slice's real levels, noise or DAC tables.
