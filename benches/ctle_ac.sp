@@ -1,12 +1,18 @@
 ctle small signal, output common mode and current
 .include corner.spice
 .include ../cir/rx_ctle.sp
+.include ../cir/rx_bias.sp
 .include ../cir/rx_sa.sp
 
-* supplies and reference
+* supplies
 vsupply vdd 0 {vdd}
 vground vss 0 0
-iref vdd ib 50u
+
+* bias from rx_bias on its own supply, its other outputs into the diodes of rx_instage and four rx_dac
+vbias vddbias 0 {vdd}
+xbias ibinstage ib ibdac vddbias vss rx_bias
+xinstageload ibinstage ibinstage vss vss sg13_lv_nmos w=5u l=0.25u
+xdacload ibdac ibdac vss vss sg13_lv_nmos w=1u l=1u m=4
 
 * input stage equivalent, 200 ohm a side
 vinp sp 0 dc 0.78 ac 0.5
@@ -38,7 +44,8 @@ foreach vcm 0.70 0.78 0.85
   op
   let outcm = (v(outp)+v(outn))/2
   let replica = v(cm)
-  let supply_ma = (-i(vsupply)-50u)*1e3
+  let supply_ma = -i(vsupply)*1e3
+  let ib_ua = @n.xbias.xout2.nsg13_lv_pmos[ids]*1e6
   echo "input_cm = $vcm"
   echo "output_cm = $&outcm"
   echo "replica_cm = $&replica"
@@ -53,32 +60,25 @@ foreach vcm 0.70 0.78 0.85
   echo "pair_vgs = $&pair_vgs"
   echo "tail_vds = $&tail_vds"
   echo "ib_pin = $&ib_pin"
-  ac dec 50 1meg 20g
+  echo "ib_ua = $&ib_ua"
+  ac dec 50 100k 20g
   let gain = vdb(outp,outn)
-  meas ac dc_gain_db find gain at=1e6
+  meas ac dc_gain_db find gain at=1e5
+  meas ac gain_100m_db find gain at=100e6
   meas ac gain_800m_db find gain at=800e6
   meas ac peak_db max gain
   let peaking_800m_db = gain_800m_db - dc_gain_db
   let peak_over_dc_db = peak_db - dc_gain_db
+  let shelf_100m_db = gain_100m_db - dc_gain_db
   let bw_level = peak_db - 3
   meas ac bandwidth_hz when gain=bw_level fall=last
   let input_ff = 1e15*imag((v(sp)-v(inp))/200/v(inp))/(2*pi*frequency)
   meas ac input_cap_800m_ff find input_ff at=800e6
   echo "peaking_800m_db = $&peaking_800m_db"
   echo "peak_over_dc_db = $&peak_over_dc_db"
+  echo "shelf_100m_db = $&shelf_100m_db"
   destroy all
 end
 
-* output common mode against the reference current
-alter vinp dc=0.78
-alter vinn dc=0.78
-foreach iref 40e-6 60e-6
-  alter iref dc=$iref
-  op
-  let outcm = (v(outp)+v(outn))/2
-  echo "iref = $iref"
-  echo "output_cm = $&outcm"
-  destroy all
-end
 .endc
 .end

@@ -1,12 +1,18 @@
 ctle dc transfer and polarity
 .include corner.spice
 .include ../cir/rx_ctle.sp
+.include ../cir/rx_bias.sp
 .include ../cir/rx_sa.sp
 
-* supplies and reference
+* supplies
 vsupply vdd 0 {vdd}
 vground vss 0 0
-iref vdd ib 50u
+
+* bias from rx_bias on its own supply, its other outputs into the diodes of rx_instage and four rx_dac
+vbias vddbias 0 {vdd}
+xbias ibinstage ib ibdac vddbias vss rx_bias
+xinstageload ibinstage ibinstage vss vss sg13_lv_nmos w=5u l=0.25u
+xdacload ibdac ibdac vss vss sg13_lv_nmos w=1u l=1u m=4
 
 * differential sweep about a common mode set by two equal resistors
 vcommon cmx 0 0.78

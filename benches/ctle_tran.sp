@@ -1,13 +1,21 @@
 ctle large-signal linearity, prbs7 at 1.6 Gb/s
 .include corner.spice
 .include ../cir/rx_ctle.sp
+.include ../cir/rx_bias.sp
 .include ../cir/rx_sa.sp
 
-* supplies and references, one per copy
+* supplies
 vsupply vdd 0 {vdd}
 vground vss 0 0
-iref1 vdd ib1 50u
-iref2 vdd ib2 50u
+
+* one rx_bias for each copy, their other outputs into the diodes of rx_instage and four rx_dac
+vbias vddbias 0 {vdd}
+xbias1 ibinstage1 ib1 ibdac1 vddbias vss rx_bias
+xbias2 ibinstage2 ib2 ibdac2 vddbias vss rx_bias
+xinstageload1 ibinstage1 ibinstage1 vss vss sg13_lv_nmos w=5u l=0.25u
+xinstageload2 ibinstage2 ibinstage2 vss vss sg13_lv_nmos w=5u l=0.25u
+xdacload1 ibdac1 ibdac1 vss vss sg13_lv_nmos w=1u l=1u m=4
+xdacload2 ibdac2 ibdac2 vss vss sg13_lv_nmos w=1u l=1u m=4
 
 * full swing and one fifth of it, 200 ohm a side, 50 ps edges from 20 to 80 %
 vinp1 sp1 0 pwl(

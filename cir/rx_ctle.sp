@@ -1,11 +1,11 @@
 .subckt rx_ctle inp inn outp outn cm ib vdd vss
 
 * loads
-* 340 ohm at 1 mA a side puts the output common mode near 0.86 V
+* 348 ohm at 1 mA a side puts the output common mode near 0.87 V
 xrdp vdd outp vss rppd w=4u l=5.1u
 xrdn vdd outn vss rppd w=4u l=5.1u
-* with the four slicer inputs, puts the output pole near 1.2 GHz, so the peak sits close
-* to 800 MHz instead of 2 GHz
+* 55 fF, the four slicer gates carry most of the output pole; 25 to 97 fF here move the
+* residual isi by under 2.5 mV
 xclp outp vss cap_cmim w=6u l=6u
 xcln outn vss cap_cmim w=6u l=6u
 
@@ -14,10 +14,16 @@ xcln outn vss cap_cmim w=6u l=6u
 xmp outn inp srcp vss sg13_lv_nmos w=100u l=0.2u ng=20
 xmn outp inn srcn vss sg13_lv_nmos w=100u l=0.2u ng=20
 
-* degeneration
-* rs about 930 ohm sets dc gain near -4 dB, cs about 860 fF puts the zero near 200 MHz
-xrs srcp srcn vss rppd w=2u l=7u
-xcs srcp srcn cap_cmim w=24u l=24u
+* degeneration, two rc sections in series, 1.18 kohm at dc for a dc gain near -5.5 dB
+* low-frequency shelf: 590 ohm with 10.4 pF, zero at 26 MHz. It lifts 100 MHz about 3.5 dB
+* over dc and so cancels the slow skin and dielectric tail of the cable (h6 on), which one
+* rc section alone leaves at twice the residual isi budget
+xrsa srcp degen vss rppd w=2u l=4.3u
+xcsa srcp degen cap_cmim w=41.5u l=41.5u m=4
+* peaking section: 590 ohm with 1.18 pF, zero at 230 MHz. h1 is left under-equalized because
+* the dfe cancels it; a larger cap over-equalizes h2 at ss 0 C and with wcs passives
+xrsb degen srcn vss rppd w=2u l=4.3u
+xcsb degen srcn cap_cmim w=28u l=28u
 
 * tails and reference
 * long tails for output resistance, 20 reference units each for about 1 mA
@@ -41,6 +47,7 @@ xccm cm vss cap_cmim w=10u l=10u
 
 cw_srcp srcp vss 3f $ wire
 cw_srcn srcn vss 3f $ wire
+cw_degen degen vss 8f $ wire
 cw_srcr srcr vss 1f $ wire
 cw_mid mid vss 2f $ wire
 

@@ -30,3 +30,35 @@ Peaking lost to the real slicer load
 ------------------------------------
 
 The benches first loaded each output with four gates of 4 µm / 0.13 µm. cir/rx_sa.sp came with 40 µm input devices, and with it as the load the peaking at 800 MHz at tt fell from 8.56 to 7.72 dB and the peak moved down to 1.05 GHz. The output caps were cut from 216 fF to about 55 fF, which restored 8.50 dB at tt. The benches now load the block with four real slicers.
+
+Residual ISI twice the budget
+-----------------------------
+
+With one degeneration section (930 Ω and 870 fF, zero near 200 MHz) the pulse response at the slicer inputs through the channel and the front end had a main cursor of 146 to 159 mV, h1 of 21 to 24 mV and 80 to 86 mV of residual ISI at tt, ss and ff (benches/ctle_isi.py, schematic). At tt, 56 mV of the 80.5 mV lay past h5, as a slow tail of positive post-cursors, and the pre-cursors were under 5 mV. The cause is the cable's skin and dielectric loss below 100 MHz, where the response at the CTLE input falls by 4.1 dB and a zero near 200 MHz gives no lift. Single-section variants did not close the gap. The table gives their residual ISI in mV from ctle_isi.py with ``--ctle``.
+
+=================================================  ======  ======  ======
+Rs, Cs and output caps                             tt      ss      ff
+=================================================  ======  ======  ======
+2 µm / 9 µm (1.19 kΩ), 27 µm (1.10 pF), 55 fF      72.2    76.8    63.8
+2 µm / 7 µm (0.93 kΩ), 30 µm (1.36 pF), 55 fF      86.1    88.1    76.0
+2 µm / 9 µm, 30 µm, 25 fF                          83.2    86.7    68.5
+2 µm / 11 µm (1.45 kΩ), 30 µm, 25 fF               82.0    86.8    63.3
+2 µm / 9 µm, 36 µm (1.95 pF), 25 fF                110.8   115.8   90.3
+=================================================  ======  ======  ======
+
+The degeneration was split into two sections in series. The first (xrsa with xcsa, zero at 26 MHz) adds a shelf of about 3.5 dB below the peaking section (xrsb with xcsb, zero at 230 MHz). The residual ISI is now 30 to 36 mV at tt, ss and ff.
+
+DC gain below -6 dB with the first two-section sizing
+-----------------------------------------------------
+
+The first two-section sizing had both resistors at 2 µm / 4.6 µm (about 620 Ω), 9.6 pF and 1.2 pF. It met the residual ISI with about 32 mV at tt, ss and ff, but ctle_ac.sp gave a DC gain of -6.25 dB at ss and -6.21 dB at ff 100 °C with 0.85 V in, under the -6 dB budget. Both resistors were shortened to 4.3 µm and both caps enlarged to keep the zeros in place. The DC gain is now -3.9 to -6.0 dB over every corner, crossing and input common mode.
+
+Negative h2 at ss 0 °C and with wcs passives
+--------------------------------------------
+
+With a 29 µm peaking cap (1.27 pF) and 25 fF output caps, the zero of the peaking section sat near 215 MHz. At ss 1.14 V 0 °C and at ff with wcs passives, where both zeros move down, h2 fell to -13 and -18 mV and the residual ISI reached 39.9 and 52.2 mV. The peaking cap was reduced to 28 µm (1.18 pF), which gives 35.1 and 45.8 mV with the final 55 fF output caps and costs about 2 mV at ff. ff with wcs passives still misses the budget (doc/blocks/rx_ctle.rst gives the figures).
+
+Benches fed from an ideal bias current
+--------------------------------------
+
+ctle_ac.sp, ctle_dc.sp and ctle_tran.sp fed ib from an ideal 50 µA source, while rx_bias gives 36.7 µA at ss 0 °C and 75.4 µA at ff 100 °C. Every bench now takes ib from an rx_bias instance on a supply of its own, and the pulse-response script runs the whole front end with rx_bias. The output common mode stays inside 0.75 to 0.95 V with the real bias (0.789 to 0.913 V), and the block current follows it from 1.45 to 2.90 mA.

@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""Bathtub of the estimated bit error rate from the pulse responses of benches/ctle_isi.py.
+
+usage: python3 benches/bathtub.py [--output doc/bathtub.png] [PULSE_JSON ...]
+"""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import link_budget  # noqa: E402
+
+NOISE = 1.0e-3
+JITTER_UI = 0.02
+FLOOR = -30.0
+PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+DEFAULT_RUNS = ["build/ctle_isi/tt-1.2V-27C/pulse.json", "build/ctle_isi/ss-1.14V-100C/pulse.json"]
+
+
+class BathtubError(ValueError):
+    pass
+
+
+def load_pulse(path):
+    """Time, pulse, sampling time, offset and a label from a pulse.json of ctle_isi.py."""
+    path = Path(path)
+    if not path.is_file():
+        raise BathtubError(f"{path} is missing, run benches/ctle_isi.py at that corner first")
+    try:
+        data = json.loads(path.read_text())
+        pulse = np.asarray(data["pulse"], dtype=float)
+        step = float(data["step"])
+        ui = float(data["ui"])
+        sample_time = float(data["sample_time"])
+        offset = float(data["offset"])
+        label = f"{data['process']} {data['vdd']} V {data['temp']} °C"
+        name = f"{data['process']}_{data['vdd']}V_{data['temp']}C"
+        if data["passive"] != PASSIVES[data["process"]]:
+            label += f" {data['passive']}"
+            name += f"_{data['passive']}"
+    except (ValueError, KeyError, TypeError) as failure:
+        raise BathtubError(f"{path} is garbled: {failure}") from failure
+    if pulse.ndim != 1 or pulse.size < 64 or not np.all(np.isfinite(pulse)):
+        raise BathtubError(f"{path} holds no usable pulse")
+    if not (step > 0 and ui > 0 and np.isfinite(sample_time) and np.isfinite(offset)):
+        raise BathtubError(f"{path} holds a bad time step, ui, sampling time or offset")
+    return dict(time=np.arange(pulse.size) * step, pulse=pulse, ui=ui, sample_time=sample_time,
+                offset=offset, label=label, name=name)
+
+
+def thresholds(run):
+    """Branch thresholds (previous bit 0, previous bit 1) at the offset minus and plus h1."""
+    values = link_budget.cursors(run["time"], run["pulse"], run["sample_time"], run["ui"])
+    return (run["offset"] - values[1], run["offset"] + values[1])
+
+
+def bathtub(run, phases_ui, noise=NOISE, jitter_ui=JITTER_UI):
+    """log10 of the estimated bit error rate at sample_time + phase * ui for each phase."""
+    levels = thresholds(run)
+    result = []
+    for phase in phases_ui:
+        result.append(link_budget.log10_ber(run["time"], run["pulse"], run["sample_time"] + phase * run["ui"],
+                                            run["ui"], levels, noise, jitter_ui, run["offset"]))
+    return np.array(result)
+
+
+def opening(phases_ui, log_ber, level):
+    """Width in UI of the run of phases around the best one where log_ber is at or below level.
+
+    Returns 0 when even the best phase is above level.
+    """
+    phases_ui = np.asarray(phases_ui, dtype=float)
+    log_ber = np.asarray(log_ber, dtype=float)
+    if phases_ui.size != log_ber.size or phases_ui.size < 2 or not np.all(np.isfinite(log_ber)):
+        raise BathtubError("phases and error rates differ in length or are not finite")
+    if np.any(np.diff(phases_ui) <= 0):
+        raise BathtubError("phases must increase")
+    best = int(np.argmin(log_ber))
+    if log_ber[best] > level:
+        return 0.0
+    left = best
+    while left > 0 and log_ber[left - 1] <= level:
+        left -= 1
+    right = best
+    while right < log_ber.size - 1 and log_ber[right + 1] <= level:
+        right += 1
+    return float(phases_ui[right] - phases_ui[left])
+
+
+def plot(curves, phases_ui, output):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(4.0, 3.0), dpi=72)
+    for label, values in curves:
+        axes.plot(phases_ui, np.maximum(values, FLOOR), linewidth=1.2, label=label)
+    axes.axhline(-12, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_xlim(phases_ui[0], phases_ui[-1])
+    axes.set_ylim(FLOOR, 0)
+    axes.set_xlabel("sampling phase from the best (UI)", fontsize=8)
+    axes.set_ylabel("log10 estimated BER", fontsize=8)
+    axes.set_title(f"model estimate, {NOISE * 1e3:.1f} mV rms noise, {JITTER_UI:.2f} UI rms jitter", fontsize=8)
+    axes.tick_params(labelsize=7)
+    axes.legend(fontsize=7, loc="lower center")
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("runs", nargs="*", default=DEFAULT_RUNS)
+    parser.add_argument("--output", default="doc/bathtub.png")
+    options = parser.parse_args(argv)
+    phases_ui = np.linspace(-0.5, 0.5, 81)
+    curves = []
+    for path in options.runs:
+        run = load_pulse(ROOT / path)
+        values = bathtub(run, phases_ui)
+        curves.append((run["label"], values))
+        name = run["name"]
+        quarter = max(np.interp(-0.25, phases_ui, values), np.interp(0.25, phases_ui, values))
+        print(f"{name}_log10_ber_centre = {np.interp(0.0, phases_ui, values):.4g}")
+        print(f"{name}_log10_ber_quarter = {quarter:.4g}")
+        print(f"{name}_opening_1e12_ui = {opening(phases_ui, values, -12.0):.4g}")
+    plot(curves, phases_ui, ROOT / options.output)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (BathtubError, link_budget.BudgetError) as failure:
+        print(f"bathtub stopped: {failure}", file=sys.stderr)
+        sys.exit(1)
