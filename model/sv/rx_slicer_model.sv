@@ -1,0 +1,45 @@
+module rx_slicer_model #(
+  parameter int INDEX = 0
+) (
+  input  logic                     clk,
+  input  longint                   count,
+  input  real                      y,
+  input  real                      noise,
+  input  logic [6:0]               code,
+  input  logic                     dac_range,
+  input  logic [31:0]              stamp,
+  output logic                     outp,
+  output logic                     outn,
+  output rx_model_pkg::tag_t       tag
+);
+
+  real                threshold;
+  logic               decision;
+  rx_model_pkg::tag_t stamped;
+
+  initial begin
+    outp = 1'b0;
+    outn = 1'b0;
+    tag = '0;
+  end
+
+  // decides on the rising edge, both outputs low while clk is low
+  always @(posedge clk or negedge clk) begin
+    if (!clk) begin
+      outp <= 1'b0;
+      outn <= 1'b0;
+    end else begin
+      if ($isunknown({code, dac_range}))
+        $fatal(1, "model: slicer %s has an unknown code or range", rx_model_pkg::slicer_name(INDEX));
+      threshold = rx_model_pkg::trip(INDEX, dac_range, int'($signed(code)));
+      decision = y + noise > threshold;
+      outp <= decision;
+      outn <= !decision;
+      stamped = '0;
+      stamped.tick = 64'(count);
+      stamped.stamp = stamp;
+      tag <= stamped;
+    end
+  end
+
+endmodule

@@ -1,0 +1,553 @@
+module rx_tb;
+  timeunit 1ps;
+  timeprecision 1fs;
+  import rx_pkg::*;
+  import rx_model_pkg::set_extra_offset;
+  import rx_model_pkg::set_coarse;
+
+  localparam int CYCLE_LIMIT = 40000;
+  localparam real CYCLE_US = 0.005;
+  localparam int WORDS_CHECKED = 64;
+
+  // slice model
+  logic                     run = 1'b0;
+  logic                     rst_n = 1'b0;
+  logic                     ignore_idle = 1'b0;
+  logic                     round_trip = 1'b0;
+  real                      scale = 1.0;
+  logic                     hold_mid = 1'b0;
+  logic                     restart = 1'b0;
+  logic                     poison = 1'b0;
+  logic [7:0]               d;
+  logic                     clk200;
+  logic                     tick;
+  longint                   count;
+  real                      y;
+  logic                     ck0;
+  logic                     ck180;
+  longint                   origin;
+  rx_model_pkg::tag_t [7:0] d_tag;
+  logic [31:0]              version;
+
+  // logic
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [7:0]  paddr = '0;
+  logic [31:0] pwdata = '0;
+  logic [31:0] prdata;
+  logic        pready;
+  logic        pslverr;
+  logic [6:0]  dac_e0;
+  logic [6:0]  dac_e1;
+  logic [6:0]  dac_o0;
+  logic [6:0]  dac_o1;
+  logic        dac_range;
+  logic        sel_force;
+  logic        sel_value;
+  logic        cal_short;
+  logic        sender_idle;
+  logic [15:0] word;
+  logic        word_clk;
+  logic        train_done;
+  logic        train_fail;
+
+  rx_slice_model slice (
+    .run, .ignore_idle, .round_trip, .scale, .rst_n, .dac_e0, .dac_e1, .dac_o0, .dac_o1, .dac_range,
+    .sel_force, .sel_value, .cal_short, .sender_idle, .hold_mid, .restart, .poison, .d, .clk200, .tick,
+    .count, .y, .ck0, .ck180, .origin, .d_tag, .version);
+
+  rx_logic dut (
+    .clk(clk200), .rst_n, .d, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+    .dac_e0, .dac_e1, .dac_o0, .dac_o1, .dac_range, .sel_force, .sel_value, .cal_short, .sender_idle,
+    .word, .word_clk, .train_done, .train_fail);
+
+  string case_name;
+  string params_path;
+  string trace_path;
+  string eye_path;
+  int    trace_file;
+  int    state_now;
+  int    cycles = 0;
+  int    done_cycles = 0;
+  bit    training;
+  realtime release_time;
+  realtime done_time;
+  int    stale_bits = 0;
+  int    failures;
+  string notes;
+
+  // registers read back after training
+  logic [31:0] status_word;
+  int          trims[4];
+  int          codes[4];
+  int          levels[4];
+  real         h1_fine[2];
+
+  // apb, driven on the falling edge of clk200
+  task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
+    @(negedge clk200);
+    psel = 1'b1;
+    penable = 1'b0;
+    pwrite = 1'b1;
+    paddr = address;
+    pwdata = data;
+    @(negedge clk200);
+    penable = 1'b1;
+    @(negedge clk200);
+    if (pslverr) $fatal(1, "tb: write to unmapped address %h", address);
+    psel = 1'b0;
+    penable = 1'b0;
+    pwrite = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [7:0] address, output logic [31:0] data);
+    @(negedge clk200);
+    psel = 1'b1;
+    penable = 1'b0;
+    pwrite = 1'b0;
+    paddr = address;
+    @(negedge clk200);
+    penable = 1'b1;
+    data = prdata;
+    if (pslverr) $fatal(1, "tb: read of unmapped address %h", address);
+    @(negedge clk200);
+    psel = 1'b0;
+    penable = 1'b0;
+  endtask
+
+  function automatic int code7(logic [6:0] value);
+    return int'($signed(value));
+  endfunction
+
+  function automatic int field12(logic [11:0] value);
+    return int'($signed(value));
+  endfunction
+
+  // sampling tick of a phase within the bit, and h1 at that instant
+  function automatic int sample_tick(int phase);
+    real instant;
+    instant = phase == 0 ? rx_model_pkg::sample_even : rx_model_pkg::sample_odd;
+    return $rtoi(instant / rx_model_pkg::ui * 32.0 + 0.5);
+  endfunction
+
+  function automatic real h1_true(int phase);
+    return rx_model_pkg::pulse[sample_tick(phase) + 32] * scale;
+  endfunction
+
+  function automatic real expected_trim(int slicer);
+    return rx_model_pkg::code_for(slicer, 1'b0, rx_model_pkg::front_offset);
+  endfunction
+
+  function automatic real expected_code(int slicer);
+    real h1;
+    h1 = h1_true(slicer / 2);
+    return rx_model_pkg::code_for(slicer, 1'b0, rx_model_pkg::front_offset + (slicer % 2 == 1 ? h1 : -h1));
+  endfunction
+
+  // trace rows on every change of state, codes, range or select
+  always @(negedge clk200) begin
+    string row;
+    static string last = "";
+    if (training && trace_file != 0) begin
+      row = $sformatf("%0d %0d %0d %0d %0d %0d %0d %0d", state_now, code7(dac_e0), code7(dac_e1),
+                      code7(dac_o0), code7(dac_o1), dac_range, sel_force, sel_value);
+      if (row != last) $fdisplay(trace_file, "%0d %s", cycles, row);
+      last = row;
+    end
+  end
+
+  always @(posedge train_done or posedge train_fail)
+    if (training) begin
+      done_time = $realtime;
+      done_cycles = cycles;
+    end
+
+  // selected branch of each counted bit of the eye run, as the demux delivers it
+  bit eye_running = 1'b0;
+  longint eye_start;
+  int branch_of[int];
+
+  always @(posedge clk200) begin
+    if (eye_running)
+      for (int i = 0; i < 8; i++) begin
+        longint decided;
+        decided = longint'(d_tag[i].tick) - eye_start - longint'(sample_tick(i % 2));
+        if (decided >= 0 && decided % 32 == 0 && (decided / 32) % 2 == longint'(i) % 2)
+          branch_of[int'(decided / 32)] = int'(d_tag[i].branch);
+      end
+  end
+
+  always @(posedge clk200) begin
+    int stale;
+    stale = 0;
+    for (int i = 0; i < 8; i++) stale += int'(d_tag[i].stamp != version);
+    if (training) begin
+      cycles <= cycles + 1;
+      stale_bits <= stale_bits + stale;
+    end
+  end
+
+  // start the model and release reset, then poll the status until training ends
+  task automatic train();
+    run = 1'b1;
+    repeat (400) @(posedge tick);
+    rst_n = 1'b1;
+    release_time = $realtime;
+    training = 1'b1;
+  endtask
+
+  task automatic wait_end(output bit ended);
+    logic [31:0] value;
+    ended = 0;
+    while (cycles < CYCLE_LIMIT) begin
+      apb_read(ADDR_STATUS, value);
+      state_now = int'(value[11:8]);
+      if (train_done || train_fail) begin
+        ended = 1;
+        break;
+      end
+    end
+    apb_read(ADDR_STATUS, status_word);
+    state_now = int'(status_word[11:8]);
+    repeat (2) @(negedge clk200);
+    training = 1'b0;
+  endtask
+
+  task automatic read_results();
+    logic [31:0] value;
+    apb_read(ADDR_TRIM, value);
+    for (int i = 0; i < 4; i++) trims[i] = code7(value[8 * i +: 7]);
+    apb_read(ADDR_CODES, value);
+    for (int i = 0; i < 4; i++) codes[i] = code7(value[8 * i +: 7]);
+    apb_read(ADDR_LEVEL_EVEN, value);
+    levels[0] = field12(value[11:0]);
+    levels[1] = field12(value[27:16]);
+    apb_read(ADDR_LEVEL_ODD, value);
+    levels[2] = field12(value[11:0]);
+    levels[3] = field12(value[27:16]);
+    apb_read(ADDR_H1, value);
+    h1_fine[0] = real'(value[15:0]) / 16.0;
+    h1_fine[1] = real'(value[31:16]) / 16.0;
+  endtask
+
+  function automatic int status_code();
+    return int'(status_word[7:4]);
+  endfunction
+
+  function automatic bit trained();
+    return train_done && !train_fail && status_code() == int'(STATUS_NONE);
+  endfunction
+
+  // checks of one case
+  function automatic void expect_true(bit condition, string what);
+    if (!condition) begin
+      failures++;
+      notes = {notes, " ", what};
+    end
+  endfunction
+
+  function automatic void expect_status(logic [3:0] wanted, string name);
+    if (wanted == STATUS_NONE)
+      expect_true(trained(), $sformatf("status=%0d(want_NONE)", status_code()));
+    else
+      expect_true(train_fail && status_code() == int'(wanted), $sformatf("status=%0d(want_%s)", status_code(), name));
+  endfunction
+
+  function automatic void expect_trims();
+    for (int i = 0; i < 4; i++) begin
+      real error;
+      error = real'(trims[i]) - expected_trim(i);
+      expect_true(error <= 2.0 && error >= -2.0,
+                  $sformatf("trim_%s=%0d(want_%.1f)", rx_model_pkg::slicer_name(i), trims[i], expected_trim(i)));
+    end
+  endfunction
+
+  function automatic void expect_codes();
+    for (int i = 0; i < 4; i++) begin
+      real error;
+      error = real'(codes[i]) - expected_code(i);
+      expect_true(error <= 2.0 && error >= -2.0,
+                  $sformatf("code_%s=%0d(want_%.1f)", rx_model_pkg::slicer_name(i), codes[i], expected_code(i)));
+    end
+  endfunction
+
+  // thresholds formed as trim + h1 for branch 1 and trim - h1 for branch 0, with the logic's own h1
+  function automatic void expect_formed();
+    for (int i = 0; i < 4; i++) begin
+      int h1;
+      int wanted;
+      h1 = $rtoi($floor(h1_fine[i / 2] + 0.5));
+      wanted = i % 2 == 1 ? trims[i] + h1 : trims[i] - h1;
+      expect_true(codes[i] == wanted, $sformatf("code_%s=%0d(trim%sh1=%0d)", rx_model_pkg::slicer_name(i),
+                                                codes[i], i % 2 == 1 ? "+" : "-", wanted));
+    end
+  endfunction
+
+  // words captured on the rising edge of word_clk, which must follow every change of word by half a period
+  task automatic check_words();
+    logic [15:0] previous_word;
+    logic        previous_clk;
+    logic        stream[$];
+    int          bad_edges;
+    int          bad_bits;
+    int          captured;
+    bad_edges = 0;
+    captured = 0;
+    previous_word = word;
+    previous_clk = word_clk;
+    while (captured < WORDS_CHECKED) begin
+      @(negedge tick);
+      if (word !== previous_word && !(previous_clk === 1'b1 && word_clk === 1'b0)) bad_edges++;
+      if (previous_clk === 1'b0 && word_clk === 1'b1) begin
+        for (int i = 0; i < 16; i++) stream.push_back(word[i]);
+        captured++;
+      end
+      previous_word = word;
+      previous_clk = word_clk;
+    end
+    bad_bits = 0;
+    for (int n = 7; n < stream.size(); n++)
+      if (stream[n] !== (stream[n - 6] ^ stream[n - 7])) bad_bits++;
+    expect_true(bad_edges == 0, $sformatf("word_changes_off_the_falling_edge=%0d", bad_edges));
+    expect_true(bad_bits == 0, $sformatf("prbs7_mismatches=%0d/%0d", bad_bits, stream.size() - 7));
+    notes = {notes, $sformatf(" words=%0d", captured)};
+  endtask
+
+  // the lane's bits through the trained slice, one row a counted bit
+  task automatic write_eye();
+    int     file;
+    int     first;
+    int     last;
+    int     phase;
+    int     slicer;
+    int     window_start;
+    int     window_stop;
+    longint start;
+    real    trace[$];
+    real    y_min;
+    real    y_max;
+    bit     bits[$];
+    logic [6:0] state;
+    logic       feedback;
+
+    first = rx_model_pkg::eye_first;
+    last = first + rx_model_pkg::eye_count - 1;
+    window_start = $rtoi($floor(rx_model_pkg::aperture_start / rx_model_pkg::ui * 32.0 + 0.5));
+    window_stop = $rtoi($floor(rx_model_pkg::aperture_stop / rx_model_pkg::ui * 32.0 + 0.5));
+
+    // mid level until the channel has forgotten the training data, then prbs7 from 0x7f
+    hold_mid = 1'b1;
+    repeat (rx_model_pkg::pulse.size() + 64) @(posedge tick);
+    restart = 1'b1;
+    start = origin;
+    while (origin == start) @(negedge tick);
+    restart = 1'b0;
+    hold_mid = 1'b0;
+    start = origin;
+    @(negedge tick);
+    if (count != start) $fatal(1, "tb: eye run lost its first tick");
+    trace.push_back(y);
+
+    eye_start = start;
+    eye_running = 1'b1;
+    while (count < start + 32 * (longint'(last) + 64)) begin
+      @(negedge tick);
+      trace.push_back(y);
+    end
+    eye_running = 1'b0;
+    for (int k = first; k <= last; k++)
+      if (!branch_of.exists(k)) $fatal(1, "tb: eye bit %0d never reached the demux", k);
+
+    state = 7'h7F;
+    for (int n = 0; n <= last; n++) begin
+      feedback = state[6] ^ state[5];
+      state = {state[5:0], feedback};
+      bits.push_back(feedback);
+    end
+
+    file = $fopen(eye_path, "w");
+    if (file == 0) $fatal(1, "tb: cannot write %s", eye_path);
+    $fdisplay(file, "# bit phase sent previous_sent selected_branch threshold_v y_min_v y_max_v");
+    $fdisplay(file, "# phase 0 is even, and y is the noise-free slicer input over the aperture window");
+    for (int k = first; k <= last; k++) begin
+      int centre;
+      phase = k % 2;
+      slicer = 2 * phase + branch_of[k];
+      centre = 32 * k + sample_tick(phase);
+      y_min = 1.0e9;
+      y_max = -1.0e9;
+      for (int t = centre + window_start; t <= centre + window_stop; t++) begin
+        if (trace[t] < y_min) y_min = trace[t];
+        if (trace[t] > y_max) y_max = trace[t];
+      end
+      $fdisplay(file, "%0d %0d %0d %0d %0d %.6e %.6e %.6e", k, phase, bits[k], bits[k - 1], branch_of[k],
+                rx_model_pkg::trip(slicer, 1'b0, code7(slicer == 0 ? dac_e0 : slicer == 1 ? dac_e1
+                                                       : slicer == 2 ? dac_o0 : dac_o1)),
+                y_min, y_max);
+    end
+    $fclose(file);
+  endtask
+
+  task automatic print_figures();
+    $display("train_us = %.3f", (done_time - release_time) * 1.0e-6);
+    $display("trained = %0d", trained());
+    $display("status = %0d", status_code());
+    $display("train_cycles = %0d", done_cycles);
+    for (int i = 0; i < 4; i++) $display("code_%s = %0d", rx_model_pkg::slicer_name(i), codes[i]);
+    for (int i = 0; i < 4; i++) $display("trim_%s = %0d", rx_model_pkg::slicer_name(i), trims[i]);
+    $display("h1_even = %.4f", h1_fine[0]);
+    $display("h1_odd = %.4f", h1_fine[1]);
+    $display("level_11_even = %.4f", levels[0] / 32.0);
+    $display("level_10_even = %.4f", levels[1] / 32.0);
+    $display("level_11_odd = %.4f", levels[2] / 32.0);
+    $display("level_10_odd = %.4f", levels[3] / 32.0);
+  endtask
+
+  // same reach at both ends, with each trip up to 40% below the line of the centre slope
+  function automatic real bend(int code, real low_end, real high_end);
+    real reach;
+    reach = real'(code < 0 ? -code : code) / 64.0;
+    if (code < 0) return low_end * reach * (1.0 - 0.4 * reach) / 0.6;
+    return high_end * (reach * (1.0 - 0.4 * reach)) / ((63.0 / 64.0) * (1.0 - 0.4 * 63.0 / 64.0));
+  endfunction
+
+  // parameter changes of each case, made after the file is read
+  function automatic bit set_up_case(string name);
+    case (name)
+      "normal", "first_bit", "word_order": begin
+        set_extra_offset(rx_model_pkg::E0, 7.0e-3);
+        set_extra_offset(rx_model_pkg::E1, -5.0e-3);
+        set_extra_offset(rx_model_pkg::O0, 3.0e-3);
+        set_extra_offset(rx_model_pkg::O1, -9.0e-3);
+        poison = name == "first_bit";
+      end
+      "cal_range": set_extra_offset(rx_model_pkg::E0, 0.15);
+      "not_quiet": ignore_idle = 1'b1;
+      "adapt_range": scale = 1.8;
+      "opposite_trims": begin
+        set_extra_offset(rx_model_pkg::E0, 30.0e-3);
+        set_extra_offset(rx_model_pkg::E1, -30.0e-3);
+      end
+      "idle_round_trip": round_trip = 1'b1;
+      "compressive_range": begin
+        if (rx_model_pkg::table_codes[8] != 0) $fatal(1, "tb: the bent tables need code 0 in the middle");
+        for (int s = 0; s < 4; s++) begin
+          real centre;
+          real low_end;
+          real high_end;
+          centre = rx_model_pkg::coarse[s][8];
+          low_end = rx_model_pkg::coarse[s][0] - centre;
+          high_end = rx_model_pkg::coarse[s][rx_model_pkg::TABLE_LENGTH - 1] - centre;
+          for (int i = 0; i < rx_model_pkg::TABLE_LENGTH; i++)
+            set_coarse(s, i, centre + bend(rx_model_pkg::table_codes[i], low_end, high_end));
+        end
+      end
+      "timeout_cal", "timeout_lock", "timeout_adapt", "timeout_verify": ;
+      default: return 0;
+    endcase
+    return 1;
+  endfunction
+
+  task automatic program_case(string name);
+    int ratio;
+    // a trial value of the range ratio, to choose its reset value, which no case sets
+    if ($value$plusargs("range_ratio=%d", ratio)) apb_write(ADDR_RANGE_RATIO, 32'(ratio));
+    case (name)
+      "idle_round_trip": apb_write(ADDR_IDLE_WAIT, 32'(IDLE_WAIT_MIN));
+      "timeout_cal": apb_write(ADDR_CAL_TIMEOUT, 32'd20);
+      "timeout_lock": apb_write(ADDR_LOCK_TIMEOUT, 32'd20);
+      "timeout_adapt": apb_write(ADDR_ADAPT_TIMEOUT, 32'd20);
+      "timeout_verify": apb_write(ADDR_VERIFY_TIMEOUT, 32'd20);
+      default: ;
+    endcase
+  endtask
+
+  task automatic judge_case(string name);
+    case (name)
+      "normal", "idle_round_trip": begin
+        expect_status(STATUS_NONE, "NONE");
+        expect_trims();
+        expect_formed();
+      end
+      "first_bit": begin
+        expect_status(STATUS_NONE, "NONE");
+        expect_trims();
+        expect_formed();
+        expect_true(stale_bits > 0, "no_stale_bits_reached_the_logic");
+        notes = {notes, $sformatf(" stale_bits_inverted=%0d", stale_bits)};
+      end
+      "word_order": begin
+        expect_status(STATUS_NONE, "NONE");
+        expect_formed();
+        check_words();
+      end
+      "cal_range": expect_status(STATUS_CAL_RANGE, "CAL_RANGE");
+      "not_quiet": expect_status(STATUS_CAL_NOT_QUIET, "CAL_NOT_QUIET");
+      "adapt_range": expect_status(STATUS_ADAPT_RANGE, "ADAPT_RANGE");
+      "opposite_trims", "compressive_range": begin
+        expect_status(STATUS_NONE, "NONE");
+        expect_trims();
+        expect_formed();
+        expect_codes();
+      end
+      "timeout_cal": expect_status(STATUS_CAL_TIMEOUT, "CAL_TIMEOUT");
+      "timeout_lock": expect_status(STATUS_LOCK_TIMEOUT, "LOCK_TIMEOUT");
+      "timeout_adapt": expect_status(STATUS_ADAPT_TIMEOUT, "ADAPT_TIMEOUT");
+      "timeout_verify": expect_status(STATUS_VERIFY_TIMEOUT, "VERIFY_TIMEOUT");
+      default: ;
+    endcase
+  endtask
+
+  initial begin
+    bit ended;
+    training = 1'b0;
+    trace_file = 0;
+    failures = 0;
+    state_now = 0;
+    notes = "";
+
+    if (!$value$plusargs("params=%s", params_path)) $fatal(1, "tb: +params=PATH is missing");
+    if (!rx_model_pkg::load(params_path)) $fatal(1, "tb: parameter file %s is missing or garbled", params_path);
+
+    if ($value$plusargs("case=%s", case_name)) begin
+      if (!set_up_case(case_name)) $fatal(1, "tb: unknown case %s", case_name);
+      train();
+      program_case(case_name);
+      wait_end(ended);
+      if (ended) begin
+        read_results();
+        judge_case(case_name);
+      end else begin
+        expect_true(1'b0, $sformatf("no_end_within_%0d_cycles", CYCLE_LIMIT));
+      end
+      $display("case %s: %s, status %0d, codes %0d %0d %0d %0d, trims %0d %0d %0d %0d, h1 %.2f %.2f, %0d cycles%s",
+               case_name, failures == 0 ? "pass" : "fail", status_code(), codes[0], codes[1], codes[2], codes[3],
+               trims[0], trims[1], trims[2], trims[3], h1_fine[0], h1_fine[1], done_cycles, notes);
+    end else begin
+      run_harness();
+    end
+    $finish;
+  end
+
+  // training harness
+  task automatic run_harness();
+    bit ended;
+    if (!$value$plusargs("trace=%s", trace_path)) $fatal(1, "tb: +trace=PATH is missing");
+    if (!$value$plusargs("eye=%s", eye_path)) $fatal(1, "tb: +eye=PATH is missing");
+    trace_file = $fopen(trace_path, "w");
+    if (trace_file == 0) $fatal(1, "tb: cannot write %s", trace_path);
+    $fdisplay(trace_file, "# cycle state e0 e1 o0 o1 dac_range sel_force sel_value");
+    train();
+    program_case("");
+    wait_end(ended);
+    $fclose(trace_file);
+    trace_file = 0;
+    if (!ended) $fatal(1, "tb: no end of training within %0d cycles", CYCLE_LIMIT);
+    read_results();
+    print_figures();
+    write_eye();
+    $display("eye_bits = %0d", rx_model_pkg::eye_count);
+  endtask
+
+endmodule

@@ -1,0 +1,124 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import params  # noqa: E402
+
+
+def _values():
+    table = np.linspace(-0.08, 0.08, 17)
+    values = {
+        "corner": "tt",
+        "ui": 6.25e-10,
+        "samples_per_ui": 32,
+        "pulse": [0.0, 0.01, 0.15, 0.022, 0.003],
+        "sample_even": 4.1e-10,
+        "sample_odd": 4.2e-10,
+        "aperture_start": -2e-11,
+        "aperture_stop": 2e-11,
+        "front_offset": -1.5e-3,
+        "noise_rms": 1e-3,
+        "short_ratio": 0.02,
+        "idle_delay": 3e-9,
+        "cm": 0.8,
+        "table_codes": params.TABLE_CODES,
+        "seed": 7,
+        "eye_bits": (128, 254),
+    }
+    for n, slicer in enumerate(params.SLICERS):
+        values[f"fine_{slicer}"] = table + n * 1e-3
+        values[f"range_{slicer}"] = 2 * table - n * 1e-3
+    return values
+
+
+def test_round_trip_keeps_every_value(tmp_path):
+    values = _values()
+    values["extra_offset_e1"] = -0.03
+    path = params.write(tmp_path / "p.txt", values)
+    back = params.read(path)
+    assert back["corner"] == "tt"
+    assert back["samples_per_ui"] == 32
+    assert back["eye_bits"] == (128, 254)
+    assert np.array_equal(back["pulse"], values["pulse"])
+    assert np.array_equal(back["range_o1"], values["range_o1"])
+    assert back["extra_offset_e1"] == -0.03
+    assert back["extra_offset_o0"] == 0.0
+    assert back["ui"] == 6.25e-10
+
+
+def test_file_layout(tmp_path):
+    path = params.write(tmp_path / "p.txt", _values())
+    lines = path.read_text().splitlines()
+    assert lines[0] == "corner tt"
+    assert lines[3] == "pulse 5 0.0 0.01 0.15 0.022 0.003"
+    codes = next(line for line in lines if line.startswith("table_codes"))
+    assert codes.split()[:3] == ["table_codes", "17", "-64"]
+    assert codes.split()[-1] == "63"
+    assert lines[-1] == "eye_bits 128 254"
+
+
+def test_write_rejects_missing_and_unknown_keys(tmp_path):
+    values = _values()
+    del values["noise_rms"]
+    with pytest.raises(params.ParamsError, match="noise_rms"):
+        params.write(tmp_path / "p.txt", values)
+    values = _values()
+    values["gain"] = 2.0
+    with pytest.raises(params.ParamsError, match="gain"):
+        params.write(tmp_path / "p.txt", values)
+
+
+def test_write_rejects_bad_values(tmp_path):
+    for key, value in [("ui", float("nan")), ("fine_e0", [0.0] * 16), ("short_ratio", 1.5),
+                       ("table_codes", list(range(-64, -47))[::-1]), ("eye_bits", (10, 0)),
+                       ("eye_bits", (0, 254)), ("samples_per_ui", 0)]:
+        values = _values()
+        values[key] = value
+        with pytest.raises(params.ParamsError):
+            params.write(tmp_path / "p.txt", values)
+
+
+def test_read_rejects_missing_file(tmp_path):
+    with pytest.raises(params.ParamsError, match="missing"):
+        params.read(tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("pulse 5", "pulse 6"),
+    lambda text: text.replace("noise_rms 0.001", "noise_rms 1mV"),
+    lambda text: text.replace("cm 0.8\n", ""),
+    lambda text: text + "cm 0.8\n",
+    lambda text: text + "gain 2\n",
+    lambda text: text.replace("seed 7", "seed"),
+    lambda text: text[: len(text) // 2],
+])
+def test_read_rejects_garbled_file(tmp_path, edit):
+    path = params.write(tmp_path / "p.txt", _values())
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(params.ParamsError):
+        params.read(path)
+
+
+def test_read_skips_comments(tmp_path):
+    path = params.write(tmp_path / "p.txt", _values())
+    path.write_text("# generated\n" + path.read_text())
+    assert params.read(path)["cm"] == 0.8
+
+
+def test_case_file_matches_its_generator(tmp_path):
+    import importlib.util
+    root = Path(__file__).resolve().parents[1]
+    spec = importlib.util.spec_from_file_location("make_model_params", root / "tests/cases/make_model_params.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    values, cursors = generator.values()
+    assert 0.14 < cursors[0] < 0.17
+    assert 0.018 < cursors[1] < 0.025
+    params.write(tmp_path / "fresh.txt", values)
+    committed = params.read(root / "tests/cases/model_params_tt.txt")
+    fresh = params.read(tmp_path / "fresh.txt")
+    for key, value in committed.items():
+        assert np.array_equal(np.asarray(value), np.asarray(fresh[key])), key
