@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Block runs, link budget and transistor lane of the receive slice.
+"""Block runs, trained model and transistor lane of the receive slice.
 
 usage: python3 benches/rx_bench.py model|lane
 """
@@ -17,21 +17,48 @@ import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
-from model import link_budget, measure, trip  # noqa: E402
+from model import link_budget, measure, params, trip  # noqa: E402
 
 UI = 625e-12
 PERIOD = 2 * UI
 DATA_EDGE = 50e-12 / 0.6
 CLOCK_EDGE = 50e-12
-SAMPLES_PER_UI = 16
 SPAN_UI = 1024
+AC_SAMPLES_PER_UI = 8
+SAMPLES_PER_UI = 32
+PULSE_UI = 160
 NOISE = 1.0e-3
 JITTER_UI = 0.02
+SEED = 1
 # shorter lanes are for bring-up only
 COUNTED = int(os.environ.get("RX_LANE_BITS", "254"))
 LATENCY_BITS = 28
-TABLE_CODES = [-64, -56, -48, -40, -32, -24, -16, -8, 0, 8, 16, 24, 32, 40, 48, 56, 63]
-PHASE_BRANCHES = [("even", 0, "e0"), ("even", 1, "e1"), ("odd", 0, "o0"), ("odd", 1, "o1")]
+TABLE_CODES = list(params.TABLE_CODES)
+SLICERS = ("e0", "e1", "o0", "o1")
+HARNESS = ROOT / "build/model/rx_train"
+PLOT_TRACE = ROOT / "model/plot_trace.py"
+
+# trip search, one decision a clock
+DECISIONS = 10
+FIRST_STEP = {False: 0.10, True: 0.25}
+UPDATE_START = 0.66e-9
+UPDATE_STOP = 1.12e-9
+STATE_CAP = 1e-12
+
+# aperture, input steps on two slicers against the clock at their pins
+APERTURE_STEP = 4e-3
+APERTURE_FULL = -150e-12
+APERTURE_DELAYS = ([-60e-12, -30e-12, 0.0, 20e-12, 40e-12, 60e-12, 100e-12],
+                   [-45e-12, -15e-12, 10e-12, 30e-12, 50e-12, 75e-12, 130e-12])
+APERTURE_EDGE = 30e-12
+STEP_END = 0.5e-9
+NOMINAL_DELAY = 80e-12
+
+# solver settings
+SLICER_OPTIONS = ".options klu"
+SLICER_STEP = 100e-12
+LANE_OPTIONS = ".options klu"
+LANE_STEP = 20e-12
 
 
 class BenchError(RuntimeError):
@@ -46,6 +73,21 @@ def figure(name, value):
     else:
         print(f"{name} = {value:.6g}")
     sys.stdout.flush()
+
+
+def extra_offsets():
+    """Recorded-run option RX_EXTRA_OFFSET_MV=e0,e1,o0,o1 (mV), added to the model's slicers."""
+    text = os.environ.get("RX_EXTRA_OFFSET_MV", "").strip()
+    if not text:
+        return {s: 0.0 for s in SLICERS}
+    fields = text.split(",")
+    try:
+        values = [float(f) * 1e-3 for f in fields]
+    except ValueError as error:
+        raise BenchError(f"RX_EXTRA_OFFSET_MV={text} is not four numbers") from error
+    if len(values) != 4 or not all(np.isfinite(values)):
+        raise BenchError(f"RX_EXTRA_OFFSET_MV={text} is not four numbers")
+    return dict(zip(SLICERS, values))
 
 
 class Setup:
@@ -67,6 +109,7 @@ class Setup:
             if not path.is_file():
                 raise BenchError(f"missing file {path}")
         self.work.mkdir(parents=True, exist_ok=True)
+        (self.work / "cpu.txt").unlink(missing_ok=True)
 
     def deck(self, title, body):
         lines = [title] + [f".include {p}" for p in self.includes] + [body, ".end", ""]
@@ -82,15 +125,23 @@ class Setup:
         with open(self.work / f"{name}.out", "w") as stream:
             result = subprocess.run(["ngspice", "-b", path.name, "-o", log.name], cwd=self.work,
                                     stdout=stream, stderr=subprocess.STDOUT)
-        with open(self.work / "cpu.txt", "a") as stream:
-            stream.write(f"{name} {cpu_seconds() - before:.1f}\n")
+        self.note_cpu(name, cpu_seconds() - before)
         if result.returncode != 0:
             raise BenchError(f"ngspice failed on {name}, see {log}")
         text = log.read_text(errors="replace") if log.exists() else ""
         for bad in ("Timestep too small", "aborted", "singular matrix", "no convergence"):
             if bad.lower() in text.lower():
                 raise BenchError(f"ngspice reports '{bad}' in {log}")
+
+        # a control line that fails (an alter of a missing vector, say) only prints an error
+        for line in text.splitlines():
+            if re.match(r"\s*error\b", line, re.IGNORECASE):
+                raise BenchError(f"ngspice reports '{line.strip()[:80]}' in {log}")
         return [read_columns(self.work / o) for o in outputs]
+
+    def note_cpu(self, name, seconds):
+        with open(self.work / "cpu.txt", "a") as stream:
+            stream.write(f"{name} {seconds:.1f}\n")
 
 
 def read_columns(path):
@@ -126,14 +177,14 @@ def code_bits(code):
     return [(value >> b) & 1 for b in range(6, -1, -1)]
 
 
-def static_lines(codes, rst_high=True, cal_short=0):
+def static_lines(codes, rst_high=True):
     lines = ["vsup vdd 0 {vdd}", "vlogic vhi 0 {vdd}"]
-    for suffix in ("e0", "e1", "o0", "o1"):
+    for suffix in SLICERS:
         for bit, level in zip(range(6, -1, -1), code_bits(codes[suffix])):
             node = "vhi" if level else "0"
             lines.append(f"rcode_{suffix}_{bit} {node} dac_{suffix}_{bit} 1k")
     lines += ["rrange 0 dac_range 1k", "rforce 0 sel_force 1k", "rvalue 0 sel_value 1k",
-              f"rcal {'vhi' if cal_short else '0'} cal_short 1k"]
+              "vcal calsrc 0 0", "rcal calsrc cal_short 1k"]
     if rst_high:
         lines.append("rrst vhi rst_n 1k")
     for n in range(8):
@@ -143,7 +194,7 @@ def static_lines(codes, rst_high=True, cal_short=0):
 
 
 def slice_instance():
-    codes = " ".join(f"dac_{s}_{b}" for s in ("e0", "e1", "o0", "o1") for b in range(6, -1, -1))
+    codes = " ".join(f"dac_{s}_{b}" for s in SLICERS for b in range(6, -1, -1))
     return ("xslice padp padn ck0 ck180 rst_n " + codes +
             " dac_range sel_force sel_value cal_short d7 d6 d5 d4 d3 d2 d1 d0 clk200 vdd 0 rx_slice")
 
@@ -153,12 +204,24 @@ def far_end_lines(cm):
             "xfar txp txn data cmref far_end", "xchannel txp txn padp padn channel"]
 
 
-# front end response and dc levels
+def clock_source(name, node, first):
+    return (f"{name} {node} 0 pulse(0 {{vdd}} {first - CLOCK_EDGE / 2:.6g} {CLOCK_EDGE:.6g} "
+            f"{CLOCK_EDGE:.6g} {UI - CLOCK_EDGE:.6g} {PERIOD:.6g})")
+
+
+# front end response, dc levels and the shorted termination
 
 def front_end(setup):
+    """Levels at the slicer input for a long 1 and a long 0, and the small-signal response.
+
+    Every op of the whole slice takes several seconds of gmin stepping, so the 1 Hz point that
+    stands for DC rides at the head of the ac grid (the grid is shifted by 1 Hz, which no
+    pulse response can see), and the shorted termination takes an ac point, not two ops.
+    """
     step = 1.0 / (SPAN_UI * UI)
-    points = SPAN_UI * SAMPLES_PER_UI // 2
-    zero = {s: 0 for s in ("e0", "e1", "o0", "o1")}
+    points = SPAN_UI * AC_SAMPLES_PER_UI // 2
+    zero = {s: 0 for s in SLICERS}
+    probe = "v(xslice.ctp) v(xslice.ctn) v(xslice.cm)"
     body = "\n".join(far_end_lines(setup.cm) + static_lines(zero) + [
         "vdata dsrc 0 dc 1 ac 1",
         "vck0 cks 0 0", "rck0 cks ck0 50",
@@ -167,255 +230,229 @@ def front_end(setup):
         ".control",
         "set num_threads=1",
         "set wr_singlescale", "set wr_vecnames",
-        "op",
-        "wrdata op_high.txt v(xslice.ctp) v(xslice.ctn) v(xslice.cm) v(padp) v(padn)",
+        "op", f"wrdata op_high.txt {probe}",
         "alter vdata dc=-1",
-        "op",
-        "wrdata op_low.txt v(xslice.ctp) v(xslice.ctn) v(xslice.cm) v(padp) v(padn)",
+        "op", f"wrdata op_low.txt {probe}",
         "alter vdata dc=0",
-        "ac lin 1 1 1",
-        "let dre = real(v(xslice.ctp) - v(xslice.ctn))",
-        "wrdata dc.txt dre",
-        f"ac lin {points} {step:.9g} {step * points:.9g}",
+        f"ac lin {points + 1} 1 {step * points + 1:.9g}",
         "let hre = real(v(xslice.ctp) - v(xslice.ctn))",
         "let him = imag(v(xslice.ctp) - v(xslice.ctn))",
-        "let pre = real(v(padp) - v(padn))",
-        "let pim = imag(v(padp) - v(padn))",
-        "wrdata ac.txt hre him pre pim",
+        "wrdata ac.txt hre him",
+        f"alter vcal dc={setup.vdd:g}",
+        "ac lin 1 1 1",
+        "let sre = real(v(xslice.ctp) - v(xslice.ctn))",
+        "wrdata short.txt sre",
         ".endc"])
-    high, low, dc, ac = setup.run("front_end", setup.deck("front end response", body),
-                                  ["op_high.txt", "op_low.txt", "dc.txt", "ac.txt"])
-    ctp_h, ctn_h = columns(high, "v(xslice.ctp)", "v(xslice.ctn)")
-    ctp_l, ctn_l = columns(low, "v(xslice.ctp)", "v(xslice.ctn)")
+    high, low, ac, short = setup.run("front_end", setup.deck("front end response", body),
+                                     ["op_high.txt", "op_low.txt", "ac.txt", "short.txt"])
+
+    def level(data):
+        ctp, ctn, cm = columns(data, "v(xslice.ctp)", "v(xslice.ctn)", "v(xslice.cm)")
+        return float(ctp[0] - ctn[0]), float(0.5 * (ctp[0] + ctn[0]))
+
+    (high_level, high_cm), (low_level, low_cm) = level(high), level(low)
     freq, hre, him = columns(ac, "frequency", "hre", "him")
-    if freq.size != points or not np.allclose(freq, step * np.arange(1, points + 1), rtol=1e-6):
+    if freq.size != points + 1 or not np.allclose(freq, 1 + step * np.arange(points + 1), rtol=1e-6):
         raise BenchError("ac grid differs from the one asked for")
-    high_level = float(ctp_h[0] - ctn_h[0])
-    low_level = float(ctp_l[0] - ctn_l[0])
-    (dc_gain,) = columns(dc, "dre")
-    return dict(freq=freq, response=hre + 1j * him, dc=float(dc_gain[0]), high=high_level, low=low_level,
-                offset=0.5 * (high_level + low_level),
-                output_cm=float(0.25 * (ctp_h[0] + ctn_h[0] + ctp_l[0] + ctn_l[0])))
+    if high_level <= low_level or hre[0] <= 0:
+        raise BenchError("the front end inverts or passes no signal")
+    (shorted,) = columns(short, "sre")
+    return dict(freq=freq[1:] - 1.0, response=hre[1:] + 1j * him[1:], dc=float(hre[0]), high=high_level,
+                low=low_level, offset=0.5 * (high_level + low_level), output_cm=0.5 * (high_cm + low_cm),
+                short_ratio=abs(float(shorted[0])) / float(hre[0]))
 
 
-# dac table by a slow ramp while clocking
+# slicer runs: dac tables by trip search, aperture, clock buffer delay
 
-def trip_groups(setup, name, slots, windows, clocks, cm):
-    """Four slicers with their dacs on one bias and one clock buffer per group, as in the slice.
+def search_schedule(name, node, first):
+    """Halving update rate after each decision but the last, a raised cosine in time.
 
-    slots: list of (code, coarse); windows: list of (low, high) ramp of v(inp) - v(inn).
-    Returns the trip point of every slot.
+    Written as an expression of time rather than a pwl, so that it places no breakpoints:
+    every pwl corner restarts the time step, and the run then spends most of its points there.
     """
-    while len(slots) % 4:
-        slots.append(slots[-1])
-        windows.append(windows[-1])
-    start = 2 * PERIOD
-    stop = start + clocks * PERIOD
+    width = UPDATE_STOP - UPDATE_START
+    start = first + UPDATE_START
+    end = first + (DECISIONS - 2) * PERIOD + UPDATE_STOP
+    cycle = f"floor((time - {start:.6g}) / {PERIOD:.6g})"
+    phase = f"(time - {start:.6g} - {PERIOD:.6g} * {cycle})"
+    window = f"({phase} < {width:.6g} ? 0.5 - 0.5 * cos({2 * math.pi / width:.9g} * {phase}) : 0)"
+    return (f"{name} {node} 0 v = (time > {start:.6g} && time < {end:.6g}) ? "
+            f"pow(2, -{cycle}) * {window} : 0")
+
+
+def aperture_cycles(delays):
+    """Step delay of each cycle: none in the first two (warm-up and base), then full, then delays."""
+    cycles = [None, None, APERTURE_FULL] + list(delays)
+    if len(cycles) != DECISIONS:
+        raise BenchError("aperture cycles do not fill the search")
+    return cycles
+
+
+def step_source(name, node, first, cycles, nominal):
+    """Input steps of a real edge, rising at each cycle's delay and falling after the decision."""
+    scale = APERTURE_EDGE / 2.2
+    terms = []
+    for n, delay in enumerate(cycles):
+        if delay is not None:
+            edge = first + n * PERIOD + nominal
+            terms.append(f"tanh((time - {edge + delay:.6g}) / {scale:.6g})"
+                         f" - tanh((time - {edge + STEP_END:.6g}) / {2 * scale:.6g})")
+    return f"{name} {node} 0 v = {APERTURE_STEP / 2:.6g} * ({' + '.join(terms)})"
+
+
+def slicer_deck(setup, name, cm, groups, clocks, odd_clock):
+    """Slicers with their dacs, each group on its own bias and clock buffer as in the slice.
+
+    A table slot searches its trip with one decision a clock, its input driven from a state
+    capacitor that a current steps up or down after each decision. An aperture slot holds code 0
+    and takes an input step at a different delay each cycle. A load slot sees a fixed input.
+    Without odd_clock, ck180 stays low, so that no odd edge cuts the time step of the run.
+    """
+    first = 0.5e-9
+    stop = first + (clocks - 1) * PERIOD + (2 if odd_clock else 1) * UI + 0.15e-9
+    half = setup.vdd / 2
     lines = ["vsup vdd 0 {vdd}", "vlogic vhi 0 {vdd}", f"vcmref cmsrc 0 {cm:.6g}",
-             f"vck0 cks 0 pulse(0 {{vdd}} {PERIOD / 4:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
-             f"{UI - CLOCK_EDGE:.6g} {PERIOD:.6g})",
-             f"vck180 ckh 0 pulse(0 {{vdd}} {PERIOD / 4 + UI:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
-             f"{UI - CLOCK_EDGE:.6g} {PERIOD:.6g})"]
-    saves = []
-    for group in range(len(slots) // 4):
-        g = f"g{group}"
+             clock_source("vck0", "ck0src", first),
+             clock_source("vck180", "ck180src", first + UI) if odd_clock else "vck180 ck180src 0 0",
+             search_schedule("bsched0", "sched0", first)]
+    if odd_clock:
+        lines.append(search_schedule("bsched180", "sched180", first + UI))
+    saves = ["v(ck0src)", "v(ck180src)"]
+    index = 0
+    for number, group in enumerate(groups):
+        g = f"g{number}"
         lines += [f"xbias_{g} ibi_{g} ibc_{g} ibd_{g} vdd 0 rx_bias",
                   f"rli_{g} ibi_{g} 0 8k", f"rlc_{g} ibc_{g} 0 8k",
-                  f"rck0_{g} cks ck0_{g} 50", f"rck180_{g} ckh ck180_{g} 50",
+                  f"rck0_{g} ck0src ck0_{g} 50", f"rck180_{g} ck180src ck180_{g} 50",
                   f"xclk_{g} ck0_{g} ck180_{g} cks0_{g} cks180_{g} ckd0_{g} ckd180_{g} vdd 0 rx_clkbuf",
                   f"cd0_{g} ckd0_{g} 0 30f", f"cd180_{g} ckd180_{g} 0 30f",
                   f"rcm_{g} cmsrc cm_{g} 1k"]
-        for slot in range(4):
-            index = 4 * group + slot
-            code, coarse = slots[index]
-            low, high = windows[index]
+        saves += [f"v(cks0_{g})", f"v(cks180_{g})"]
+        for slot in group:
             s = f"s{index}"
-            clock = f"cks0_{g}" if slot < 2 else f"cks180_{g}"
-            ramp_p = f"pwl(0 {cm + low / 2:.6g} {start:.6g} {cm + low / 2:.6g} {stop:.6g} {cm + high / 2:.6g})"
-            ramp_n = f"pwl(0 {cm - low / 2:.6g} {start:.6g} {cm - low / 2:.6g} {stop:.6g} {cm - high / 2:.6g})"
+            index += 1
+            odd = slot["phase"] == "odd"
+            clock = f"cks180_{g}" if odd else f"cks0_{g}"
+            slot.update(name=s, clock=clock, first=first + (UI if odd else 0.0))
             bits = " ".join(f"c{b}_{s}" for b in range(6, -1, -1))
-            lines += [f"vinp_{s} rp_{s} 0 {ramp_p}", f"vinn_{s} rn_{s} 0 {ramp_n}",
-                      f"rinp_{s} rp_{s} inp_{s} 300", f"rinn_{s} rn_{s} inn_{s} 300",
+            if slot["kind"] == "table":
+                h0 = FIRST_STEP[slot["coarse"]]
+                gain = -STATE_CAP * h0 / (0.5 * (UPDATE_STOP - UPDATE_START))
+                sched = "sched180" if odd else "sched0"
+                drive = f"v(st_{s})"
+                source = 300
+                lines += [f"cst_{s} st_{s} 0 {STATE_CAP:g}", f"rst_{s} st_{s} 0 1e12",
+                          f"bst_{s} 0 st_{s} i = {gain:.6g} * v({sched}) * tanh(20 * (v(q_{s}) - {half:g}))"]
+                saves += [f"v(op_{s})", f"v(on_{s})", f"v(inp_{s})", f"v(inn_{s})"]
+            elif slot["kind"] == "aperture":
+                slot["cycles"] = aperture_cycles(slot["delays"])
+                lines.append(step_source(f"bstep_{s}", f"step_{s}", slot["first"], slot["cycles"],
+                                         NOMINAL_DELAY))
+                drive = f"v(step_{s})"
+                source = 50
+                saves += [f"v(xsa_{s}.latp)", f"v(xsa_{s}.latn)"]
+            else:
+                drive = "0.005"
+                source = 300
+            lines += [f"bip_{s} rp_{s} 0 v = {cm:.6g} + 0.5 * {drive}",
+                      f"bin_{s} rn_{s} 0 v = {cm:.6g} - 0.5 * {drive}",
+                      f"rinp_{s} rp_{s} inp_{s} {source}", f"rinn_{s} rn_{s} inn_{s} {source}",
                       f"xsa_{s} inp_{s} inn_{s} {clock} op_{s} on_{s} ip_{s} in_{s} vdd 0 rx_sa",
                       f"xdac_{s} ip_{s} in_{s} {clock} cm_{g} ibd_{g} range_{s} {bits} vdd 0 rx_dac",
                       f"xsr_{s} op_{s} on_{s} q_{s} vdd 0 rx_sr",
-                      f"rrange_{s} {'vhi' if coarse else '0'} range_{s} 1k"]
-            for bit, level in zip(range(6, -1, -1), code_bits(code)):
+                      f"rrange_{s} {'vhi' if slot['coarse'] else '0'} range_{s} 1k"]
+            for bit, level in zip(range(6, -1, -1), code_bits(slot["code"])):
                 lines.append(f"rc{bit}_{s} {'vhi' if level else '0'} c{bit}_{s} 1k")
-            saves += [f"v(op_{s})", f"v(on_{s})", f"v(inp_{s})", f"v(inn_{s})", f"v({clock})"]
-    wanted = list(dict.fromkeys(saves))
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"save {' '.join(wanted)}",
-              f"tran 100p {stop + 2 * PERIOD:.6g}",
-              f"wrdata {name}.txt {' '.join(wanted)}", ".endc"]
-    (data,) = setup.run(name, setup.deck(f"dac trip points {name}", "\n".join(lines)),
-                        [f"{name}.txt"])
-    trips = []
-    for index in range(len(slots)):
-        s = f"s{index}"
-        group, slot = divmod(index, 4)
-        clock = f"cks0_g{group}" if slot < 2 else f"cks180_g{group}"
-        time, outp, outn, inp, inn, clk = columns(data, "time", f"v(op_{s})", f"v(on_{s})",
-                                                  f"v(inp_{s})", f"v(inn_{s})", f"v({clock})")
+    lines += [SLICER_OPTIONS, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"save {' '.join(saves)}",
+              f"tran 10p {stop:.6g} 0 {SLICER_STEP:.6g}",
+              f"wrdata {name}.txt {' '.join(saves)}", ".endc"]
+    (data,) = setup.run(name, setup.deck(f"slicer runs {name}", "\n".join(lines)), [f"{name}.txt"])
+    return data
+
+
+def slicer_run(setup, cm):
+    """DAC tables of both ranges and the aperture, every slicer on the even phase, two a group."""
+    slots = [dict(code=c, coarse=r, kind="table", phase="even") for r in (False, True) for c in TABLE_CODES]
+    slots += [dict(code=0, coarse=False, kind="aperture", phase="even", delays=d) for d in APERTURE_DELAYS]
+    groups = [slots[n:n + 2] for n in range(0, len(slots), 2)]
+    data = slicer_deck(setup, "slicers", cm, groups, DECISIONS, odd_clock=False)
+    (time,) = columns(data, "time")
+    half = setup.vdd / 2
+
+    # trip points
+    trips = {}
+    for slot in slots:
+        if slot["kind"] != "table":
+            continue
+        s = slot["name"]
+        clk, outp, outn, inp, inn = columns(data, f"v({slot['clock']})", f"v(op_{s})", f"v(on_{s})",
+                                            f"v(inp_{s})", f"v(inn_{s})")
         edges, inputs, bits = trip.sampled_decisions(time, clk, outp, outn, inp - inn)
-        keep = (edges > start) & (edges < stop)
+        if edges.size != DECISIONS:
+            raise BenchError(f"slot {s} made {edges.size} decisions, {DECISIONS} expected")
+        resolution = 4 * FIRST_STEP[slot["coarse"]] * 2.0 ** -(DECISIONS - 2)
         try:
-            trips.append(trip.trip_point(inputs[keep], bits[keep])[0])
-        except trip.TripError:
-            trips.append(None)
-    return trips
+            trips[(slot["code"], slot["coarse"])] = trip.search_trip(inputs, bits, resolution)[0]
+        except trip.TripError as error:
+            raise BenchError(f"code {slot['code']} {'coarse' if slot['coarse'] else 'fine'}: {error}")
+    fine = np.array([trips[(c, False)] for c in TABLE_CODES])
+    coarse = np.array([trips[(c, True)] for c in TABLE_CODES])
+    for name, table in (("fine", fine), ("coarse", coarse)):
+        if np.any(np.diff(table) <= 0):
+            raise BenchError(f"the {name} dac table is not monotonic")
+
+    # aperture against the clock crossing at the slicer
+    delays, weights = [], []
+    for slot in slots:
+        if slot["kind"] != "aperture":
+            continue
+        s = slot["name"]
+        clk, latp, latn = columns(data, f"v({slot['clock']})", f"v(xsa_{s}.latp)", f"v(xsa_{s}.latn)")
+        crossings = measure.crossings(time, clk, half, True)
+        if crossings.size != DECISIONS:
+            raise BenchError(f"aperture slot {s} saw {crossings.size} clock edges")
+        share = trip.step_weights(time, latn - latp, crossings, base=1, full=2)
+        for n, delay in enumerate(slot["cycles"]):
+            if n >= 3:
+                placed = slot["first"] + n * PERIOD + NOMINAL_DELAY + delay
+                delays.append(placed - crossings[n])
+                weights.append(share[n])
+    start, stop = trip.aperture(delays, weights)
+    return dict(codes=np.array(TABLE_CODES), fine=fine, coarse=coarse, aperture=(start, stop),
+                aperture_points=(np.array(delays), np.array(weights)))
 
 
-def dac_table(setup, cm):
-    rough_slots = [(-64, False), (0, False), (63, False), (63, True)]
-    rough_windows = [(-0.30, 0.30), (-0.30, 0.30), (-0.30, 0.30), (-0.10, 0.90)]
-    rough = trip_groups(setup, "dac_rough", rough_slots, rough_windows, 64, cm)
-    if None in rough:
-        raise BenchError("a dac end code trips outside the rough ramp")
-    fine_neg = (rough[1] - rough[0]) / 64
-    fine_pos = (rough[2] - rough[1]) / 63
-    coarse_slope = (rough[3] - rough[1]) / 63
-    slots, windows = [], []
-    for coarse in (False, True):
-        for code in TABLE_CODES:
-            slope = coarse_slope if coarse else (fine_pos if code >= 0 else fine_neg)
-            centre = rough[1] + slope * code
-            half = (0.015 + 0.10 * abs(slope * code)) if coarse else (0.007 + 0.05 * abs(slope * code))
-            slots.append((code, coarse))
-            windows.append((centre - half, centre + half))
-    trips = trip_groups(setup, "dac_table", list(slots), list(windows), 24, cm)
-
-    # codes that fall outside their narrow ramp get one more run on a ramp four times wider
-    missed = [n for n in range(len(slots)) if trips[n] is None]
-    if missed:
-        wide = [((a + b) / 2 - 2 * (b - a), (a + b) / 2 + 2 * (b - a)) for a, b in (windows[n] for n in missed)]
-        again = trip_groups(setup, "dac_retry", [slots[n] for n in missed], wide, 64, cm)
-        for n, value in zip(missed, again):
-            if value is None:
-                raise BenchError(f"dac code {slots[n][0]} trips outside its ramp")
-            trips[n] = value
-    count = len(TABLE_CODES)
-    return np.array(TABLE_CODES), np.array(trips[:count]), np.array(trips[count:2 * count])
-
-
-def code_for(codes, trips, target):
-    every = np.arange(-64, 64)
-    table = np.interp(every, codes, trips)
-    if np.any(np.diff(trips) <= 0):
-        raise BenchError("dac table is not monotonic")
-    if target < table[0] or target > table[-1]:
-        raise BenchError(f"threshold {target * 1e3:.1f} mV beyond the dac span")
-    return int(every[np.argmin(abs(table - target))])
-
-
-# clock buffer delay
-
-def clock_delay(setup):
-    zero = {s: 0 for s in ("e0", "e1", "o0", "o1")}
-    stop = 6 * PERIOD
-    body = "\n".join(far_end_lines(setup.cm) + static_lines(zero) + [
-        "vdata dsrc 0 dc 1",
-        clock_source("vck0", "cksrc0", 0.5 * PERIOD), "rck0 cksrc0 ck0 50",
-        clock_source("vck180", "cksrc180", 0.5 * PERIOD + UI), "rck180 cksrc180 ck180 50",
-        slice_instance(),
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        "save v(cksrc0) v(cksrc180) v(xslice.cks0) v(xslice.cks180)",
-        f"tran 20p {stop:.6g} 0 20p",
-        "wrdata clock.txt v(cksrc0) v(cksrc180) v(xslice.cks0) v(xslice.cks180)",
-        ".endc"])
-    (data,) = setup.run("clock", setup.deck("clock buffer delay", body), ["clock.txt"])
-    time, ck0, ck180, cks0, cks180 = columns(data, "time", "v(cksrc0)", "v(cksrc180)",
-                                             "v(xslice.cks0)", "v(xslice.cks180)")
-    delays = []
-    for pin, out in ((ck0, cks0), (ck180, cks180)):
-        a = measure.crossings(time, pin, setup.vdd / 2, True)
-        b = measure.crossings(time, out, setup.vdd / 2, True)
-        a = a[a > 3 * PERIOD]
-        b = b[b > a[0]]
-        count = min(a.size, b.size)
+def clock_run(setup, cm):
+    """Clock buffer delay of both phases, from the source to the slicer pins, four slicers as load."""
+    groups = [[dict(code=0, coarse=False, kind="load", phase=p) for p in ("even", "even", "odd", "odd")]]
+    data = slicer_deck(setup, "clock", cm, groups, 3, odd_clock=True)
+    half = setup.vdd / 2
+    delay = []
+    for source, pin in (("v(ck0src)", "v(cks0_g0)"), ("v(ck180src)", "v(cks180_g0)")):
+        time, a, b = columns(data, "time", source, pin)
+        rising_source = measure.crossings(time, a, half, True)
+        rising_pin = measure.crossings(time, b, half, True)
+        count = min(rising_source.size, rising_pin.size)
         if count < 2:
             raise BenchError("clock buffer does not toggle")
-        delays.append(float(np.mean(b[:count] - a[:count])))
-    if not all(0 < d < UI for d in delays):
-        raise BenchError("clock buffer delay out of range")
-    return delays
-
-
-def clock_source(name, node, first):
-    return (f"{name} {node} 0 pulse(0 {{vdd}} {first - CLOCK_EDGE / 2:.6g} {CLOCK_EDGE:.6g} "
-            f"{CLOCK_EDGE:.6g} {UI - CLOCK_EDGE:.6g} {PERIOD:.6g})")
+        value = float(np.mean(rising_pin[:count] - rising_source[:count]))
+        if not 0 < value < UI:
+            raise BenchError("clock buffer delay out of range")
+        delay.append(value)
+    return delay
 
 
 # model and link budget
 
-def channel_loss():
+def channel_module():
     path = ROOT / "model/channel.py"
     spec = importlib.util.spec_from_file_location("channel", path)
     if spec is None or not path.is_file():
         raise BenchError("model/channel.py missing")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    return float(module.loss_db(800e6))
-
-
-def thresholds_of(codes, table_codes, table_trips):
-    result = {}
-    for phase, branch, suffix in PHASE_BRANCHES:
-        result.setdefault(phase, [0.0, 0.0])[branch] = float(np.interp(codes[suffix], table_codes, table_trips))
-    return {k: tuple(v) for k, v in result.items()}
-
-
-def run_model(setup):
-    figure("channel_loss_db", channel_loss())
-    front = front_end(setup)
-    table_codes, fine, coarse = dac_table(setup, front["output_cm"])
-    offset = float(np.interp(0, table_codes, fine))
-    delays = clock_delay(setup)
-
-    time, pulse = link_budget.pulse_response(front["freq"], front["response"], UI, DATA_EDGE,
-                                             SAMPLES_PER_UI, dc=front["dc"])
-    sample_time = link_budget.best_phase(time, pulse, UI)
-    values = link_budget.cursors(time, pulse, sample_time, UI)
-    h1 = values[1]
-    codes = {}
-    for phase, branch, suffix in PHASE_BRANCHES:
-        codes[suffix] = code_for(table_codes, fine, front["offset"] + (h1 if branch else -h1))
-    thresholds = thresholds_of(codes, table_codes, fine)
-
-    bits = measure.prbs7(preamble_bits(time, pulse) + COUNTED + LATENCY_BITS)
-    first = preamble_bits(time, pulse)
-    eye_model, _ = link_budget.model_eye(time, pulse, bits, first, COUNTED, sample_time, UI,
-                                         thresholds, 0, front["offset"])
-    worst = -np.inf
-    for side in (-0.25, 0.25):
-        for phase in ("even", "odd"):
-            worst = max(worst, link_budget.log10_ber(time, pulse, sample_time + side * UI, UI,
-                                                     thresholds[phase], NOISE, JITTER_UI, front["offset"]))
-    centre = max(link_budget.log10_ber(time, pulse, sample_time, UI, thresholds[p], NOISE, JITTER_UI,
-                                       front["offset"]) for p in ("even", "odd"))
-    residual = sum(abs(v) for k, v in values.items() if k not in (0, 1))
-
-    figure("noise_mv_rms", NOISE * 1e3)
-    figure("jitter_ui_rms", JITTER_UI)
-    figure("main_mv", values[0] * 1e3)
-    figure("h1_mv", h1 * 1e3)
-    figure("residual_isi_mv", residual * 1e3)
-    figure("front_offset_mv", front["offset"] * 1e3)
-    figure("long_run_mv", 0.5 * (front["high"] - front["low"]) * 1e3)
-    figure("ctle_cm_v", front["output_cm"])
-    figure("sample_ps", (sample_time % UI) * 1e12)
-    figure("eye_model_mv", eye_model * 1e3)
-    figure("log10_ber_centre", centre)
-    figure("log10_ber", worst)
-    figure("slicer_offset_mv", offset * 1e3)
-    figure("dac_fine_step_mv", (fine[-1] - fine[0]) / (table_codes[-1] - table_codes[0]) * 1e3)
-    figure("dac_coarse_step_mv", (coarse[-1] - coarse[0]) / (table_codes[-1] - table_codes[0]) * 1e3)
-    figure("clkbuf_ps", delays[0] * 1e12)
-    for suffix in ("e0", "e1", "o0", "o1"):
-        figure(f"code_{suffix}", codes[suffix])
-    return dict(time=time, pulse=pulse, sample_time=sample_time, codes=codes, thresholds=thresholds,
-                eye_model=eye_model, delay=delays[0], offset=front["offset"], first=first,
-                table=(table_codes, fine))
+    return module
 
 
 def preamble_bits(time, pulse):
@@ -424,6 +461,133 @@ def preamble_bits(time, pulse):
     tail = np.nonzero(abs(pulse) > 0.01 * peak)[0]
     length = int(math.ceil(time[tail[-1]] / UI)) + 2
     return max(32, length + length % 2)
+
+
+def run_harness(setup, values):
+    path = setup.work / "params.txt"
+    params.write(path, values)
+    trace = setup.work / "trace.txt"
+    eye = setup.work / "eye.txt"
+    for stale in (trace, eye):
+        stale.unlink(missing_ok=True)
+    if not HARNESS.is_file():
+        raise BenchError(f"training harness {HARNESS.relative_to(ROOT)} is missing (make -C tb train)")
+    before = cpu_seconds()
+    result = subprocess.run([str(HARNESS), f"+params={path}", f"+trace={trace}", f"+eye={eye}"],
+                            cwd=setup.work, capture_output=True, text=True)
+    setup.note_cpu("rx_train", cpu_seconds() - before)
+    (setup.work / "train.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"training harness exited with {result.returncode}, see train.log")
+    found = measure.read_figures(result.stdout)
+    if not trace.is_file() or not eye.is_file():
+        raise BenchError("training harness wrote no trace or no eye file")
+    plot = setup.work / f"train_trace_{setup.corner}.png"
+    if not PLOT_TRACE.is_file():
+        raise BenchError("model/plot_trace.py is missing")
+    drawn = subprocess.run([sys.executable, str(PLOT_TRACE), str(trace), str(plot)], cwd=ROOT,
+                           capture_output=True, text=True)
+    if drawn.returncode != 0 or not plot.is_file():
+        raise BenchError(f"plot_trace.py failed: {drawn.stderr.strip()[-200:]}")
+    return found, measure.read_eye_file(eye)
+
+
+def run_model(setup, offsets):
+    channel = channel_module()
+    figure("channel_loss_db", float(channel.loss_db(800e6)))
+    front = front_end(setup)
+    slicers = slicer_run(setup, front["output_cm"])
+    delay0, delay180 = clock_run(setup, front["output_cm"])
+    table_codes = slicers["codes"]
+    tables = {s: slicers["fine"] for s in SLICERS}
+    ranges = {s: slicers["coarse"] for s in SLICERS}
+    start, stop = slicers["aperture"]
+
+    # the eye centre is placed in the middle of the aperture
+    time, pulse = link_budget.pulse_response(front["freq"], front["response"], UI, DATA_EDGE,
+                                             SAMPLES_PER_UI, dc=front["dc"], top=True)
+    centre = link_budget.best_phase(time, pulse, UI)
+    sample_even = centre - 0.5 * (start + stop)
+    sample_odd = sample_even + delay180 - delay0
+    first = preamble_bits(time, pulse)
+    length = PULSE_UI * SAMPLES_PER_UI
+    if first > PULSE_UI:
+        raise BenchError(f"pulse response longer than the {PULSE_UI} UI written to the model")
+
+    # the idle request and the idle level each cross the channel's bulk delay
+    idle_delay = 2 * channel.bulk_delay() + time[int(np.argmax(pulse))]
+    values = dict(corner=setup.corner, ui=UI, samples_per_ui=SAMPLES_PER_UI, pulse=pulse[:length],
+                  sample_even=sample_even, sample_odd=sample_odd, aperture_start=start,
+                  aperture_stop=stop, front_offset=front["offset"], noise_rms=NOISE,
+                  short_ratio=front["short_ratio"], idle_delay=idle_delay, cm=front["output_cm"],
+                  table_codes=table_codes, seed=SEED, eye_bits=(first, COUNTED))
+    for s in SLICERS:
+        values[f"fine_{s}"] = tables[s]
+        values[f"range_{s}"] = ranges[s]
+        values[f"extra_offset_{s}"] = offsets[s]
+    found, rows = run_harness(setup, values)
+
+    codes = {s: int(measure.number(found, f"code_{s}")) for s in SLICERS}
+    trims = {s: int(measure.number(found, f"trim_{s}")) for s in SLICERS}
+    samples = {"even": sample_even, "odd": sample_odd}
+    h1 = {p: link_budget.cursors(time, pulse, samples[p], UI)[1] for p in samples}
+    error, _ = link_budget.h1_error(codes, trims, h1, table_codes, tables)
+    thresholds = {}
+    for phase, prefix in (("even", "e"), ("odd", "o")):
+        thresholds[phase] = tuple(link_budget.trip_at(table_codes, tables[prefix + b], codes[prefix + b])
+                                  + offsets[prefix + b] for b in "01")
+    model_eye, _ = measure.eye_rows(rows["sent"], rows["selected_branch"], rows["threshold_v"],
+                                    rows["y_min_v"], rows["y_max_v"], rows["phase"])
+    if not np.array_equal(rows["bit"], np.arange(first, first + COUNTED)):
+        raise BenchError("the eye file does not hold the lane's counted bits")
+
+    centre_ber = -np.inf
+    worst_ber = -np.inf
+    for phase in ("even", "odd"):
+        middle = samples[phase] + 0.5 * (start + stop)
+        centre_ber = max(centre_ber, link_budget.log10_ber(time, pulse, middle, UI, thresholds[phase],
+                                                           NOISE, JITTER_UI, front["offset"]))
+        for side in (-0.25, 0.25):
+            worst_ber = max(worst_ber, link_budget.log10_ber(time, pulse, middle + side * UI, UI,
+                                                             thresholds[phase], NOISE, JITTER_UI,
+                                                             front["offset"]))
+    cursor = link_budget.cursors(time, pulse, centre, UI)
+    residual = sum(abs(v) for k, v in cursor.items() if k not in (0, 1))
+
+    figure("main_mv", cursor[0] * 1e3)
+    figure("h1_mv", cursor[1] * 1e3)
+    figure("residual_isi_mv", residual * 1e3)
+    figure("front_offset_mv", front["offset"] * 1e3)
+    figure("long_run_mv", 0.5 * (front["high"] - front["low"]) * 1e3)
+    figure("ctle_cm_v", front["output_cm"])
+    figure("short_ratio", front["short_ratio"])
+    figure("idle_delay_ns", idle_delay * 1e9)
+    figure("clkbuf_ps", delay0 * 1e12)
+    figure("sample_even_ps", sample_even * 1e12)
+    figure("sample_odd_ps", sample_odd * 1e12)
+    figure("aperture_start_ps", start * 1e12)
+    figure("aperture_stop_ps", stop * 1e12)
+    figure("slicer_offset_mv", float(np.interp(0, table_codes, slicers["fine"])) * 1e3)
+    figure("dac_fine_step_mv", (slicers["fine"][-1] - slicers["fine"][0]) / 127 * 1e3)
+    figure("dac_coarse_step_mv", (slicers["coarse"][-1] - slicers["coarse"][0]) / 127 * 1e3)
+    reserved = {"eye_mv", "errors", "bits", "cpu_s", "agreement_pct", "train_us", "trained"}
+    for name, text in found.items():
+        try:
+            value = float(text)
+        except ValueError:
+            continue
+        if name not in reserved and np.isfinite(value):
+            figure(name, value)
+    for name in ("train_us", "trained"):
+        figure(name, measure.number(found, name))
+    figure("h1_error_mv", error * 1e3)
+    figure("noise_mv_rms", NOISE * 1e3)
+    figure("jitter_ui_rms", JITTER_UI)
+    figure("log10_ber_centre", centre_ber)
+    figure("log10_ber", worst_ber)
+    return dict(codes=codes, thresholds=thresholds, tables=tables, table_codes=table_codes,
+                eye_model=model_eye, first=first, sample_even=sample_even, delay=delay0,
+                aperture=(start, stop))
 
 
 # transistor lane
@@ -441,60 +605,80 @@ def data_source(bits, start):
     return f"vdata dsrc 0 pwl({text})"
 
 
-def run_lane(setup, model):
-    start = 2e-9
-    release = 1e-9
-    first = model["first"]
-    total = first + COUNTED + LATENCY_BITS
-    bits = measure.prbs7(total)
-    sample_time = model["sample_time"]
-    edge = start + sample_time - model["delay"]
+def lane_deck(setup, model, bits, start, release, options, step, name):
+    edge = start + model["sample_even"] - model["delay"]
     edge -= math.floor((edge - 0.3e-9) / PERIOD) * PERIOD
-    stop = start + total * UI
-
+    stop = start + bits.size * UI
     saves = ["v(xslice.ctp)", "v(xslice.ctn)", "v(xslice.cks0)", "v(xslice.cks180)",
              "v(xslice.ckd0)", "v(xslice.ckd180)", "v(xslice.mux_e)", "v(xslice.mux_o)",
+             "v(xslice.q_e0)", "v(xslice.q_e1)", "v(xslice.q_o0)", "v(xslice.q_o1)",
              "v(clk200)"] + [f"v(d{n})" for n in range(8)] + ["i(vsup)"]
     body = "\n".join(far_end_lines(setup.cm) + static_lines(model["codes"], rst_high=False) + [
         data_source(bits, start),
         clock_source("vck0", "cksrc0", edge), "rck0 cksrc0 ck0 50",
         clock_source("vck180", "cksrc180", edge + UI), "rck180 cksrc180 ck180 50",
         f"vrst rstsrc 0 pwl(0 0 {release:.6g} 0 {release + 50e-12:.6g} {{vdd}})", "rrst rstsrc rst_n 1k",
-        slice_instance(),
+        slice_instance(), options,
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         "save " + " ".join(saves),
-        f"tran 20p {stop:.6g} 0 20p",
-        "wrdata lane.txt " + " ".join(saves), ".endc"])
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        f"wrdata {name}.txt " + " ".join(saves), ".endc"])
+    return setup.deck("receive lane prbs7", body), saves
+
+
+def run_lane(setup, model, options=LANE_OPTIONS, step=LANE_STEP, name="lane"):
+    start = 2e-9
+    release = 1e-9
+    first = model["first"]
+    total = first + COUNTED + LATENCY_BITS
+    bits = measure.prbs7(total)
+    text, saves = lane_deck(setup, model, bits, start, release, options, step, name)
     before = cpu_seconds()
-    (data,) = setup.run("lane", setup.deck("receive lane prbs7", body), ["lane.txt"])
+    (data,) = setup.run(name, text, [f"{name}.txt"])
     lane_cpu = cpu_seconds() - before
 
-    time, ctp, ctn, cks0, cks180, ckd0, ckd180, mux_e, mux_o, clk200, supply = columns(
-        data, "time", "v(xslice.ctp)", "v(xslice.ctn)", "v(xslice.cks0)", "v(xslice.cks180)",
-        "v(xslice.ckd0)", "v(xslice.ckd180)", "v(xslice.mux_e)", "v(xslice.mux_o)", "v(clk200)", "i(vsup)")
+    time, ctp, ctn, cks0, cks180, ckd0, ckd180, mux_e, mux_o, q_e0, q_e1, q_o0, q_o1, clk200, supply = \
+        columns(data, *(["time"] + saves[:13] + ["i(vsup)"]))
     outputs = columns(data, *[f"v(d{n})" for n in range(8)])
     level = setup.vdd / 2
     signal = ctp - ctn
+    start_window, stop_window = model["aperture"]
 
-    # eye at each slicer's sampling instant
-    instants, index, phases = [], [], []
-    for phase, clock, parity in (("even", cks0, 0), ("odd", cks180, 1)):
+    # slicer instants, retiming edges and the select that each bit met
+    rows = dict(sent=[], branch=[], threshold=[], low=[], high=[], phase=[], instant=[])
+    select_errors = 0
+    for phase, clock, retime, mux, latch0, latch1, select, parity in (
+            ("even", cks0, ckd180, mux_e, q_e0, q_e1, mux_o, 0),
+            ("odd", cks180, ckd0, mux_o, q_o0, q_o1, mux_e, 1)):
         edges = measure.crossings(time, clock, level, True)
-        position = (edges - start - sample_time) / UI
+        position = (edges - start - model["sample_even"]) / UI
         nearest = np.round(position).astype(int)
         keep = (nearest >= first) & (nearest < first + COUNTED)
         if np.any(abs(position[keep] - nearest[keep]) > 0.2) or np.any(nearest[keep] % 2 != parity):
             raise BenchError(f"{phase} slicer clock is off its bits")
-        instants.append(edges[keep])
-        index.append(nearest[keep])
-        phases += [phase] * int(keep.sum())
-    instants = np.concatenate(instants)
-    index = np.concatenate(index)
-    if index.size != COUNTED:
-        raise BenchError(f"{index.size} sampling instants over {COUNTED} counted bits")
-    samples = measure.sample(time, signal, instants)
-    eye, eyes = measure.eye_height(samples, bits[index], bits[index - 1], np.array(phases),
-                                   model["thresholds"])
+        instants = edges[keep]
+        retimes = measure.crossings(time, retime, level, True)
+        following = np.searchsorted(retimes, instants)
+        if np.any(following >= retimes.size):
+            raise BenchError(f"{phase} bits have no retiming edge")
+        at = retimes[following]
+        if np.any(at - instants > PERIOD):
+            raise BenchError(f"{phase} retiming edge more than a clock after its slicer")
+        values = [measure.sample(time, wave, at) for wave in (mux, latch0, latch1, select)]
+        branches, agree = measure.select_check(*values, level)
+        select_errors += int(np.count_nonzero(~agree))
+        lows, highs = measure.window_extremes(time, signal, instants, start_window, stop_window)
+        rows["sent"] += bits[nearest[keep]].tolist()
+        rows["branch"] += branches.tolist()
+        rows["threshold"] += [model["thresholds"][phase][b] for b in branches]
+        rows["low"] += lows.tolist()
+        rows["high"] += highs.tolist()
+        rows["phase"] += [phase] * int(keep.sum())
+        rows["instant"] += instants.tolist()
+    if len(rows["sent"]) != COUNTED:
+        raise BenchError(f"{len(rows['sent'])} sampling instants over {COUNTED} counted bits")
+    eye, eyes = measure.eye_rows(rows["sent"], rows["branch"], rows["threshold"], rows["low"],
+                                 rows["high"], np.array(rows["phase"]))
 
     # bits read at each rising edge of clk200
     reads = measure.crossings(time, clk200, level, True)
@@ -503,8 +687,8 @@ def run_lane(setup, model):
         raise BenchError("clk200 does not run")
     words = [measure.sample(time, wave, reads) > level for wave in outputs]
     received = np.array(words, dtype=int).T.reshape(-1)
-    base = int(math.floor(7 - (reads[0] - start - sample_time) / UI))
-    lag, errors = measure.align(received, bits, first, COUNTED, range(base, base + LATENCY_BITS + 8))
+    base = int(math.floor(7 - (reads[0] - start - model["sample_even"]) / UI))
+    lag, bit_errors = measure.align(received, bits, first, COUNTED, range(base, base + LATENCY_BITS + 8))
 
     window = (start + first * UI, start + (first + COUNTED) * UI)
     energy = measure.energy_per_bit(time, -supply, window[0], window[1], setup.vdd, COUNTED)
@@ -512,43 +696,54 @@ def run_lane(setup, model):
                  measure.setup_margin(time, mux_o, ckd0, level, *window, PERIOD))
     hold = min(measure.hold_margin(time, mux_e, ckd180, level, *window, PERIOD),
                measure.hold_margin(time, mux_o, ckd0, level, *window, PERIOD))
+    return dict(errors=bit_errors + select_errors, bit_errors=bit_errors, select_errors=select_errors,
+                total=total, eye=eye, eyes=eyes, energy=energy, margin=margin, hold=hold, lag=lag,
+                cpu=lane_cpu, time=time, signal=signal, instants=np.array(rows["instant"]),
+                phases=np.array(rows["phase"]))
 
-    figure("errors", errors)
+
+def report_lane(setup, model, lane):
+    figure("errors", lane["errors"])
+    figure("bit_errors", lane["bit_errors"])
+    figure("select_errors", lane["select_errors"])
     figure("bits", COUNTED)
-    figure("sim_bits", total)
-    figure("eye_mv", eye * 1e3)
-    for (phase, branch), value in sorted(eyes.items()):
+    figure("sim_bits", lane["total"])
+    figure("eye_mv", lane["eye"] * 1e3)
+    for (phase, branch), value in sorted(lane["eyes"].items()):
         figure(f"eye_{phase}{branch}_mv", value * 1e3)
-    figure("agreement_pct", abs(model["eye_model"] - eye) / abs(eye) * 100)
-    figure("energy_pj", energy * 1e12)
-    figure("retime_margin_ps", margin * 1e12)
-    figure("retime_hold_ps", hold * 1e12)
-    figure("latency_bits", lag)
-    figure("lane_cpu_s", lane_cpu)
-    eye_plot(setup, time, signal, instants, model["thresholds"], np.array(phases))
+    figure("eye_model_mv", model["eye_model"] * 1e3)
+    figure("agreement_pct", measure.agreement_pct(model["eye_model"], lane["eye"]))
+    figure("energy_pj", lane["energy"] * 1e12)
+    figure("retime_margin_ps", lane["margin"] * 1e12)
+    figure("retime_hold_ps", lane["hold"] * 1e12)
+    figure("latency_bits", lane["lag"])
+    figure("lane_cpu_s", lane["cpu"])
+    figure("lane_cpu_s_per_bit", lane["cpu"] / lane["total"])
+    eye_plot(setup, model, lane)
 
 
-def eye_plot(setup, time, signal, instants, thresholds, phases):
+def eye_plot(setup, model, lane):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure_, axes = plt.subplots(figsize=(4.0, 3.0), dpi=72)
+    drawing, axes = plt.subplots(figsize=(4.0, 3.0), dpi=72)
     grid = np.linspace(-UI, UI, 81)
-    for t in instants:
-        axes.plot(grid * 1e12, np.interp(t + grid, time, signal) * 1e3, color="tab:blue",
+    for t in lane["instants"]:
+        axes.plot(grid * 1e12, np.interp(t + grid, lane["time"], lane["signal"]) * 1e3, color="tab:blue",
                   linewidth=0.4, alpha=0.3)
+    start, stop = model["aperture"]
+    axes.axvspan(start * 1e12, stop * 1e12, color="0.85", zorder=0)
     colours = {"even": "tab:red", "odd": "tab:green"}
-    for phase, (low, high) in thresholds.items():
+    for phase, (low, high) in model["thresholds"].items():
         for value in (low, high):
             axes.plot([-60, 60], [value * 1e3] * 2, color=colours[phase], linewidth=1.2)
-    axes.set_xlabel("time from sampling instant (ps)")
+    axes.set_xlabel("time from slicer clock crossing (ps)")
     axes.set_ylabel("v(ctp, ctn) (mV)")
-    axes.set_title(f"slicer input, {setup.corner}", fontsize=9)
-    figure_.tight_layout()
-    target = setup.work / f"lane_eye_{setup.corner}.png"
-    figure_.savefig(target)
-    plt.close(figure_)
+    axes.set_title(f"slicer input, schematic, {setup.corner}, {lane['total']} bits simulated", fontsize=8)
+    drawing.tight_layout()
+    drawing.savefig(setup.work / f"lane_eye_{setup.corner}.png")
+    plt.close(drawing)
 
 
 def cpu_seconds():
@@ -560,10 +755,15 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
         print("usage: rx_bench.py model|lane")
         return 2
+    offsets = extra_offsets()
+    if sys.argv[1] == "lane" and any(offsets.values()):
+        raise BenchError("RX_EXTRA_OFFSET_MV is a recorded-run option of the model bench alone")
     setup = Setup()
-    model = run_model(setup)
-    if sys.argv[1] == "lane":
-        run_lane(setup, model)
+    model = run_model(setup, offsets)
+    if sys.argv[1] == "model":
+        figure("eye_mv", model["eye_model"] * 1e3)
+    else:
+        report_lane(setup, model, run_lane(setup, model))
     figure("cpu_s", cpu_seconds())
     return 0
 
@@ -571,7 +771,8 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError, link_budget.BudgetError, trip.TripError) as failure:
+    except (BenchError, measure.MeasureError, link_budget.BudgetError, trip.TripError,
+            params.ParamsError) as failure:
         # the caller reads these words on stdout as a crash of the bench itself
         text = re.sub(r"(?i)error|fatal", "fault", str(failure))
         print(f"bench stopped: {text}")

@@ -1,146 +1,218 @@
 Lane bring-up
 =============
 
-The lane is the whole receive slice in transistors (cir/rx_slice.sp) behind the far-end driver (model/far_end.sp) and the channel without its bulk delay (model/channel.sp). benches/rx_bench.py runs it in two steps. As bench ``model`` it measures the blocks at the corner and runs the link budget. As bench ``lane`` it does the same and then runs the transistor lane with the DAC codes that the link budget chose.
+benches/rx_bench.py serves two command benches. As bench ``model`` it measures the blocks at the corner, writes the parameter file of the SystemVerilog model, trains rx_logic on the model with the training harness and reads the model's eye. As bench ``lane`` it does the same and then runs the whole slice in transistors (cir/rx_slice.sp) behind the far-end driver (model/far_end.sp) and the channel without its bulk delay (model/channel.sp), with exactly the four codes that rx_logic found on the model. No code from the numpy link budget reaches the lane. The link budget gives the estimated bit error rate only.
 
-Block runs and link budget
---------------------------
+Block runs
+----------
 
-==================  ========================================================================================
-Run                 What it measures
-==================  ========================================================================================
-front end           operating points with the far end at +1 and -1 and an AC sweep from the far end's data
-                    input to v(ctp, ctn), through channel, pads, termination, rx_instage and rx_ctle, with
-                    rx_slice as the load, 1.56 MHz steps to 12.8 GHz and one point at 1 Hz for DC
-DAC table           trip point of a slicer against its code, 17 codes in each range, by a slow ramp while
-                    clocking, with four slicers and their DACs on one rx_bias and one rx_clkbuf as in the
-                    slice, first a rough ramp over codes -64, 0 and 63, then a ramp of about 0.6 mV a
-                    decision around each code, trip points extracted by model/trip.py
-slicer offset       trip point at code 0 from the same table
-clock buffer delay  ck0 to cks0 at the 50% points, rx_slice as the load
-==================  ========================================================================================
+Each run is one ngspice process with one thread in the bench's own folder, and its CPU time is appended to cpu.txt there. Transients use KLU (``.options klu``). The front-end run, which holds only operating points and AC sweeps, stays on the default solver.
 
-The pulse response at the slicer input is the AC response times the spectrum of one bit with the lane's data edges. The link budget samples it at the phase of the widest inner eye with the first post-cursor cancelled, and reads the main cursor, h1 and the residual ISI from it. The statistical eye assumes 1.0 mV rms of Gaussian noise at the slicer input and 0.02 UI rms of random clock jitter, and the bit error rate is an estimate at the eye centre and 0.25 UI either side of it. Until the logic trains the slicers, each code is the one whose trip point is nearest to the front end's offset plus or minus h1, so the slicer's own offset is trimmed by the same code.
+==============  ============================================================================================
+Run             What it measures
+==============  ============================================================================================
+front_end       operating points with the far end's data input at +1 and -1, and an AC sweep from that input
+                to v(ctp, ctn) through channel, pads, termination, rx_instage and rx_ctle, with rx_slice as
+                the load. The grid runs from 1 Hz (the DC point) in steps of 1.5625 MHz (1,024 UI) to
+                6.4 GHz, where the response is 73 dB below DC at tt. A second AC point at 1 Hz with
+                cal_short high gives the short ratio.
+slicers         trip point of every table code in both ranges (34 slicers with their DACs and latches) and
+                the slicer's aperture (two more slicers), in one transient of ten clocks
+clock           ck0 to cks0 and ck180 to cks180 at vdd/2, from the source to the slicer pins, with two
+                slicers and their DACs on each phase as in the slice, three clocks
+==============  ============================================================================================
+
+The trip search takes one decision a clock. Each table slicer is driven through 300 Ω a side from a state capacitor, which a behavioural current source of the bench steps after each decision: down when the slicer's SR latch holds a 1, up when it holds a 0, by 100 mV after the first decision (250 mV in the coarse range) and by half as much after each one that follows. Ten decisions reach ±200 mV (±500 mV) around zero and leave a bracket of 0.39 mV (0.98 mV). The trip point is the middle between the highest input decided 0 and the lowest input decided 1, read at the slicer pins 50 ps ahead of each clock edge, and the run fails when the bracket is wider than four last steps or when the decisions never change. All table slicers sit on the even phase, two a group on their own rx_bias and rx_clkbuf, so that each clock buffer carries the load it has in the slice. ck180 is held low in this run, because every odd edge would cut the time step of all 36 slicers. The step schedule is written as a function of time rather than as a PWL source, because each PWL corner restarts the time step, and the PWL version spent 974 time points where this one spends 528.
+
+The schematic has no mismatch, so the four slicers of the slice share one measured table per range, and the parameter file gives it to each of them. Because the table holds the slicer's measured offset, the trim that the logic finds in the model is the one that the same table implies for the transistors.
+
+The aperture is measured on two further slicers at code 0, driven through 50 Ω so that a 4 mV differential step reaches their pins within a few picoseconds. The step has a 30 ps edge and rises at a different delay from the clock crossing in each clock (no step in the first two clocks, of which the second is the reference, 150 ps before the crossing in the third, then 14 delays from -60 to +130 ps over the two slicers). The imbalance of the latch nodes (latn - latp) is read at the instant after the crossing at which the full step has moved it by 40 mV, which keeps the latch linear, and each delay's imbalance less that of the clock without a step, divided by that of the full step, is the share of the decision that still saw the step. The aperture runs from the delay at which this share falls below 0.9 to the last delay at which it is above 0.1. The eye of the lane and of the model is read over this window.
+
+Parameter file
+--------------
+
+The bench writes params.txt in its folder through model/params.py.
+
+==================================  =====================================================================================
+Key                                 Source
+==================================  =====================================================================================
+pulse                               the AC response times the spectrum of one bit with the lane's 50 ps data edges, at
+                                    32 samples a UI, taken as zero above 6.4 GHz, the first 160 UI
+sample_even                         the link budget's best phase (widest peak-distortion eye with h1 cancelled) less the
+                                    middle of the aperture, so that the aperture is centred on the best phase
+sample_odd                          sample_even plus the difference of the two measured clock buffer delays
+aperture_start, aperture_stop       the measured aperture, from the clock crossing at the slicer pins
+front_offset, cm                    mean of the two operating points at the slicer input (differential and common mode)
+noise_rms                           1.0 mV, assumed
+short_ratio                         differential gain at 1 Hz with cal_short high over the gain with it low, from the
+                                    project's own termination and switch behind the channel
+idle_delay                          twice the channel's bulk delay (model/channel.py, bulk_delay()), for the idle request
+                                    to reach the far end and the idle level to come back, plus the time of the pulse
+                                    peak through the delay-free channel and the front end
+fine_*, range_*                     the measured trip tables, dac_range low and high
+extra_offset_*                      0, except in the recorded run below
+seed                                1
+eye_bits                            the lane's preamble and its 254 counted bits
+==================================  =====================================================================================
+
+The pulse is linear. Over a long run of ones the front end compresses, so the long-run level from the operating points (long_run_mv) is lower than the sum of the pulse (the 1 Hz gain), and the bench prints both.
+
+Training and the model's eye
+----------------------------
+
+The bench runs build/model/rx_train on the parameter file, fails when the harness is missing, exits non-zero or leaves out a figure, and draws the training trace with model/plot_trace.py into train_trace_CORNER.png in its folder. The harness is built by ``make -C tb train``, which must run before the sign-off.
+
+==================  ======================================================================================
+Figure              Definition
+==================  ======================================================================================
+train_us, trained   from the harness, with its other numeric figures (codes, trims, h1 and levels)
+eye_mv              the model's inner eye on the lane's counted bits, read from the harness's eye file by
+                    the same code as the lane's eye (in bench ``lane`` it is printed as eye_model_mv)
+h1_error_mv         largest distance, over the four slicers, of the trip of the trained code from the trip
+                    of the trimmed code plus or minus h1, both through the measured table, with h1 the
+                    pulse response one UI after that phase's sampling instant
+log10_ber           estimate from the numpy link budget at 0.25 UI either side of the aperture's middle,
+                    worse phase and side, with the trained thresholds, 1.0 mV rms Gaussian noise at the
+                    slicer input (noise_mv_rms) and 0.02 UI rms random clock jitter (jitter_ui_rms)
+channel_loss_db     model/channel.py at 800 MHz, package to package
+==================  ======================================================================================
 
 Transistor lane
 ---------------
 
-The far end sends PRBS7 (x^7 + x^6 + 1) as ±1 V at its data input, with linear edges of 50 ps from 20 to 80%, at a common mode of 0.6 V. The data input rests at its mid level until the first bit, so the slow dielectric tails of the channel carry no long-run history into the counted bits. ck0 and ck180 are 800 MHz square waves through 50 Ω with 50 ps edges, placed so that cks0 rises at the sampling phase of the link budget. rst_n is released 1 ns before the first bit. The codes, dac_range, sel_force, sel_value and cal_short are DC levels through 1 kΩ.
+The far end sends PRBS7 (x^7 + x^6 + 1, seed 0x7F) as ±1 V at its data input, with linear edges of 50 ps from 20 to 80%, at a common mode of 0.6 V. The data input rests at its mid level until the first bit, as the model's line does. ck0 and ck180 are 800 MHz square waves through 50 Ω with 50 ps edges, placed so that cks0 crosses vdd/2 at sample_even after each even bit's launch. rst_n is released 1 ns before the first bit. The four trained codes, dac_range, sel_force, sel_value and cal_short are DC levels through 1 kΩ. The transient runs with KLU and a largest step of 20 ps.
 
-================  ==========================================================================================
-Figure            Definition
-================  ==========================================================================================
-bits              PRBS7 bits compared, after a preamble at least as long as the pulse response (32 bits)
-errors            bits that differ from those sent, after the offset between the two streams is found
-eye_mv            inner eye at v(ctp, ctn) at each slicer's clock edge, per phase and previous bit sent,
-                  2 min(min(v | 1) - T, T - max(v | 0)) against that branch's trip point T, smallest of four
-agreement_pct     \|model eye - lane eye\| / lane eye, the model eye taken on the same bits by superposition
-energy_pj         charge from the slice's own vdd over the counted bits times vdd, per bit
-retime_margin_ps  smallest time from a mux output transition to its retiming clock edge
-retime_hold_ps    smallest time from a retiming clock edge to the next mux output transition
-sim_bits          bits simulated, preamble and pipeline latency included
-================  ==========================================================================================
+=======================  ============================================================================================
+Figure                   Definition
+=======================  ============================================================================================
+bits                     PRBS7 bits compared after the preamble (254)
+sim_bits                 bits simulated, preamble and pipeline latency included
+bit_errors               bits of d[7:0], read at each rising edge of clk200, that differ from those sent, after the
+                         one lag that fits is found
+select_errors            retiming edges at which a mux output differs from the SR latch of the branch that the
+                         other phase's mux names (each mux is read at the edge that retimes it, ckd180 for the
+                         even mux and ckd0 for the odd one)
+errors                   bit_errors plus select_errors
+eye_mv                   inner eye at v(ctp, ctn): for each counted bit the least (a 1) or greatest (a 0) input over
+                         the aperture around its slicer's clock crossing, against the trip of the slicer that its
+                         mux selected, 2 min(margin) for each phase and selected branch, smallest of four
+agreement_pct            \|eye_model_mv - eye_mv\| / eye_mv
+energy_pj                charge from the slice's own vdd over the counted bits times vdd, per bit
+retime_margin_ps         smallest time from a mux output transition to its retiming clock edge
+retime_hold_ps           smallest time from a retiming clock edge to the next mux output transition
+lane_cpu_s_per_bit       CPU of the lane transient over sim_bits
+=======================  ============================================================================================
 
-The words d[7:0] are read at each rising edge of clk200. The received stream is aligned with the PRBS7 sent over a window of lags narrower than one period, and the run fails when no lag or more than one lag fits.
+The eye plot lane_eye_CORNER.png in the bench's folder shows the slicer input around every counted instant, the aperture shaded and the four trained thresholds.
 
-Bring-up
---------
+Solver settings and numerical spread
+------------------------------------
 
-The lane was closed first with every block as a behavioural stand-in. Blocks were then swapped for their transistor files one at a time as they appeared in cir/, with a lane run at tt (1.2 V, 27 C) after each swap. All figures come from the schematic.
+Every figure in this section is from the schematic at tt (1.2 V, 27 °C). The lane runs were short lanes of 64 counted bits (124 simulated) with the codes that training found in the model bench run below (-8, 7, -7, 7), run from a scratch script that calls the bench's own lane function.
 
-Runs 1 to 7 used 254 counted bits (326 simulated) and runs 8 to 14 used 64 counted bits (124 simulated). The bench was corrected during bring-up (doc/failures/lane.rst). Runs 3 and 6 were repeated after the first two corrections and the table gives the repeated figures, so runs 1 and 2 and runs 3 to 5 come from earlier revisions of the bench than the rest.
+=====================================  ==============  ======  ==========  ==========================
+Lane transient                         CPU a bit (s)   Errors  eye_mv      Note
+=====================================  ==============  ======  ==========  ==========================
+default solver (Sparse), 20 ps         2.07            0       212.24      the earlier bench's setting
+KLU, 20 ps                             1.88            0       212.24      the bench
+KLU, 10 ps                             2.59            0       208.33
+KLU, 20 ps, reltol 1e-4                3.51            0       206.41
+=====================================  ==============  ======  ==========  ==========================
 
-===  =====================================  ======  ======  =========  ============  ==============
-Run  Blocks in transistors                  Bits    Errors  Eye (mV)   Model (mV)    Agreement (%)
-===  =====================================  ======  ======  =========  ============  ==============
-1    none                                   254     0       104.8      119.9         14.5
-2    rx_pad                                 254     0       104.8      120.0         14.5
-3    + rx_term                              254     0       104.7      124.6         18.9
-4    + rx_bias                              254     0       104.7      124.6         18.9
-5    + rx_ctle                              254     0       222.9      256.5         15.1
-6    + rx_clkbuf                            254     0       244.8      259.3         5.9
-7    + rx_instage                           254     0       222.4      244.5         9.9
-8    + rx_sr                                64      0       253.1      267.9         5.9
-9    + rx_mux                               64      0       253.1      267.9         5.8
-10   + rx_dff                               64      0       253.1      267.9         5.9
-11   + rx_div4                              64      0       253.3      268.1         5.8
-12   + rx_demux4                            64      0       253.2      268.1         5.9
-13   + rx_sa (stand-in rx_dac)              --      --      --         --            --
-14   + rx_sa and rx_dac                     64      0       256.6      269.3         5.0
-15   all, full length                       254     0       233.7      256.3         9.7
-===  =====================================  ======  ======  =========  ============  ==============
+KLU gives the same solution as the default solver, 9% faster. The eye moves by up to 5.8 mV (2.8%) across a halved time step and a tenfold tighter reltol, which is the numerical spread of eye_mv, and the errors stay at 0. On the KLU run at 20 ps the eye read at the clock crossing against the sent bit's thresholds, as the earlier bench read it, is 290.2 mV (from the run's waveforms by a scratch script). The slicers kick v(ctp, ctn) down within the aperture, so the eye over the aperture is 78 mV smaller.
 
-Runs 8 to 12 used the later revisions of rx_instage and rx_clkbuf, which explains the step in eye height from run 7. Run 13 stopped in the DAC table, because the stand-in DAC injects a current scaled for the stand-in slicer's 1 kΩ integrating nodes, and its end codes trip outside the rough ramp of the transistor slicer. The slicer and its DAC were therefore swapped together in run 14, which is the first lane with every block in transistors (4.87 pJ per bit, 124 bits simulated, 192 s of CPU for the transistor lane alone).
+The slicers run keeps the defaults (trtol of 7, largest step 100 ps). Against a run with a largest step of 10 ps its fine table is short by 3.6% in span (5.3 mV at the end codes) and its coarse table is within 6.1 mV. A trtol of 3 brings the fine table within 0.5 mV and the coarse one within 1.6 mV at about 60% more CPU. The aperture moves by less than 1 ps between these runs.
 
-Run 15 took the DAC table through model/trip.py. The eye at the slicer input is in doc/lane_eye_tt.png, which benches/rx_bench.py wrote as lane_eye_tt.png in its work folder during that run, with the branch thresholds drawn at the sampling instant (the even and odd codes are equal, so their lines coincide).
+CPU
+---
 
-Lane at tt with every block in transistors
-------------------------------------------
+Before, the bench of the earlier revision was run once as ``lane`` at tt from a clean copy of that revision, in the same session and with the same kit header. It gave the figures of the earlier lane (0 errors in 254 bits, eye 233.7 mV read at the clock crossing, 4.92 pJ, agreement 9.7% against the numpy model). After, the figures are from the two sign-off runs below. The load average of the machine was about 3 to 7 of 8 cores in all runs, and the same deck took between 153 s and 185 s of CPU in different runs, so CPU figures here carry about 20% of spread.
 
-All figures are from the schematic at tt (1.2 V, 27 C), sender common mode 0.6 V, run 15.
+========================  ===============================  ==================================
+Run                       Before (s)                       After (s)
+========================  ===============================  ==================================
+front end                 30.4                             24.7
+DAC table                 615.4 (rough ramp and table)     185.0 (trip search and aperture)
+clock buffer delay        27.1                             6.7
+block runs                672.9                            216.4
+training harness          none                             10.1
+bench ``model``           672.9 (part of the lane run)     227.6
+transistor lane           648.5 for 314 bits (2.07 a bit)  595.6 for 314 bits (1.90 a bit)
+bench ``lane``            1,321.6                          823.3
+========================  ===============================  ==================================
 
-=======================  ==============  =================================================
-Figure                   Value           Note
-=======================  ==============  =================================================
-bits compared            254             314 simulated, preamble of 32
-errors                   0
-eye_mv                   233.7           smallest of four, branch 0 of the even phase
-eye_model_mv             256.3           link budget on the same bits
-agreement_pct            9.7
-energy_pj                4.92            per bit, clock buffers included
-retime_margin_ps         318
-retime_hold_ps           904
-sample_ps                391             sampling phase within the UI
-main cursor, h1          159.5, 23.7 mV  link budget
-log10_ber                -13.6           estimate at 0.25 UI, 1.0 mV and 0.02 UI rms assumed
-codes e0, e1, o0, o1     -9, 9, -9, 9    from the link budget and the DAC table
-slicer offset            -0.39 mV        code 0 trip point
-fine and coarse step     2.33, 5.24 mV   mean over codes -64 to 63
-clock buffer delay       80 ps           ck0 to cks0
-=======================  ==============  =================================================
+The block runs miss the 3 CPU minutes planned for them. The three attempts are recorded in the pages Block runs of the lane benches, attempts 1 to 3. The time-outs in the configuration are 15 minutes for ``model`` and 45 for ``lane``, at least three times the wall time of the runs below (230 s and 829 s).
 
-The transistor lane took 592 s of CPU for 314 simulated bits, about 1.9 s a bit, and the block runs before it 525 s (of which the DAC table 371 s), so the bench ``lane`` takes 19 to 21 CPU minutes and the bench ``model`` 9 to 11 (the range spans run 15 and the sign-off runs). Both exceed the 7 and 3 minutes planned, and the lane costs about twice the one CPU second a bit that was expected. The DAC cells carry 146 devices each, and the table simulates 36 slicers with their DACs for 24 clocks each.
+Results at tt
+-------------
 
-The four slicers kick the CTLE outputs at every sampling edge. Their common mode falls by about 110 mV and the differential signal by about 28% within 40 ps of the clock crossing, and both recover within 100 ps. The eye is read at the clock crossing, ahead of the kick, as the model assumes.
+The bench ``model`` was run once by ``signoff sim signoff/rx.toml model --corner tt`` and the bench ``lane`` once by ``signoff sim signoff/rx.toml lane --corner tt``, both from the project root at tt (1.2 V, 27 °C) with the sender's common mode at 0.6 V. The block runs, and therefore the parameter file, are from the schematic. The training figures and eye_mv of the model bench are from the model, and log10_ber is an estimate of the numpy link budget with 1.0 mV rms noise and 0.02 UI rms jitter assumed. The lane's figures are from the schematic over 254 counted bits (314 simulated). Both runs gave the same block figures and codes.
 
-Sign-off run
+=======================  ====================  ===================================================
+Figure                   Value                 Note
+=======================  ====================  ===================================================
+main cursor, h1          179.7 mV, 31.2 mV     link budget on the measured pulse, at the aperture's
+                                               middle
+residual ISI             32.7 mV               sum of the other cursors
+long-run level           198.0 mV              operating points, against 233.9 mV from the pulse
+slicer input cm          0.875 V
+short ratio              0.125
+idle delay               224.9 ns
+clock buffer delay       78.8 ps               ck0 to cks0
+sample_even, sample_odd  2,883.1, 2,883.4 ps   from the bit's launch at the far end's data input
+aperture                 3.9 to 50.1 ps        from the clock crossing at the slicer pins
+slicer offset            -0.20 mV              code 0 of the fine table
+fine and coarse step     2.25, 5.30 mV         mean over codes -64 to 63
+train_us, trained        33.8 µs, 1            status 0
+trims e0, e1, o0, o1     -1, 0, 0, 0
+codes e0, e1, o0, o1     -8, 7, -7, 7
+h1 of the logic          7.25 and 7.31 codes   even and odd, fine codes
+model eye                298.0 mV              eye_mv of bench ``model``
+h1_error_mv              18.7
+log10_ber                -277.8                estimate, -3,022.6 at the centre
+bits, sim_bits           254, 314              lane
+errors                   0                     bit_errors 0, select_errors 0
+eye_mv                   212.2                 even phase, branch 1, lane
+eye_model_mv             298.0                 model, on the same bits
+agreement_pct            40.4                  the specification's limit is 20%
+energy_pj                4.92                  lane
+retime margin, hold      319 ps, 903 ps        lane
+lane_cpu_s_per_bit       1.90                  lane
+=======================  ====================  ===================================================
+
+h1_error_mv is large because RANGE_RATIO still holds its stand-in value of 16 (1.0). The logic's levels (39.97 and 25.50 coarse codes) lie 34.8 mV apart through the measured coarse table, so the logic sees h1 well, but it converts the difference into fine codes at a ratio of 1.0, while the coarse step near the levels is 1.88 times the fine step near the trims in these tables. Its h1 of 7.25 fine codes is about 16 mV, half of the pulse's 31.2 mV.
+
+The lane meets every row that it prints at tt except model_agreement. The model's eye over the aperture is 298.0 mV, close to the lane's eye at the clock crossing (290.2 mV on the short run above), but the lane's eye over the aperture is 212.2 mV. At each sampling edge the four slicers kick v(ctp, ctn) down inside the aperture, and the model carries no kickback. The row stays missed until the model carries the kick or the slicers' kickback on the CTLE shrinks. The eye at the slicer input is in the image below, which the lane run wrote as lane_eye_tt.png in its folder.
+
+.. image:: lane_eye_tt.png
+
+Recorded run at ss and 0 °C with slicer offsets
+-----------------------------------------------
+
+This run trains the model at ss, 1.14 V and 0 °C, where the coarse range is shortest, with added slicer offsets of +30 mV (e0 and o1) and -30 mV (e1 and o0), so that each phase holds one slicer of each sign. It is started from the project root by
+
+::
+
+    RX_EXTRA_OFFSET_MV=30,-30,-30,30 signoff sim signoff/rx.toml model --corner ss --at temp=0
+
+RX_EXTRA_OFFSET_MV (four values in mV, e0, e1, o0, o1) is an option of the bench ``model`` for recorded runs. It writes extra_offset_* into the parameter file and adds them to the thresholds of the link budget. It is never set in CI, and the bench ``lane`` refuses it, because the transistors carry no such offset.
+
+The run was made once. Its block runs are from the schematic (CPU: front end 24.9 s, slicers 182.0 s, clock 7.5 s) and its training figures from the model.
+
+=======================  ====================  ===================================================
+Figure                   Value                 Note
+=======================  ====================  ===================================================
+main cursor, h1          185.0 mV, 34.9 mV     link budget
+fine table               -107.5 to +104.4 mV   codes -64 and 63
+coarse table             -242.3 to +232.5 mV   codes -64 and 63
+aperture                 17.7 to 71.2 ps
+trims e0, e1, o0, o1     -16, 15, 15, -16      the offsets trimmed away within a code
+trained, status          0, 5 (ADAPT_RANGE)    after 6.67 µs
+=======================  ====================  ===================================================
+
+Training fails. The branch-1 slicer of the even phase carries -30 mV, so it must reach the level of main cursor plus h1 (about 220 mV) plus 30 mV in the coarse range, and the coarse range ends at 232.5 mV. Its code pinned at 63 in the first pass of level tracking, and the logic reported ADAPT_RANGE as it must. The coarse end falls short of level tracking at this crossing, as the review of the remaining work found (R4.2). With a trim of 30 mV it needs about 250 mV here.
+
+Earlier lane
 ------------
 
-The integration was proven by ``signoff sim signoff/rx.toml lane --corner tt`` from the project root, with every block taken from cir/ as a cell and the kit loaded by the sign-off header. It returned the figures of run 15 exactly. The figures are from the schematic.
-
-=====================  =====================================================
-Figure                 Value
-=====================  =====================================================
-bits compared          254 (314 simulated)
-errors                 0
-eye_mv                 233.7
-energy_pj              4.92
-agreement_pct          9.7
-CPU                    1,283 s for the bench, 640 s of it the transistor lane
-=====================  =====================================================
-
-Rows prbs_errors_tt, prbs_bits_tt, energy_per_bit and model_agreement were met at tt in that run. The rows that hold every corner (prbs_errors, prbs_bits, model_agreement) and the slow-corner eye row were printed at tt only, because ss and ff were not run.
-
-``signoff sim signoff/rx.toml model --corner tt`` gave the same block figures and codes in 668 s of CPU, met channel_loss (14.0 dB) and printed log10_ber at -13.6 (an estimate, with the noise and jitter above). It prints no train_us or trained, because the logic does not run on the model yet, so the training rows stayed unmeasured.
-
-Slow and fast corners
----------------------
-
-The same bench was run once at each of the other two corners by ``signoff sim signoff/rx.toml lane --corner ss`` and ``--corner ff``, with the codes that its own link budget chose at that corner. The figures are from the schematic, sender common mode 0.6 V.
-
-======================  ======================  ======================
-Figure                  ss (1.14 V, 100 C)      ff (1.26 V, 0 C)
-======================  ======================  ======================
-bits compared           254 (314 simulated)     254 (314 simulated)
-errors                  0                       0
-eye_mv                  207.3                   215.8
-eye_model_mv            231.1                   233.7
-agreement_pct           11.5                    8.3
-energy_pj               4.38                    6.03
-retime_margin_ps        193                     397
-codes e0, e1, o0, o1    -10, 10, -10, 10        -6, 7, -6, 7
-log10_ber (estimate)    -11.6                   -9.6
-CPU of the bench        1,193 s                 1,172 s
-======================  ======================  ======================
-
-The estimated bit error rate at 0.25 UI from the centre misses the stretch target of 1e-12 at ss and ff with 1.0 mV of noise and 0.02 UI of jitter. The eye rows hold at both corners.
+The lane was first closed with every block as a behavioural stand-in, the blocks then swapped for transistors one at a time, and the codes taken from the numpy link budget. That bench read the eye at the clock crossing against the threshold that the sent bit called for and compared it with the numpy model. Its last run with every block in transistors (254 counted bits, 314 simulated) gave 0 errors, an eye of 233.7 mV, 4.92 pJ a bit and an agreement of 9.7% at tt. The same bench run again at tt before this change, with the same revision of every block, gave those figures exactly, and its CPU figures are the ones given above.

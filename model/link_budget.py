@@ -3,8 +3,6 @@
 import numpy as np
 from scipy.special import log_ndtr, logsumexp
 
-from model import measure
-
 
 class BudgetError(ValueError):
     pass
@@ -23,13 +21,14 @@ def bit_spectrum(freq, ui, edge):
     return ui * np.sinc(freq * ui) * np.sinc(freq * edge) * np.exp(-1j * np.pi * freq * ui)
 
 
-def pulse_response(freq, response, ui, edge, samples_per_ui=32, amplitude=1.0, dc=None):
+def pulse_response(freq, response, ui, edge, samples_per_ui=32, amplitude=1.0, dc=None, top=False):
     """Pulse response of one bit through response(freq), sampled at ui / samples_per_ui.
 
     freq must be the uniform grid df, 2 df, ... up to at least half the sample rate. The
     bit runs from -amplitude to +amplitude about the mid level, so the pulse is half the
     difference between a lone 1 and a lone 0. dc is the response at zero frequency,
-    taken from the first point when not given.
+    taken from the first point when not given. With top set, a grid that stops short of half
+    the sample rate is taken as zero above its last point.
     """
     freq = _finite("frequency", freq).astype(float)
     response = _finite("response", response).astype(complex)
@@ -41,11 +40,12 @@ def pulse_response(freq, response, ui, edge, samples_per_ui=32, amplitude=1.0, d
     dt = ui / samples_per_ui
     count = int(round(1.0 / (step * dt)))
     half = count // 2
-    if freq.size < half:
+    if freq.size < half and not top:
         raise BudgetError("frequency grid stops short of half the sample rate")
     grid = np.arange(half + 1) * step
     spectrum = np.zeros(half + 1, dtype=complex)
-    spectrum[1:] = response[:half]
+    used = min(half, freq.size)
+    spectrum[1:used + 1] = response[:used]
     spectrum[0] = response[0].real if dc is None else float(dc)
     spectrum *= amplitude * bit_spectrum(grid, ui, edge)
     pulse = np.fft.irfft(spectrum, count) / dt
@@ -80,31 +80,33 @@ def best_phase(time, pulse, ui, points=64, pre=2, post=160):
     return float(candidates[int(np.argmax(eyes))])
 
 
-def superpose(time, pulse, bits, sample_time, ui, offset=0.0, pre=2, post=160, before=0.0):
-    """Noise-free samples of a bit stream at sample_time + n ui for every bit n.
+def trip_at(codes, trips, code):
+    """Trip point of a code, interpolated in a DAC table of increasing codes."""
+    codes = _finite("table codes", codes).astype(float)
+    trips = _finite("table trips", trips).astype(float)
+    if codes.shape != trips.shape or np.any(np.diff(codes) <= 0):
+        raise BudgetError("the table's codes must increase and match its trips")
+    if not codes[0] <= code <= codes[-1]:
+        raise BudgetError(f"code {code} lies outside the table")
+    return float(np.interp(code, codes, trips))
 
-    The line sits at the symbol value before (0 is the mid level) ahead of the stream
-    and holds the last bit after it.
+
+def h1_error(codes, trims, h1, table_codes, tables):
+    """Largest distance of a trained threshold from the trim plus or minus h1, through the table.
+
+    codes and trims are keyed by slicer (e0, e1, o0, o1, branch 1 taking +h1), h1 by phase
+    (even, odd), tables by slicer. Returns the distance in volts and the slicer that has it.
     """
-    values = cursors(time, pulse, sample_time, ui, pre, post)
-    symbols = 2.0 * np.asarray(bits, dtype=float) - 1.0
-    count = symbols.size
-    padded = np.concatenate((np.full(post + 1, float(before)), symbols, np.full(pre + 1, symbols[-1])))
-    samples = np.full(count, float(offset))
-    for k, v in values.items():
-        samples += v * padded[post + 1 - k:post + 1 - k + count]
-    return samples
-
-
-def model_eye(time, pulse, bits, first, count, sample_time, ui, thresholds, even_parity, offset=0.0):
-    """Inner eye of the model over bits[first:first + count], defined as the lane's eye."""
-    samples = superpose(time, pulse, bits, sample_time, ui, offset)
-    index = np.arange(first, first + count)
-    if first < 1 or index[-1] >= len(bits):
-        raise BudgetError("counted bits need one bit before them")
-    bits = np.asarray(bits)
-    phases = np.where(index % 2 == even_parity, "even", "odd")
-    return measure.eye_height(samples[index], bits[index], bits[index - 1], phases, thresholds)
+    worst = None
+    for slicer in ("e0", "e1", "o0", "o1"):
+        phase = "even" if slicer[0] == "e" else "odd"
+        sign = 1.0 if slicer[1] == "1" else -1.0
+        trained = trip_at(table_codes, tables[slicer], codes[slicer])
+        wanted = trip_at(table_codes, tables[slicer], trims[slicer]) + sign * h1[phase]
+        distance = abs(trained - wanted)
+        if worst is None or distance > worst[0]:
+            worst = (distance, slicer)
+    return worst
 
 
 def _isi_distribution(values, resolution):

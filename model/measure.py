@@ -1,4 +1,7 @@
-"""Waveform measurements of the receive lane: PRBS7, alignment, eye, energy, edges."""
+"""Waveform measurements of the receive lane: PRBS7, alignment, eye, select, energy, edges."""
+
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -69,33 +72,141 @@ def align(received, sent, first, count, lags):
     return lag, errors
 
 
-def eye_height(values, bits, previous, phases, thresholds):
-    """Inner eye, conditional on the previous bit, against each branch threshold.
+def eye_rows(sent, branches, thresholds, lows, highs, phases):
+    """Inner eye of each phase and selected branch, and the smallest of them.
 
-    thresholds[phase][branch] is the trip point of that slicer. Returns the smallest
-    eye and a dict {(phase, branch): eye}.
+    Each row is one decided bit: the bit sent, the branch whose slicer the mux selected, that
+    slicer's threshold, and the least and greatest slicer input over its aperture. A 1 counts
+    its least input above the threshold, a 0 its greatest input below it, and the eye is twice
+    the smaller of the two margins. Every phase and branch must hold both a 1 and a 0.
     """
-    values = _clean("samples", values)
-    bits = _bits("bits", bits, values.size)
-    previous = _bits("previous bits", previous, values.size)
+    lows = _clean("least inputs", lows)
+    highs = _clean("greatest inputs", highs, lows.size)
+    thresholds = _clean("thresholds", thresholds, lows.size)
+    sent = _bits("sent bits", sent, lows.size)
+    branches = _bits("selected branches", branches, lows.size)
     phases = np.asarray(phases)
-    if phases.shape != values.shape:
-        raise MeasureError("phases and samples differ in length")
+    if phases.shape != lows.shape:
+        raise MeasureError("phases and rows differ in length")
+    if np.any(lows > highs):
+        raise MeasureError("a least input lies above its greatest input")
+    margins = np.where(sent == 1, lows - thresholds, thresholds - highs)
     eyes = {}
-    for phase in thresholds:
+    for phase in ("even", "odd"):
         for branch in (0, 1):
-            threshold = float(thresholds[phase][branch])
-            if not np.isfinite(threshold):
-                raise MeasureError(f"threshold of {phase} branch {branch} is not finite")
-            group = (phases == phase) & (previous == branch)
-            ones = values[group & (bits == 1)]
-            zeros = values[group & (bits == 0)]
+            group = (phases == phase) & (branches == branch)
+            ones = margins[group & (sent == 1)]
+            zeros = margins[group & (sent == 0)]
             if ones.size == 0 or zeros.size == 0:
                 raise MeasureError(f"phase {phase} branch {branch} has no ones or no zeros")
-            eyes[(phase, branch)] = 2.0 * min(ones.min() - threshold, threshold - zeros.max())
-    if not eyes:
-        raise MeasureError("no thresholds given")
+            eyes[(phase, branch)] = 2.0 * min(ones.min(), zeros.min())
     return min(eyes.values()), eyes
+
+
+def window_extremes(time, wave, instants, start, stop):
+    """Least and greatest value of wave over [t + start, t + stop] for each instant t."""
+    time = _clean("time", time)
+    wave = _clean("waveform", wave, time.size)
+    instants = _clean("instants", instants)
+    if not start <= stop:
+        raise MeasureError("the window starts after it stops")
+    if instants.min() + start < time[0] or instants.max() + stop > time[-1]:
+        raise MeasureError("window outside the waveform")
+    lows, highs = np.empty(instants.size), np.empty(instants.size)
+    for n, instant in enumerate(instants):
+        inside = (time > instant + start) & (time < instant + stop)
+        ends = np.interp([instant + start, instant + stop], time, wave)
+        values = np.concatenate((ends, wave[inside]))
+        lows[n], highs[n] = values.min(), values.max()
+    return lows, highs
+
+
+def select_check(mux, latch0, latch1, select, level):
+    """Branch named by the select at each retiming edge, and whether the mux passed that
+    branch's latch. All four are the values read at the edges."""
+    mux = _clean("mux output", mux)
+    latch0 = _clean("branch 0 latch", latch0, mux.size)
+    latch1 = _clean("branch 1 latch", latch1, mux.size)
+    select = _clean("select", select, mux.size)
+    branches = (select > level).astype(int)
+    expected = np.where(branches == 1, latch1 > level, latch0 > level)
+    return branches, (mux > level) == expected
+
+
+def agreement_pct(model, lane):
+    """|model - lane| / |lane| in percent."""
+    if not (np.isfinite(model) and np.isfinite(lane)) or lane == 0:
+        raise MeasureError("eye of the model or the lane is missing or zero")
+    return abs(model - lane) / abs(lane) * 100.0
+
+
+EYE_COLUMNS = ("bit", "phase", "sent", "previous_sent", "selected_branch", "threshold_v",
+               "y_min_v", "y_max_v")
+PHASE_NAMES = {"even": "even", "e": "even", "0": "even", "odd": "odd", "o": "odd", "1": "odd"}
+
+
+def read_eye_file(path):
+    """Rows of the training harness's eye file, one a counted bit, as a dict of arrays.
+
+    Lines starting with # and a first line of column names are skipped. The phase may be
+    written as even or odd, e or o, or 0 (even) or 1 (odd).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"eye file {path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#") or (not rows and fields[0] == "bit"):
+            continue
+        if len(fields) != len(EYE_COLUMNS):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(EYE_COLUMNS)} expected")
+        phase = PHASE_NAMES.get(fields[1].lower())
+        if phase is None:
+            raise MeasureError(f"{path}:{number}: unknown phase {fields[1]}")
+        try:
+            values = [float(v) for v in fields[2:]]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+        try:
+            bit = int(fields[0])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: bit {fields[0]} is not an integer") from error
+        rows.append([bit, phase] + values)
+    if not rows:
+        raise MeasureError(f"eye file {path} holds no rows")
+    table = {name: [row[n] for row in rows] for n, name in enumerate(EYE_COLUMNS)}
+    result = {"bit": np.array(table["bit"], dtype=int), "phase": np.array(table["phase"])}
+    for name in EYE_COLUMNS[2:5]:
+        result[name] = _bits(name, table[name])
+    for name in EYE_COLUMNS[5:]:
+        result[name] = _clean(name, table[name])
+    if np.any(np.diff(result["bit"]) <= 0):
+        raise MeasureError(f"eye file {path}: bits are not in increasing order")
+    return result
+
+
+def read_figures(text):
+    """Lines of the form name = value as a dict of strings; other lines are left out."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", line)
+        if match:
+            figures[match.group(1)] = match.group(2)
+    return figures
+
+
+def number(figures, name):
+    """Figure name as a finite float, or MeasureError when it is missing or garbled."""
+    if name not in figures:
+        raise MeasureError(f"figure {name} is missing")
+    try:
+        value = float(figures[name])
+    except ValueError as error:
+        raise MeasureError(f"figure {name} = {figures[name]} is not a number") from error
+    if not np.isfinite(value):
+        raise MeasureError(f"figure {name} is not finite")
+    return value
 
 
 def energy_per_bit(time, current, start, stop, vdd, bits):

@@ -1,4 +1,4 @@
-"""Trip point of a clocked slicer from a slow input ramp, and the DAC table built from it."""
+"""Trip point and aperture of a clocked slicer, and the DAC table built from its trip points."""
 
 import re
 import sys
@@ -105,6 +105,88 @@ def sampled_decisions(time, clk, outp, outn, vin, lead=50e-12):
     """Clock edges, the input read lead before each, and the decision that each edge made."""
     edges, bits = decisions(time, clk, outp, outn)
     return edges, np.interp(edges - lead, time, vin), bits
+
+
+def search_trip(vin, bits, resolution):
+    """Trip point of a successive-approximation search and the width of its bracket.
+
+    vin is the input at each decision and bits the decisions (1 above the trip, -1 unresolved).
+    The trip lies between the highest input decided 0 and the lowest decided 1. Where these
+    overlap, the overlap is the band and the trip its middle. A bracket or band wider than
+    resolution means that the search lost the trip (a trip beyond its reach). An unresolved
+    decision is left out, since the search only comes that close to the trip at its end, but
+    more than a quarter of them fails.
+    """
+    vin = np.asarray(vin, dtype=float)
+    bits = np.asarray(bits)
+    if vin.shape != bits.shape or vin.size == 0:
+        raise TripError("inputs and decisions differ in length or are empty")
+    if not np.all(np.isfinite(vin)):
+        raise TripError("an input is not finite")
+    unresolved = np.count_nonzero(bits < 0)
+    if unresolved > bits.size // 4:
+        raise TripError(f"{unresolved} of {bits.size} decisions are unresolved")
+    ones = vin[bits == 1]
+    zeros = vin[bits == 0]
+    if ones.size == 0 or zeros.size == 0:
+        side = "above" if ones.size == 0 else "below"
+        raise TripError(f"the trip lies {side} the search, {vin.min():.4g} .. {vin.max():.4g} V")
+    low, high = zeros.max(), ones.min()
+    width = abs(high - low)
+    if width > resolution:
+        raise TripError(f"search bracket of {width * 1e3:.3f} mV is wider than {resolution * 1e3:.3f} mV")
+    return 0.5 * (low + high), width
+
+
+def step_weights(time, difference, crossings, base, full, level=0.04, window=0.5e-9):
+    """Share of a slicer's decision that each cycle's input step still reached.
+
+    difference is the latch imbalance (positive for a 1) and crossings the clock crossing of
+    each cycle. Cycle base carries no step and cycle full a step well ahead of the clock. Each
+    response is read against base at the instant, after the crossing, at which the response of
+    full first reaches level, which keeps the latch in its linear range.
+    """
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    crossings = np.asarray(crossings, dtype=float)
+    if time.shape != difference.shape or time.size < 2:
+        raise TripError("time and imbalance differ in length or are empty")
+    if not (0 <= base < crossings.size and 0 <= full < crossings.size) or base == full:
+        raise TripError("base and full must name two different cycles")
+    if crossings.min() < time[0] or crossings.max() + window > time[-1]:
+        raise TripError("a cycle lies outside the waveform")
+    grid = np.linspace(0.0, window, 501)
+    cycles = np.array([np.interp(c + grid, time, difference) for c in crossings])
+    responses = cycles - cycles[base]
+    reached = np.flatnonzero(np.abs(responses[full]) >= level)
+    if reached.size == 0:
+        raise TripError(f"the full step never moves the latch by {level * 1e3:.0f} mV")
+    index = reached[0]
+    return responses[:, index] / responses[full, index]
+
+
+def aperture(delays, weights, low=0.1, high=0.9):
+    """Window of the aperture: from the delay at which the weight after a step falls below high
+    to the last delay at which it is still above low, interpolated."""
+    delays = np.asarray(delays, dtype=float)
+    weights = np.asarray(weights, dtype=float)
+    if delays.shape != weights.shape or delays.size < 3:
+        raise TripError("delays and weights differ in length or are too few")
+    if not np.all(np.isfinite(weights)) or not np.all(np.isfinite(delays)):
+        raise TripError("a delay or weight is not finite")
+    order = np.argsort(delays)
+    delays, weights = delays[order], weights[order]
+    if weights[0] < high or weights[-1] > low:
+        raise TripError(f"the steps do not span the aperture, weights {weights[0]:.2f} .. {weights[-1]:.2f}")
+
+    def crossing(index, level):
+        d0, d1 = delays[index], delays[index + 1]
+        w0, w1 = weights[index], weights[index + 1]
+        return d0 + (w0 - level) * (d1 - d0) / (w0 - w1)
+
+    start = crossing(int(np.flatnonzero(weights < high)[0]) - 1, high)
+    stop = crossing(int(np.flatnonzero(weights > low)[-1]), low)
+    return start, stop
 
 
 def trip_from_file(path, skip=4, lead=50e-12):

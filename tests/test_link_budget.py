@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import link_budget, measure  # noqa: E402
+from model import link_budget  # noqa: E402
 
 UI = 625e-12
 
@@ -80,22 +80,6 @@ def test_inner_eye_and_phase():
     assert link_budget.inner_eye(values) == pytest.approx(2 * (0.15 - 0.02 - 0.01))
 
 
-def test_model_eye_against_thresholds():
-    time, pulse = _pulse(0.15, 0.05, -0.02)
-    bits = measure.prbs7(400)
-    thresholds = {"even": (-0.05, 0.05), "odd": (-0.05, 0.05)}
-    eye, eyes = link_budget.model_eye(time, pulse, bits, 40, 254, 10 * UI, UI, thresholds, 0)
-    assert eye == pytest.approx(2 * (0.15 - 0.02))
-    skew = {"even": (-0.05, 0.07), "odd": (-0.05, 0.05)}
-    eye, eyes = link_budget.model_eye(time, pulse, bits, 40, 254, 10 * UI, UI, skew, 0)
-    assert eyes[("even", 1)] == pytest.approx(2 * (0.15 - 0.02 - 0.02))
-    assert eyes[("even", 0)] == pytest.approx(2 * (0.15 - 0.02))
-    assert eye == pytest.approx(2 * (0.15 - 0.02 - 0.02))
-    skew = {"even": (-0.05, 0.05), "odd": (-0.08, 0.05)}
-    eye, eyes = link_budget.model_eye(time, pulse, bits, 40, 254, 10 * UI, UI, skew, 0)
-    assert eye == pytest.approx(2 * (0.15 - 0.02 - 0.03))
-
-
 def test_ber_of_clean_pulse_matches_gaussian_tail():
     time, pulse = _pulse(0.01, 0.0, 0.0)
     # one cursor of 10 mV, 2 mV noise, threshold at zero: q(5) = 2.87e-7
@@ -129,18 +113,6 @@ def test_ber_rejects_bad_noise():
         link_budget.cursors(time, pulse, 0.5 * UI, UI)
 
 
-def test_superpose_history_before_the_stream():
-    time, pulse = _pulse(0.1, 0.05, 0.02, 0.01)
-    samples = link_budget.superpose(time, pulse, [1, 0, 0, 1], 10 * UI, UI)
-    # bit 0 sees itself, the mid level before it and the 0 after it
-    assert samples[0] == pytest.approx(0.1 - 0.01)
-    held = link_budget.superpose(time, pulse, [1, 0, 0, 1], 10 * UI, UI, before=1.0)
-    assert held[0] == pytest.approx(0.1 + 0.05 + 0.02 - 0.01)
-    assert held[1] == pytest.approx(-0.1 + 0.05 + 0.02 - 0.01)
-    assert samples[2] == pytest.approx(-0.1 - 0.05 + 0.02 + 0.01)
-    assert samples[3] == pytest.approx(0.1 - 0.05 - 0.02 + 0.01)
-
-
 def test_dc_point_sets_the_long_run_level():
     step = 1 / (1024 * UI)
     freq = np.arange(1, 8193) * step
@@ -152,3 +124,66 @@ def test_dc_point_sets_the_long_run_level():
     time, pulse = link_budget.pulse_response(freq, np.full(freq.size, 0.5), UI, 50e-12, 16, dc=0.3)
     values = link_budget.cursors(time, pulse, 3.5 * UI, UI, pre=3, post=1020)
     assert sum(values.values()) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_grid_cut_short_with_top():
+    # four poles at 1 GHz fall by 65 dB at the cut, like the front end
+    freq, response = _single_pole(1e9)
+    response = response ** 4
+    time, full = link_budget.pulse_response(freq, response, UI, 50e-12, samples_per_ui=32)
+    short = freq < 6.4e9
+    with pytest.raises(link_budget.BudgetError):
+        link_budget.pulse_response(freq[short], response[short], UI, 50e-12, samples_per_ui=32)
+    time_cut, cut = link_budget.pulse_response(freq[short], response[short], UI, 50e-12,
+                                               samples_per_ui=32, top=True)
+    assert time_cut.size == time.size
+    assert np.max(abs(cut - full)) < 2e-3 * np.max(full)
+
+
+TABLE_CODES = [-64, 0, 63]
+FINE = {"e0": [-0.130, 0.002, 0.128], "e1": [-0.126, 0.006, 0.132],
+        "o0": [-0.128, 0.0, 0.126], "o1": [-0.128, 0.0, 0.126]}
+
+
+def test_trip_at_interpolates_and_refuses_outside():
+    assert link_budget.trip_at(TABLE_CODES, FINE["o0"], 0) == pytest.approx(0.0)
+    assert link_budget.trip_at(TABLE_CODES, FINE["o0"], 9) == pytest.approx(9 * 0.126 / 63)
+    assert link_budget.trip_at(TABLE_CODES, FINE["o0"], -32) == pytest.approx(-0.064)
+    with pytest.raises(link_budget.BudgetError):
+        link_budget.trip_at(TABLE_CODES, FINE["o0"], 64)
+    with pytest.raises(link_budget.BudgetError):
+        link_budget.trip_at([0, -64, 63], FINE["o0"], 0)
+
+
+def test_h1_error_of_exact_codes_is_small():
+    # trims 0 and h1 of 18 mV: 9 codes of 2 mV land exactly on +-h1 for the odd phase
+    codes = {"e0": -9, "e1": 9, "o0": -9, "o1": 9}
+    trims = {s: 0 for s in codes}
+    h1 = {"even": 0.018, "odd": 0.018}
+    error, worst = link_budget.h1_error(codes, trims, h1, TABLE_CODES, FINE)
+    assert error < 0.001
+
+
+def test_h1_error_finds_the_worst_slicer_and_sign():
+    codes = {"e0": -9, "e1": 9, "o0": -9, "o1": 14}
+    trims = {s: 0 for s in codes}
+    h1 = {"even": 0.018, "odd": 0.018}
+    error, worst = link_budget.h1_error(codes, trims, h1, TABLE_CODES, FINE)
+    assert worst == "o1"
+    assert error == pytest.approx(5 * 0.126 / 63)
+    # swapped branches put each threshold 2 h1 away
+    swapped = {"e0": 9, "e1": -9, "o0": 9, "o1": -9}
+    error, _ = link_budget.h1_error(swapped, trims, h1, TABLE_CODES, FINE)
+    assert error == pytest.approx(2 * 0.018, abs=0.001)
+    codes = {"e0": -20, "e1": 9, "o0": -9, "o1": 9}
+    error, worst = link_budget.h1_error(codes, trims, h1, TABLE_CODES, FINE)
+    assert worst == "e0"
+    assert error == pytest.approx(20 * 0.132 / 64 - 0.018)
+
+
+def test_h1_error_counts_from_the_trim():
+    codes = {"e0": -3, "e1": 15, "o0": -9, "o1": 9}
+    trims = {"e0": 6, "e1": 6, "o0": 0, "o1": 0}
+    h1 = {"even": 0.018, "odd": 0.018}
+    error, _ = link_budget.h1_error(codes, trims, h1, TABLE_CODES, FINE)
+    assert error < 0.001

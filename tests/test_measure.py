@@ -65,75 +65,188 @@ def test_align_rejects_garbled_bits():
         measure.align([], sent, 100, 254, range(0, 10))
 
 
-def _eye_case(low_branch):
-    # branch levels: ones at +0.10 / +0.16, zeros at -0.06 / -0.02, thresholds -0.01 / +0.05
-    values, bits, previous, phases = [], [], [], []
+def _rows(low_branch=None):
+    # ones at +0.10 after a 0 and +0.16 after a 1, zeros at -0.06 and -0.02, each over an
+    # aperture 5 mV wide; thresholds -0.01 (branch 0) and +0.05 (branch 1)
+    rows = dict(sent=[], branch=[], threshold=[], low=[], high=[], phase=[])
     for phase in ("even", "odd"):
         for branch, (one, zero) in enumerate([(0.10, -0.06), (0.16, -0.02)]):
             for bit, level in ((1, one), (0, zero)):
-                values += [level, level + 0.01]
-                bits += [bit, bit]
-                previous += [branch, branch]
-                phases += [phase, phase]
-    values = np.array(values)
-    if low_branch == 1:
-        values[(np.array(previous) == 1) & (np.array(bits) == 1)] -= 0.03
-    thresholds = {"even": (-0.01, 0.05), "odd": (-0.01, 0.05)}
-    return values, bits, previous, phases, thresholds
+                for shift in (0.0, 0.01):
+                    rows["sent"].append(bit)
+                    rows["branch"].append(branch)
+                    rows["threshold"].append((-0.01, 0.05)[branch])
+                    rows["low"].append(level + shift - 0.005)
+                    rows["high"].append(level + shift + 0.005)
+                    rows["phase"].append(phase)
+    rows = {k: np.array(v) for k, v in rows.items()}
+    if low_branch is not None:
+        drop = (rows["branch"] == low_branch) & (rows["sent"] == 1) & (rows["phase"] == "odd")
+        rows["low"][drop] -= 0.08
+    return rows
 
 
-def test_eye_known_value_branch0_worse():
-    eye, eyes = measure.eye_height(*_eye_case(low_branch=0))
-    # branch 0: min(0.10 + 0.01, -0.01 + 0.05) -> 2 * 0.04; branch 1: min(0.11, 0.06) -> 0.12
-    assert eyes[("even", 0)] == pytest.approx(0.08)
-    assert eyes[("even", 1)] == pytest.approx(0.12)
-    assert eye == pytest.approx(0.08)
+def _eye(rows):
+    return measure.eye_rows(rows["sent"], rows["branch"], rows["threshold"], rows["low"], rows["high"],
+                            rows["phase"])
 
 
-def test_eye_known_value_branch1_worse():
-    eye, eyes = measure.eye_height(*_eye_case(low_branch=1))
-    # branch 1 ones drop to 0.13, so its upper half is 0.13 - 0.05 = 0.08 and the lower 0.06
-    assert eyes[("odd", 1)] == pytest.approx(0.12)
-    values, bits, previous, phases, thresholds = _eye_case(low_branch=1)
-    values = values.copy()
-    values[(np.array(previous) == 1) & (np.array(bits) == 1)] -= 0.05
-    eye, eyes = measure.eye_height(values, bits, previous, phases, thresholds)
-    assert eyes[("even", 1)] == pytest.approx(0.06)
-    assert eyes[("even", 0)] == pytest.approx(0.08)
-    assert eye == pytest.approx(0.06)
+def test_eye_known_value():
+    eye, eyes = _eye(_rows())
+    # branch 0: ones 0.105 above -0.01, zeros 0.035 below it; branch 1: 0.105 and 0.055
+    assert eyes[("even", 0)] == pytest.approx(2 * 0.035)
+    assert eyes[("even", 1)] == pytest.approx(2 * 0.055)
+    assert eyes[("odd", 1)] == pytest.approx(2 * 0.055)
+    assert eye == pytest.approx(0.07)
 
 
-def test_eye_phase_picks_worst():
-    values, bits, previous, phases, thresholds = _eye_case(low_branch=0)
-    worse = dict(thresholds, odd=(0.0, 0.05))
-    eye, eyes = measure.eye_height(values, bits, previous, phases, worse)
-    assert eyes[("odd", 0)] == pytest.approx(0.10)
-    assert eye == pytest.approx(0.08)
-    worse = dict(thresholds, odd=(0.07, 0.05))
-    eye, eyes = measure.eye_height(values, bits, previous, phases, worse)
-    assert eyes[("odd", 0)] == pytest.approx(0.06)
-    assert eye == pytest.approx(0.06)
+def test_eye_picks_the_worst_branch_either_way():
+    # odd ones drop by 0.08, leaving 0.025 above the threshold in the branch named
+    eye, eyes = _eye(_rows(low_branch=1))
+    assert eyes[("odd", 1)] == pytest.approx(2 * 0.025)
+    assert eyes[("odd", 0)] == pytest.approx(2 * 0.035)
+    assert eye == pytest.approx(0.05)
+    eye, eyes = _eye(_rows(low_branch=0))
+    assert eyes[("odd", 0)] == pytest.approx(2 * 0.025)
+    assert eyes[("odd", 1)] == pytest.approx(2 * 0.055)
+    assert eye == pytest.approx(0.05)
+
+
+def test_eye_reads_the_selected_threshold():
+    # a select that names the wrong branch puts the ones after a 0 against +0.05
+    rows = _rows()
+    swapped = rows["branch"] == 0
+    rows["threshold"][swapped] = 0.05
+    eye, eyes = _eye(rows)
+    assert eyes[("even", 0)] == pytest.approx(2 * min(0.095 - 0.05, 0.05 + 0.045))
+    assert eyes[("even", 0)] > _eye(_rows())[1][("even", 0)]
 
 
 def test_eye_closed_is_negative():
-    values, bits, previous, phases, thresholds = _eye_case(low_branch=0)
-    shifted = {"even": (0.12, 0.05), "odd": (-0.01, 0.05)}
-    eye, _ = measure.eye_height(values, bits, previous, phases, shifted)
-    assert eye == pytest.approx(2 * (0.10 - 0.12))
+    rows = _rows()
+    rows["threshold"][rows["branch"] == 0] = 0.12
+    eye, _ = _eye(rows)
+    assert eye == pytest.approx(2 * (0.095 - 0.12))
 
 
 def test_eye_rejects_garbled_input():
-    values, bits, previous, phases, thresholds = _eye_case(low_branch=0)
+    rows = _rows()
     with pytest.raises(measure.MeasureError):
-        measure.eye_height(values[:-1], bits, previous, phases, thresholds)
-    broken = values.copy()
-    broken[0] = np.nan
+        measure.eye_rows(rows["sent"][:-1], rows["branch"], rows["threshold"], rows["low"], rows["high"],
+                         rows["phase"])
+    broken = dict(rows, low=rows["low"].copy())
+    broken["low"][0] = np.nan
     with pytest.raises(measure.MeasureError):
-        measure.eye_height(broken, bits, previous, phases, thresholds)
+        _eye(broken)
     with pytest.raises(measure.MeasureError):
-        measure.eye_height(values, np.zeros(len(bits)), previous, phases, thresholds)
+        _eye(dict(rows, low=rows["high"] + 0.01))
     with pytest.raises(measure.MeasureError):
-        measure.eye_height([], [], [], [], thresholds)
+        _eye(dict(rows, branch=np.zeros(rows["branch"].size, dtype=int)))
+    with pytest.raises(measure.MeasureError):
+        measure.eye_rows([], [], [], [], [], [])
+
+
+def test_window_extremes_of_a_ramp_and_a_dip():
+    time = np.linspace(0, 10e-9, 10001)
+    wave = time * 1e8
+    wave[(time > 5.02e-9) & (time < 5.03e-9)] -= 0.2
+    lows, highs = measure.window_extremes(time, wave, [2e-9, 5e-9], -10e-12, 40e-12)
+    assert lows[0] == pytest.approx(0.199, abs=1e-4)
+    assert highs[0] == pytest.approx(0.204, abs=1e-4)
+    assert lows[1] == pytest.approx(0.3022, abs=2e-3)
+    lows, _ = measure.window_extremes(time, wave, [5e-9], -10e-12, 15e-12)
+    assert lows[0] == pytest.approx(0.499, abs=1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.window_extremes(time, wave, [9.99e-9], -10e-12, 40e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.window_extremes(time, wave, [5e-9], 40e-12, -10e-12)
+
+
+def _select_record(swapped):
+    # previous bit (other phase) and the two latches of this phase, chosen so that the latches
+    # disagree on some bits
+    select = np.array([0, 1, 1, 0, 1, 0, 0, 1]) * 1.2
+    latch0 = np.array([0, 0, 1, 1, 0, 1, 0, 1]) * 1.2
+    latch1 = np.array([1, 0, 1, 1, 1, 1, 0, 0]) * 1.2
+    chosen = np.where(select > 0.6, latch1, latch0)
+    other = np.where(select > 0.6, latch0, latch1)
+    return (other if swapped else chosen), latch0, latch1, select
+
+
+def test_select_check_passes_the_right_branch():
+    branches, agree = measure.select_check(*_select_record(False), 0.6)
+    assert branches.tolist() == [0, 1, 1, 0, 1, 0, 0, 1]
+    assert agree.all()
+
+
+def test_select_check_fails_a_swapped_select():
+    _, agree = measure.select_check(*_select_record(True), 0.6)
+    # the latches differ on bits 0, 4 and 7
+    assert np.flatnonzero(~agree).tolist() == [0, 4, 7]
+
+
+def test_select_check_rejects_garbled_input():
+    mux, latch0, latch1, select = _select_record(False)
+    with pytest.raises(measure.MeasureError):
+        measure.select_check(mux[:-1], latch0, latch1, select, 0.6)
+    latch0 = latch0.copy()
+    latch0[2] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.select_check(mux, latch0, latch1, select, 0.6)
+
+
+def test_agreement_in_both_orders():
+    assert measure.agreement_pct(0.22, 0.20) == pytest.approx(10.0)
+    assert measure.agreement_pct(0.18, 0.20) == pytest.approx(10.0)
+    assert measure.agreement_pct(0.20, 0.22) == pytest.approx(100 * 0.02 / 0.22)
+    with pytest.raises(measure.MeasureError):
+        measure.agreement_pct(0.2, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.agreement_pct(np.nan, 0.2)
+
+
+EYE_TEXT = """bit phase sent previous_sent selected_branch threshold_v y_min_v y_max_v
+40 even 1 0 0 -0.02 0.11 0.12
+41 odd 0 1 1 0.021 -0.09 -0.08
+42 even 0 0 0 -0.02 -0.15 -0.14
+"""
+
+
+def test_eye_file_reads_rows(tmp_path):
+    path = tmp_path / "eye.txt"
+    path.write_text("# trained codes -9 9 -9 9\n" + EYE_TEXT)
+    rows = measure.read_eye_file(path)
+    assert rows["bit"].tolist() == [40, 41, 42]
+    assert rows["phase"].tolist() == ["even", "odd", "even"]
+    assert rows["selected_branch"].tolist() == [0, 1, 0]
+    assert rows["threshold_v"][1] == pytest.approx(0.021)
+    assert rows["y_min_v"][0] == pytest.approx(0.11)
+    path.write_text(EYE_TEXT.replace(" even ", " 0 ").replace(" odd ", " 1 "))
+    assert measure.read_eye_file(path)["phase"].tolist() == ["even", "odd", "even"]
+
+
+def test_eye_file_rejects_missing_and_garbled(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_eye_file(tmp_path / "none.txt")
+    path = tmp_path / "eye.txt"
+    for text in ("", EYE_TEXT.replace("0.12\n", "\n"), EYE_TEXT.replace("0.11", "x"),
+                 EYE_TEXT.replace(" odd ", " left "), EYE_TEXT.replace("41 odd 0", "41 odd 2"),
+                 EYE_TEXT.replace("42 even", "40 even"), EYE_TEXT.replace("-0.09", "nan")):
+        path.write_text(text)
+        with pytest.raises(measure.MeasureError):
+            measure.read_eye_file(path)
+
+
+def test_figures_read_and_checked():
+    figures = measure.read_figures("train_us = 68.4\nstatus = CAL_RANGE\nnoise\ncode_e0 = -9\n")
+    assert measure.number(figures, "train_us") == pytest.approx(68.4)
+    assert measure.number(figures, "code_e0") == -9
+    with pytest.raises(measure.MeasureError):
+        measure.number(figures, "status")
+    with pytest.raises(measure.MeasureError):
+        measure.number(figures, "trained")
+    with pytest.raises(measure.MeasureError):
+        measure.number(measure.read_figures("trained = nan"), "trained")
 
 
 def test_energy_of_constant_current():

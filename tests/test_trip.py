@@ -93,3 +93,122 @@ def test_missing_and_garbled_files_fail(tmp_path):
         trip.trip_from_file(tmp_path / "text.txt")
     with pytest.raises(trip.TripError):
         trip.table(tmp_path, 0)
+
+
+def _search(trip_point, first=0.0, step=0.1, decisions=10):
+    inputs, bits = [], []
+    value = first
+    for j in range(decisions):
+        bit = int(value > trip_point)
+        inputs.append(value)
+        bits.append(bit)
+        value += -step * 2.0 ** -j if bit else step * 2.0 ** -j
+    return np.array(inputs), np.array(bits)
+
+
+def test_search_finds_known_trip():
+    inputs, bits = _search(0.0731)
+    value, bracket = trip.search_trip(inputs, bits, 2 * 0.1 / 256)
+    assert value == pytest.approx(0.0731, abs=0.1 / 256)
+    assert bracket <= 0.1 / 256 + 1e-12
+    inputs, bits = _search(-0.1523)
+    assert trip.search_trip(inputs, bits, 2 * 0.1 / 256)[0] == pytest.approx(-0.1523, abs=0.1 / 256)
+
+
+def test_search_with_inverted_decisions_fails():
+    inputs, bits = _search(0.02)
+    with pytest.raises(trip.TripError):
+        trip.search_trip(inputs, 1 - bits, 2 * 0.1 / 256)
+
+
+def test_search_beyond_reach_fails():
+    inputs, bits = _search(0.25)
+    with pytest.raises(trip.TripError):
+        trip.search_trip(inputs, bits, 2 * 0.1 / 256)
+
+
+def test_search_rejects_garbled_input():
+    inputs, bits = _search(0.01)
+    with pytest.raises(trip.TripError):
+        trip.search_trip(inputs[:-1], bits, 1e-3)
+    bits[:3] = -1
+    with pytest.raises(trip.TripError):
+        trip.search_trip(inputs, bits, 1e-3)
+    with pytest.raises(trip.TripError):
+        trip.search_trip([], [], 1e-3)
+
+
+def test_search_leaves_out_an_unresolved_decision():
+    inputs, bits = _search(0.0731)
+    bits[-1] = -1
+    value, _ = trip.search_trip(inputs, bits, 4 * 0.1 / 256)
+    assert value == pytest.approx(0.0731, abs=2 * 0.1 / 256)
+
+
+def _latch_record(window, step_delays, height=4e-3, offset=0.0):
+    # integrating slicer: a small imbalance builds from the input integrated over the window,
+    # then regenerates with a time constant of 20 ps
+    start, stop = window
+    period = 1.25e-9
+    time = np.arange(0, (len(step_delays) + 1) * period, 1e-12)
+    crossings = (np.arange(len(step_delays)) + 0.5) * period
+    wave = np.zeros(time.size)
+    for crossing, delay in zip(crossings, step_delays):
+        local = time - crossing
+        inside = (local >= -0.2e-9) & (local < 0.6e-9)
+        level = np.full(time.size, offset)
+        if delay is not None:
+            level += height * (local >= delay)
+        weight = ((local >= start) & (local < stop)) / (stop - start)
+        integral = np.cumsum(level * weight) * 1e-12
+        growth = np.exp(np.clip(local - stop, 0, None) / 20e-12)
+        wave[inside] = (integral * growth * 2)[inside]
+    return time, wave, crossings
+
+
+def test_step_weights_and_aperture_of_a_box():
+    delays = [None, -150e-12, -20e-12, 0.0, 10e-12, 20e-12, 30e-12, 40e-12, 50e-12, 70e-12]
+    time, wave, crossings = _latch_record((0.0, 40e-12), delays)
+    weights = trip.step_weights(time, wave, crossings, base=0, full=1)
+    assert weights[1] == pytest.approx(1.0)
+    assert weights[3] == pytest.approx(1.0, abs=0.03)
+    assert weights[5] == pytest.approx(0.5, abs=0.03)
+    assert weights[9] == pytest.approx(0.0, abs=0.03)
+    start, stop = trip.aperture(delays[2:], weights[2:])
+    assert start == pytest.approx(4e-12, abs=1.5e-12)
+    assert stop == pytest.approx(36e-12, abs=1.5e-12)
+
+
+def test_step_weights_hold_for_a_negative_step_and_an_offset():
+    delays = [None, -150e-12, 0.0, 20e-12, 40e-12, 70e-12]
+    time, wave, crossings = _latch_record((0.0, 40e-12), delays, height=-4e-3, offset=1e-3)
+    weights = trip.step_weights(time, wave, crossings, base=0, full=1)
+    assert weights[3] == pytest.approx(0.5, abs=0.03)
+
+
+def test_aperture_in_either_order_and_late_window():
+    delays = np.array([-40, -20, 0, 20, 40, 60, 80, 100]) * 1e-12
+    weights = np.array([1.0, 1.0, 1.0, 0.95, 0.6, 0.2, 0.0, 0.0])
+    start, stop = trip.aperture(delays, weights)
+    assert start == pytest.approx(20e-12 + 20e-12 * 0.05 / 0.35)
+    assert stop == pytest.approx(60e-12 + 20e-12 * 0.1 / 0.2)
+    order = np.arange(delays.size)[::-1]
+    assert trip.aperture(delays[order], weights[order]) == pytest.approx((start, stop))
+
+
+def test_aperture_needs_both_ends():
+    delays = np.array([0, 20, 40, 60]) * 1e-12
+    with pytest.raises(trip.TripError):
+        trip.aperture(delays, [0.8, 0.6, 0.3, 0.0])
+    with pytest.raises(trip.TripError):
+        trip.aperture(delays, [1.0, 0.6, 0.3, 0.2])
+    with pytest.raises(trip.TripError):
+        trip.aperture(delays, [1.0, np.nan, 0.3, 0.0])
+
+
+def test_step_weights_reject_a_flat_latch():
+    time = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(trip.TripError):
+        trip.step_weights(time, np.zeros(time.size), [1e-9, 2.25e-9, 3.5e-9], base=0, full=1)
+    with pytest.raises(trip.TripError):
+        trip.step_weights(time, np.zeros(time.size), [1e-9, 4.8e-9], base=0, full=1)

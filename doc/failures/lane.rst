@@ -19,4 +19,24 @@ The first table read the ramp at each slicer clock edge, where the kickback of t
 Benches over their CPU time
 ---------------------------
 
-The plan gave the bench ``model`` about 3 CPU minutes and the bench ``lane`` about 7. With every block in transistors they take 9 to 11 and 19 to 21 minutes at tt. The transistor lane runs at about 2 s of CPU a simulated bit, and the DAC table simulates 36 slicers whose DACs carry 146 devices each. The lane's largest time step was raised from 5 ps to 20 ps, which halved its time and moved the sampled eye by less than 0.5 mV, and the trip-point runs take 100 ps steps and 24 clocks a code. The remaining excess is not fixed. Fewer table codes would break the 17-code table that the model needs.
+With every block in transistors the bench ``model`` took 673 s of CPU at tt and the bench ``lane`` 1,322 s, of which the DAC table took 615 s (a rough ramp over three codes, then 36 slicers on a ramp of 24 clocks) and the transistor lane 648 s for 314 bits. The table now searches each trip with one decision a clock, ten decisions for all 34 codes side by side, on the even phase only and with a step schedule that places no breakpoints. The figures before and after are in the lane bring-up page.
+
+Trip table 3.6% short at the largest time step
+----------------------------------------------
+
+Once the search schedule no longer placed breakpoints, the run took steps of up to 100 ps through the slicers' reset, and the fine span came out 3.6% smaller than with a largest step of 10 ps (5.3 mV at the end codes). The PWL schedule had hidden this, because its corners restarted the time step four times a clock. The spread is now measured and stated (lane bring-up page) rather than hidden by breakpoints. A tighter truncation error (trtol of 3) brings the table within 0.5 mV of the 10 ps run, but costs about 60% more CPU. An error of 3.6% in the table's gain moves a threshold of ±30 mV by about 1 mV, less than half a fine step, so the default is kept.
+
+Short ratio of exactly 1
+------------------------
+
+The first front-end run wrote ``alter vcal dc={vdd}`` into its control section. ngspice reads a control line as a vector expression, found no vector vdd, printed an error and went on with cal_short low, so the shorted AC point equalled the open one. The bench now writes the supply as a number and stops on any error line in an ngspice log.
+
+Search bracket wider than two steps
+-----------------------------------
+
+At code 0 the trip lies within a step of the search's first input, so every later decision falls on one side, and the bracket is the last step plus the error that the integrated steps gather (0.83 mV against a limit of 0.78 mV in one run). The limit is now four last steps. A lost search still fails, because its decisions never change sides.
+
+Unresolved decision at ss and 0 °C
+----------------------------------
+
+In the recorded run at ss, 1.14 V and 0 °C, the slicer at fine code -48 had not resolved 30 ps before its clock fell at one decision of its search, and the bench stopped. The search brings the input to within a fraction of a millivolt of the trip in its last decisions, where the slicer is slowest, and its SR latch then keeps the previous decision for the next step. An unresolved decision is now left out of the trip point, and more than a quarter of them still fails the run.
