@@ -3,26 +3,42 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := "tt 1.2 27" "ss 1.14 100" "ff 1.26 0"
 CROSSED := "ss 1.14 0" "ff 1.26 100"
 
-.PHONY: all test unit signoff lane model channel instage-sweeps instage-benches clean
+.PHONY: all test unit signoff lane model channel rtl train standin crossed model-ss-cold-offsets \
+        instage-sweeps instage-benches clean
 
-all: channel
+all: channel rtl train
 
 channel:
 	$(PYTHON) model/channel.py
 
-unit: channel
+# lint, synthesis to the kit's cells with no latch
+rtl:
+	$(MAKE) -C rtl lint synth
+
+# training harness and logic testbench, one Verilator binary
+train:
+	$(MAKE) -C tb train logic
+
+standin:
+	$(MAKE) -C rtl standin
+
+unit: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: channel
+signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: unit signoff
 
-lane: channel
+lane: channel train
 	signoff sim signoff/rx.toml lane --corner tt
 
-model: channel
+model: channel train
 	signoff sim signoff/rx.toml model --corner tt
+
+# recorded run: training at the slow, cold crossing with opposite slicer offsets
+model-ss-cold-offsets: channel train
+	RX_EXTRA_OFFSET_MV=30,-30,-30,30 signoff sim signoff/rx.toml model --corner ss --at temp=0
 
 instage-sweeps:
 	@for corner in $(CORNERS) $(CROSSED); do \
