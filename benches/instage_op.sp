@@ -1,12 +1,20 @@
 input stage operating points at three input common modes
 .include corner.spice
 .include ../cir/rx_instage.sp
+.include ../cir/rx_bias.sp
 .include ../cir/rx_ctle.sp
 
 .param cm=0.6
 vsup vdd 0 {vdd}
+* bias from rx_bias on a supply of its own, so that its current stays out of the figure
 vbias vbias 0 {vdd}
-iib vbias ib 50u
+xbias ib ibc ibdac vbias 0 rx_bias
+* ib_dac into one diode standing in for the four dacs, because its load does not reach the stage
+* (with four idle rx_dac, instage_ac.sp gave the same figures to every digit at tt in 17 times the cpu time)
+xdacload ibdac ibdac 0 0 sg13_lv_nmos w=1u l=1u m=4
+cw_ib ib 0 2f
+cw_ibc ibc 0 2f
+cw_ibdac ibdac 0 5f
 vsp sp 0 {cm}
 vsn sn 0 {cm}
 rsp sp inp 50
@@ -14,7 +22,6 @@ rsn sn inn 50
 xdut inp inn outp outn ib vdd 0 rx_instage
 
 vld vld 0 {vdd}
-ictle vld ibc 50u
 xctle outp outn coutp coutn ccm ibc vld 0 rx_ctle
 cwp outp 0 10f
 cwn outn 0 10f

@@ -49,8 +49,9 @@ end
 print cms ropen rclosed rswitch
 let rswitch_max_ohm = vecmax(rswitch)
 let ropen_min_ohm = vecmin(ropen)
+let ropen_max_ohm = vecmax(ropen)
 let leak_max_na = vecmax(leak)*1e9
-print rswitch_max_ohm ropen_min_ohm leak_max_na
+print rswitch_max_ohm ropen_min_ohm ropen_max_ohm leak_max_na
 
 * per-side capacitance in differential mode at 0.6 V
 alter vcal dc = 0

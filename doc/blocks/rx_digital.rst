@@ -28,7 +28,9 @@ clk200 rises on the second rising edge of clk after rst_n rises and falls on the
 rx_demux4
 ---------
 
-Four rx_dff form the shift register on the rising edge of clk. din enters stage 3, and stage 0 holds the oldest bit. clk200 drives one inverter (0.4/0.8 µm), whose output clocks four more rx_dff on the falling edge of clk200. q0 takes stage 0 and q3 takes stage 3. The block instantiates rx_dff, so every netlist that includes cir/rx_demux4.sp must also include cir/rx_dff.sp.
+Four flip-flops form the shift register on the rising edge of clk. din enters stage 3, and stage 0 holds the oldest bit. clk200 drives one inverter (0.4/0.8 µm), whose output clocks four more flip-flops on the falling edge of clk200. q0 takes stage 0 and q3 takes stage 3.
+
+Each of the eight flip-flops is the rx_dff circuit written out in the block's own netlist, with the same devices, sizes and wire loads, and with its nets prefixed by its stage (s3_m1, o0_clkb). The block instantiates no other cell, so its layout can be drawn and checked on its own. A change to rx_dff must be copied into every flip-flop of rx_demux4. With the inline flip-flops the functional bench reproduces the table below at tt, ss and ff, and at tt every printed digit is the same as with rx_dff instances.
 
 In the slice rx_div4 runs on ckd0 and both shift registers on ckd180. clk200 falls one divider delay (0.21 to 0.41 ns) after a ckd0 edge, so the load lies 0.82 to 1.02 ns after the shift before it and 0.23 to 0.43 ns before the shift after it. The shift outputs move only a clock-to-q delay (at least 144 ps) after that next shift, which leaves the load flip-flops hundreds of picoseconds beyond their setup and hold. The functional bench checks this with clk200 from rx_div4 on the opposite phase.
 
@@ -84,7 +86,7 @@ rx_dff, data toggling every second cycle          17.5 µA       16.4 µA       
 demux chain (budget 0.5 mA)                       251 µA        234 µA        269 µA        demux_function.sp
 ================================================  ============  ============  ============  ===================
 
-The demux chain is the even and odd retiming rx_dff, rx_div4 and both rx_demux4, each shifting the 8-bit pattern at 800 MHz. The two sums of rx_sr and rx_mux are the measured single-block currents times four and times two.
+The demux chain is the even and odd retiming rx_dff, rx_div4 and both rx_demux4, each shifting the 8-bit pattern at 800 MHz. The two sums of rx_sr and rx_mux are the measured single-block currents times four and times two. digital_timing.sp and demux_function.sp were also run at the crossed corners, and those figures are in Crossed corners.
 
 Retiming window
 ---------------

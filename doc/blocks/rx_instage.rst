@@ -19,7 +19,7 @@ The figure shows one side. outn also carries one latch device and one common-mod
 Bias
 ----
 
-ib takes the 50 µA of rx_bias into a diode-connected NMOS (5 µm / 0.25 µm). Every NMOS current source is a multiple of that unit at the same density. An NMOS copy feeds a PMOS diode, which is the unit of every PMOS current source. The cascode gates come from narrow diodes at 50 µA, which put the fold nodes about 0.2 V below vdd and the summing nodes near 0.25 V.
+ib takes the current of rx_bias into a diode-connected NMOS (5 µm / 0.25 µm). rx_bias is a constant-gm reference, so this current is 49 µA at tt but 36.5 µA at ss 0 °C and 75.4 µA at ff 100 °C, and every current in the stage follows it. Every NMOS current source is a multiple of that unit at the same density. An NMOS copy feeds a PMOS diode, which is the unit of every PMOS current source. The cascode gates come from narrow diodes at 50 µA, which put the fold nodes about 0.2 V below vdd and the summing nodes near 0.25 V.
 
 Input pairs
 -----------
@@ -95,54 +95,73 @@ benches/instage_gm.sp holds both outputs at 0.63 vdd and reads the differential 
 =======  ======  ======  ======  =========  ==========  ==========================
 cm (V)   tt      ss      ff      ss 0 °C    ff 100 °C   supply, tt / ss 0 °C (mA)
 =======  ======  ======  ======  =========  ==========  ==========================
-0.2      1.53    1.34    1.63    1.68       1.59        2.54 / 2.14
-0.3      1.51    1.25    1.85    1.37       1.69        2.54 / 2.12
-0.4      1.63    1.25    1.90    1.43       1.59        2.58 / 2.13
-0.5      1.51    1.22    1.67    1.43       1.51        2.63 / 2.19
-0.6      1.45    1.20    1.64    1.36       1.51        2.65 / 2.24
-0.7      1.47    1.22    1.67    1.35       1.53        2.66 / 2.26
-0.8      1.50    1.24    1.70    1.38       1.55        2.67 / 2.27
-0.9      1.52    1.26    1.72    1.40       1.57        2.68 / 2.28
-1.0      1.54    1.28    1.73    1.42       1.58        2.69 / 2.29
+0.2      1.53    1.35    1.67    1.51       1.80        2.50 / 1.63
+0.3      1.50    1.27    1.90    1.22       1.98        2.50 / 1.61
+0.4      1.61    1.27    1.97    1.23       1.94        2.54 / 1.63
+0.5      1.50    1.24    1.74    1.22       1.80        2.59 / 1.68
+0.6      1.44    1.22    1.68    1.19       1.72        2.61 / 1.70
+0.7      1.46    1.23    1.70    1.22       1.71        2.62 / 1.71
+0.8      1.49    1.25    1.73    1.26       1.72        2.63 / 1.72
+0.9      1.52    1.27    1.75    1.29       1.73        2.64 / 1.73
+1.0      1.53    1.29    1.76    1.31       1.73        2.64 / 1.74
 =======  ======  ======  ======  =========  ==========  ==========================
 
-The largest ratio over the input common mode at one corner is 1.26 (ss 0 °C). The stage has no dead band at ss 0 °C, the corner where short-channel thresholds would leave neither pair conducting well at 0.6 V.
+The largest ratio over the input common mode at one corner, read in 50 mV steps, is 1.29 (ss 0 °C). The stage has no dead band at ss 0 °C, the corner where short-channel thresholds would leave neither pair conducting well at 0.6 V.
 
 Both sweeps run at the five corners with ``make instage-sweeps``, which calls tools/bench.sh for each deck at tt, ss, ff and the crossed corners ss 1.14 V 0 °C and ff 1.26 V 100 °C. The tables are printed in build/bench/<deck>-<process>-<vdd>V-<temp>C/run.log, and the largest to smallest transconductance ratio is printed as gm_ratio.
 
 Figures
 -------
 
-Every figure is from the schematic. The benches drive each input through 50 Ω, feed ib with an ideal 50 µA at every corner, and load the outputs with the real rx_ctle plus 10 fF of route a side. instage_ac.sp also drives a second copy into the load the budget was set for (one sg13_lv_nmos gate of 20 µm / 0.13 µm and 10 fF a side), reported as "equivalent load". Supply current is what the block draws from vdd, the 50 µA of ib excluded. Ranges are over input common modes of 0.2 to 1.0 V in steps of 0.1 V (compression in steps of 0.2 V). The corners are tt 1.2 V 27 °C, ss 1.14 V 100 °C, ff 1.26 V 0 °C, and the crossed ss 1.14 V 0 °C (ss0) and ff 1.26 V 100 °C (ff100).
+Every figure is from the schematic. The benches drive each input through 50 Ω and load the outputs with the real rx_ctle, as retuned with its two-section degeneration, plus 10 fF of route a side. ib comes from an rx_bias instance on a supply of its own, whose ib_ctle output feeds that rx_ctle and whose ib_dac output feeds one diode (4 × 1 µm / 1 µm) in place of the four rx_dac. The load of ib_dac does not reach the stage: with four idle rx_dac on it, instage_ac.sp gave the same figures to every digit at tt, in 17 times the CPU time. instage_ac.sp also drives a second copy, with a second rx_bias, into the load the budget was set for (one sg13_lv_nmos gate of 20 µm / 0.13 µm and 10 fF a side), reported as "equivalent load". Supply current is what the block draws from vdd, the bias current excluded. Ranges are over input common modes of 0.2 to 1.0 V in steps of 0.1 V (compression in steps of 0.2 V). The corners are tt 1.2 V 27 °C, ss 1.14 V 100 °C, ff 1.26 V 0 °C, and the crossed ss 1.14 V 0 °C (ss0) and ff 1.26 V 100 °C (ff100). The runs with the passives crossed against the devices are in Crossed corners.
 
-==============================================  ===============  ===============  ===============  ===============  ===============  ===============
-Figure                                          tt               ss               ff               ss0              ff100            Bench
-==============================================  ===============  ===============  ===============  ===============  ===============  ===============
-DC gain into rx_ctle (limit 0 to 4 dB)          1.15 to 2.73 dB  -0.40 to 1.34   1.25 to 3.27     1.03 to 2.88     0.77 to 1.95     instage_ac.sp
-largest to smallest gain (limit 2:1)            1.20             1.22             1.26             1.24             1.15             instage_ac.sp
--3 dB bandwidth into rx_ctle (limit 1.5 GHz)    0.83 to 0.93     0.76 to 0.89     0.91 to 1.00     0.76 to 0.86     0.90 to 0.99     instage_ac.sp
-DC gain, equivalent load                        1.49 to 3.14 dB  -0.09 to 1.71   1.61 to 3.67     1.37 to 3.29     1.12 to 2.35     instage_ac.sp
--3 dB bandwidth, equivalent load                1.56 to 1.81     1.48 to 1.82     1.69 to 1.85     1.57 to 1.87     1.61 to 1.78     instage_ac.sp
-input capacitance a side at 1 GHz (< 250 fF)    91 to 103 fF     89 to 98 fF      94 to 108 fF     88 to 98 fF      95 to 107 fF     instage_ac.sp
-output common mode (limit 0.70 to 0.85 V)       0.750 to 0.774   0.714 to 0.740   0.780 to 0.810   0.719 to 0.740   0.762 to 0.797   instage_ac.sp
-supply current (budget 3.0 mA at tt)            2.53 to 2.69 mA  2.30 to 2.51     2.82 to 2.96     2.11 to 2.29     3.02 to 3.16     instage_ac.sp
-compression at ±250 mV in (limit 1 dB)          0.46 to 1.15 dB  0.38 to 0.86     0.10 to 1.36     0.81 to 1.46     0.56 to 0.78     instage_dc.sp
-compression, worst input common mode            1.15 at 0.4 V    0.86 at 0.6 V    1.36 at 0.4 V    1.46 at 0.2 V    0.78 at 0.4 V    instage_dc.sp
-latch gm times load resistor                    0.12             0.09             0.14                                                instage_op.sp
-switching points, rising / falling ramp         ±0.20 to ±0.23   ±0.20 to ±0.25   ±0.20 to ±0.21                                      instage_hyst.sp
-PRBS7 ±30 mV in, worst sampled output           33.8 to 39.4 mV  29.0 to 32.3     34.6 to 42.3                                        instage_tran.sp
-PRBS7 ±350 mV in, worst sampled output          350 to 380 mV    290 to 318       378 to 410                                          instage_tran.sp
-PRBS7, wrongly sampled bits (127 a run)         0                0                0                                                   instage_tran.sp
-output common mode settling to 10 mV            13.6 / 9.8 ns    16.2 / 8.8       14.5 / 10.8                                         instage_cmstep.sp
-==============================================  ===============  ===============  ===============  ===============  ===============  ===============
+============================================  ===============  ==============  ==============  ==============  ==============  =================
+Figure                                        tt               ss              ff              ss0             ff100           Bench
+============================================  ===============  ==============  ==============  ==============  ==============  =================
+DC gain into rx_ctle (limit 0 to 4 dB)        1.14 to 2.72 dB  -0.44 to 1.30   1.32 to 3.50    0.62 to 2.47    0.16 to 1.78    instage_ac.sp
+largest to smallest gain (limit 2:1)          1.20             1.22            1.29            1.24            1.21            instage_ac.sp
+-3 dB bandwidth into rx_ctle (limit 1.5 GHz)  0.81 to 0.91     0.75 to 0.88    0.89 to 0.99    0.73 to 0.81    0.91 to 1.08    instage_ac.sp
+DC gain, equivalent load                      1.49 to 3.12 dB  -0.14 to 1.67   1.67 to 3.89    0.99 to 2.89    0.44 to 2.13    instage_ac.sp
+-3 dB bandwidth, equivalent load              1.56 to 1.80     1.49 to 1.85    1.68 to 1.88    1.54 to 1.74    1.59 to 2.00    instage_ac.sp
+input capacitance a side at 1 GHz (< 250 fF)  91 to 102 fF     88 to 98 fF     93 to 108 fF    88 to 97 fF     94 to 110 fF    instage_ac.sp
+output common mode (limit 0.70 to 0.85 V)     0.750 to 0.774   0.714 to 0.741  0.780 to 0.810  0.718 to 0.740  0.766 to 0.806  instage_ac.sp
+supply current (budget 3.0 mA at tt)          2.49 to 2.65 mA  2.37 to 2.60    2.99 to 3.15    1.61 to 1.74    4.15 to 4.40    instage_ac.sp
+compression at ±250 mV in (limit 1 dB)        0.47 to 1.15 dB  0.36 to 0.86    0.07 to 1.40    0.77 to 2.00    0.41 to 0.85    instage_dc.sp
+compression, worst input common mode          1.15 at 0.4 V    0.86 at 0.6 V   1.40 at 0.4 V   2.00 at 0.2 V   0.85 at 0.4 V   instage_dc.sp
+latch gm times load resistor                  0.12             0.09            0.15            0.10            0.13            instage_op.sp
+switching points, rising / falling ramp       ±0.20 to ±0.22   ±0.20 to ±0.24  ±0.19 to ±0.21                                  instage_hyst.sp
+PRBS7 ±30 mV in, worst sampled output         33.6 to 39.2 mV  28.7 to 32.0    34.9 to 42.4                                    instage_tran.sp
+PRBS7 ±350 mV in, worst sampled output        346 to 377 mV    291 to 318      383 to 410                                      instage_tran.sp
+PRBS7, wrongly sampled bits (127 a run)       0                0               0                                               instage_tran.sp
+output common mode settling to 10 mV          13.9 / 10.1 ns   16.3 / 8.8      13.8 / 10.0                                     instage_cmstep.sp
+============================================  ===============  ==============  ==============  ==============  ==============  =================
 
-Compression is the large-signal gain across ±250 mV of DC differential input against the small-signal gain at zero. instage_hyst.sp ramps the differential input from -100 to +100 mV and back at 1 mV/ns and reads the input at each output zero crossing. The two crossings sit symmetrically at ±0.2 to ±0.25 mV, which is the stage delay times the ramp rate, so no hysteresis is seen. instage_tran.sp sends eight preamble bits and one PRBS7 period at 1.6 Gb/s (50 ps from 20 to 80%) at 0.2, 0.6 and 1.0 V common mode, samples every counted bit at eight phases over one unit interval, and reports the best phase's smallest output of the right sign. instage_op.sp prints the operating point, the branch currents and gm/Id of both pairs at 0.2, 0.6 and 1.0 V. instage_cmstep.sp steps the input common mode from 0.2 to 1.0 V and back in 1 ns and reads the time until the output common mode stays within 10 mV of its final value (up / down). The loop settles without ringing. During such a step the outputs swing transiently between 0.2 and 1.08 V.
+Compression is the large-signal gain across ±250 mV of DC differential input against the small-signal gain at zero. instage_hyst.sp ramps the differential input from -100 to +100 mV and back at 1 mV/ns and reads the input at each output zero crossing. The two crossings sit symmetrically at ±0.19 to ±0.24 mV, which is the stage delay times the ramp rate, so no hysteresis is seen. instage_tran.sp sends eight preamble bits and one PRBS7 period at 1.6 Gb/s (50 ps from 20 to 80%) at 0.2, 0.6 and 1.0 V common mode, samples every counted bit at eight phases over one unit interval, and reports the best phase's smallest output of the right sign. instage_op.sp prints the operating point, the branch currents and gm/Id of both pairs at 0.2, 0.6 and 1.0 V. instage_cmstep.sp steps the input common mode from 0.2 to 1.0 V and back in 1 ns and reads the time until the output common mode stays within 10 mV of its final value (up / down). The loop settles without ringing. During such a step the outputs swing transiently between 0.2 and 1.08 V.
+
+Bias from rx_bias
+-----------------
+
+The figures above were first taken with an ideal 50 µA into ib. With rx_bias in its place the stage runs at 0.73 times that current at ss 0 °C and at 1.5 times at ff 100 °C, and the figures moved as follows. At tt, ss and ff they moved by at most 0.23 dB of gain and 0.19 mA of supply current.
+
+============================================  =====================  =====================
+Figure                                        ideal 50 µA            rx_bias
+============================================  =====================  =====================
+supply current, ss 0 °C                       2.11 to 2.29 mA        1.61 to 1.74 mA
+supply current, ff 100 °C                     3.02 to 3.16 mA        4.15 to 4.40 mA
+DC gain into rx_ctle, ss 0 °C                 1.03 to 2.88 dB        0.62 to 2.47 dB
+DC gain into rx_ctle, ff 100 °C               0.77 to 1.95 dB        0.16 to 1.78 dB
+compression at ±250 mV, ss 0 °C               1.46 dB at 0.2 V       2.00 dB at 0.2 V
+largest to smallest gm, all corners           1.26 (ss 0 °C)         1.29 (ss 0 °C)
+============================================  =====================  =====================
+
+At ff 100 °C and 0.2 V in, where the gain is least (0.16 dB), each PMOS cascode carries 1.19 mA with only 0.27 V across it (instage_op.sp). At ss 0 °C the lower current lowers every transconductance and lets the summing path run out of range sooner at +250 mV.
 
 Not met
 -------
 
-- Bandwidth into the real rx_ctle is 0.76 to 1.00 GHz against 1.5 GHz. The CTLE input pair (100 µm / 0.2 µm) presents about 190 fF a side at 1 GHz, where the budget assumed about 23 fF. Into the equivalent load the stage reaches 1.48 to 1.87 GHz, and 1.5 GHz is missed there only at ss from 0.9 V in. Reaching 1.5 GHz into the present CTLE would need about twice the transconductance, so about twice the current.
-- Gain is below 0 dB at ss at 0.3 and 0.4 V in (lowest -0.40 dB at 0.3 V), where the PMOS pair is partly steered and the NMOS pair not yet on.
-- Compression at ±250 mV exceeds 1 dB near 0.4 V at tt (1.15 dB) and ff (1.36 dB), where both pairs run at part of their tail current, just at 0.6 V at tt (1.01 dB), and at ss 0 °C (1.46 dB at 0.2 V, 1.1 to 1.2 dB from 0.6 V up).
+- Bandwidth into the real rx_ctle is 0.73 to 1.08 GHz against 1.5 GHz. The CTLE input pair (100 µm / 0.2 µm) presents about 190 fF a side at 1 GHz, where the budget assumed about 23 fF. Into the equivalent load the stage reaches 1.49 to 2.00 GHz, and 1.5 GHz is missed there only at ss at 1.0 V in. Reaching 1.5 GHz into the present CTLE would need about twice the transconductance, so about twice the current.
+- Gain is below 0 dB at ss from 0.2 to 0.4 V in (lowest -0.44 dB at 0.3 V), where the PMOS pair is partly steered and the NMOS pair not yet on.
+- Compression at ±250 mV exceeds 1 dB near 0.4 V at tt (1.15 dB) and ff (1.40 dB), where both pairs run at part of their tail current, just at 0.6 V at tt (1.01 dB), and at ss 0 °C (2.00 dB at 0.2 V, 1.1 to 1.2 dB from 0.6 V up).
+- The supply current reaches 4.40 mA at ff 100 °C, because the current of rx_bias rises with temperature. The 3.0 mA budget is stated at tt, where the stage draws 2.65 mA at most.
 - The output common mode is set by a vdd divider, not by a replica of the CTLE input.
-- ib is an ideal 50 µA at every corner. rx_bias is a constant-gm reference, so its current and the stage's gain will move differently over the corners once it feeds the block.
+- With the passives crossed against the devices, the gain at ss devices with bcs passives and 100 °C is -1.48 to 0.33 dB, and the compression at ff devices with wcs passives and 0 °C reaches 1.50 dB. Crossed corners gives these runs.

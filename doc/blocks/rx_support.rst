@@ -42,7 +42,7 @@ rx_clkbuf  ck0 ck180 cks0 cks180 ckd0 ckd180 vdd vss  ck180 is ck0 delayed by 62
 Testbenches
 -----------
 
-Every figure below comes from the schematic, with junction areas from the kit's defaults and the wire loads of each block. The decks in benches/ include ``corner.spice`` first, the corner header of the run folder. The corners are tt (1.2 V, 27 °C), ss (1.14 V, 100 °C, resistors and capacitors wcs) and ff (1.26 V, 0 °C, bcs). The 0 °C and 100 °C runs change only the temperature of that header.
+Every figure below comes from the schematic, with junction areas from the kit's defaults and the wire loads of each block. The decks in benches/ include ``corner.spice`` first, the corner header of the run folder. The corners are tt (1.2 V, 27 °C), ss (1.14 V, 100 °C, resistors and capacitors wcs) and ff (1.26 V, 0 °C, bcs). The 0 °C and 100 °C runs change only the temperature of that header. tools/corner.sh writes it, and its optional fourth argument sets the corner of rppd and cap_cmim apart from the devices, as described in Crossed corners.
 
 ===============  ============================================================================================
 Deck             What it runs
@@ -50,7 +50,7 @@ Deck             What it runs
 term.sp          differential DC resistance with the switch open, ±10 mV from a 50 Ω driver at ``cm``
 term_switch.sp   open and closed resistance from 0.2 to 1.0 V common mode, leakage, input capacitance
 pad.sp           pad and diode capacitance by AC at 100 MHz, 0.2 to 1.0 V
-bias.sp          output and supply currents with diode loads, output current at a pin forced to 0.3 and 0.8 V
+bias.sp          output and supply currents into the blocks fed, output current at a pin forced to 0.3 and 0.8 V
 bias_startup.sp  supply ramps of 10 µs and 100 ns from 0 V, and a core held at zero current until released
 clkbuf.sp        800 MHz phases through 50 Ω with 50 ps edges, equivalent gate and wire loads
 ===============  ============================================================================================
@@ -88,21 +88,23 @@ whole pad, 0.2 to 1.0 V                         pad.sp          tt         199.8
 Bias
 ~~~~
 
-Each of the three outputs gives the same current to within the printed digits. Output, supply and pin voltage come from bias.sp with a 4/0.5 µm diode load on each output, the start times from bias_startup.sp. A start time is when an output passes 25 µA, counted from the start of the ramp.
+bias.sp loads each output with the block that it feeds: ib_instage with rx_instage at 0.6 V in through 50 Ω a side, ib_ctle with the rx_ctle behind it, and ib_dac with four rx_dac held idle (clock low, int nodes at vdd as in the slicer's reset, cm from the rx_ctle replica). The blocks have a supply of their own in the deck, so the supply column is the reference alone. The pin voltage of each output is given as instage / ctle / dac. The last column but one comes from a second copy whose ib_dac pin is forced to 0.3 and 0.8 V. The start times come from bias_startup.sp, which ramps the reference and its loads from one supply, and are taken when ib_dac passes 25 µA, counted from the start of the ramp. In that bench the four DACs are replaced by what they put on ib_dac, one NMOS diode (0.15 µm / 0.5 µm, m=12) and one cap_cmim of 20 µm by 20 µm. With four idle rx_dac instead, the start times at tt came within 1% of the table, in twelve times the CPU time (323 s against 26 s).
 
-=========  ========  ======  =======  ==================  ==========================
-Corner     Output    Supply  Pin      Pin at 0.3 / 0.8 V  Start, 10 µs / 100 ns ramp
-=========  ========  ======  =======  ==================  ==========================
-tt         49.06 µA  172 µA  0.466 V  49.50 / 47.72 µA    4.48 µs / 89 ns
-tt 0 °C    44.47 µA  156 µA  0.462 V  44.89 / 43.15 µA    4.77 µs / 87 ns
-tt 100 °C  62.60 µA  220 µA  0.483 V  63.13 / 61.19 µA    4.05 µs / 99 ns
-ss         52.12 µA  183 µA  0.509 V  52.68 / 50.84 µA    4.81 µs / 105 ns
-ss 0 °C    36.50 µA  128 µA  0.493 V  36.97 / 35.34 µA    6.29 µs / 97 ns
-ff         53.84 µA  189 µA  0.433 V  54.22 / 52.34 µA    3.87 µs / 78 ns
-ff 100 °C  75.17 µA  263 µA  0.461 V  75.68 / 73.61 µA    3.40 µs / 93 ns
-=========  ========  ======  =======  ==================  ==========================
+=========  =====================  ======  =====================  ==================  ==========================
+Corner     Outputs, µA            Supply  Pins, V                Pin at 0.3 / 0.8 V  Start, 10 µs / 100 ns ramp
+=========  =====================  ======  =====================  ==================  ==========================
+tt         49.11 / 49.23 / 48.76  172 µA  0.446 / 0.405 / 0.559  49.50 / 47.72 µA    4.71 µs / 89 ns
+tt 0 °C    44.50 / 44.62 / 44.20  156 µA  0.451 / 0.407 / 0.549  44.89 / 43.15 µA    4.96 µs / 87 ns
+tt 100 °C  62.75 / 62.85 / 62.20  219 µA  0.436 / 0.403 / 0.596  63.13 / 61.19 µA    4.38 µs / 101 ns
+ss         52.24 / 52.36 / 51.60  183 µA  0.470 / 0.426 / 0.652  52.68 / 50.84 µA    5.39 µs / 105 ns
+ss 0 °C    36.51 / 36.65 / 36.13  128 µA  0.489 / 0.435 / 0.613  36.97 / 35.34 µA    6.49 µs / 97 ns
+ff         53.89 / 53.99 / 53.66  189 µA  0.416 / 0.382 / 0.489  54.22 / 52.34 µA    3.94 µs / 77 ns
+ff 100 °C  75.36 / 75.43 / 74.86  264 µA  0.404 / 0.383 / 0.544  75.68 / 73.61 µA    3.53 µs / 94 ns
+=========  =====================  ======  =====================  ==================  ==========================
 
-At 14 µs every output of both ramps equals its DC value. A core held at zero current with the supply up leaves that state within 4 ns at every corner. With xkick taken out of the cell, the same bench leaves the held core at 5 pA at ss and 0 °C, so the start-up circuit is needed.
+At 14 µs every output of both ramps equals its DC value. A core held at zero current with the supply up leaves that state within 4 ns at every corner. With xkick taken out of the cell, the bench as it stood with diode loads left the held core at 5 pA at ss and 0 °C, so the start-up circuit is needed.
+
+The bench first loaded each output with a 4/0.5 µm NMOS diode. With the real loads the currents moved by at most 0.6 µA, the instage pin now sits at 0.404 to 0.489 V instead of 0.433 to 0.509 V, and the start times on the slow ramp grew by up to 0.58 µs.
 
 Clock buffers
 ~~~~~~~~~~~~~
@@ -130,10 +132,10 @@ Requirement                                              Worst case             
 termination 85 to 115 Ω at every corner and common mode  91.16 Ω (ff), 108.67 Ω (ss)  met
 switch under 40 Ω from 0.2 to 1.0 V                      36.7 Ω (ss, 0 °C)            met
 pad 200 fF at 0.6 V                                      199.85 fF (tt)               met
-bias about 50 µA an output and 0.2 mA in all, at tt      49.06 µA, 172 µA             met
+bias about 50 µA an output and 0.2 mA in all, at tt      48.76 µA, 172 µA             met
 bias start-up on both ramps at every corner              starts everywhere            met
 clock duty cycle 47 to 53%                               50.57% (ss, 0 °C)            met
 clock buffers 1.5 mA at tt                               0.728 mA                     met
 =======================================================  ===========================  ======
 
-The bias supply current exceeds 0.2 mA at 100 °C (220 µA at tt, 263 µA at ff), because the constant-gm current rises with temperature. The budget is stated at tt.
+The bias supply current exceeds 0.2 mA at 100 °C (219 µA at tt, 264 µA at ff), because the constant-gm current rises with temperature. The budget is stated at tt. pad.sp, term_switch.sp, bias.sp, bias_startup.sp and clkbuf.sp were also run with the passives crossed against the devices, and those figures are in Crossed corners.

@@ -15,3 +15,8 @@ Latch and mux delays over 60 ps
 -------------------------------
 
 This is not fixed. At tt a minimum inverter of the kit driving another takes 27 ps, and every output here also carries its route and its next stage, about 18 fF on the mux output. rx_sr takes 74 ps from s and 47 ps from r, and rx_mux takes up to 195 ps from sel and 156 ps from its data inputs. Making the mux 1.5 to 2 times wider took about 30 ps off, but further width mostly adds to the select input of the other mux, which is its own load. The budget exists to close the retiming window, and that window is met at ss with 153 ps to spare, so the blocks were left at this size.
+
+Demux built from flip-flop instances
+------------------------------------
+
+The first rx_demux4 instantiated rx_dff eight times. Both are listed cells, and a listed cell that holds another hides the inner cell's layout, so the demux could not be drawn, extracted or checked as a leaf. The eight flip-flops are now written out transistor by transistor in rx_demux4, as exact copies of the rx_dff circuit, and the block instantiates nothing. benches/demux_function.sp passes at tt, ss and ff with the same delays and current as before.

@@ -40,3 +40,14 @@ Gain and compression at the corners
 -----------------------------------
 
 With the stage centred in the 0 to 4 dB window, the gain at ss is -0.40 dB at 0.3 V in, and the compression at ±250 mV reaches 1.15 dB at tt and 1.36 dB at ff near 0.4 V in and 1.46 dB at ss 0 °C at 0.2 V in. The last is the summing path running out of range. At ss 0 °C the PMOS pair's gm is highest, and at +250 mV the common gate on one side falls to 63 µA while the other summing node drops to 0.12 V, where its sink leaves saturation. Raising the summing sinks from 650 to 750 µA brought this from 1.63 dB down to 1.46 dB without changing the supply current, since the sink current comes out of the fold current. More sink current or more PMOS degeneration would cure the rest at the cost of current or gain. These are not fixed.
+
+Compression and current with the bias of rx_bias
+------------------------------------------------
+
+Once the benches took ib from rx_bias instead of an ideal 50 µA, the stage's currents followed the constant-gm reference, from 36.5 µA at ss 0 °C to 75.4 µA at ff 100 °C. At ss 0 °C the compression at ±250 mV rose from 1.46 to 2.00 dB at 0.2 V in, because the summing sinks run out of range sooner at 0.73 times their current. At ff 100 °C the supply current rose to 4.40 mA and the least gain fell from 0.77 to 0.16 dB at 0.2 V in, where the PMOS cascodes keep only 0.27 V across them at 1.19 mA. This is not fixed. The stage's circuit stays as it is until its layout, which carries the gain repairs. Tail currents that do not follow temperature, summing sinks sized for the current at ss 0 °C and more headroom for the PMOS cascodes are the directions left, and none of them has been simulated.
+
+Gain below 0 dB with the passives crossed
+-----------------------------------------
+
+With ss devices, 1.14 V and 100 °C but rppd and cap_cmim at bcs, the DC gain into rx_ctle is -1.48 to 0.33 dB, below 0 dB from 0.2 to 0.8 V in (instage_ac.sp, run by tools/crossed.sh). The bcs sheet resistance of rppd is 234 Ω against 286 Ω at wcs, so the loads, the degeneration resistors and the resistor of rx_bias are all 18% smaller than at the ss corner. rx_bias then gives 66 µA, and the stage runs at 1.27 times its ss current (3.15 mA at most), but the smaller loads cost more gain than the extra transconductance brings back. At the opposite crossing, ff devices with wcs passives at 0 °C, the gain is 1.76 to 3.84 dB and the compression at ±250 mV reaches 1.50 dB at 0.4 V in. This is not fixed, because the stage's circuit waits for its layout. The gain window must be centred for the spread of rppd against the devices, and not only for the locked corners, which move both together.
+
