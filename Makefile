@@ -36,11 +36,11 @@ lane: channel train
 model: channel train
 	signoff sim signoff/rx.toml model --corner tt
 
-# recorded run: training at the slow, cold crossing with opposite slicer offsets
 # recorded run: each block's shortest bench at the crossed corners
 crossed:
 	tools/crossed.sh
 
+# recorded run: training at the slow, cold crossing with opposite slicer offsets
 model-ss-cold-offsets: channel train
 	RX_EXTRA_OFFSET_MV=30,-30,-30,30 signoff sim signoff/rx.toml model --corner ss --at temp=0
 
