@@ -54,11 +54,17 @@ APERTURE_EDGE = 30e-12
 STEP_END = 0.5e-9
 NOMINAL_DELAY = 80e-12
 
+# kickback, the slice held at a long run of ones
+KICK_SAMPLES = 8
+KICK_LEAD = 50e-12
+
 # solver settings
 SLICER_OPTIONS = ".options klu"
 SLICER_STEP = 100e-12
 LANE_OPTIONS = ".options klu"
 LANE_STEP = 20e-12
+# under klu the operating point of the whole slice took 25 s at ss against 5 s on the default solver
+KICK_OPTIONS = ""
 
 
 class BenchError(RuntimeError):
@@ -443,6 +449,40 @@ def clock_run(setup, cm):
     return delay
 
 
+def kick_run(setup, delay):
+    """Slicer input over each clock crossing, as a ratio to its value ahead of the edge.
+
+    The whole slice runs with its codes at 0 and the far end's data input held at +1, clocked and
+    stepped as in the lane. The first clock is warm-up, and the even and odd crossings of the
+    second are used.
+    """
+    first = 0.1e-9
+    step = UI / SAMPLES_PER_UI
+    stop = first + PERIOD + UI + delay + KICK_SAMPLES * step + 30e-12
+    zero = {s: 0 for s in SLICERS}
+    saves = ["v(xslice.ctp)", "v(xslice.ctn)", "v(xslice.cks0)", "v(xslice.cks180)"]
+    body = "\n".join(far_end_lines(setup.cm) + static_lines(zero) + [
+        "vdata dsrc 0 dc 1",
+        clock_source("vck0", "cksrc0", first), "rck0 cksrc0 ck0 50",
+        clock_source("vck180", "cksrc180", first + UI), "rck180 cksrc180 ck180 50",
+        slice_instance(), KICK_OPTIONS,
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        "save " + " ".join(saves),
+        f"tran {LANE_STEP:.6g} {stop:.6g} 0 {LANE_STEP:.6g}",
+        "wrdata kickback.txt " + " ".join(saves), ".endc"])
+    (data,) = setup.run("kickback", setup.deck("slicer kickback on a long run", body), ["kickback.txt"])
+    time, ctp, ctn, cks0, cks180 = columns(data, "time", *saves)
+    half = setup.vdd / 2
+    edges = np.sort(np.concatenate((measure.crossings(time, cks0, half, True),
+                                    measure.crossings(time, cks180, half, True))))
+    edges = edges[(edges > first + PERIOD) & (edges + (KICK_SAMPLES - 1) * step < time[-1])]
+    if edges.size != 2:
+        raise BenchError(f"kickback run saw {edges.size} usable clock crossings")
+    ratios, each = measure.kick_ratios(time, ctp - ctn, edges, step, KICK_SAMPLES, KICK_LEAD)
+    spread = float(np.max(np.abs(each - ratios)))
+    return ratios, spread, float(np.mean(np.interp(edges - KICK_LEAD, time, ctp - ctn)))
+
+
 # model and link budget
 
 def channel_module():
@@ -498,6 +538,7 @@ def run_model(setup, offsets):
     front = front_end(setup)
     slicers = slicer_run(setup, front["output_cm"])
     delay0, delay180 = clock_run(setup, front["output_cm"])
+    kickback, kick_spread, kick_level = kick_run(setup, delay0)
     table_codes = slicers["codes"]
     tables = {s: slicers["fine"] for s in SLICERS}
     ranges = {s: slicers["coarse"] for s in SLICERS}
@@ -518,7 +559,7 @@ def run_model(setup, offsets):
     idle_delay = 2 * channel.bulk_delay() + time[int(np.argmax(pulse))]
     values = dict(corner=setup.corner, ui=UI, samples_per_ui=SAMPLES_PER_UI, pulse=pulse[:length],
                   sample_even=sample_even, sample_odd=sample_odd, aperture_start=start,
-                  aperture_stop=stop, front_offset=front["offset"], noise_rms=NOISE,
+                  aperture_stop=stop, kickback=kickback, front_offset=front["offset"], noise_rms=NOISE,
                   short_ratio=front["short_ratio"], idle_delay=idle_delay, cm=front["output_cm"],
                   table_codes=table_codes, seed=SEED, eye_bits=(first, COUNTED))
     for s in SLICERS:
@@ -567,6 +608,11 @@ def run_model(setup, offsets):
     figure("sample_odd_ps", sample_odd * 1e12)
     figure("aperture_start_ps", start * 1e12)
     figure("aperture_stop_ps", stop * 1e12)
+    least, least_delay = measure.kick_depth(kickback, UI / SAMPLES_PER_UI, start, stop)
+    figure("kick_ratio_least", least)
+    figure("kick_least_ps", least_delay * 1e12)
+    figure("kick_spread", kick_spread)
+    figure("kick_level_mv", kick_level * 1e3)
     figure("slicer_offset_mv", float(np.interp(0, table_codes, slicers["fine"])) * 1e3)
     figure("dac_fine_step_mv", (slicers["fine"][-1] - slicers["fine"][0]) / 127 * 1e3)
     figure("dac_coarse_step_mv", (slicers["coarse"][-1] - slicers["coarse"][0]) / 127 * 1e3)

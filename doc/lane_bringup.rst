@@ -6,7 +6,7 @@ benches/rx_bench.py serves two command benches. As bench ``model`` it measures t
 Block runs
 ----------
 
-Each run is one ngspice process with one thread in the bench's own folder, and its CPU time is appended to cpu.txt there. Transients use KLU (``.options klu``). The front-end run, which holds only operating points and AC sweeps, stays on the default solver.
+Each run is one ngspice process with one thread in the bench's own folder, and its CPU time is appended to cpu.txt there. Transients use KLU (``.options klu``). The front-end run, which holds only operating points and AC sweeps, stays on the default solver, and so does the kickback run, because under KLU its operating point of the whole slice took 25 s at ss against 5 s on the default solver. Both solvers gave the same kickback to four decimals at tt and ss.
 
 ==============  ============================================================================================
 Run             What it measures
@@ -20,6 +20,9 @@ slicers         trip point of every table code in both ranges (34 slicers with t
                 the slicer's aperture (two more slicers), in one transient of ten clocks
 clock           ck0 to cks0 and ck180 to cks180 at vdd/2, from the source to the slicer pins, with two
                 slicers and their DACs on each phase as in the slice, three clocks
+kickback        the slicer input over each clock crossing as a ratio to its value 50 ps ahead of the edge,
+                on the whole slice (cir/rx_slice.sp) behind the far end and the channel, every code at 0,
+                the data input held at +1, clocked as the lane and with its time step, two clocks
 ==============  ============================================================================================
 
 The trip search takes one decision a clock. Each table slicer is driven through 300 Ω a side from a state capacitor, which a behavioural current source of the bench steps after each decision: down when the slicer's SR latch holds a 1, up when it holds a 0, by 100 mV after the first decision (250 mV in the coarse range) and by half as much after each one that follows. Ten decisions reach ±200 mV (±500 mV) around zero and leave a bracket of 0.39 mV (0.98 mV). The trip point is the middle between the highest input decided 0 and the lowest input decided 1, read at the slicer pins 50 ps ahead of each clock edge, and the run fails when the bracket is wider than four last steps or when the decisions never change. All table slicers sit on the even phase, two a group on their own rx_bias and rx_clkbuf, so that each clock buffer carries the load it has in the slice. ck180 is held low in this run, because every odd edge would cut the time step of all 36 slicers. The step schedule is written as a function of time rather than as a PWL source, because each PWL corner restarts the time step, and the PWL version spent 974 time points where this one spends 528.
@@ -27,6 +30,8 @@ The trip search takes one decision a clock. Each table slicer is driven through 
 The schematic has no mismatch, so the four slicers of the slice share one measured table per range, and the parameter file gives it to each of them. Because the table holds the slicer's measured offset, the trim that the logic finds in the model is the one that the same table implies for the transistors.
 
 The aperture is measured on two further slicers at code 0, driven through 50 Ω so that a 4 mV differential step reaches their pins within a few picoseconds. The step has a 30 ps edge and rises at a different delay from the clock crossing in each clock (no step in the first two clocks, of which the second is the reference, 150 ps before the crossing in the third, then 14 delays from -60 to +130 ps over the two slicers). The imbalance of the latch nodes (latn - latp) is read at the instant after the crossing at which the full step has moved it by 40 mV, which keeps the latch linear, and each delay's imbalance less that of the clock without a step, divided by that of the full step, is the share of the decision that still saw the step. The aperture runs from the delay at which this share falls below 0.9 to the last delay at which it is above 0.1. The eye of the lane and of the model is read over this window.
+
+The kickback run holds a long run of ones, so that the differential input ahead of each edge is known and steady. The first clock after the operating point is warm-up, and the ratios of its two crossings differ from the later ones by up to 0.05. The even and odd crossings of the second clock are read at ui/32 steps from the crossing, from 0 to 137 ps, and their mean is written to the parameter file. Most of its CPU time goes to the operating point of the whole slice (see CPU). It has no pattern in which the two slicers of a phase disagree, because in data mode they never do (Real-number model and logic testbench, section Kickback).
 
 Parameter file
 --------------
@@ -42,6 +47,7 @@ sample_even                         the link budget's best phase (widest peak-di
                                     middle of the aperture, so that the aperture is centred on the best phase
 sample_odd                          sample_even plus the difference of the two measured clock buffer delays
 aperture_start, aperture_stop       the measured aperture, from the clock crossing at the slicer pins
+kickback                            the kickback run, 8 samples from the clock crossing
 front_offset, cm                    mean of the two operating points at the slicer input (differential and common mode)
 noise_rms                           1.0 mV, assumed
 short_ratio                         differential gain at 1 Hz with cal_short high over the gain with it low, from the
@@ -75,6 +81,9 @@ log10_ber           estimate from the numpy link budget at 0.25 UI either side o
                     worse phase and side, with the trained thresholds, 1.0 mV rms Gaussian noise at the
                     slicer input (noise_mv_rms) and 0.02 UI rms random clock jitter (jitter_ui_rms)
 channel_loss_db     model/channel.py at 800 MHz, package to package
+kick_ratio_least    least kickback ratio over the aperture, and kick_least_ps its delay from the crossing
+kick_spread         largest difference of one crossing's ratio from the mean, over the samples
+kick_level_mv       differential slicer input ahead of the edges of the kickback run
 ==================  ======================================================================================
 
 Transistor lane
@@ -141,12 +150,14 @@ transistor lane           648.5 for 314 bits (2.07 a bit)  595.6 for 314 bits (1
 bench ``lane``            1,321.6                          823.3
 ========================  ===============================  ==================================
 
+The kickback run came later and adds to the block runs. It took 13.7 s of CPU in the model bench at tt from the project root, and 16.6 s, 33.9 s and 35.6 s in the lane runs at tt, ss and ff, which still used KLU for it. A model bench at ss on the default solver, which the run now uses, gave 16.2 s and the same kickback. The machine was loaded with 4 to 5 other runs throughout. With the kickback the block runs of the model bench at tt come to 235.8 s (front end 27.9 s, slicers 185.1 s, clock 9.1 s, kickback 13.7 s).
+
 The block runs miss the 3 CPU minutes planned for them. The three attempts are recorded in the pages Block runs of the lane benches, attempts 1 to 3. The time-outs in the configuration are 15 minutes for ``model`` and 45 for ``lane``, at least three times the wall time of the runs below (230 s and 829 s).
 
 Results at tt
 -------------
 
-The bench ``model`` was run once by ``signoff sim signoff/rx.toml model --corner tt`` and the bench ``lane`` once by ``signoff sim signoff/rx.toml lane --corner tt``, both from the project root at tt (1.2 V, 27 °C) with the sender's common mode at 0.6 V. The block runs, and therefore the parameter file, are from the schematic. The training figures and eye_mv of the model bench are from the model, and log10_ber is an estimate of the numpy link budget with 1.0 mV rms noise and 0.02 UI rms jitter assumed. The lane's figures are from the schematic over 254 counted bits (314 simulated). Both runs gave the same block figures and codes.
+The bench ``model`` was run once by ``signoff sim signoff/rx.toml model --corner tt`` from the project root. The bench ``lane`` was run once by ``signoff sim signoff/rx.toml lane --corner tt`` in a copy of the last commit that holds the files of the kickback change, because cir/rx_dac.sp was being redesigned in the work tree at the time and the slicer run of the lane then stopped on a singular matrix. Both runs used the same netlist of every block, at tt (1.2 V, 27 °C) with the sender's common mode at 0.6 V, and gave the same block figures, kickback and codes. The block runs, and therefore the parameter file, are from the schematic. The training figures and eye_mv of the model bench are from the model, and log10_ber is an estimate of the numpy link budget with 1.0 mV rms noise and 0.02 UI rms jitter assumed. The lane's figures are from the schematic over 254 counted bits (314 simulated).
 
 =======================  ====================  ===================================================
 Figure                   Value                 Note
@@ -161,30 +172,63 @@ idle delay               224.9 ns
 clock buffer delay       78.8 ps               ck0 to cks0
 sample_even, sample_odd  2,883.1, 2,883.4 ps   from the bit's launch at the far end's data input
 aperture                 3.9 to 50.1 ps        from the clock crossing at the slicer pins
+kickback                 1.000, 0.886, 0.712,  samples 0 to 7, from 0 to 137 ps after the crossing
+                         0.794, 0.940, 1.018,
+                         1.030, 1.049
+kick_ratio_least         0.712 at 39.1 ps      inside the aperture
+kick_spread              0.006                 at 198.8 mV ahead of the edge
 slicer offset            -0.20 mV              code 0 of the fine table
 fine and coarse step     2.25, 5.30 mV         mean over codes -64 to 63
 train_us, trained        33.8 µs, 1            status 0
 trims e0, e1, o0, o1     -1, 0, 0, 0
 codes e0, e1, o0, o1     -8, 7, -7, 7
 h1 of the logic          7.25 and 7.31 codes   even and odd, fine codes
-model eye                298.0 mV              eye_mv of bench ``model``
+model eye                231.2 mV              eye_mv of bench ``model``
 h1_error_mv              18.7
 log10_ber                -277.8                estimate, -3,022.6 at the centre
 bits, sim_bits           254, 314              lane
 errors                   0                     bit_errors 0, select_errors 0
 eye_mv                   212.2                 even phase, branch 1, lane
-eye_model_mv             298.0                 model, on the same bits
-agreement_pct            40.4                  the specification's limit is 20%
+eye_model_mv             231.2                 model, on the same bits
+agreement_pct            8.9                   the specification's limit is 20%
 energy_pj                4.92                  lane
 retime margin, hold      319 ps, 903 ps        lane
-lane_cpu_s_per_bit       1.90                  lane
+lane_cpu_s_per_bit       2.38                  lane, on a machine loaded with 4 to 5 other runs
 =======================  ====================  ===================================================
 
 h1_error_mv is large because RANGE_RATIO still holds its stand-in value of 16 (1.0). The logic's levels (39.97 and 25.50 coarse codes) lie 34.8 mV apart through the measured coarse table, so the logic sees h1 well, but it converts the difference into fine codes at a ratio of 1.0, while the coarse step near the levels is 1.88 times the fine step near the trims in these tables. Its h1 of 7.25 fine codes is about 16 mV, half of the pulse's 31.2 mV.
 
-The lane meets every row that it prints at tt except model_agreement. The model's eye over the aperture is 298.0 mV, close to the lane's eye at the clock crossing (290.2 mV on the short run above), but the lane's eye over the aperture is 212.2 mV. At each sampling edge the four slicers kick v(ctp, ctn) down inside the aperture, and the model carries no kickback. The row stays missed until the model carries the kick or the slicers' kickback on the CTLE shrinks. The eye at the slicer input is in the image below, which the lane run wrote as lane_eye_tt.png in its folder.
+The lane meets every row that it prints at tt. Before the kickback was modelled, the same lane gave an eye of 212.2 mV against the model's 298.0 mV, an agreement of 40.4%, because at each sampling edge the slicers pull v(ctp, ctn) down inside the aperture. With the kickback the model's eye is 231.2 mV and the agreement 8.9%. The same parameter file with a kickback of 1 at every sample gives 295.8 mV, which differs from the earlier 298.0 mV only because the window is now placed on the clock crossing rather than on the nearest step. The lane and its eye are unchanged, and the eye at the slicer input is in the image below, which the lane run wrote as lane_eye_tt.png in its folder.
+
+The kickback of the block run was checked against the lane. A least-squares fit of the lane's slicer input against the model's noise-free y at each delay from the clock crossing, over the 254 counted bits of the earlier lane run at tt and taken relative to its value 50 ps ahead of the edge, gave 1.001, 0.884, 0.718, 0.801, 0.934, 1.002, 1.022 and 1.053 at the eight samples, within 0.007 of the block run inside the aperture and within 0.016 at every sample. The same fit gave the lane's input ahead of the edge as 0.948 times the model's y, which accounts for part of the remaining 8.9%. It is expected to come from the front end's compression, which the linear pulse does not carry (the long-run level is 198.0 mV against 233.9 mV from the pulse).
 
 .. image:: lane_eye_tt.png
+
+Results at ss and ff
+--------------------
+
+The bench ``lane`` was run once at ss (1.14 V, 100 °C) and once at ff (1.26 V, 0 °C) by ``signoff sim signoff/rx.toml lane --corner X``, in the same copy as the lane at tt and with the same sources. Both used KLU for the kickback run as well. The sources of each figure are as at tt, and the lane's figures come from the schematic over 254 counted bits (314 simulated).
+
+The run at ff failed. Its transient ran to the end, but ngspice warned of a singular matrix at an internal node of a DAC device (xslice.xdac_e1.xrc0) during the gmin stepping of the lane's operating point, and the bench stops on that warning. The ff figures below were read afterwards from the run's own waveforms and eye file by a scratch script that calls the bench's lane function, so they are not figures of a passing bench run.
+
+=======================  ====================  ====================  ==========================================
+Figure                   ss                    ff                    Note
+=======================  ====================  ====================  ==========================================
+main cursor, h1          161.1 mV, 33.2 mV     179.9 mV, 28.2 mV     link budget
+aperture                 11.5 to 69.9 ps       1.7 to 38.8 ps        from the clock crossing at the slicer pins
+kickback                 0.998, 0.934, 0.791,  0.990, 0.769, 0.742,  samples 0 to 7, from 0 to 137 ps after
+                         0.722, 0.810, 0.916,  0.925, 1.004, 1.033,  the crossing
+                         0.993, 1.034          1.070, 1.064
+kick_ratio_least         0.722 at 58.6 ps      0.743 at 38.8 ps      inside the aperture
+codes e0, e1, o0, o1     -11, 11, -11, 11      -5, 5, -6, 5          trained 1, status 0
+errors                   0                     0                     bit_errors 0, select_errors 0
+eye_mv                   196.1                 198.9                 lane
+eye_model_mv             205.1                 234.5                 model, on the same bits
+agreement_pct            4.6                   17.9                  the specification's limit is 20%
+energy_pj                4.38                  6.03                  lane
+=======================  ====================  ====================  ==========================================
+
+At ss the kick comes about 20 ps later than at tt, as does the aperture, so the deepest ratio again falls inside the aperture. At ff the aperture ends at 38.8 ps, before the deepest sample, and the model's eye is read down to a ratio of 0.743 there. The agreement at ff, 17.9%, is the closest to the limit. Its remaining causes were not investigated.
 
 Recorded run at ss and 0 °C with slicer offsets
 -----------------------------------------------

@@ -42,6 +42,17 @@ Noise
 
 The noise is Gaussian with an rms of noise_rms, independent from step to step, so each decision sees an independent sample of that rms. It is drawn by xorshift64* and the Box-Muller transform from the file's seed, so that runs repeat exactly. The test parameter set uses 1.0 mV rms. A scratch run of the noise block alone gave 1.003 mV rms and a mean of −0.003 mV over 102,908 steps. The eye file reports the noise-free y, because the transistor lane it is compared with has no noise.
 
+Kickback
+--------
+
+The four slicers share v(ctp, ctn). When a phase's clock rises, the input pairs of its two slicers switch on and draw charge from the CTLE outputs, so the slicer input dips inside the aperture and recovers within about 100 ps. The model carries this as the key kickback, a ratio r_j of the differential slicer input to its value 50 ps ahead of the clock edge, sampled at j ui/32 after the clock crossing. The ratio is linear between samples and runs to 1 one step before the first sample and one step after the last. The model bench measures it on the whole slice at the corner (Lane bring-up, section Block runs).
+
+The kick is applied to the eye file. For counted bit k the slicer input at an instant of the window is y, linear between steps, times the ratios of the clock crossings of bits k − 1, k and k + 1. The window is placed on the clock crossing (sample_even or sample_odd after the launch of the bit) and not on the step at which the model's slicer decides, which lies up to half a step away. The input is read at the two ends of the window, at every step inside it and at every kick sample inside it, so that a dip between two steps is not missed.
+
+The decisions stay on y + noise without the kick. The DAC tables come from a trip search in which each table slicer kicks its own 300 Ω source and the trip is read at the slicer pins 50 ps ahead of the edge, so each trip point is already a pre-edge input and holds that slicer's own kick. A slicer at its trip point draws equal charge from both inputs, so it is expected to add little differential kick of its own. The measured ratio, by contrast, comes from two slicers far from their trip. Applying it to the decisions would count the kick twice. What the tables lack is the kick of the partner slicer on the shared input, which is not modelled. In data mode it cannot change a decision, because the input lies about 100 mV from either threshold. During level tracking a slicer's threshold sits near a level, and the partner's kick is expected to lower the levels that the logic would find in the transistors by up to about half the measured dip. The model does not show this, and no transistor run has measured it.
+
+In data mode the two slicers of a phase decide alike, so a kick that depends on their decisions is odd in the input and is contained in the ratio measured on a long run of ones. A least-squares fit on the waveforms of the lane run at tt (a ratio and a term in the sign of the decision at each delay) gave a decision term of at most 7.5 mV inside the aperture and up to 18 mV from 120 to 200 ps, after the latch has regenerated. The model carries no separate decision term.
+
 Parameter file
 --------------
 
@@ -57,6 +68,8 @@ pulse N v0 ... v(N−1)               differential pulse at the slicer input for
                                     sample k at k ui/32 after the bit's launch (V)
 sample_even T, sample_odd T         time after a bit's launch at which its phase samples it (s)
 aperture_start T, aperture_stop T   window around the sampling instant over which the eye is read (s)
+kickback N r0 ... r(N−1)            ratio of the slicer input to its value ahead of the clock edge, sample j at
+                                    j ui/32 after the clock crossing (see Kickback)
 front_offset V                      differential offset of the front end at the slicer input
 noise_rms V                         rms of the noise at the slicer input
 short_ratio X                       part of the sender's differential signal left across the shorted termination
@@ -86,6 +99,8 @@ cm inside 0.5 to 1.1 V                              when the file is read
 ui, noise_rms, idle_delay positive or zero,         when the file is read
 short_ratio in 0 to 1, table codes rising within
 −64 to 63, aperture_start not after aperture_stop
+kickback of 1 to 32 samples, each within 0.25       when the file is read
+to 1.5
 time step within 1 fs of ui/32                      every step
 magnitude of y under 0.6 V                          every step
 code known and inside the table's codes             every decision
@@ -94,7 +109,7 @@ code known and inside the table's codes             every decision
 Test parameter set
 ------------------
 
-tests/cases/model_params_tt.txt is written by tests/cases/make_model_params.py, and says so in its first line. The pulse is the channel of model/channel.py without its bulk delay but with the 3-UI T line of channel.sp, behind a far end taken as 0.7 V behind 100 Ω (its 350 mV into the termination at DC), through pole-zero fits of the front end at tt: rx_instage with 1.9 dB and a pole at 0.88 GHz, rx_ctle with −4.13 dB, a zero at 198 MHz and a double pole at 1.06 GHz that gives its 8.5 dB of peaking at 800 MHz. At the best sampling instant (2.773 ns after launch) the main cursor is 158.9 mV, h1 20.5 mV and the residual ISI 78.0 mV. short_ratio (0.278) follows from the 99.7 Ω termination and the 19.2 Ω switch against the 100 Ω of the line, and idle_delay (3.75 ns) is the T line crossed both ways. The DAC tables are those of rx_dac at tt, the same for all four slicers, and the file has no offsets of its own. When the model bench writes a parameter file at tt, it can replace this one.
+tests/cases/model_params_tt.txt is written by tests/cases/make_model_params.py, and says so in its first line. The pulse is the channel of model/channel.py without its bulk delay but with the 3-UI T line of channel.sp, behind a far end taken as 0.7 V behind 100 Ω (its 350 mV into the termination at DC), through pole-zero fits of the front end at tt: rx_instage with 1.9 dB and a pole at 0.88 GHz, rx_ctle with −4.13 dB, a zero at 198 MHz and a double pole at 1.06 GHz that gives its 8.5 dB of peaking at 800 MHz. At the best sampling instant (2.773 ns after launch) the main cursor is 158.9 mV, h1 20.5 mV and the residual ISI 78.0 mV. short_ratio (0.278) follows from the 99.7 Ω termination and the 19.2 Ω switch against the 100 Ω of the line, and idle_delay (3.75 ns) is the T line crossed both ways. The DAC tables are those of rx_dac at tt, the same for all four slicers, and the file has no offsets of its own. Its kickback is 1 at each of 8 samples, because the pole-zero fits carry no slicer load. When the model bench writes a parameter file at tt, it can replace this one.
 
 Training harness
 ----------------
@@ -119,7 +134,7 @@ level_11_even ... level_10_odd            averaged level codes (coarse codes) of
 eye_bits                                  rows written to the eye file
 ========================================  ==================================================================
 
-The trace has one row on each change: ``cycle state e0 e1 o0 o1 dac_range sel_force sel_value``, with the state read from the status register. model/plot_trace.py turns it into a PNG of 4 × 3 inches at 72 dpi (``python3 model/plot_trace.py TRACE PNG``). The eye file has one row a counted bit: ``bit phase sent previous_sent selected_branch threshold_v y_min_v y_max_v``, phase 0 for even. threshold_v is the trip of the slicer that the mux selected, and y_min_v and y_max_v bound the noise-free y over the aperture window.
+The trace has one row on each change: ``cycle state e0 e1 o0 o1 dac_range sel_force sel_value``, with the state read from the status register. model/plot_trace.py turns it into a PNG of 4 × 3 inches at 72 dpi (``python3 model/plot_trace.py TRACE PNG``). The eye file has one row a counted bit: ``bit phase sent previous_sent selected_branch threshold_v y_min_v y_max_v``, phase 0 for even. threshold_v is the trip of the slicer that the mux selected, and y_min_v and y_max_v bound the noise-free slicer input over the aperture window, with the kickback applied (see Kickback).
 
 On tests/cases/model_params_tt.txt the harness trained in 33.8 µs (6,763 cycles) with codes −6, 4, −5, 4 and h1 of 5.0 and 5.25 fine codes, and the eye over its 254 bits was 244.1 mV with every selected branch equal to the previous bit sent. The run takes about 6 s of CPU.
 

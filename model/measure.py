@@ -293,3 +293,41 @@ def _edge_margin(time, data, clock, level, start, stop, period, after):
         raise MeasureError(f"no data transition {side} any clock edge")
     return min(margins)
 
+
+
+def kick_ratios(time, wave, crossings, step, count, lead):
+    """Ratio of wave at crossing + j step (j = 0 .. count - 1) to its value lead ahead of the
+    crossing, as the mean over the crossings and as one row a crossing."""
+    time = _clean("time", time)
+    wave = _clean("waveform", wave, time.size)
+    crossings = _clean("crossings", crossings)
+    if count < 1 or not step > 0 or not lead >= 0:
+        raise MeasureError("kick samples need a positive count and step and a lead of at least 0")
+    if crossings.min() - lead < time[0] or crossings.max() + (count - 1) * step > time[-1]:
+        raise MeasureError("kick samples fall outside the waveform")
+    before = np.interp(crossings - lead, time, wave)
+    if np.any(np.abs(before) < 1e-3) or np.any(np.sign(before) != np.sign(before[0])):
+        raise MeasureError("the input ahead of an edge is under 1 mV or changes sign")
+    delays = np.arange(count) * step
+    each = np.array([np.interp(c + delays, time, wave) for c in crossings]) / before[:, None]
+    return each.mean(axis=0), each
+
+
+def kick_ratio_at(ratios, step, delay):
+    """Kick ratio at a delay from the crossing, linear between the samples and running to 1 one
+    step before the first sample and one step after the last."""
+    ratios = _clean("kick ratios", ratios)
+    grid = np.arange(-1, ratios.size + 1) * step
+    return np.interp(delay, grid, np.concatenate(([1.0], ratios, [1.0])), left=1.0, right=1.0)
+
+
+def kick_depth(ratios, step, start, stop):
+    """Least kick ratio over [start, stop] after the crossing, and its delay."""
+    ratios = _clean("kick ratios", ratios)
+    if not start <= stop:
+        raise MeasureError("the window starts after it stops")
+    delays = np.arange(ratios.size) * step
+    candidates = np.concatenate(([start, stop], delays[(delays > start) & (delays < stop)]))
+    values = kick_ratio_at(ratios, step, candidates)
+    least = int(np.argmin(values))
+    return float(values[least]), float(candidates[least])

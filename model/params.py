@@ -1,7 +1,7 @@
 """Parameter file of the real-number model of the receive slice.
 
 The file is text with one key a line followed by its values, whitespace-separated, in SI units.
-Vectors whose length varies carry their count first (pulse, table_codes, fine_*, range_*).
+Vectors whose length varies carry their count first (pulse, kickback, table_codes, fine_*, range_*).
 """
 
 import math
@@ -12,6 +12,8 @@ import numpy as np
 SLICERS = ("e0", "e1", "o0", "o1")
 TABLE_LENGTH = 17
 TABLE_CODES = (-64, -56, -48, -40, -32, -24, -16, -8, 0, 8, 16, 24, 32, 40, 48, 56, 63)
+KICK_SAMPLES_MAX = 32
+KICK_RANGE = (0.25, 1.5)
 
 SCALARS = ("ui", "sample_even", "sample_odd", "aperture_start", "aperture_stop",
            "front_offset", "noise_rms", "short_ratio", "idle_delay", "cm")
@@ -19,7 +21,7 @@ TABLES = tuple(f"fine_{s}" for s in SLICERS) + tuple(f"range_{s}" for s in SLICE
 OFFSETS = tuple(f"extra_offset_{s}" for s in SLICERS)
 
 ORDER = ("corner", "ui", "samples_per_ui", "pulse", "sample_even", "sample_odd",
-         "aperture_start", "aperture_stop", "front_offset", "noise_rms", "short_ratio",
+         "aperture_start", "aperture_stop", "kickback", "front_offset", "noise_rms", "short_ratio",
          "idle_delay", "cm", "table_codes") + TABLES + OFFSETS + ("seed", "eye_bits")
 
 
@@ -74,6 +76,7 @@ def _check(values):
         checked[key] = _real(key, values[key])
     checked["samples_per_ui"] = _integer("samples_per_ui", values["samples_per_ui"])
     checked["pulse"] = _vector("pulse", values["pulse"])
+    checked["kickback"] = _vector("kickback", values["kickback"])
     checked["table_codes"] = _vector("table_codes", values["table_codes"], TABLE_LENGTH)
     for key in TABLES:
         checked[key] = _vector(key, values[key], TABLE_LENGTH)
@@ -95,6 +98,11 @@ def _check(values):
         raise ParamsError("idle_delay must not be negative")
     if checked["aperture_start"] > checked["aperture_stop"]:
         raise ParamsError("aperture_start lies after aperture_stop")
+    kick = checked["kickback"]
+    if kick.size > KICK_SAMPLES_MAX:
+        raise ParamsError(f"kickback holds {kick.size} samples, at most {KICK_SAMPLES_MAX}")
+    if np.any(kick < KICK_RANGE[0]) or np.any(kick > KICK_RANGE[1]):
+        raise ParamsError(f"kickback ratios must lie in {KICK_RANGE[0]} .. {KICK_RANGE[1]}")
     codes = checked["table_codes"]
     if not np.all(codes == np.round(codes)) or not np.all(np.diff(codes) > 0):
         raise ParamsError("table_codes must be increasing integers")
@@ -133,7 +141,7 @@ def write(path, values):
             lines.append(f"eye_bits {value[0]} {value[1]}")
         elif key == "table_codes":
             lines.append(f"table_codes {value.size} " + " ".join(str(int(c)) for c in value))
-        elif key == "pulse" or key in TABLES:
+        elif key in ("pulse", "kickback") or key in TABLES:
             lines.append(f"{key} {value.size} " + " ".join(_text(v) for v in value))
         else:
             lines.append(f"{key} {_text(value)}")
@@ -165,7 +173,7 @@ def read(path):
             if len(rest) != 1:
                 raise ParamsError(f"{where}: corner takes one word")
             values[key] = rest[0]
-        elif key == "pulse" or key == "table_codes" or key in TABLES:
+        elif key in ("pulse", "kickback", "table_codes") or key in TABLES:
             count = _integer(f"{where} {key} count", rest[0])
             if count != len(rest) - 1:
                 raise ParamsError(f"{where}: {key} counts {count}, holds {len(rest) - 1}")

@@ -314,6 +314,23 @@ module rx_tb;
     notes = {notes, $sformatf(" words=%0d", captured)};
   endtask
 
+  // clock crossing of bit k, in steps from the launch of bit 0
+  function automatic real crossing(int k);
+    real instant;
+    instant = k % 2 == 0 ? rx_model_pkg::sample_even : rx_model_pkg::sample_odd;
+    return 32.0 * k + instant / rx_model_pkg::ui * 32.0;
+  endfunction
+
+  // noise-free input at the slicer pins, y between steps times the kick of the nearest crossings
+  function automatic real slicer_input(ref real trace[$], input int k, input real position);
+    int below;
+    real value;
+    below = $rtoi($floor(position));
+    value = trace[below] + (position - below) * (trace[below + 1] - trace[below]);
+    for (int n = k - 1; n <= k + 1; n++) value *= rx_model_pkg::kick_ratio(position - crossing(n));
+    return value;
+  endfunction
+
   // the lane's bits through the trained slice, one row a counted bit
   task automatic write_eye();
     int     file;
@@ -321,8 +338,8 @@ module rx_tb;
     int     last;
     int     phase;
     int     slicer;
-    int     window_start;
-    int     window_stop;
+    real    window_start;
+    real    window_stop;
     longint start;
     real    trace[$];
     real    y_min;
@@ -333,8 +350,8 @@ module rx_tb;
 
     first = rx_model_pkg::eye_first;
     last = first + rx_model_pkg::eye_count - 1;
-    window_start = $rtoi($floor(rx_model_pkg::aperture_start / rx_model_pkg::ui * 32.0 + 0.5));
-    window_stop = $rtoi($floor(rx_model_pkg::aperture_stop / rx_model_pkg::ui * 32.0 + 0.5));
+    window_start = rx_model_pkg::aperture_start / rx_model_pkg::ui * 32.0;
+    window_stop = rx_model_pkg::aperture_stop / rx_model_pkg::ui * 32.0;
 
     // mid level until the channel has forgotten the training data, then prbs7 from 0x7f
     hold_mid = 1'b1;
@@ -369,17 +386,24 @@ module rx_tb;
     file = $fopen(eye_path, "w");
     if (file == 0) $fatal(1, "tb: cannot write %s", eye_path);
     $fdisplay(file, "# bit phase sent previous_sent selected_branch threshold_v y_min_v y_max_v");
-    $fdisplay(file, "# phase 0 is even, and y is the noise-free slicer input over the aperture window");
+    $fdisplay(file, "# phase 0 is even, and y is the noise-free slicer input, kick included, over the aperture window");
     for (int k = first; k <= last; k++) begin
-      int centre;
+      real points[$];
       phase = k % 2;
       slicer = 2 * phase + branch_of[k];
-      centre = 32 * k + sample_tick(phase);
+
+      // window ends, steps and kick samples inside the window, all from the clock crossing
+      points = '{crossing(k) + window_start, crossing(k) + window_stop};
+      for (int t = $rtoi($floor(points[0])) + 1; real'(t) < points[1]; t++) points.push_back(real'(t));
+      for (int j = 0; j < rx_model_pkg::kickback.size(); j++)
+        if (crossing(k) + j > points[0] && crossing(k) + j < points[1]) points.push_back(crossing(k) + j);
       y_min = 1.0e9;
       y_max = -1.0e9;
-      for (int t = centre + window_start; t <= centre + window_stop; t++) begin
-        if (trace[t] < y_min) y_min = trace[t];
-        if (trace[t] > y_max) y_max = trace[t];
+      foreach (points[p]) begin
+        real value;
+        value = slicer_input(trace, k, points[p]);
+        if (value < y_min) y_min = value;
+        if (value > y_max) y_max = value;
       end
       $fdisplay(file, "%0d %0d %0d %0d %0d %.6e %.6e %.6e", k, phase, bits[k], bits[k - 1], branch_of[k],
                 rx_model_pkg::trip(slicer, 1'b0, code7(slicer == 0 ? dac_e0 : slicer == 1 ? dac_e1

@@ -317,3 +317,68 @@ def test_hold_margin_smallest_of_two():
     with pytest.raises(measure.MeasureError):
         measure.hold_margin(time, np.zeros(time.size), clock, 0.5, 0, 10, 2.0)
 
+
+
+def _kicked_wave(level, dip, at):
+    time = np.arange(0.0, 2e-9, 1e-12)
+    shape = np.interp(time, [at, at + 40e-12, at + 100e-12], [0.0, 1.0, 0.0], left=0.0, right=0.0)
+    return time, level * (1.0 - dip * shape)
+
+
+@pytest.mark.parametrize("level", [0.2, -0.15])
+def test_kick_ratios_known_dip(level):
+    time, wave = _kicked_wave(level, 0.3, 1e-9)
+    ratios, each = measure.kick_ratios(time, wave, [1e-9], 20e-12, 6, 50e-12)
+    assert ratios == pytest.approx([1.0, 0.85, 0.7, 0.8, 0.9, 1.0], abs=1e-9)
+    assert each.shape == (1, 6)
+
+
+def test_kick_ratios_mean_of_two_crossings():
+    time, wave = _kicked_wave(0.2, 0.2, 0.5e-9)
+    wave = wave * (1.0 - 0.4 * np.interp(time, [1.3e-9, 1.34e-9, 1.4e-9], [0.0, 1.0, 0.0]))
+    ratios, each = measure.kick_ratios(time, wave, [0.5e-9, 1.3e-9], 20e-12, 3, 50e-12)
+    assert each[:, 2].tolist() == pytest.approx([0.8, 0.6])
+    assert ratios[2] == pytest.approx(0.7)
+
+
+def test_kick_ratios_reject_bad_input():
+    time, wave = _kicked_wave(0.2, 0.3, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_ratios(time, wave, [1.95e-9], 20e-12, 6, 50e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_ratios(time, wave, [0.02e-9], 20e-12, 6, 50e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_ratios(time, np.zeros_like(wave), [1e-9], 20e-12, 6, 50e-12)
+    flipped = np.where(time < 1.2e-9, wave, -wave)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_ratios(time, flipped, [1e-9, 1.5e-9], 20e-12, 3, 50e-12)
+    garbled = wave.copy()
+    garbled[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.kick_ratios(time, garbled, [1e-9], 20e-12, 6, 50e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_ratios(time, wave[:-1], [1e-9], 20e-12, 6, 50e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_ratios(time, wave, [], 20e-12, 6, 50e-12)
+
+
+def test_kick_ratio_between_and_beyond_samples():
+    ratios = [0.9, 0.6, 0.8]
+    step = 20e-12
+    assert measure.kick_ratio_at(ratios, step, -30e-12) == 1.0
+    assert measure.kick_ratio_at(ratios, step, -10e-12) == pytest.approx(0.95)
+    assert measure.kick_ratio_at(ratios, step, 30e-12) == pytest.approx(0.7)
+    assert measure.kick_ratio_at(ratios, step, 50e-12) == pytest.approx(0.9)
+    assert measure.kick_ratio_at(ratios, step, 70e-12) == 1.0
+
+
+def test_kick_depth_in_both_orders():
+    step = 20e-12
+    assert measure.kick_depth([1.0, 0.9, 0.6, 0.8], step, 0.0, 60e-12) == pytest.approx((0.6, 40e-12))
+    assert measure.kick_depth([1.0, 0.6, 0.9, 0.8], step, 0.0, 60e-12) == pytest.approx((0.6, 20e-12))
+    # the deepest sample lies outside the window, so the window's end is the least
+    assert measure.kick_depth([1.0, 0.9, 0.5, 0.8], step, 0.0, 30e-12) == pytest.approx((0.7, 30e-12))
+    with pytest.raises(measure.MeasureError):
+        measure.kick_depth([1.0, 0.9], step, 30e-12, 10e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_depth([1.0, float("nan")], step, 0.0, 10e-12)

@@ -19,6 +19,7 @@ def _values():
         "sample_odd": 4.2e-10,
         "aperture_start": -2e-11,
         "aperture_stop": 2e-11,
+        "kickback": [1.0, 0.9, 0.7, 0.85, 1.02],
         "front_offset": -1.5e-3,
         "noise_rms": 1e-3,
         "short_ratio": 0.02,
@@ -43,6 +44,7 @@ def test_round_trip_keeps_every_value(tmp_path):
     assert back["samples_per_ui"] == 32
     assert back["eye_bits"] == (128, 254)
     assert np.array_equal(back["pulse"], values["pulse"])
+    assert np.array_equal(back["kickback"], values["kickback"])
     assert np.array_equal(back["range_o1"], values["range_o1"])
     assert back["extra_offset_e1"] == -0.03
     assert back["extra_offset_o0"] == 0.0
@@ -54,6 +56,7 @@ def test_file_layout(tmp_path):
     lines = path.read_text().splitlines()
     assert lines[0] == "corner tt"
     assert lines[3] == "pulse 5 0.0 0.01 0.15 0.022 0.003"
+    assert lines[8] == "kickback 5 1.0 0.9 0.7 0.85 1.02"
     codes = next(line for line in lines if line.startswith("table_codes"))
     assert codes.split()[:3] == ["table_codes", "17", "-64"]
     assert codes.split()[-1] == "63"
@@ -74,7 +77,8 @@ def test_write_rejects_missing_and_unknown_keys(tmp_path):
 def test_write_rejects_bad_values(tmp_path):
     for key, value in [("ui", float("nan")), ("fine_e0", [0.0] * 16), ("short_ratio", 1.5),
                        ("table_codes", list(range(-64, -47))[::-1]), ("eye_bits", (10, 0)),
-                       ("eye_bits", (0, 254)), ("samples_per_ui", 0)]:
+                       ("eye_bits", (0, 254)), ("samples_per_ui", 0), ("kickback", [1.0, 0.2]),
+                       ("kickback", [1.0, 1.6]), ("kickback", [0.9] * 33), ("kickback", [])]:
         values = _values()
         values[key] = value
         with pytest.raises(params.ParamsError):
@@ -93,6 +97,9 @@ def test_read_rejects_missing_file(tmp_path):
     lambda text: text + "cm 0.8\n",
     lambda text: text + "gain 2\n",
     lambda text: text.replace("seed 7", "seed"),
+    lambda text: text.replace("kickback 5", "kickback 4"),
+    lambda text: text.replace("kickback 5 1.0 0.9", "kickback 5 1.0 -0.9"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("kickback")),
     lambda text: text[: len(text) // 2],
 ])
 def test_read_rejects_garbled_file(tmp_path, edit):

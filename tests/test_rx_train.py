@@ -90,3 +90,29 @@ def test_missing_or_garbled_parameters_fail(harness, tmp_path):
     short = tmp_path / "short.txt"
     short.write_text("\n".join(line for line in PARAMS.read_text().splitlines() if not line.startswith("cm ")))
     assert _run(harness, tmp_path, short).returncode != 0
+
+
+def test_kickback_out_of_range_fails(harness, tmp_path):
+    deep = tmp_path / "deep.txt"
+    deep.write_text(PARAMS.read_text().replace("kickback 8 1.0 1.0", "kickback 8 1.0 0.2"))
+    assert _run(harness, tmp_path, deep).returncode != 0
+    long = tmp_path / "long.txt"
+    long.write_text(PARAMS.read_text().replace("kickback 8 1.0", "kickback 33 " + "1.0 " * 26 + "1.0"))
+    assert _run(harness, tmp_path, long).returncode != 0
+
+
+def test_kickback_scales_the_eye_rows_only(harness, trained, tmp_path):
+    figures, folder = trained
+    plain = np.loadtxt(folder / "eye.txt", ndmin=2)
+    # a ratio of 0.5 over the whole window, while the decisions stay on the unkicked input
+    halved = tmp_path / "halved.txt"
+    text = PARAMS.read_text().replace("kickback 8 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0",
+                                      "kickback 8 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5")
+    assert text != PARAMS.read_text()
+    halved.write_text(text)
+    done = _run(harness, tmp_path, halved)
+    assert done.returncode == 0, done.stdout + done.stderr
+    kicked = np.loadtxt(tmp_path / "eye.txt", ndmin=2)
+    assert _figures(done.stdout)["code_e0"] == figures["code_e0"]
+    assert np.array_equal(kicked[:, :6], plain[:, :6])
+    assert np.allclose(kicked[:, 6:], 0.5 * plain[:, 6:], rtol=1e-4, atol=1e-6)

@@ -40,3 +40,14 @@ Unresolved decision at ss and 0 °C
 ----------------------------------
 
 In the recorded run at ss, 1.14 V and 0 °C, the slicer at fine code -48 had not resolved 30 ps before its clock fell at one decision of its search, and the bench stopped. The search brings the input to within a fraction of a millivolt of the trip in its last decisions, where the slicer is slowest, and its SR latch then keeps the previous decision for the next step. An unresolved decision is now left out of the trip point, and more than a quarter of them still fails the run.
+
+Model eye 40% above the lane inside the aperture
+------------------------------------------------
+
+Once the eye was read over the slicer's aperture, the lane gave 212.2 mV at tt and the model 298.0 mV, an agreement of 40.4%. The lane's eye read at the clock crossing alone was 290.2 mV. When a phase's clock rises, its two slicers pull v(ctp, ctn) down to about 71% of its value ahead of the edge at 39 ps, inside the aperture, and the model had no such effect. The model bench now measures the kick on the whole slice at the corner and writes it into the parameter file as kickback, and the model applies it to the slicer input that the eye file reports (Real-number model and logic testbench, section Kickback).
+
+Kickback run over its CPU time at ss and ff
+-------------------------------------------
+
+The kickback run first used KLU, as the lane does. At ss and ff it took 34 to 36 s of CPU against 14 to 17 s at tt, and 25 s of that went to the operating point of the whole slice, which the default solver reached in 5 s. The run now uses the default solver, which gave the same kickback to four decimals and 16.2 s at ss.
+

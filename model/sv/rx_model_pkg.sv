@@ -6,6 +6,9 @@ package rx_model_pkg;
   localparam real CM_LOW = 0.5;
   localparam real CM_HIGH = 1.1;
   localparam real SIGNAL_LIMIT = 0.6;
+  localparam int KICK_SAMPLES_MAX = 32;
+  localparam real KICK_LOW = 0.25;
+  localparam real KICK_HIGH = 1.5;
 
   // slicer order: e0 e1 o0 o1
   localparam int E0 = 0;
@@ -27,6 +30,7 @@ package rx_model_pkg;
   real sample_odd;
   real aperture_start;
   real aperture_stop;
+  real kickback[];
   real front_offset;
   real noise_rms;
   real short_ratio;
@@ -128,6 +132,18 @@ package rx_model_pkg;
       return 1;
     end
 
+    if (key == "kickback") begin
+      if (!read_int(fd, key, length)) return 0;
+      if (length < 1 || length > KICK_SAMPLES_MAX) begin
+        $display("params: kickback holds %0d samples, 1 to %0d expected", length, KICK_SAMPLES_MAX);
+        return 0;
+      end
+      kickback = new[length];
+      for (int i = 0; i < length; i++)
+        if (!read_real(fd, key, kickback[i])) return 0;
+      return 1;
+    end
+
     if (key == "table_codes") begin
       if (!read_int(fd, key, length)) return 0;
       if (length != TABLE_LENGTH) begin
@@ -163,7 +179,7 @@ package rx_model_pkg;
 
   function automatic string expected_keys();
     string keys;
-    keys = "corner ui samples_per_ui pulse sample_even sample_odd aperture_start aperture_stop ";
+    keys = "corner ui samples_per_ui pulse sample_even sample_odd aperture_start aperture_stop kickback ";
     keys = {keys, "front_offset noise_rms short_ratio idle_delay cm table_codes seed eye_bits"};
     for (int i = 0; i < SLICERS; i++)
       keys = {keys, " fine_", slicer_name(i), " range_", slicer_name(i), " extra_offset_", slicer_name(i)};
@@ -186,6 +202,12 @@ package rx_model_pkg;
     if (idle_delay < 0.0) begin $display("params: idle_delay is negative"); ok = 0; end
     if (sample_even < 0.0 || sample_odd < 0.0) begin $display("params: negative sampling instant"); ok = 0; end
     if (aperture_start > aperture_stop) begin $display("params: aperture_start after aperture_stop"); ok = 0; end
+    foreach (kickback[i])
+      if (kickback[i] < KICK_LOW || kickback[i] > KICK_HIGH) begin
+        $display("params: kickback sample %0d is %g, outside %g to %g", i, kickback[i], KICK_LOW, KICK_HIGH);
+        ok = 0;
+        break;
+      end
     if (eye_first < 1 || eye_count < 1) begin $display("params: eye_bits needs FIRST >= 1 and COUNT >= 1"); ok = 0; end
     for (int i = 1; i < TABLE_LENGTH; i++)
       if (table_codes[i] <= table_codes[i - 1]) begin
@@ -290,6 +312,21 @@ package rx_model_pkg;
         return table_codes[i] + (voltage - low) / (high - low) * (table_codes[i + 1] - table_codes[i]);
     end
     return 0.0;
+  endfunction
+
+  // kick ratio at a delay from a clock crossing, in steps of ui/32, running to 1 one step
+  // before the first sample and one step after the last
+  function automatic real kick_ratio(real steps);
+    int below;
+    real share;
+    real low;
+    real high;
+    if (steps <= -1.0 || steps >= real'(kickback.size())) return 1.0;
+    below = $rtoi($floor(steps));
+    share = steps - real'(below);
+    low = below < 0 ? 1.0 : kickback[below];
+    high = below + 1 >= kickback.size() ? 1.0 : kickback[below + 1];
+    return low + share * (high - low);
   endfunction
 
   // xorshift64* and box-muller

@@ -42,6 +42,9 @@ IDLE_DELAY = round(2 * channel.T_LINE_DELAY, 15)
 NOISE_RMS = 1.0e-3
 COMMON_MODE = 0.85
 APERTURE = (0.0, 20e-12)
+
+# the pole-zero fits carry no slicer load, so the set has no kickback
+KICKBACK = [1.0] * 8
 SEED = 1
 EYE_COUNT = 254
 
@@ -97,6 +100,7 @@ def values():
         "sample_odd": sample,
         "aperture_start": APERTURE[0],
         "aperture_stop": APERTURE[1],
+        "kickback": KICKBACK,
         "front_offset": 0.0,
         "noise_rms": NOISE_RMS,
         "short_ratio": round(short_ratio(), 4),
@@ -122,6 +126,7 @@ def main():
         "# pulse from model/channel.py (delay-free, t line kept) and pole-zero fits of rx_instage and rx_ctle at tt",
         f"# main cursor {cursors[0] * 1e3:.1f} mV, h1 {cursors[1] * 1e3:.1f} mV, residual isi {residual * 1e3:.1f} mV",
         "# dac tables: rx_dac trip points at tt, equal for the four slicers (no mismatch)",
+        "# kickback: none, a ratio of 1 at every sample",
     ]
     output.write_text("\n".join(note) + "\n" + output.read_text())
     print(f"wrote {output}: main {cursors[0] * 1e3:.1f} mV, h1 {cursors[1] * 1e3:.1f} mV, "
