@@ -2,6 +2,7 @@ dac trip point against code, one slicer with its dac
 .include corner.spice
 .include ../cir/rx_sa.sp
 .include ../cir/rx_dac.sp
+.include ../cir/rx_bias.sp
 
 .param code=0 rng=0 cm=0.85 vcm=0.85
 .param vstart=-20m vstop=20m ncyc=24
@@ -35,7 +36,12 @@ rn sn inn 200
 * replica common mode, bias and code
 vcmr cmr 0 {vcm}
 rcm cmr cm 1k
-rib vdd ib 12k
+
+* bias from rx_bias; the three diodes stand for the other dacs on the same output
+xbias ibi ibc ib vdd 0 rx_bias
+rli ibi 0 8k
+rlc ibc 0 8k
+xother ib ib 0 0 sg13_lv_nmos w=0.15u l=0.5u m=9
 vrg rgs 0 {rng*vdd}
 rrg rgs range 1k
 v6 s6 0 {b6*vdd}
@@ -91,7 +97,7 @@ let base = 20e-3
 let fine = 56
 set codes = ( -64 -63 -62 -56 -48 -40 -32 -24 -16 -8 -2 -1 0 1 2 8 16 24 32 40 48 56 61 62 63 )
 if rng > 0.5
-  let gain = 6e-3
+  let gain = 3.4e-3
   let widen = 0.5
   let base = 20e-3
   let fine = 110

@@ -59,7 +59,9 @@ KICK_SAMPLES = 8
 KICK_LEAD = 50e-12
 
 # solver settings
-SLICER_OPTIONS = ".options klu"
+# gear integration, because the trapezoidal rule stopped at ss with a time step too small in an
+# sr latch whose slicer sat near its trip at the end of a search
+SLICER_OPTIONS = ".options klu method=gear"
 SLICER_STEP = 100e-12
 LANE_OPTIONS = ".options klu"
 LANE_STEP = 20e-12
@@ -135,7 +137,9 @@ class Setup:
         if result.returncode != 0:
             raise BenchError(f"ngspice failed on {name}, see {log}")
         text = log.read_text(errors="replace") if log.exists() else ""
-        for bad in ("Timestep too small", "aborted", "singular matrix", "no convergence"):
+        # a singular matrix in the first newton attempt of an operating point is only a warning,
+        # which gmin stepping resolves; a real failure ends in one of these
+        for bad in ("Timestep too small", "aborted", "no convergence"):
             if bad.lower() in text.lower():
                 raise BenchError(f"ngspice reports '{bad}' in {log}")
 

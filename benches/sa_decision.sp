@@ -2,6 +2,7 @@ slicer decision time against input, with its dac at code 0
 .include corner.spice
 .include ../cir/rx_sa.sp
 .include ../cir/rx_dac.sp
+.include ../cir/rx_bias.sp
 
 .param vid=10m cm=0.85 rng=0 mag=0
 
@@ -28,7 +29,12 @@ vsa vdd vsa 0
 xsa inp inn clk outp outn intp intn vsa 0 rx_sa
 vcmr cmr 0 {cm}
 rcm cmr cm 1k
-rib vdd ib 12k
+
+* bias from rx_bias; the three diodes stand for the other dacs on the same output
+xbias ibi ibc ib vdd 0 rx_bias
+rli ibi 0 8k
+rlc ibc 0 8k
+xother ib ib 0 0 sg13_lv_nmos w=0.15u l=0.5u m=9
 vrg rgs 0 {rng*vdd}
 rrg rgs range 1k
 vmag cs 0 {mag*vdd}

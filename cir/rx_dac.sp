@@ -1,14 +1,17 @@
 .subckt rx_dac intp intn clk cm ib range c6 c5 c4 c3 c2 c1 c0 vdd vss
 
-* ib is not used, the replica takes its bias from cm; the diode only loads rx_bias
-xib ib ib vss vss sg13_lv_nmos w=1u l=1u
+* bias of the mirror devices
+* ib from rx_bias is shared by the four dacs, so each diode carries about 12 ua at tt and the
+* mirror device of a unit about 4 ua
+xib ib ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=3
+xdecb ib vss cap_cmim w=10u l=10u
 
 * cm decoupling, placed over the unit array
-* the replica gates draw charge from cm at every clock edge, which would move cm by several mV
+* the replica gates couple the clocked unit nodes into cm, which would move it by several mv
 xdec cm vss cap_cmim w=50u l=50u
 
 * code decode
-* gn = c and not c6 sinks on intn (positive code), gp = not c and c6 sinks on intp;
+* gn = c and not c6 enables a unit on intn (positive code), gp = not c and c6 on intp;
 * a negative code takes not(c5..c0) plus the extra unit, which is its magnitude
 xivp0 cb0 c0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xivn0 cb0 c0 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -74,120 +77,123 @@ xgpn5 gp5 c5 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xgpm5 gp5 cb6 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * clock switches, one a side, shared by every cell
-* the int node charges dn or dp and the enabled mid nodes from 0 V at the rising edge, and that
-* charge is most of the threshold shift, so the cell nodes are not precharged
-xkn intn clk dn vss sg13_lv_nmos w=12u l=0.13u ng=12
-xkp intp clk dp vss sg13_lv_nmos w=12u l=0.13u ng=12
+* the int node charges dn or dp and the enabled units from 0 v at the rising edge
+xkn intn clk dn vss sg13_lv_nmos w=12u l=0.13u
+xkp intp clk dp vss sg13_lv_nmos w=12u l=0.13u
 
 * dn and dp are grounded while clk is low; left floating, the falling clock pulls them to
-* -0.2 V on a side without an enabled cell only, which shifts the trip of codes near 0 by 10 mV
+* -0.2 v on a side without an enabled cell only, which shifts the trip of codes near 0 by 10 mv
 xicp clkb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xicn clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u
 xrdn dn clkb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xrdp dp clkb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * unit cells
-* a fine unit is four 0.3 um fingers of the input-pair device in series, about a quarter of the
-* current of one finger; the stacks stay on, so mid is at 0 V before every edge and cm sees no
-* clocked gate; every weight is built of equal units so that its parasitics scale with it
-* range adds six units behind a switch for every fine unit, sized on the trip bench for a ratio
-* near four
+* each side of a unit passes through two 0.15 um by 0.16 um switches in series, the upper one
+* always on; they hold the unit's share near 2 mV a code at tt, and because every unit limits
+* its own transfer the weights add without a shared element
+* the replica device (gate cm, about 16 ua at tt) gives a current that rises with the slicer's
+* overdrive, the mirror device (gate ib, about 4 ua) one that does not, so the mirror's share of
+* the step grows where the slicer is weak
+* range closes a switch on every unit to ten more replica and mirror devices; the unit's own
+* switches limit them, so the coarse step is well short of eleven times the fine one
+* every weight is m copies of one unit so that its parasitics scale with it
 
 * weight 1
-xsn0 dn gn0 mid0 vss sg13_lv_nmos w=0.15u l=0.13u m=1
-xsp0 dp gp0 mid0 vss sg13_lv_nmos w=0.15u l=0.13u m=1
-xra0 mid0 cm sa0 vss sg13_lv_nmos w=0.3u l=0.13u m=1
-xrb0 sa0 cm sb0 vss sg13_lv_nmos w=0.3u l=0.13u m=1
-xrc0 sb0 cm sc0 vss sg13_lv_nmos w=0.3u l=0.13u m=1
-xrd0 sc0 cm vss vss sg13_lv_nmos w=0.3u l=0.13u m=1
-xgc0 mid0 range mc0 vss sg13_lv_nmos w=0.15u l=0.13u m=2
-xca0 mc0 cm ka0 vss sg13_lv_nmos w=0.3u l=0.13u m=6
-xcb0 ka0 cm kb0 vss sg13_lv_nmos w=0.3u l=0.13u m=6
-xcc0 kb0 cm kc0 vss sg13_lv_nmos w=0.3u l=0.13u m=6
-xcd0 kc0 cm vss vss sg13_lv_nmos w=0.3u l=0.13u m=6
+xefn0 dn vdd bnf0 vss sg13_lv_nmos w=0.15u l=0.16u m=1
+xefp0 dp vdd bpf0 vss sg13_lv_nmos w=0.15u l=0.16u m=1
+xsfn0 bnf0 gn0 mf0 vss sg13_lv_nmos w=0.15u l=0.16u m=1
+xsfp0 bpf0 gp0 mf0 vss sg13_lv_nmos w=0.15u l=0.16u m=1
+xrf0 mf0 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=1
+xbf0 mf0 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=1
+xrc0 mc0 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=10
+xg0 mf0 range mc0 vss sg13_lv_nmos w=0.6u l=0.13u m=1
+xbc0 mc0 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=10
 
 * weight 2
-xsn1 dn gn1 mid1 vss sg13_lv_nmos w=0.15u l=0.13u m=2
-xsp1 dp gp1 mid1 vss sg13_lv_nmos w=0.15u l=0.13u m=2
-xra1 mid1 cm sa1 vss sg13_lv_nmos w=0.3u l=0.13u m=2
-xrb1 sa1 cm sb1 vss sg13_lv_nmos w=0.3u l=0.13u m=2
-xrc1 sb1 cm sc1 vss sg13_lv_nmos w=0.3u l=0.13u m=2
-xrd1 sc1 cm vss vss sg13_lv_nmos w=0.3u l=0.13u m=2
-xgc1 mid1 range mc1 vss sg13_lv_nmos w=0.15u l=0.13u m=4
-xca1 mc1 cm ka1 vss sg13_lv_nmos w=0.3u l=0.13u m=12
-xcb1 ka1 cm kb1 vss sg13_lv_nmos w=0.3u l=0.13u m=12
-xcc1 kb1 cm kc1 vss sg13_lv_nmos w=0.3u l=0.13u m=12
-xcd1 kc1 cm vss vss sg13_lv_nmos w=0.3u l=0.13u m=12
+xefn1 dn vdd bnf1 vss sg13_lv_nmos w=0.15u l=0.16u m=2
+xefp1 dp vdd bpf1 vss sg13_lv_nmos w=0.15u l=0.16u m=2
+xsfn1 bnf1 gn1 mf1 vss sg13_lv_nmos w=0.15u l=0.16u m=2
+xsfp1 bpf1 gp1 mf1 vss sg13_lv_nmos w=0.15u l=0.16u m=2
+xrf1 mf1 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=2
+xbf1 mf1 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=2
+xrc1 mc1 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=20
+xg1 mf1 range mc1 vss sg13_lv_nmos w=0.6u l=0.13u m=2
+xbc1 mc1 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=20
 
 * weight 4
-xsn2 dn gn2 mid2 vss sg13_lv_nmos w=0.15u l=0.13u m=4
-xsp2 dp gp2 mid2 vss sg13_lv_nmos w=0.15u l=0.13u m=4
-xra2 mid2 cm sa2 vss sg13_lv_nmos w=0.3u l=0.13u m=4
-xrb2 sa2 cm sb2 vss sg13_lv_nmos w=0.3u l=0.13u m=4
-xrc2 sb2 cm sc2 vss sg13_lv_nmos w=0.3u l=0.13u m=4
-xrd2 sc2 cm vss vss sg13_lv_nmos w=0.3u l=0.13u m=4
-xgc2 mid2 range mc2 vss sg13_lv_nmos w=0.15u l=0.13u m=8
-xca2 mc2 cm ka2 vss sg13_lv_nmos w=0.3u l=0.13u m=24
-xcb2 ka2 cm kb2 vss sg13_lv_nmos w=0.3u l=0.13u m=24
-xcc2 kb2 cm kc2 vss sg13_lv_nmos w=0.3u l=0.13u m=24
-xcd2 kc2 cm vss vss sg13_lv_nmos w=0.3u l=0.13u m=24
+xefn2 dn vdd bnf2 vss sg13_lv_nmos w=0.15u l=0.16u m=4
+xefp2 dp vdd bpf2 vss sg13_lv_nmos w=0.15u l=0.16u m=4
+xsfn2 bnf2 gn2 mf2 vss sg13_lv_nmos w=0.15u l=0.16u m=4
+xsfp2 bpf2 gp2 mf2 vss sg13_lv_nmos w=0.15u l=0.16u m=4
+xrf2 mf2 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=4
+xbf2 mf2 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=4
+xrc2 mc2 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=40
+xg2 mf2 range mc2 vss sg13_lv_nmos w=0.6u l=0.13u m=4
+xbc2 mc2 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=40
 
 * weight 8
-xsn3 dn gn3 mid3 vss sg13_lv_nmos w=0.15u l=0.13u m=8
-xsp3 dp gp3 mid3 vss sg13_lv_nmos w=0.15u l=0.13u m=8
-xra3 mid3 cm sa3 vss sg13_lv_nmos w=0.3u l=0.13u m=8
-xrb3 sa3 cm sb3 vss sg13_lv_nmos w=0.3u l=0.13u m=8
-xrc3 sb3 cm sc3 vss sg13_lv_nmos w=0.3u l=0.13u m=8
-xrd3 sc3 cm vss vss sg13_lv_nmos w=0.3u l=0.13u m=8
-xgc3 mid3 range mc3 vss sg13_lv_nmos w=0.15u l=0.13u m=16
-xca3 mc3 cm ka3 vss sg13_lv_nmos w=0.3u l=0.13u m=48
-xcb3 ka3 cm kb3 vss sg13_lv_nmos w=0.3u l=0.13u m=48
-xcc3 kb3 cm kc3 vss sg13_lv_nmos w=0.3u l=0.13u m=48
-xcd3 kc3 cm vss vss sg13_lv_nmos w=0.3u l=0.13u m=48
+xefn3 dn vdd bnf3 vss sg13_lv_nmos w=0.15u l=0.16u m=8
+xefp3 dp vdd bpf3 vss sg13_lv_nmos w=0.15u l=0.16u m=8
+xsfn3 bnf3 gn3 mf3 vss sg13_lv_nmos w=0.15u l=0.16u m=8
+xsfp3 bpf3 gp3 mf3 vss sg13_lv_nmos w=0.15u l=0.16u m=8
+xrf3 mf3 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=8
+xbf3 mf3 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=8
+xrc3 mc3 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=80
+xg3 mf3 range mc3 vss sg13_lv_nmos w=0.6u l=0.13u m=8
+xbc3 mc3 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=80
 
 * weight 16
-xsn4 dn gn4 mid4 vss sg13_lv_nmos w=0.15u l=0.13u m=16
-xsp4 dp gp4 mid4 vss sg13_lv_nmos w=0.15u l=0.13u m=16
-xra4 mid4 cm sa4 vss sg13_lv_nmos w=0.3u l=0.13u m=16
-xrb4 sa4 cm sb4 vss sg13_lv_nmos w=0.3u l=0.13u m=16
-xrc4 sb4 cm sc4 vss sg13_lv_nmos w=0.3u l=0.13u m=16
-xrd4 sc4 cm vss vss sg13_lv_nmos w=0.3u l=0.13u m=16
-xgc4 mid4 range mc4 vss sg13_lv_nmos w=0.15u l=0.13u m=32
-xca4 mc4 cm ka4 vss sg13_lv_nmos w=0.3u l=0.13u m=96
-xcb4 ka4 cm kb4 vss sg13_lv_nmos w=0.3u l=0.13u m=96
-xcc4 kb4 cm kc4 vss sg13_lv_nmos w=0.3u l=0.13u m=96
-xcd4 kc4 cm vss vss sg13_lv_nmos w=0.3u l=0.13u m=96
+xefn4 dn vdd bnf4 vss sg13_lv_nmos w=0.15u l=0.16u m=16
+xefp4 dp vdd bpf4 vss sg13_lv_nmos w=0.15u l=0.16u m=16
+xsfn4 bnf4 gn4 mf4 vss sg13_lv_nmos w=0.15u l=0.16u m=16
+xsfp4 bpf4 gp4 mf4 vss sg13_lv_nmos w=0.15u l=0.16u m=16
+xrf4 mf4 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=16
+xbf4 mf4 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=16
+xrc4 mc4 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=160
+xg4 mf4 range mc4 vss sg13_lv_nmos w=0.6u l=0.13u m=16
+xbc4 mc4 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=160
 
 * weight 32
-xsn5 dn gn5 mid5 vss sg13_lv_nmos w=0.15u l=0.13u m=32
-xsp5 dp gp5 mid5 vss sg13_lv_nmos w=0.15u l=0.13u m=32
-xra5 mid5 cm sa5 vss sg13_lv_nmos w=0.3u l=0.13u m=32
-xrb5 sa5 cm sb5 vss sg13_lv_nmos w=0.3u l=0.13u m=32
-xrc5 sb5 cm sc5 vss sg13_lv_nmos w=0.3u l=0.13u m=32
-xrd5 sc5 cm vss vss sg13_lv_nmos w=0.3u l=0.13u m=32
-xgc5 mid5 range mc5 vss sg13_lv_nmos w=0.15u l=0.13u m=64
-xca5 mc5 cm ka5 vss sg13_lv_nmos w=0.3u l=0.13u m=192
-xcb5 ka5 cm kb5 vss sg13_lv_nmos w=0.3u l=0.13u m=192
-xcc5 kb5 cm kc5 vss sg13_lv_nmos w=0.3u l=0.13u m=192
-xcd5 kc5 cm vss vss sg13_lv_nmos w=0.3u l=0.13u m=192
+xefn5 dn vdd bnf5 vss sg13_lv_nmos w=0.15u l=0.16u m=32
+xefp5 dp vdd bpf5 vss sg13_lv_nmos w=0.15u l=0.16u m=32
+xsfn5 bnf5 gn5 mf5 vss sg13_lv_nmos w=0.15u l=0.16u m=32
+xsfp5 bpf5 gp5 mf5 vss sg13_lv_nmos w=0.15u l=0.16u m=32
+xrf5 mf5 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=32
+xbf5 mf5 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=32
+xrc5 mc5 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=320
+xg5 mf5 range mc5 vss sg13_lv_nmos w=0.6u l=0.13u m=32
+xbc5 mc5 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=320
 
 * weight 1, extra unit of a negative code
-xsnx dn vss midx vss sg13_lv_nmos w=0.15u l=0.13u m=1
-xspx dp c6 midx vss sg13_lv_nmos w=0.15u l=0.13u m=1
-xrax midx cm sax vss sg13_lv_nmos w=0.3u l=0.13u m=1
-xrbx sax cm sbx vss sg13_lv_nmos w=0.3u l=0.13u m=1
-xrcx sbx cm scx vss sg13_lv_nmos w=0.3u l=0.13u m=1
-xrdx scx cm vss vss sg13_lv_nmos w=0.3u l=0.13u m=1
-xgcx midx range mcx vss sg13_lv_nmos w=0.15u l=0.13u m=2
-xcax mcx cm kax vss sg13_lv_nmos w=0.3u l=0.13u m=6
-xcbx kax cm kbx vss sg13_lv_nmos w=0.3u l=0.13u m=6
-xccx kbx cm kcx vss sg13_lv_nmos w=0.3u l=0.13u m=6
-xcdx kcx cm vss vss sg13_lv_nmos w=0.3u l=0.13u m=6
+xefnx dn vdd bnfx vss sg13_lv_nmos w=0.15u l=0.16u m=1
+xefpx dp vdd bpfx vss sg13_lv_nmos w=0.15u l=0.16u m=1
+xsfnx bnfx vss mfx vss sg13_lv_nmos w=0.15u l=0.16u m=1
+xsfpx bpfx c6 mfx vss sg13_lv_nmos w=0.15u l=0.16u m=1
+xrfx mfx cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=1
+xbfx mfx ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=1
+xrcx mcx cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=10
+xgx mfx range mcx vss sg13_lv_nmos w=0.6u l=0.13u m=1
+xbcx mcx ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=10
 
-* wire, the stack nodes are abutted diffusion with almost no route
+* range offset, 48 units on intn while range is high
+* the tracked levels (main cursor plus or minus h1, 130 to 220 mV) lie beyond the coarse reach
+* of about 160 mV, so range also lifts the threshold by about 120 mV; both levels of a tracking
+* pass carry the same lift in the same slicer, so its value cancels in h1
+xefnk dn vdd bnfk vss sg13_lv_nmos w=0.15u l=0.16u m=48
+xefpk dp vdd bpfk vss sg13_lv_nmos w=0.15u l=0.16u m=48
+xsfnk bnfk range mfk vss sg13_lv_nmos w=0.15u l=0.16u m=48
+xsfpk bpfk vss mfk vss sg13_lv_nmos w=0.15u l=0.16u m=48
+xrfk mfk cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=48
+xbfk mfk ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=48
+xrck mck cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=480
+xgk mfk range mck vss sg13_lv_nmos w=0.6u l=0.13u m=48
+xbck mck ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=480
+
+* wire, the unit nodes are abutted diffusion with almost no route
 cw_clkb clkb vss 1f
-cw_dn dn vss 2f
-cw_dp dp vss 2f
+cw_dn dn vss 3f
+cw_dp dp vss 3f
 cw_cb0 cb0 vss 1f
 cw_cb1 cb1 vss 1f
 cw_cb2 cb2 vss 1f
@@ -195,84 +201,56 @@ cw_cb3 cb3 vss 1f
 cw_cb4 cb4 vss 1f
 cw_cb5 cb5 vss 1f
 cw_cb6 cb6 vss 1f
-cw_gn0 gn0 vss 1f
-cw_gp0 gp0 vss 1f
+cw_gn0 gn0 vss 2f
+cw_gp0 gp0 vss 2f
 cw_gn0a gn0a vss 0.1f
 cw_gp0a gp0a vss 0.1f
-cw_gn1 gn1 vss 1f
-cw_gp1 gp1 vss 1f
+cw_gn1 gn1 vss 2f
+cw_gp1 gp1 vss 2f
 cw_gn1a gn1a vss 0.1f
 cw_gp1a gp1a vss 0.1f
-cw_gn2 gn2 vss 1f
-cw_gp2 gp2 vss 1f
+cw_gn2 gn2 vss 2f
+cw_gp2 gp2 vss 2f
 cw_gn2a gn2a vss 0.1f
 cw_gp2a gp2a vss 0.1f
-cw_gn3 gn3 vss 1f
-cw_gp3 gp3 vss 1f
+cw_gn3 gn3 vss 2f
+cw_gp3 gp3 vss 2f
 cw_gn3a gn3a vss 0.1f
 cw_gp3a gp3a vss 0.1f
-cw_gn4 gn4 vss 1f
-cw_gp4 gp4 vss 1f
+cw_gn4 gn4 vss 2f
+cw_gp4 gp4 vss 2f
 cw_gn4a gn4a vss 0.1f
 cw_gp4a gp4a vss 0.1f
-cw_gn5 gn5 vss 1f
-cw_gp5 gp5 vss 1f
+cw_gn5 gn5 vss 2f
+cw_gp5 gp5 vss 2f
 cw_gn5a gn5a vss 0.1f
 cw_gp5a gp5a vss 0.1f
-cw_mid0 mid0 vss 0.1f
-cw_mc0 mc0 vss 0.6f
-cw_sa0 sa0 vss 0.1f
-cw_sb0 sb0 vss 0.1f
-cw_sc0 sc0 vss 0.1f
-cw_ka0 ka0 vss 0.1f
-cw_kb0 kb0 vss 0.1f
-cw_kc0 kc0 vss 0.1f
-cw_mid1 mid1 vss 0.2f
-cw_mc1 mc1 vss 1.2f
-cw_sa1 sa1 vss 0.1f
-cw_sb1 sb1 vss 0.1f
-cw_sc1 sc1 vss 0.1f
-cw_ka1 ka1 vss 0.1f
-cw_kb1 kb1 vss 0.1f
-cw_kc1 kc1 vss 0.1f
-cw_mid2 mid2 vss 0.4f
-cw_mc2 mc2 vss 2.4f
-cw_sa2 sa2 vss 0.1f
-cw_sb2 sb2 vss 0.1f
-cw_sc2 sc2 vss 0.1f
-cw_ka2 ka2 vss 0.1f
-cw_kb2 kb2 vss 0.1f
-cw_kc2 kc2 vss 0.1f
-cw_mid3 mid3 vss 0.8f
-cw_mc3 mc3 vss 4.8f
-cw_sa3 sa3 vss 0.1f
-cw_sb3 sb3 vss 0.1f
-cw_sc3 sc3 vss 0.1f
-cw_ka3 ka3 vss 0.1f
-cw_kb3 kb3 vss 0.1f
-cw_kc3 kc3 vss 0.1f
-cw_mid4 mid4 vss 1.6f
-cw_mc4 mc4 vss 9.6f
-cw_sa4 sa4 vss 0.1f
-cw_sb4 sb4 vss 0.1f
-cw_sc4 sc4 vss 0.1f
-cw_ka4 ka4 vss 0.1f
-cw_kb4 kb4 vss 0.1f
-cw_kc4 kc4 vss 0.1f
-cw_mid5 mid5 vss 3.2f
-cw_mc5 mc5 vss 19.2f
-cw_sa5 sa5 vss 0.1f
-cw_sb5 sb5 vss 0.1f
-cw_sc5 sc5 vss 0.1f
-cw_ka5 ka5 vss 0.1f
-cw_kb5 kb5 vss 0.1f
-cw_kc5 kc5 vss 0.1f
-cw_midx midx vss 0.1f
-cw_mcx mcx vss 0.6f
-cw_sax sax vss 0.1f
-cw_sbx sbx vss 0.1f
-cw_scx scx vss 0.1f
-cw_kax kax vss 0.1f
-cw_kbx kbx vss 0.1f
-cw_kcx kcx vss 0.1f
+cw_bnf0 bnf0 vss 0.05f
+cw_bpf0 bpf0 vss 0.05f
+cw_mf0 mf0 vss 0.05f
+cw_mc0 mc0 vss 0.30f
+cw_bnf1 bnf1 vss 0.10f
+cw_bpf1 bpf1 vss 0.10f
+cw_mf1 mf1 vss 0.10f
+cw_mc1 mc1 vss 0.60f
+cw_bnf2 bnf2 vss 0.20f
+cw_bpf2 bpf2 vss 0.20f
+cw_mf2 mf2 vss 0.20f
+cw_mc2 mc2 vss 1.20f
+cw_bnf3 bnf3 vss 0.40f
+cw_bpf3 bpf3 vss 0.40f
+cw_mf3 mf3 vss 0.40f
+cw_mc3 mc3 vss 2.40f
+cw_bnf4 bnf4 vss 0.80f
+cw_bpf4 bpf4 vss 0.80f
+cw_mf4 mf4 vss 0.80f
+cw_mc4 mc4 vss 4.80f
+cw_bnf5 bnf5 vss 1.60f
+cw_bpf5 bpf5 vss 1.60f
+cw_mf5 mf5 vss 1.60f
+cw_mc5 mc5 vss 9.60f
+cw_bnfx bnfx vss 0.05f
+cw_bpfx bpfx vss 0.05f
+cw_mfx mfx vss 0.05f
+cw_mcx mcx vss 0.30f
 .ends rx_dac

@@ -98,3 +98,88 @@ Second review
      - data corruption at the user
      - word changes on the falling edge of word_clk, is captured on the rising edge, and holds its oldest bit in word[0]. The testbench captures on word_clk and the flow constrains these outputs.
      - The logic is not built yet (pending, review2-word-timing).
+
+Review of the first lane
+------------------------
+
+The first lane was read as netlists and waveforms, and its benches were rerun at tt, ss and ff with short block runs at the corners and crossings. R3.2 to R3.4 (the input stage's gain, latch load and NMOS bodies) are repaired with the layout of the input stage, and R3.9 (retiming of slow decisions) with the logic's flow, so they stand in signoff/pending until then. The second reading of the plan for the remaining work (R4.1 to R4.5) follows in the same table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - The lane bench needed 35 CPU minutes a corner and the model bench 19, so no number of cores brought CI under 30 minutes, and on a loaded machine the model bench timed out.
+     - breaks CI
+     - The DAC table became a trip search with one decision a clock, all 34 codes side by side with the step schedule written as a function of time, and the front end's DC point rides on its AC grid. The lane runs under KLU at a 20 ps largest step. Every command bench has a time-out of at least three times its wall time, and .ci/run prints the slowest bench runs.
+     - The block runs of the model bench take 216 to 236 CPU s at tt against 3 minutes, after three recorded attempts (doc/attempts/lane_cpu_1.rst to lane_cpu_3.rst), so that part stays listed as bench-cost. The lane transient takes 1.9 CPU s a simulated bit (doc/lane_bringup.rst).
+   * - R3.2
+     - Design benches fed an ideal 50 µA, and the input stage's least gain is -0.50 dB at ss near 0.275 V.
+     - misses "adds gain"
+     - Every design bench now takes its bias from rx_bias. The gain comes with the input stage's layout.
+     - doc/crossed_corners.rst and the block pages. The gain stays listed (budget-instage).
+   * - R3.5
+     - The residual ISI past h1 was 80 to 86 mV at every corner against 40, and the estimated error rate at ±0.25 UI fell to 10^-9.6 at ff.
+     - degrades margin
+     - rx_ctle has two degeneration sections: a shelf at 26 MHz for the cable's slow tail and the peaking zero at 230 MHz.
+     - benches/ctle_isi.py: residual ISI 31.3 mV (tt), 30.2 mV (ss), 35.8 mV (ff), schematic; the bathtub in doc/bathtub.png (model estimate). The ff crossing with wcs passives (45.8 mV) stays listed.
+   * - R3.6
+     - rx_demux4 instantiated rx_dff, so one listed cell hid another's layout.
+     - hides a layout
+     - rx_demux4 carries its own eight flops.
+     - benches/demux_function.sp at tt, ss and ff.
+   * - R3.7
+     - At the CTLE's real common mode the largest DAC step was 3.08 to 3.34 mV at ff, the span at ss 0 °C 87.5 mV, and the steps compressed by 40% toward the ends.
+     - misses dac_step, dac_span
+     - rx_dac was redesigned: every unit limits its own transfer through two series switches, and each unit pairs a replica device with a mirror device from rx_bias, so the step holds over the corners. The dac bench measures the slicer in place behind rx_ctle.
+     - Bench dac at tt, ss and ff (doc/blocks/rx_dac.rst). Mismatch was not run and the chosen subset of steps was not checked by a run of every code, so both stay listed.
+   * - R3.8
+     - The coarse transfer compressed, so one range ratio made h1 54 to 93% too large at ss.
+     - degrades margin silently
+     - One slicer measures both levels in the same range, so its trim and the range's own offset cancel in h1. The range of the new DAC multiplies each unit through its own switches, and a fixed lift of the range puts the levels inside its reach. RANGE_RATIO is a design constant.
+     - model.h1_error_mv at every corner and the logic case compressive_range.
+   * - R3.10
+     - The kickback of a phase's two slicers moves a partner's trip by 5 to 6.6 mV between codes +10 and -10, and the trim ran before the partner's code was known.
+     - eats the trim limit
+     - The trim runs with the partner at its h1_init code, which the offset bench uses too, and the offset rows are measured in the four-slicer arrangement.
+     - Bench offset (offset.partner_shift_mv, 0.23 to 1.60 mV over 20 samples at tt).
+   * - R3.11
+     - With the tap reversed the lane still gave 0 errors and the same eye.
+     - hides a broken DFE
+     - The lane checks at every retiming edge that each mux output equals the latch that the previous bit names, counts the mismatches as errors (lane.select_errors), and reads the eye against the selected slicer.
+     - tests/test_measure.py, with a synthetic record whose select is swapped, and lane.select_errors at every corner.
+   * - R3.12
+     - The eye was read at the clock crossing alone, where integration and kickback begin.
+     - misleading eye and agreement
+     - The eye is the worst over the slicer's measured aperture, and the model carries the measured kickback over the same window.
+     - lane.eye_mv and lane.agreement_pct at every corner; the spread over solver settings is 5.8 mV (doc/lane_bringup.rst).
+   * - R4.1
+     - With 6 CPU minutes of block runs and 2.5 s a lane bit, the lane bench alone needs 19 minutes.
+     - breaks CI
+     - As R3.1.
+     - The CI run time that .ci/run prints.
+   * - R4.2
+     - The coarse end fell short of the levels at ss 0 °C.
+     - blocks training at a crossing
+     - The range is lifted by a fixed offset, and the CTLE retune came before the DAC work.
+     - The recorded run make model-ss-cold-offsets (doc/lane_bringup.rst).
+   * - R4.3
+     - A sensitivity bench without rx_ctle gives the slicer up to twice its real signal.
+     - hides a sensitivity miss
+     - rx_ctle stays in the sensitivity chain and gives the DAC its cm.
+     - Bench sensitivity, 0 errors in 127 decisions in all 18 runs (doc/offset_sensitivity.rst).
+   * - R4.4
+     - A per-corner table written by software meets the h1 figure by construction, but the chip can't know its corner.
+     - degrades margin silently
+     - No table from characterisation: only what the slice measures and RANGE_RATIO, fixed by design, the same at every corner.
+     - model.h1_error_mv at tt, ss and ff with the logic's constants unchanged.
+   * - R4.5
+     - The trim runs before h1 exists, so it has no data-mode code for the partner.
+     - eats the trim limit
+     - The partner holds H1_INIT, a register whose reset value the offset bench reads from the RTL.
+     - Bench offset.

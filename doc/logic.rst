@@ -82,7 +82,7 @@ Address  Register        Type  Reset                   Fields
 0x50     VERIFY_TIMEOUT  RW    2,064                   [15:0] time-out of flush and verification
 =======  ==============  ====  ======================  =========================================================================
 
-A write of less than 200 to IDLE_WAIT stores 200, and a write of less than 32 to ITERATIONS stores 32, so that the register always reads the value in use. The reset values of H1_INIT and RANGE_RATIO are the localparams H1_INIT_DEFAULT and RANGE_RATIO_DEFAULT in rx_pkg. H1_INIT_DEFAULT is also read by the offset bench. RANGE_RATIO_DEFAULT must be the coarse-to-fine step ratio that the design of rx_dac fixes, and 16 (1.0) stands in until that ratio is set.
+A write of less than 200 to IDLE_WAIT stores 200, and a write of less than 32 to ITERATIONS stores 32, so that the register always reads the value in use. The reset values of H1_INIT and RANGE_RATIO are the localparams H1_INIT_DEFAULT and RANGE_RATIO_DEFAULT in rx_pkg. H1_INIT_DEFAULT is also read by the offset bench. RANGE_RATIO_DEFAULT is the coarse-to-fine step ratio that the design of rx_dac fixes, 24 (1.5). The coarse step of rx_dac is set by the ratio of each unit's devices behind its own switches, and the model bench's tables put the ratio that h1 needs at 1.25 to 1.56 of the fine step over the corners (doc/blocks/rx_dac.rst), so one constant serves every corner.
 
 CTRL is written as a whole, so a restart is a write of 0x3 when automatic training is to stay on. The STATUS reset value shows busy and the settle state, because training starts at once.
 

@@ -1,11 +1,17 @@
 rx_dac
 ======
 
-rx_dac sets the threshold of one rx_sa by taking charge from its integrating nodes during the evaluation. It carries both the offset trim and the ±h1 threshold of the slicer in one 7-bit two's complement code (c6 the sign, −64 to +63). A positive code takes charge from intn and raises the threshold, a negative one takes it from intp and lowers it.
+rx_dac sets the threshold of one rx_sa by taking charge and current from its integrating nodes during the evaluation. It carries both the offset trim and the ±h1 threshold of the slicer in one 7-bit two's complement code (c6 the sign, −64 to +63). A positive code acts on intn and raises the threshold, a negative one acts on intp and lowers it.
 
-Each unit cell is a replica of the slicer's input-pair device: four 0.3 µm by 0.13 µm fingers in series with their gates at cm, the CTLE's replica of its output common mode. Its current is about a quarter of one finger's at the same gate voltage, so its share of the slicer's current follows the slicer over process, supply and temperature. The stacks stay on. While clk is low their drains (mid) have no path to a supply and sit at 0 V, so the cells draw nothing in reset. On the rising edge one NMOS a side (xkn, xkp), gated by clk, connects the int node to a shared node (dn or dp), and each enabled cell hangs on that node through its code switch. The int node then charges the enabled mid nodes and carries the replica current for the rest of the evaluation. The slicer integrates for only about 40 ps, and in that time the charge into the mid nodes is the larger part of the effect, so the step is set by the cell capacitance against the int node as much as by the replica current. dn and dp are grounded while clk is low so that both sides start every evaluation alike.
+Each unit has a node that two unit devices hold at 0 V while clk is low: a replica of the slicer's input device with its gate at cm, the CTLE's replica of its output common mode, and a mirror device with its gate on the DAC's diode from ib. On the rising edge one NMOS a side (xkn, xkp), gated by clk, connects the integrating node to a shared node (dn or dp), and each enabled unit hangs on that node through two series switches of 0.15 µm by 0.16 µm. The integrating node then charges the enabled unit nodes and carries their current for the rest of the integration. The two switches limit the transfer of each unit by themselves, so the weights add without sharing a limiting element, and the transfer stays close to linear up to the end codes. dn and dp are grounded while clk is low so that both sides start every evaluation alike.
 
-The weights 1 to 32 are 1 to 32 copies of the unit, so that their parasitics scale with them. A positive code enables weights c5..c0 on intn. A negative code enables the complement of c5..c0 on intp, plus an extra unit that c6 alone switches, which makes up its magnitude. The decode is static CMOS (an inverter on every bit and two NOR2 a bit). range closes a switch on every cell that adds six more units behind it. ib is not needed, and only a diode-connected NMOS loads it so that rx_bias sees its usual load. A 3.76 pF cap_cmim on cm, placed over the unit array, holds cm against the gate charge of the stacks.
+The two unit devices make up for each other over the corners. The replica current rises as the square of the slicer's overdrive while the slicer's gm rises only in proportion, so on its own it gives the largest step at ff, hot and at a high common mode. The mirror current comes from rx_bias, a constant-gm reference that moves much less, so its share of the step grows where the slicer is weak (ss, cold, low common mode). At tt the replica device carries about 16 µA a unit and the mirror device about 4 µA.
+
+The weights 1 to 32 are 1 to 32 copies of the unit, so that their parasitics scale with them. A positive code enables weights c5..c0 on intn. A negative code enables the complement of c5..c0 on intp, plus an extra unit that c6 alone switches, which makes up its magnitude. The decode is static CMOS (an inverter on every bit and two NOR2 a bit).
+
+The coarse range (range high) closes a switch on every unit node to ten more replica and mirror devices. They draw through the unit's own two series switches, so the coarse step is about 1.3 to 1.6 times the fine one rather than eleven times, and the same for every code. On its own the coarse range reaches only 159 to 170 mV, short of the levels that tracking must reach (main cursor plus h1, 194 to 213 mV at the locked corners). range therefore also enables a block of 48 units with their coarse devices on intn, which lifts the threshold by about 134 mV at tt. The logic measures both levels of a phase with the same slicer in the same range, so the lift appears in both readings and cancels in h1, and its exact value does not matter. The training logic holds the coarse-to-fine step ratio as the constant RANGE_RATIO = 1.5 (24 in Q4.4).
+
+The model bench measures both tables of every slicer at its corner (``signoff sim signoff/rx.toml model --corner X``, schematic, no mismatch). With the lift, range high moves the threshold at code 0 to 134.4 mV at tt and the trip at code 63 to 331 mV, and the tracked levels sit near range codes 3 and 27 at tt, 5 and 44 at ss and -1 and 18 at ff. The ratio that h1 needs, taken from those tables against the h1 of the pulse response at the model's sampling instant, is about 1.56 at tt and ff and 1.31 at ss, so one constant leaves h1 up to about 10% off at the extreme corners.
 
 Ports
 -----
@@ -14,85 +20,110 @@ Ports
 Port               Direction  Function
 =================  =========  ======================================================================
 intp, intn         inout      integrating nodes of the slicer (intp on its inp side)
-clk                in         the slicer's clock, the cells conduct only while it is high
+clk                in         the slicer's clock, the units conduct only while it is high
 cm                 in         replica of the CTLE output common mode, gates only (3.76 pF on the pin)
-ib                 in         about 50 µA from rx_bias into a diode-connected NMOS, not used
+ib                 in         about 12 µA at tt into the DAC's diode when four DACs share one rx_bias
+                              output, 0.15 pF on the pin
 range              in         high: coarse range
 c6 .. c0           in         code, two's complement, c6 the sign, CMOS levels
-vdd, vss           supply     vdd feeds only the static decode
+vdd, vss           supply     vdd feeds only the static decode and the clock inverter
 =================  =========  ======================================================================
 
 Devices
 -------
 
-===========================  ===================================  ==================================================
-Device                       Size                                 Reason
-===========================  ===================================  ==================================================
-unit replica stack           4 in series, 0.3 µm / 0.13 µm        about a quarter of one input-pair finger
-coarse stacks                6 units for every fine unit          coarse to fine ratio near two and a half
-code switches (xsn, xsp)     0.15 µm / 0.13 µm a unit             smallest load on dn and dp
-range switches (xgc)         0.15 µm / 0.13 µm, 2 a unit          small load on mid in the fine range
-clock switches (xkn, xkp)    12 µm / 0.13 µm                      charge reaches the enabled cells within 40 ps
-dn and dp resets             0.3 µm / 0.13 µm                     ground dn and dp while clk is low
-cm decoupling (xdec)         cap_cmim 50 µm × 50 µm, 3.76 pF      cm ripple near 2 mV
-===========================  ===================================  ==================================================
+===============================  ====================================  ==================================================
+Device                           Size                                  Reason
+===============================  ====================================  ==================================================
+unit switches (xef, xsf)         0.15 µm / 0.16 µm, two in series      each unit limits its own transfer, about 2 mV a
+                                 a side                                code at tt
+replica device (xrf)             0.15 µm / 0.5 µm a unit, gate cm      current that follows the slicer's overdrive
+mirror device (xbf)              0.15 µm / 0.5 µm a unit, gate ib      about 4 µA at tt from a reference that moves
+                                                                       less than the slicer
+mirror diode (xib)               0.15 µm / 0.5 µm, m = 3               a third of ib/4 a unit
+coarse devices (xrc, xbc)        ten of each a unit                    coarse step 1.6 times the fine one
+range switches (xg)              0.6 µm / 0.13 µm a unit               does not limit the coarse devices further
+clock switches (xkn, xkp)        12 µm / 0.13 µm                       charge reaches the enabled units within 40 ps
+dn and dp resets                 0.3 µm / 0.13 µm                      ground dn and dp while clk is low
+cm decoupling (xdec)             cap_cmim 50 µm × 50 µm, 3.76 pF       cm ripple from the clocked unit nodes
+ib decoupling (xdecb)            cap_cmim 10 µm × 10 µm                holds the mirror gates against the same coupling
+===============================  ====================================  ==================================================
+
+The clock load of one DAC is 24 µm of clock switches and one small inverter. The DAC draws no static current from vdd. The charge that it takes from the integrating nodes is restored by the slicer's resets, and its share of ib_dac (about 49 µA at tt for four DACs) comes from rx_bias.
 
 Figures
 -------
 
-Every figure is from the schematic. benches/dac_trip.sp clocks one rx_sa with its rx_dac at 800 MHz through two inverters and ramps the differential input through 200 Ω a side at a common mode of 0.85 V, with cm at 0.85 V behind 1 kΩ and the code pins behind 1 kΩ. For each code it makes a ramp of 20 cycles to find the trip roughly and a second one at 0.25 to 0.5 mV a cycle (up to 0.65 mV in the coarse range of the recorded runs) to find it finely. model/trip.py reads the input 50 ps before each clock edge, the decision just before the falling edge, and takes the step that disagrees with the fewest decisions. The band is the width in which the decisions alternate near the trip. The span is the smaller excursion from code 0 to +63 and to −64. The step is between adjacent codes measured: −64 to −62, −33 and −32, −2 to +2, 31 and 32, and 61 to 63. The steps between the other codes of the 8-code grid are given as their mean.
+Every figure is from the schematic. Nothing is drawn and no mismatch run was made.
 
-==============================================  ===================  ===================  ===================
-Figure                                          tt                   ss                   ff
-==============================================  ===================  ===================  ===================
-trip at code 0, no mismatch                     −0.06 mV             −0.12 mV             +0.07 mV
-largest step, fine (budget 2.8, limit 3 mV)     2.53 mV (1 to 2)     2.34 mV (−2 to −1)   2.89 mV (−1 to 0)
-step at the carry 31 to 32 / −33 to −32         0.76 / 1.12 mV       1.28 / 1.02 mV       1.05 / 1.08 mV
-mean step of the 8-code grid, fine              1.55 to 2.34 mV      1.37 to 2.16 mV      2.16 to 2.71 mV
-span, fine (budget 97, limit 90 mV)             124.1 mV             108.5 mV             154.5 mV
-span, coarse                                    261.3 mV             198.3 mV             339.5 mV
-coarse over fine at ±8 / +63 / −64              2.5 / 2.12 / 2.07    2.3 / 1.83 / 1.82    2.5 / 2.20 / 2.20
-widest band, fine / coarse                      2.5 / 1.3 mV         0.0 / 1.1 mV         0.0 / 0.0 mV
-==============================================  ===================  ===================  ===================
+The dac bench of signoff/rx.toml (benches/dac_bench.py) drives rx_ctle through 950 Ω a side at 0.78 V, biases rx_ctle and the four DACs from one rx_bias, and clocks four rx_sa with their rx_dac and rx_sr loads from one rx_clkbuf, so that each slicer sees the CTLE's own output common mode and the kickback of its partner. Branch 0 of the even phase and branch 1 of the odd phase are measured, with their partners at +8 and −8. The bench first takes the CTLE's DC transfer, then ramps the CTLE input so that the slicer input rises through each trip, and model/trip.py finds the trip from the decisions and the slicer input read 50 ps before each clock edge. It measures codes 0 and ±32 on wide ramps, then the end codes and two coarse codes from their slopes, and last every measured code on a ramp of 0.2 to 0.3 mV a cycle (fine range) or about 1 mV a cycle (coarse range). Each figure is the worse of the two slicers.
 
-The trip points against code, in mV, are these (8-code grid, both ranges):
+The span is the smaller excursion from code 0 to +63 and to −64. The step is the largest of the steps −64 to −63, −33 to −32, −1 to 0, 0 to 1, 31 to 32 and 62 to 63. These are the steps at the largest carry (where the units of one weight replace those of all the smaller ones), at the sign change and at both ends, where the slicer pair's own curvature makes the transfer steepest. The ratio error compares the coarse step over eight codes near 120 mV and near 210 mV (or at the top of the coarse range where it ends lower), divided by RANGE_RATIO, with the fine step over codes −32 to +32, which holds every trim of up to ±30 mV. The reach is the coarse trip at code 63.
 
-====  ==========  ==========  ==========  ==========  ==========  ==========
-Code  tt fine     ss fine     ff fine     tt coarse   ss coarse   ff coarse 
-====  ==========  ==========  ==========  ==========  ==========  ==========
--64   -126.5      -109.8      -156.2      -261.3      -200.1      -343.3    
--56   -112.5      -98.9       -138.2      -236.8      -184.2      -303.5    
--48   -97.5       -87.4       -119.8      -211.0      -166.5      -263.6    
--40   -84.5       -75.1       -101.0      -184.5      -147.4      -224.5    
--32   -68.4       -62.5       -82.9       -155.2      -124.9      -184.4    
--24   -53.2       -48.2       -63.0       -121.3      -100.8      -144.1    
--16   -36.7       -33.2       -42.8       -85.8       -72.1       -100.4    
--8    -18.6       -17.1       -21.6       -46.1       -39.0       -53.1     
-0     -0.1        -0.1        0.1         -0.0        -0.0        -0.0      
-8     18.7        17.2        21.6        47.1        39.8        54.1      
-16    36.2        33.3        42.4        88.9        73.5        102.8     
-24    53.7        48.3        63.2        121.7       101.1       145.3     
-32    68.1        61.7        81.9        156.9       126.5       186.8     
-40    85.1        74.9        101.8       185.7       147.4       225.1     
-48    97.4        87.0        120.6       219.9       166.5       264.2     
-56    112.3       98.7        139.4       237.5       184.0       303.3     
-63    124.0       108.4       154.5       263.5       198.3       339.5     
-====  ==========  ==========  ==========  ==========  ==========  ==========
+The figures below come from one run of the dac bench at each corner (`signoff sim signoff/rx.toml dac --corner X`). Those runs printed the ratio error for a constant of 1.625, which was then changed to 1.3125. The ratio errors in the table are computed from the coarse and fine steps that the same runs printed. The end codes of these runs were found on ramps of about 0.5 mV a cycle, so the steps −64 to −63 and 62 to 63 are uncertain by up to ±0.5 mV. The bench now ramps the fine codes at 0.2 to 0.3 mV a cycle.
 
-The recorded tables were run with a 2.5 ns warm-up and second ramps of 40 (fine) and 80 (coarse) cycles. The committed deck warms up for 5 ns and adds a step of margin below the second ramp, and it gives −83.1 mV at code −40 at tt against −84.5 mV in the table. The trip of the larger codes therefore depends by about 1.5 mV on how far cm has settled from the kicks of the cells.
+=============================================  ===================  ===================  ===================
+Figure                                         tt                   ss                   ff
+=============================================  ===================  ===================  ===================
+slicer input common mode                       0.865 V              0.798 V              0.901 V
+span, fine (limit 90 mV)                       115.4 mV             105.4 mV             119.5 mV
+largest step, fine (limit 3 mV)                1.96 mV (−1 to 0)    2.64 mV (62 to 63)   2.47 mV (62 to 63)
+fine step over codes −32 to +32                1.94 mV              1.72 mV              2.04 mV
+coarse step near 120 mV                        2.58 to 2.81 mV      2.39 to 2.40 mV      2.41 to 2.45 mV
+coarse step at the top (codes 50 to 58)        2.30 to 2.34 mV      2.31 to 2.32 mV      2.35 to 2.36 mV
+ratio error with RANGE_RATIO 1.3125            10.2%                5.8%                 12.6%
+reach, coarse code 63                          169.6 mV             158.6 mV             169.2 mV
+CPU time of the bench                          993 s                933 s                1,139 s
+=============================================  ===================  ===================  ===================
 
-At other common modes (input and cm together, committed deck, tt) the ends move little and the centre steps follow the common mode:
+Each figure is the worse of the two measured slicers, and the limits are the specification's. The coarse step near 120 mV was taken over codes 39 to 47 (tt), 42 to 50 (ss) and 40 to 48 (ff). The trip points of the even slicer are these, in mV:
 
-==========  ==========  ==========  ==========
-Common      code −64    code +8     code +63
-==========  ==========  ==========  ==========
-0.75 V      −125.2 mV   15.1 mV     123.1 mV
-0.95 V      −133.5 mV   20.1 mV     131.7 mV
-==========  ==========  ==========  ==========
+====  ==========  ==========  ==========
+Code  tt          ss          ff
+====  ==========  ==========  ==========
+−64   −118.28     −107.16     −122.01
+−63   −117.27     −106.12     −120.30
+−33   −64.51      −57.28      −67.50
+−32   −63.19      −55.76      −66.52
+−1    −3.07       −2.19       −3.54
+0     −1.10       −0.80       −1.48
+1     0.56        0.52        0.46
+31    59.87       53.32       63.67
+32    61.19       54.99       64.50
+62    112.87      103.03      116.76
+63    114.61      105.67      119.23
+====  ==========  ==========  ==========
 
-Supply current is given on the rx_sa page, because the charge that the DAC takes comes through the slicer's resets. At 10 mV in and 800 MHz, a slicer with its DAC draws 176 µA at tt at code 0, 170 µA at +63 in the fine range and 169 µA at +63 in the coarse range (benches/sa_decision.sp). The DAC's own vdd draws 3 µA.
+The trip at code 0 moves by about ±1 mV between the two slicers because the partner of the even slicer sits at +8 and that of the odd slicer at −8, and the kickback of the partner reaches the slicer through rx_ctle.
+
+The crossed corner ss, 1.14 V, 0 °C with rppd and cap_cmim at wcs was run with the same bench script under a header of its own, with the fine codes ramped at 0.2 to 0.3 mV a cycle. The slicer input common mode was 0.867 V.
+
+=============================================  ===================
+Figure                                         ss, 0 °C, wcs
+=============================================  ===================
+span, fine (limit 90 mV)                       105.0 mV
+largest step, fine (limit 3 mV)                1.95 mV (31 to 32)
+fine step over codes −32 to +32                1.75 mV
+coarse step near 120 mV                        2.39 to 2.42 mV
+coarse step at the top (codes 50 to 58)        2.05 to 2.08 mV
+ratio error with RANGE_RATIO 1.3125            10.8%
+reach, coarse code 63                          158.8 mV
+CPU time of the bench                          1,134 s
+=============================================  ===================
+
+The crossed corner ff, 1.26 V, 100 °C with rppd and cap_cmim at bcs was run only on a scratch harness that is not part of the project: four rx_sa with their rx_dac and rx_sr on one rx_bias and one rx_clkbuf, each slicer on its own ramp through 300 Ω a side at 0.92 V and cm through 1 kΩ. Codes −64, −63, 0, 62 and 63 tripped at −133.58, −131.08, −0.58, +128.44 and +128.94 mV, which gives a span of 129.5 mV and end steps of 2.50 and 0.50 mV. Coarse code 63 tripped at 186.4 mV.
+
+The crossings of rppd and cap_cmim at wcs with ff devices and at bcs with ss devices were not run. A second run at ss with the finer end ramps stopped in its last transient on a time step too small at the CTLE input. The bench now puts the 3 fF route capacitance of the input stage's outputs on the CTLE inputs, and that last deck then ran to its end, but its trips were not extracted and the bench was not run again.
+
 
 Not met
 -------
 
-The largest fine step at ff is 2.89 mV, above the 2.8 mV budget and below the specification's 3 mV. The steps are largest near code 0 and fall toward the ends by up to 40% (tt), because the charge shared with the cells saturates as more cells are enabled. The coarse range is 1.8 to 2.5 times the fine range, not four times, and reaches about ±200 mV at ss, short of the ±390 mV that level tracking needs for the main cursor, h1 and the trim. The model's code-to-threshold tables should be taken from this bench at each corner. Mismatch was not run.
+The coarse range reaches 158.6 mV at ss, 158.8 mV at ss and 0 °C, and 169 to 170 mV at tt and ff, short of the 225 mV or so that level tracking needs at ss and 0 °C with a trim of up to 30 mV. Its step near the levels is 1.15 to 1.45 times the fine step, so no single RANGE_RATIO holds within 10% at every corner (10.8% at ss and 0 °C and 12.6% at ff with 1.3125). The coarse devices draw through each unit's own switches, which also set the fine step, and three ways of giving them a path of their own either added charge in the fine range or loaded the integrating nodes (doc/failures/rx_dac.rst, and the three range attempts under doc/attempts).
+
+The bench takes 15 to 19 CPU minutes a corner on the shared machine, against an aim of about 3. Every trip needs a ramp of about 20 cycles of four slicers, rx_ctle, rx_bias and rx_clkbuf at 1.5 to 2 s a cycle, and the bench measures 16 trips on each slicer after two rounds that find them. Its time-out is set to 60 minutes.
+
+The bench measures six of the 127 steps. They were chosen because every unit limits its own transfer, so a step depends only on the units that change and on the slope of the slicer at that threshold, and the six cover the largest carry, the sign change and the steepest slope at both ends. No run of all 128 codes was made to check that choice.
+
+No mismatch run was made, so the steps at the carries include no unit mismatch. The kit gives every instance one draw of width (4 nm, or 2.7% of 0.15 µm) however many copies it has, so the weights move as wholes and the step at the carry from 31 to 32 would move by about one unit (one sigma), about 2 mV. A mismatch run would probably break the 3 mV limit there, and the weights would have to be drawn as separate instances or from wider devices. benches/dac_trip.sp and benches/sa_decision.sp now take ib from rx_bias but were not rerun with the present DAC, and the slicer's decision time was not measured again.
+

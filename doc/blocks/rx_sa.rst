@@ -5,7 +5,7 @@ rx_sa is the StrongARM slicer of the DFE. While clk is low, PMOS switches hold b
 
 intp is the drain of the device driven by inp and intn the drain of the device driven by inn. rx_dac takes charge from them during the evaluation. A side that loses more charge falls faster and wins, so charge taken from intn raises the threshold.
 
-The input pair is wider than speed or offset alone would ask. Most of the DAC's effect is charge that the int node shares with the DAC cells at the edge, so the step is set by the int node capacitance and the pair's gm together, and 40 µm brings it near 2 mV a code. The int node resets are sized for that load (see doc/failures/rx_sa.rst).
+The input pair is wider than speed or offset alone would ask. The DAC's step is set by the int node capacitance and the pair's gm together, and 40 µm brings it near 2 mV a code with the DAC's smallest unit switches. A narrower pair would need less DAC current, but it would also move the CTLE's output pole. The int node resets are sized for that load (see doc/failures/rx_sa.rst).
 
 Ports
 -----
@@ -42,7 +42,7 @@ The clock load of one slicer is the 32 µm tail and four reset PMOS (12 µm), pl
 Figures
 -------
 
-Every figure is from the schematic. benches/sa_decision.sp drives the slicer, loaded by its rx_dac, through 200 Ω a side at a common mode of 0.85 V with the input sign alternating every cycle, and clocks it at 800 MHz through two inverters from a 50 ps source. Each output drives an inverter of 1 µm / 0.5 µm (an rx_sr input) and 5 fF of route. Decision time runs from clk at vdd/2 to the rising output at vdd/2 and is the worse of a 1 and a 0. The current is the slicer's supply averaged over two cycles, which also carries the charge that rx_dac takes from the int nodes, so it counts the slicer and its DAC together. The offset is the trip point at code 0 from benches/dac_trip.sp, with no mismatch.
+Every figure is from the schematic. benches/sa_decision.sp drives the slicer, loaded by its rx_dac, through 200 Ω a side at a common mode of 0.85 V with the input sign alternating every cycle, and clocks it at 800 MHz through two inverters from a 50 ps source. Each output drives an inverter of 1 µm / 0.5 µm (an rx_sr input) and 5 fF of route. Decision time runs from clk at vdd/2 to the rising output at vdd/2 and is the worse of a 1 and a 0. The current is the slicer's supply averaged over two cycles, which also carries the charge that rx_dac takes from the int nodes, so it counts the slicer and its DAC together. The offset is the trip point at code 0 from benches/dac_trip.sp, with no mismatch. These figures were run with the first rx_dac, which had the same 24 µm of clock switches and enabled no unit at code 0. They were not rerun with the present rx_dac, whose benches now take ib from rx_bias.
 
 =============================================  ==========  ==========  ==========
 Figure                                         tt          ss          ff

@@ -35,3 +35,43 @@ Trip points that alternate over 3 mV
 ------------------------------------
 
 At some codes the decisions alternate over a band of up to 2.5 mV around the trip. The gate charge that the replica stacks take from cm depends on the last decision, and cm, behind 1 kΩ and 3.7 pF, has not settled one cycle later. model/trip.py reports the middle of the band and its width. A stiffer cm (a lower source impedance in rx_ctle or a larger cap_cmim) would narrow it. This is not fixed.
+
+Static current steering followed the wrong corner
+-------------------------------------------------
+
+Units fed from ib through a diode and steered into the integrating nodes while clk was high (into vdd while it was low) gave 0.71 mV a code at tt with 12.5 µA a unit, but above 3.4 mV a code at ss, 0 °C and 0.80 V, where the input pair conducts little and the steered current took over the integration. A 2 mV step would also have cost 4.5 mA of static current a DAC. The approach was dropped (doc/attempts, static current steering).
+
+Offset-binary cells swamped the integrating nodes
+-------------------------------------------------
+
+Hanging every cell on one side or the other keeps the load of each integrating node independent of the code, but with the replica units of the first design that load was about 300 fF against the node's own 80 fF. The slicer then barely integrated, the transfer expanded from 4 mV a code near zero to 7 mV a code beyond ±32, and the end codes tripped beyond ±300 mV. The approach was dropped (doc/attempts, offset-binary cells).
+
+Clocked-foot cells moved small negative codes the wrong way
+-----------------------------------------------------------
+
+Current sources switched at their source by clk leave their drains precharged to vdd less a threshold through the code switch. The source first discharges its own drain, while that drain capacitance slows the integrating node, and codes −16 and −32 moved the trip by +8 and +4 mV. With four times the current the sign was right, but 4 mA of DAC current saturated the 40 µm input pair beyond ±32 codes. The approach was dropped (doc/attempts, clocked foot).
+
+Replica current alone followed the overdrive
+--------------------------------------------
+
+Single-device replica cells gated by cm made the fine transfer linear to ±32 codes, but their current grows as the square of the overdrive while the slicer's gm grows only in proportion to it. The step was 4.4 mV a code at tt and 2.8 mV a code at ss, 0 °C and 0.80 V (a ratio of 0.65). Each cell now adds a second device mirrored from ib, whose share of the step grows where the slicer is weak, and the two shares were balanced on the harness runs.
+
+Coarse cells added charge in the fine range
+-------------------------------------------
+
+With each coarse copy behind its own range switch below a code switch of its own, the node between the two switches hung on dn or dp whenever the code enabled it, also in the fine range. It took charge at every edge, raised the fine step by half and made the negative side 15% stronger than the positive one.
+
+Coarse copies on shared range nodes weakened the coarse range
+-------------------------------------------------------------
+
+Six coarse copies of every unit were then hung on their own shared nodes (en, ep), which two 6 µm range switches joined to dn and dp while range was high. Every copy then loaded the integrating nodes through en and ep in every cycle, enabled or not, and coarse code 16 tripped at 14.7 mV against 32.6 mV for fine code 16 at tt. The coarse devices now sit behind a range switch on each unit's own node, so only enabled units carry them.
+
+Coarse clock through a transmission gate came too late
+------------------------------------------------------
+
+Gating the clock of a separate coarse array through a transmission gate on range left 48 µm of switch gate behind about 2 kΩ, so the coarse cells turned on after the integration and coarse code 24 tripped at 57 mV, no higher than fine code 24.
+
+Coarse range limited by the unit switches
+-----------------------------------------
+
+The coarse devices of a unit pass through that unit's own two series switches, which also set the fine step, so more copies add little. At ss, 0 °C and 1.14 V, coarse code 40 tripped at 109.7 mV with six copies behind a 0.3 µm range switch, 112.2 mV with fourteen and 118.7 mV with ten behind a 0.6 µm switch, and coarse code 63 at 177.2 and 188.7 mV with the last two. Level tracking needs about 225 mV there. Ten copies behind a 0.6 µm range switch were kept. This is not fixed.

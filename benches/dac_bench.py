@@ -1,0 +1,448 @@
+#!/usr/bin/env python3
+"""Trip points of one slicer pair against DAC code, behind rx_ctle as in the slice.
+
+usage: python3 benches/dac_bench.py
+"""
+
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+from model import trip  # noqa: E402
+
+PERIOD = 1.25e-9
+UI = PERIOD / 2
+CLOCK_EDGE = 50e-12
+CODE_EDGE = 50e-12
+INPUT_EDGE = 300e-12
+WARM_CYCLES = 6
+SETTLE_CYCLES = 3
+
+# the logic converts coarse levels to fine codes with RANGE_RATIO (Q4.4), so it is a design constant
+RANGE_RATIO = 1.3125
+
+INPUT_CM = 0.78
+SOURCE_OHM = 950
+PARTNER_CODE = 8
+LEVELS = (0.12, 0.21)
+LEVEL_SPACING = 8
+TRIM_CODE = 32
+
+FINE_CODES = (-64, -63, -33, -32, -1, 0, 1, 31, 32, 62, 63)
+STEP_PAIRS = ((-64, -63), (-33, -32), (-1, 0), (0, 1), (31, 32), (62, 63))
+SLICERS = ("even", "odd")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def figure(name, value):
+    if value is None or not np.isfinite(value):
+        raise BenchError(f"figure {name} has no value")
+    print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# measurement
+
+def code_bits(code):
+    if not -64 <= code <= 63:
+        raise BenchError(f"code {code} out of range")
+    value = code & 0x7F
+    return [(value >> bit) & 1 for bit in range(6, -1, -1)]
+
+
+def input_for(table_in, table_out, target):
+    """CTLE input that gives target at the slicer input, from the DC transfer."""
+    table_in = np.asarray(table_in, dtype=float)
+    table_out = np.asarray(table_out, dtype=float)
+    if table_in.size < 3 or table_in.shape != table_out.shape:
+        raise BenchError("the ctle transfer table is empty or garbled")
+    if np.any(np.diff(table_out) <= 0):
+        raise BenchError("the ctle transfer is not monotonic")
+    if not table_out[0] <= target <= table_out[-1]:
+        raise BenchError(f"{target * 1e3:.1f} mV is beyond the ctle output range "
+                         f"{table_out[0] * 1e3:.1f} .. {table_out[-1] * 1e3:.1f} mV")
+    return float(np.interp(target, table_out, table_in))
+
+
+def segment_trip(edges, inputs, bits, start, stop):
+    """Trip point from the decisions whose clock edge lies in [start, stop)."""
+    keep = (edges >= start) & (edges < stop)
+    if np.count_nonzero(keep) < 6:
+        raise BenchError(f"only {np.count_nonzero(keep)} decisions between {start:.4g} and {stop:.4g} s")
+    value, _ = trip.trip_point(inputs[keep], bits[keep])
+    return value
+
+
+def local_step(trips, low, high):
+    """Mean step between two measured codes."""
+    for code in (low, high):
+        if code not in trips:
+            raise BenchError(f"code {code} is missing")
+    if high <= low:
+        raise BenchError("the codes of a local step must rise")
+    return (trips[high] - trips[low]) / (high - low)
+
+
+def worst_step(trips, pairs):
+    """Largest |step| over the listed pairs of adjacent codes, with its lower code."""
+    worst = None
+    for low, high in pairs:
+        if high != low + 1:
+            raise BenchError(f"codes {low} and {high} are not adjacent")
+        step = abs(local_step(trips, low, high))
+        if worst is None or step > worst[0]:
+            worst = (step, low)
+    if worst is None:
+        raise BenchError("no step pairs")
+    return worst
+
+
+def ratio_error_pct(coarse_steps, fine_step, ratio):
+    """Worst |coarse step / ratio - fine step| relative to the fine step, in percent."""
+    if fine_step <= 0 or ratio <= 0:
+        raise BenchError("the fine step and the range ratio must be positive")
+    if len(coarse_steps) == 0:
+        raise BenchError("no coarse steps")
+    errors = [abs(step / ratio - fine_step) / fine_step * 100 for step in coarse_steps]
+    return max(errors)
+
+
+# decks
+
+class Setup:
+    def __init__(self):
+        names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BenchError("unset: " + " ".join(missing))
+        self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        self.work = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        self.corner = os.environ["SIGNOFF_CORNER"]
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"missing file {path}")
+        self.work.mkdir(parents=True, exist_ok=True)
+
+    def run(self, name, body, output):
+        text = "\n".join([f"dac trip points, {name}", f".include {self.header}",
+                          f".include {self.netlist}", body, ".end", ""])
+        (self.work / f"{name}.sp").write_text(text)
+        log = self.work / f"{name}.log"
+        (self.work / output).unlink(missing_ok=True)
+        before = cpu_seconds()
+        with open(self.work / f"{name}.out", "w") as stream:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", log.name], cwd=self.work,
+                                    stdout=stream, stderr=subprocess.STDOUT)
+        with open(self.work / "cpu.txt", "a") as stream:
+            stream.write(f"{name} {cpu_seconds() - before:.1f}\n")
+        if result.returncode != 0:
+            raise BenchError(f"ngspice failed on {name}, see {log}")
+        text = log.read_text(errors="replace") if log.exists() else ""
+        for line in text.lower().splitlines():
+            line = line.strip()
+            if line.startswith("error") or any(bad in line for bad in ("timestep too small", "aborted",
+                                                                        "singular matrix")):
+                raise BenchError(f"ngspice reports '{line}' in {log}")
+        return read_columns(self.work / output)
+
+
+def read_columns(path):
+    if not path.is_file() or path.stat().st_size == 0:
+        raise BenchError(f"no output {path.name}")
+    with open(path) as stream:
+        names = [name.lower() for name in stream.readline().split()]
+        try:
+            rows = np.loadtxt(stream, ndmin=2)
+        except ValueError as error:
+            raise BenchError(f"garbled output {path.name}: {error}") from error
+    if rows.size == 0 or rows.shape[1] != len(names):
+        raise BenchError(f"garbled output {path.name}")
+    if not np.all(np.isfinite(rows)):
+        raise BenchError(f"NaN in {path.name}")
+    return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def circuit(inputs, codes, ranges):
+    """The slicer pair of each phase on one clock buffer and bias, behind rx_ctle.
+
+    inputs: pwl points of the ctle input difference; codes: pwl points of each measured
+    slicer's code, as {slicer: [(time, code)]}; ranges: pwl points of dac_range (0 or 1).
+    """
+    lines = ["vsup vdd 0 {vdd}", "vlogic vhi 0 {vdd}",
+             f"vcmin cmin 0 {INPUT_CM}",
+             f"vdif dif 0 {pwl(inputs)}",
+             "eip sip cmin dif 0 0.5", "ein sin cmin dif 0 -0.5",
+             f"rip sip inp {SOURCE_OHM}", f"rin sin inn {SOURCE_OHM}", "cw_inp inp 0 3f", "cw_inn inn 0 3f",
+             "xbias ib_instage ib_ctle ib_dac vdd 0 rx_bias",
+             "xinload ib_instage ib_instage 0 0 sg13_lv_nmos w=5u l=0.25u",
+             "xctle inp inn ctp ctn cm ib_ctle vdd 0 rx_ctle",
+             "cw_ctp ctp 0 5f", "cw_ctn ctn 0 5f", "cw_cm cm 0 5f", "cw_ib_dac ib_dac 0 5f",
+             f"vck0 cks 0 pulse(0 {{vdd}} {PERIOD / 4:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
+             f"{UI - CLOCK_EDGE:.6g} {PERIOD:.6g})",
+             f"vck180 ckh 0 pulse(0 {{vdd}} {PERIOD / 4 + UI:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
+             f"{UI - CLOCK_EDGE:.6g} {PERIOD:.6g})",
+             "rck0 cks ck0 50", "rck180 ckh ck180 50",
+             "xclk ck0 ck180 cks0 cks180 ckd0 ckd180 vdd 0 rx_clkbuf",
+             "cd0 ckd0 0 30f", "cd180 ckd180 0 30f",
+             f"vrange rsrc 0 {pwl([(t, level * 1.0) for t, level in ranges])}",
+             "erange rlev 0 rsrc 0 {vdd}", "rrange rlev range 1k"]
+
+    # even: branch 0 measured, branch 1 partner at +8; odd: branch 1 measured, branch 0 at -8
+    slots = [("even", "cks0", None), ("even_partner", "cks0", PARTNER_CODE),
+             ("odd", "cks180", None), ("odd_partner", "cks180", -PARTNER_CODE)]
+    for name, clock, static in slots:
+        bits = " ".join(f"c{bit}_{name}" for bit in range(6, -1, -1))
+        lines += [f"xsa_{name} ctp ctn {clock} op_{name} on_{name} ip_{name} in_{name} vdd 0 rx_sa",
+                  f"xdac_{name} ip_{name} in_{name} {clock} cm ib_dac range {bits} vdd 0 rx_dac",
+                  f"xsr_{name} op_{name} on_{name} q_{name} vdd 0 rx_sr",
+                  f"cw_op_{name} op_{name} 0 2f", f"cw_on_{name} on_{name} 0 2f"]
+        if static is not None:
+            for bit, level in zip(range(6, -1, -1), code_bits(static)):
+                lines.append(f"rc{bit}_{name} {'vhi' if level else '0'} c{bit}_{name} 1k")
+            continue
+        for index, bit in enumerate(range(6, -1, -1)):
+            points = [(t, code_bits(code)[index]) for t, code in codes[name]]
+            lines += [f"vc{bit}_{name} s{bit}_{name} 0 {pwl(points)}",
+                      f"ec{bit}_{name} l{bit}_{name} 0 s{bit}_{name} 0 {{vdd}}",
+                      f"rc{bit}_{name} l{bit}_{name} c{bit}_{name} 1k"]
+    return lines
+
+
+def transfer(setup):
+    """DC transfer of rx_ctle, input difference to slicer input difference, with the clocks low."""
+    body = "\n".join(circuit([(0, 0)], {s: [(0, 0)] for s in SLICERS}, [(0, 0)]) + [
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        "dc vdif -0.9 0.9 0.01",
+        "let out = v(ctp) - v(ctn)",
+        "let level = (v(ctp) + v(ctn)) / 2",
+        "wrdata transfer.txt out level v(cm)", ".endc"])
+    data = setup.run("transfer", body, "transfer.txt")
+    for name in ("v-sweep", "out", "level", "v(cm)"):
+        if name not in data:
+            raise BenchError(f"vector {name} missing from the transfer")
+    middle = int(np.argmin(abs(data["v-sweep"])))
+    return data["v-sweep"], data["out"], float(data["level"][middle]), float(data["v(cm)"][middle])
+
+
+def ramps(setup, name, plan, table, cycles):
+    """One transient through a list of segments, each (codes, range, low, high) at the slicer input.
+
+    codes is {slicer: code}. Returns {slicer: [trip of each segment]}.
+    """
+    table_in, table_out = table
+    cycle = PERIOD
+    length = (SETTLE_CYCLES + cycles) * cycle
+    start = WARM_CYCLES * cycle
+    # segments begin half a period after an even edge, while cks180 is high and cks0 low
+    offset = PERIOD / 4 + UI + UI / 2
+    inputs, ranges = [], []
+    codes = {s: [] for s in SLICERS}
+    spans = []
+    first_low = input_for(table_in, table_out, plan[0][2])
+    inputs.append((0.0, first_low))
+    ranges.append((0.0, plan[0][1]))
+    for slicer in SLICERS:
+        codes[slicer].append((0.0, plan[0][0][slicer]))
+    for index, (segment_codes, coarse, low, high) in enumerate(plan):
+        begin = start + index * length + offset
+        ramp_start = begin + SETTLE_CYCLES * cycle
+        end = begin + length
+        low_in = input_for(table_in, table_out, low)
+        high_in = input_for(table_in, table_out, high)
+        inputs += [(begin, inputs[-1][1]), (begin + INPUT_EDGE, low_in), (ramp_start, low_in),
+                   (end - CODE_EDGE, high_in)]
+        ranges += [(begin, ranges[-1][1]), (begin + CODE_EDGE, coarse)]
+        for slicer in SLICERS:
+            codes[slicer] += [(begin, codes[slicer][-1][1]), (begin + CODE_EDGE, segment_codes[slicer])]
+        spans.append((ramp_start, end))
+    stop = start + len(plan) * length + offset + cycle
+    saves = ["v(cks0)", "v(cks180)", "v(ctp)", "v(ctn)", "v(cm)"]
+    for slicer in SLICERS:
+        saves += [f"v(op_{slicer})", f"v(on_{slicer})"]
+    body = "\n".join(circuit(inputs, codes, ranges) + [
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        f"save {' '.join(saves)}",
+        f"tran 100p {stop:.6g}",
+        f"wrdata {name}.txt {' '.join(saves)}", ".endc"])
+    data = setup.run(name, body, f"{name}.txt")
+    for vector in saves + ["time"]:
+        if vector not in data:
+            raise BenchError(f"vector {vector} missing from {name}")
+    time = data["time"]
+    difference = data["v(ctp)"] - data["v(ctn)"]
+    result = {}
+    for slicer, clock in zip(SLICERS, ("v(cks0)", "v(cks180)")):
+        edges, inputs_read, bits = trip.sampled_decisions(time, data[clock], data[f"v(op_{slicer})"],
+                                                          data[f"v(on_{slicer})"], difference)
+        trips = []
+        for low, high in spans:
+            try:
+                trips.append(segment_trip(edges, inputs_read, bits, low, high))
+            except trip.TripError:
+                trips.append(None)
+        result[slicer] = trips
+    return result
+
+
+# search
+
+def search(setup, name, targets, estimates, table, cycles, half):
+    """Trip of each (code, coarse) target on both slicers, with ramps of 2 * half around the estimates.
+
+    estimates is {slicer: {target: trip}}. Segments run from the highest window down, so that the
+    ctle input always steps down between them and settles from below into its ramp.
+    """
+    windows = []
+    for target in targets:
+        centres = [estimates[slicer][target] for slicer in SLICERS]
+        windows.append((min(centres) - half(target), max(centres) + half(target)))
+    order = sorted(range(len(targets)), key=lambda n: -windows[n][1])
+    plan = [({slicer: targets[n][0] for slicer in SLICERS}, targets[n][1], *windows[n]) for n in order]
+    found = ramps(setup, name, plan, table, cycles)
+    result = {slicer: {} for slicer in SLICERS}
+    for position, n in enumerate(order):
+        for slicer in SLICERS:
+            value = found[slicer][position]
+            if value is None:
+                code, coarse = targets[n]
+                raise BenchError(f"{name}: code {code} ({'coarse' if coarse else 'fine'}) of the {slicer} "
+                                 f"slicer did not trip between {windows[n][0] * 1e3:.1f} and "
+                                 f"{windows[n][1] * 1e3:.1f} mV")
+            result[slicer][targets[n]] = value
+    return result
+
+
+def interpolate(known, target):
+    """Estimate of a trip from the measured ones of the same range, linear between neighbours."""
+    code, coarse = target
+    points = sorted((c, v) for (c, r), v in known.items() if r == coarse)
+    if len(points) < 2:
+        raise BenchError("fewer than two measured codes to estimate from")
+    codes = np.array([c for c, _ in points], dtype=float)
+    values = np.array([v for _, v in points])
+    if code <= codes[0]:
+        low, high = 0, 1
+    elif code >= codes[-1]:
+        low, high = len(codes) - 2, len(codes) - 1
+    else:
+        high = int(np.searchsorted(codes, code))
+        low = high - 1
+    slope = (values[high] - values[low]) / (codes[high] - codes[low])
+    return float(values[low] + slope * (code - codes[low]))
+
+
+def main():
+    setup = Setup()
+    table_in, table_out, slicer_cm, cm_pin = transfer(setup)
+    table = (table_in, table_out)
+    figure("slicer_cm_v", slicer_cm)
+    figure("cm_pin_v", cm_pin)
+    reach_limit = 0.9 * min(table_out[-1], -table_out[0])
+
+    # anchors at 0 and +-32, then the ends of both ranges from their slope
+    zero = (0, 0)
+    wide = {(0, 0): (0.0, 0.015), (32, 0): (0.085, 0.06), (-32, 0): (-0.085, 0.06)}
+    first = search(setup, "anchors", list(wide), {s: {t: wide[t][0] for t in wide} for s in SLICERS},
+                   table, 24, lambda t: wide[t][1])
+    slope = min((first[s][(32, 0)] - first[s][(-32, 0)]) / 64 for s in SLICERS)
+    if slope <= 0:
+        raise BenchError("the fine range does not raise the threshold")
+    reach_code = int(min(63, reach_limit / (RANGE_RATIO * slope * 0.6)))
+    level_code = int(min(reach_code - 1, max(4, round(LEVELS[0] / (RANGE_RATIO * slope)))))
+    ends = [(-64, 0), (-32, 0), (32, 0), (63, 0), (level_code, 1), (reach_code, 1)]
+    guess = {}
+    for s in SLICERS:
+        guess[s] = {t: interpolate(first[s], t) for t in ends[:4]}
+        for t in ends[4:]:
+            guess[s][t] = first[s][zero] + RANGE_RATIO * slope * t[0]
+
+    def ends_half(target):
+        code, coarse = target
+        if coarse:
+            return 0.005 + 0.4 * RANGE_RATIO * slope * code
+        return 0.006 if abs(code) == 32 else 0.005 + 0.2 * abs(code * slope)
+
+    second = search(setup, "ends", ends, guess, table, 30, ends_half)
+    known = {s: {**first[s], **second[s]} for s in SLICERS}
+
+    # coarse codes at the two levels, from the measured coarse trips
+    coarse_known = {s: {(0, 1): known[s][zero], ends[4]: known[s][ends[4]], ends[5]: known[s][ends[5]]}
+                    for s in SLICERS}
+    level_pairs = []
+    for level in LEVELS:
+        codes = np.arange(1, reach_code - LEVEL_SPACING)
+        trips = np.array([interpolate(coarse_known[SLICERS[0]], (int(c), 1)) for c in codes])
+        code = int(codes[np.argmin(abs(trips - level))]) - LEVEL_SPACING // 2
+        code = min(max(code, 1), reach_code - LEVEL_SPACING - 1)
+        level_pairs.append((code, code + LEVEL_SPACING))
+    coarse_codes = sorted({code for pair in level_pairs for code in pair} | {reach_code})
+    targets_coarse = [(code, 1) for code in coarse_codes]
+
+    # final ramps, 0.2 to 0.3 mV a cycle for the fine codes
+    fine_targets = [(code, 0) for code in FINE_CODES]
+    estimate = {}
+    for s in SLICERS:
+        fine_known = {t: v for t, v in known[s].items() if t[1] == 0}
+        estimate[s] = {t: interpolate(fine_known, t) for t in fine_targets}
+        estimate[s].update({t: interpolate(coarse_known[s], t) for t in targets_coarse})
+
+    def final_half(target):
+        code, coarse = target
+        if coarse:
+            return 0.004 + 0.08 * abs(interpolate(coarse_known[SLICERS[0]], target))
+        return 0.0018 + 0.01 * abs(code * slope)
+
+    final = search(setup, "final", fine_targets + targets_coarse, estimate, table, 20, final_half)
+
+    # figures of each slicer, the worse of the two printed
+    spans, steps, reaches, errors = [], [], [], []
+    for slicer in SLICERS:
+        fine = {code: final[slicer][(code, 0)] for code in FINE_CODES}
+        coarse = {code: final[slicer][(code, 1)] for code, _ in targets_coarse}
+        spans.append(trip.span(fine))
+        step, low = worst_step(fine, STEP_PAIRS)
+        steps.append(step)
+        trim_step = local_step(fine, -TRIM_CODE, TRIM_CODE)
+        level_steps = [local_step(coarse, low, high) for low, high in level_pairs]
+        errors.append(ratio_error_pct(level_steps, trim_step, RANGE_RATIO))
+        reaches.append(coarse[reach_code])
+        print(f"{slicer}: largest step {step * 1e3:.3f} mV from code {low}, fine step over "
+              f"+-{TRIM_CODE} codes {trim_step * 1e3:.3f} mV, coarse steps at the levels "
+              + ", ".join(f"{value * 1e3:.3f}" for value in level_steps) + " mV")
+        for code in FINE_CODES:
+            print(f"{slicer} fine {code:4d} {fine[code] * 1e3:9.3f} mV")
+        for code in sorted(coarse):
+            print(f"{slicer} coarse {code:4d} {coarse[code] * 1e3:9.3f} mV")
+    figure("span_mv", min(spans) * 1e3)
+    figure("step_mv", max(steps) * 1e3)
+    figure("range_reach_mv", min(reaches) * 1e3)
+    figure("range_ratio_error_pct", max(errors))
+    figure("range_ratio_q44", RANGE_RATIO * 16)
+    figure("cpu_s", cpu_seconds())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, trip.TripError) as error:
+        print(f"dac bench: {error}", file=sys.stderr)
+        sys.exit(1)

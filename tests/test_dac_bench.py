@@ -1,0 +1,144 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+spec = importlib.util.spec_from_file_location("dac_bench", ROOT / "benches" / "dac_bench.py")
+dac_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(dac_bench)
+
+
+def decisions(threshold, start=-5e-3, stop=5e-3, count=40, period=1.25e-9):
+    edges = np.arange(count) * period
+    inputs = np.linspace(start, stop, count)
+    bits = (inputs > threshold).astype(int)
+    return edges, inputs, bits
+
+
+def test_code_bits_two_complement():
+    assert dac_bench.code_bits(0) == [0, 0, 0, 0, 0, 0, 0]
+    assert dac_bench.code_bits(5) == [0, 0, 0, 0, 1, 0, 1]
+    assert dac_bench.code_bits(-1) == [1, 1, 1, 1, 1, 1, 1]
+    assert dac_bench.code_bits(-64) == [1, 0, 0, 0, 0, 0, 0]
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.code_bits(64)
+
+
+def test_segment_trip_known_threshold():
+    edges, inputs, bits = decisions(1.3e-3)
+    assert dac_bench.segment_trip(edges, inputs, bits, 0, 1) == pytest.approx(1.3e-3, abs=0.15e-3)
+    edges, inputs, bits = decisions(-2.6e-3)
+    assert dac_bench.segment_trip(edges, inputs, bits, 0, 1) == pytest.approx(-2.6e-3, abs=0.15e-3)
+
+
+def test_segment_trip_keeps_its_own_window():
+    edges, inputs, bits = decisions(1e-3, count=80)
+    later = edges >= edges[40]
+    bits = np.where(later, (inputs > 4e-3).astype(int), bits)
+    inputs = np.where(later, inputs - 5e-3, inputs)
+    assert dac_bench.segment_trip(edges, inputs, bits, edges[40], 1) == pytest.approx(-1e-3, abs=0.3e-3)
+
+
+def test_segment_trip_without_decisions_fails():
+    edges, inputs, bits = decisions(0.0)
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.segment_trip(edges, inputs, bits, 1.0, 2.0)
+
+
+def test_segment_trip_outside_ramp_fails():
+    edges, inputs, bits = decisions(9e-3)
+    with pytest.raises(dac_bench.trip.TripError):
+        dac_bench.segment_trip(edges, inputs, bits, 0, 1)
+
+
+def test_local_step_sign_and_size():
+    trips = {-12: -0.024, 12: 0.024}
+    assert dac_bench.local_step(trips, -12, 12) == pytest.approx(2e-3)
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.local_step(trips, 12, -12)
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.local_step(trips, -12, 13)
+
+
+def test_worst_step_in_both_orders():
+    pairs = ((0, 1), (31, 32))
+    assert dac_bench.worst_step({0: 0.0, 1: 2.9e-3, 31: 60e-3, 32: 62e-3}, pairs) == (pytest.approx(2.9e-3), 0)
+    assert dac_bench.worst_step({0: 0.0, 1: 2e-3, 31: 60e-3, 32: 62.9e-3}, pairs) == (pytest.approx(2.9e-3), 31)
+
+
+def test_worst_step_counts_a_falling_step():
+    assert dac_bench.worst_step({0: 0.0, 1: -3.5e-3}, ((0, 1),))[0] == pytest.approx(3.5e-3)
+
+
+def test_worst_step_needs_adjacent_codes():
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.worst_step({0: 0.0, 2: 4e-3}, ((0, 2),))
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.worst_step({0: 0.0}, ((0, 1),))
+
+
+def test_ratio_error_in_both_orders():
+    assert dac_bench.ratio_error_pct([6.0e-3, 6.6e-3], 2e-3, 3.0) == pytest.approx(10.0)
+    assert dac_bench.ratio_error_pct([6.6e-3, 6.0e-3], 2e-3, 3.0) == pytest.approx(10.0)
+    assert dac_bench.ratio_error_pct([5.4e-3, 6.3e-3], 2e-3, 3.0) == pytest.approx(10.0)
+
+
+def test_ratio_error_catches_a_ratio_of_two():
+    assert dac_bench.ratio_error_pct([4e-3], 2e-3, 3.0) == pytest.approx(100 / 3)
+
+
+def test_ratio_error_rejects_bad_input():
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.ratio_error_pct([], 2e-3, 3.0)
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.ratio_error_pct([6e-3], -2e-3, 3.0)
+
+
+def test_input_for_inverts_the_transfer():
+    table_in = np.linspace(-0.9, 0.9, 181)
+    table_out = 0.6 * table_in - 0.1 * table_in ** 3
+    assert dac_bench.input_for(table_in, table_out, 0.1192) == pytest.approx(0.2, abs=1e-3)
+    assert dac_bench.input_for(table_in, table_out, -0.1192) == pytest.approx(-0.2, abs=1e-3)
+
+
+def test_input_for_rejects_bad_tables():
+    table_in = np.linspace(-0.9, 0.9, 181)
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.input_for(table_in, -0.6 * table_in, 0.1)
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.input_for(table_in, 0.6 * table_in, 0.7)
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.input_for(table_in[:2], 0.6 * table_in[:2], 0.0)
+
+
+def test_interpolate_between_and_beyond():
+    known = {(0, 0): 0.0, (32, 0): 64e-3, (63, 0): 130e-3, (10, 1): 60e-3}
+    assert dac_bench.interpolate(known, (16, 0)) == pytest.approx(32e-3)
+    assert dac_bench.interpolate(known, (-8, 0)) == pytest.approx(-16e-3)
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.interpolate(known, (20, 1))
+
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(a)\n 0 1\n 1e-9 2\n")
+    data = dac_bench.read_columns(path)
+    assert data["v(a)"][1] == 2
+    path.write_text(" time v(a)\n 0 1\n 1e-9 x\n")
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.read_columns(path)
+    path.write_text("")
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.read_columns(path)
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.read_columns(tmp_path / "missing.txt")
+
+
+def test_setup_needs_the_signoff_variables(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.Setup()
