@@ -24,15 +24,9 @@ INPUT_EDGE = 300e-12
 WARM_CYCLES = 6
 SETTLE_CYCLES = 3
 
-# the logic converts coarse levels to fine codes with RANGE_RATIO (Q4.4), so it is a design constant
-RANGE_RATIO = 1.3125
-
 INPUT_CM = 0.78
 SOURCE_OHM = 950
 PARTNER_CODE = 8
-LEVELS = (0.12, 0.21)
-LEVEL_SPACING = 8
-TRIM_CODE = 32
 
 FINE_CODES = (-64, -63, -33, -32, -1, 0, 1, 31, 32, 62, 63)
 STEP_PAIRS = ((-64, -63), (-33, -32), (-1, 0), (0, 1), (31, 32), (62, 63))
@@ -109,16 +103,6 @@ def worst_step(trips, pairs):
     if worst is None:
         raise BenchError("no step pairs")
     return worst
-
-
-def ratio_error_pct(coarse_steps, fine_step, ratio):
-    """Worst |coarse step / ratio - fine step| relative to the fine step, in percent."""
-    if fine_step <= 0 or ratio <= 0:
-        raise BenchError("the fine step and the range ratio must be positive")
-    if len(coarse_steps) == 0:
-        raise BenchError("no coarse steps")
-    errors = [abs(step / ratio - fine_step) / fine_step * 100 for step in coarse_steps]
-    return max(errors)
 
 
 # decks
@@ -356,9 +340,10 @@ def main():
     table = (table_in, table_out)
     figure("slicer_cm_v", slicer_cm)
     figure("cm_pin_v", cm_pin)
-    reach_limit = 0.9 * min(table_out[-1], -table_out[0])
 
-    # anchors at 0 and +-32, then the ends of both ranges from their slope
+    # anchors at 0 and +-32, then the ends of the fine range from their slope
+    # the range (dac_range high) carries a fixed lift that cancels in training, so its table is
+    # measured by the model bench at each corner and not here
     zero = (0, 0)
     wide = {(0, 0): (0.0, 0.015), (32, 0): (0.085, 0.06), (-32, 0): (-0.085, 0.06)}
     first = search(setup, "anchors", list(wide), {s: {t: wide[t][0] for t in wide} for s in SLICERS},
@@ -366,77 +351,29 @@ def main():
     slope = min((first[s][(32, 0)] - first[s][(-32, 0)]) / 64 for s in SLICERS)
     if slope <= 0:
         raise BenchError("the fine range does not raise the threshold")
-    reach_code = int(min(63, reach_limit / (RANGE_RATIO * slope * 0.6)))
-    level_code = int(min(reach_code - 1, max(4, round(LEVELS[0] / (RANGE_RATIO * slope)))))
-    ends = [(-64, 0), (-32, 0), (32, 0), (63, 0), (level_code, 1), (reach_code, 1)]
-    guess = {}
-    for s in SLICERS:
-        guess[s] = {t: interpolate(first[s], t) for t in ends[:4]}
-        for t in ends[4:]:
-            guess[s][t] = first[s][zero] + RANGE_RATIO * slope * t[0]
-
-    def ends_half(target):
-        code, coarse = target
-        if coarse:
-            return 0.005 + 0.4 * RANGE_RATIO * slope * code
-        return 0.006 if abs(code) == 32 else 0.005 + 0.2 * abs(code * slope)
-
-    second = search(setup, "ends", ends, guess, table, 30, ends_half)
+    ends = [(-64, 0), (63, 0)]
+    guess = {s: {t: interpolate(first[s], t) for t in ends} for s in SLICERS}
+    second = search(setup, "ends", ends, guess, table, 30, lambda t: 0.005 + 0.2 * abs(t[0] * slope))
     known = {s: {**first[s], **second[s]} for s in SLICERS}
 
-    # coarse codes at the two levels, from the measured coarse trips
-    coarse_known = {s: {(0, 1): known[s][zero], ends[4]: known[s][ends[4]], ends[5]: known[s][ends[5]]}
-                    for s in SLICERS}
-    level_pairs = []
-    for level in LEVELS:
-        codes = np.arange(1, reach_code - LEVEL_SPACING)
-        trips = np.array([interpolate(coarse_known[SLICERS[0]], (int(c), 1)) for c in codes])
-        code = int(codes[np.argmin(abs(trips - level))]) - LEVEL_SPACING // 2
-        code = min(max(code, 1), reach_code - LEVEL_SPACING - 1)
-        level_pairs.append((code, code + LEVEL_SPACING))
-    coarse_codes = sorted({code for pair in level_pairs for code in pair} | {reach_code})
-    targets_coarse = [(code, 1) for code in coarse_codes]
-
-    # final ramps, 0.2 to 0.3 mV a cycle for the fine codes
+    # final ramps, 0.2 to 0.3 mV a cycle
     fine_targets = [(code, 0) for code in FINE_CODES]
-    estimate = {}
-    for s in SLICERS:
-        fine_known = {t: v for t, v in known[s].items() if t[1] == 0}
-        estimate[s] = {t: interpolate(fine_known, t) for t in fine_targets}
-        estimate[s].update({t: interpolate(coarse_known[s], t) for t in targets_coarse})
-
-    def final_half(target):
-        code, coarse = target
-        if coarse:
-            return 0.004 + 0.08 * abs(interpolate(coarse_known[SLICERS[0]], target))
-        return 0.0018 + 0.01 * abs(code * slope)
-
-    final = search(setup, "final", fine_targets + targets_coarse, estimate, table, 20, final_half)
+    estimate = {s: {t: interpolate(known[s], t) for t in fine_targets} for s in SLICERS}
+    final = search(setup, "final", fine_targets, estimate, table, 20,
+                   lambda t: 0.0018 + 0.01 * abs(t[0] * slope))
 
     # figures of each slicer, the worse of the two printed
-    spans, steps, reaches, errors = [], [], [], []
+    spans, steps = [], []
     for slicer in SLICERS:
         fine = {code: final[slicer][(code, 0)] for code in FINE_CODES}
-        coarse = {code: final[slicer][(code, 1)] for code, _ in targets_coarse}
         spans.append(trip.span(fine))
         step, low = worst_step(fine, STEP_PAIRS)
         steps.append(step)
-        trim_step = local_step(fine, -TRIM_CODE, TRIM_CODE)
-        level_steps = [local_step(coarse, low, high) for low, high in level_pairs]
-        errors.append(ratio_error_pct(level_steps, trim_step, RANGE_RATIO))
-        reaches.append(coarse[reach_code])
-        print(f"{slicer}: largest step {step * 1e3:.3f} mV from code {low}, fine step over "
-              f"+-{TRIM_CODE} codes {trim_step * 1e3:.3f} mV, coarse steps at the levels "
-              + ", ".join(f"{value * 1e3:.3f}" for value in level_steps) + " mV")
+        print(f"{slicer}: largest step {step * 1e3:.3f} mV from code {low}")
         for code in FINE_CODES:
             print(f"{slicer} fine {code:4d} {fine[code] * 1e3:9.3f} mV")
-        for code in sorted(coarse):
-            print(f"{slicer} coarse {code:4d} {coarse[code] * 1e3:9.3f} mV")
     figure("span_mv", min(spans) * 1e3)
     figure("step_mv", max(steps) * 1e3)
-    figure("range_reach_mv", min(reaches) * 1e3)
-    figure("range_ratio_error_pct", max(errors))
-    figure("range_ratio_q44", RANGE_RATIO * 16)
     figure("cpu_s", cpu_seconds())
 
 

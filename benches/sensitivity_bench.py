@@ -108,7 +108,9 @@ def main():
         amplitude = SWING / pad_share
 
         # trim at zero differential, one decision a step
-        spice.command("option klu")
+        # gear integration, because the trapezoidal rule stopped at tt, 0.6 V and 0 c with a time
+        # step too small in a pad diode
+        spice.command("option klu method=gear")
         bits = measure.prbs7(PREAMBLE + COUNTED + TAIL)
         clocked = Clocked(spice, vdd, codes)
         plan = trim.InputPlan()

@@ -167,3 +167,8 @@ Not run
 -------
 
 The sensitivity rows carry no mismatch samples, so the sensitivity bench trims away only the systematic offsets of the corner. The offset bench runs only at tt, where signoff draws its samples. The sampling instant is the clock crossing of cks0 placed at the centre of the eye, and the slicer's aperture after the crossing is not taken into account.
+
+Integration method
+------------------
+
+With the redesigned rx_dac the sensitivity run at tt, 0.6 V and 0 °C stopped 9.35 ns into its transient with a time step too small in a pad diode. The sensitivity transient now runs under gear integration, and all 18 runs at tt, ss and ff then gave 0 errors in 127 decisions (``signoff sim signoff/rx.toml sensitivity --corner tt,ss,ff``, schematic).

@@ -81,23 +81,6 @@ def test_worst_step_needs_adjacent_codes():
         dac_bench.worst_step({0: 0.0}, ((0, 1),))
 
 
-def test_ratio_error_in_both_orders():
-    assert dac_bench.ratio_error_pct([6.0e-3, 6.6e-3], 2e-3, 3.0) == pytest.approx(10.0)
-    assert dac_bench.ratio_error_pct([6.6e-3, 6.0e-3], 2e-3, 3.0) == pytest.approx(10.0)
-    assert dac_bench.ratio_error_pct([5.4e-3, 6.3e-3], 2e-3, 3.0) == pytest.approx(10.0)
-
-
-def test_ratio_error_catches_a_ratio_of_two():
-    assert dac_bench.ratio_error_pct([4e-3], 2e-3, 3.0) == pytest.approx(100 / 3)
-
-
-def test_ratio_error_rejects_bad_input():
-    with pytest.raises(dac_bench.BenchError):
-        dac_bench.ratio_error_pct([], 2e-3, 3.0)
-    with pytest.raises(dac_bench.BenchError):
-        dac_bench.ratio_error_pct([6e-3], -2e-3, 3.0)
-
-
 def test_input_for_inverts_the_transfer():
     table_in = np.linspace(-0.9, 0.9, 181)
     table_out = 0.6 * table_in - 0.1 * table_in ** 3

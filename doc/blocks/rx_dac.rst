@@ -56,11 +56,11 @@ Figures
 
 Every figure is from the schematic. Nothing is drawn and no mismatch run was made.
 
-The dac bench of signoff/rx.toml (benches/dac_bench.py) drives rx_ctle through 950 Ω a side at 0.78 V, biases rx_ctle and the four DACs from one rx_bias, and clocks four rx_sa with their rx_dac and rx_sr loads from one rx_clkbuf, so that each slicer sees the CTLE's own output common mode and the kickback of its partner. Branch 0 of the even phase and branch 1 of the odd phase are measured, with their partners at +8 and −8. The bench first takes the CTLE's DC transfer, then ramps the CTLE input so that the slicer input rises through each trip, and model/trip.py finds the trip from the decisions and the slicer input read 50 ps before each clock edge. It measures codes 0 and ±32 on wide ramps, then the end codes and two coarse codes from their slopes, and last every measured code on a ramp of 0.2 to 0.3 mV a cycle (fine range) or about 1 mV a cycle (coarse range). Each figure is the worse of the two slicers.
+The dac bench of signoff/rx.toml (benches/dac_bench.py) drives rx_ctle through 950 Ω a side at 0.78 V, biases rx_ctle and the four DACs from one rx_bias, and clocks four rx_sa with their rx_dac and rx_sr loads from one rx_clkbuf, so that each slicer sees the CTLE's own output common mode and the kickback of its partner. Branch 0 of the even phase and branch 1 of the odd phase are measured, with their partners at +8 and −8. The bench first takes the CTLE's DC transfer, then ramps the CTLE input so that the slicer input rises through each trip, and model/trip.py finds the trip from the decisions and the slicer input read 50 ps before each clock edge. It measures codes 0 and ±32 on wide ramps, then the end codes from their slope, and last every measured code on a ramp of 0.2 to 0.3 mV a cycle. Each figure is the worse of the two slicers. The bench measures the fine range alone. The range (dac_range high) carries its lift of 48 units, whose trips lie beyond the CTLE's linear output at the top codes, and its 17-code table is measured by the model bench at each corner.
 
-The span is the smaller excursion from code 0 to +63 and to −64. The step is the largest of the steps −64 to −63, −33 to −32, −1 to 0, 0 to 1, 31 to 32 and 62 to 63. These are the steps at the largest carry (where the units of one weight replace those of all the smaller ones), at the sign change and at both ends, where the slicer pair's own curvature makes the transfer steepest. The ratio error compares the coarse step over eight codes near 120 mV and near 210 mV (or at the top of the coarse range where it ends lower), divided by RANGE_RATIO, with the fine step over codes −32 to +32, which holds every trim of up to ±30 mV. The reach is the coarse trip at code 63.
+The span is the smaller excursion from code 0 to +63 and to −64. The step is the largest of the steps −64 to −63, −33 to −32, −1 to 0, 0 to 1, 31 to 32 and 62 to 63. These are the steps at the largest carry (where the units of one weight replace those of all the smaller ones), at the sign change and at both ends, where the slicer pair's own curvature makes the transfer steepest.
 
-The figures below come from one run of the dac bench at each corner (`signoff sim signoff/rx.toml dac --corner X`). Those runs printed the ratio error for a constant of 1.625, which was then changed to 1.3125. The ratio errors in the table are computed from the coarse and fine steps that the same runs printed. The end codes of these runs were found on ramps of about 0.5 mV a cycle, so the steps −64 to −63 and 62 to 63 are uncertain by up to ±0.5 mV. The bench now ramps the fine codes at 0.2 to 0.3 mV a cycle.
+The figures below come from one run of the dac bench at each corner (`signoff sim signoff/rx.toml dac --corner X`) made before the lift was added and while the bench still measured the coarse range. Those runs printed the ratio error for a constant of 1.625, which was then changed to 1.3125. The ratio errors in the table are computed from the coarse and fine steps that the same runs printed. The end codes of these runs were found on ramps of about 0.5 mV a cycle, so the steps −64 to −63 and 62 to 63 are uncertain by up to ±0.5 mV. The bench now ramps the fine codes at 0.2 to 0.3 mV a cycle.
 
 =============================================  ===================  ===================  ===================
 Figure                                         tt                   ss                   ff
@@ -93,6 +93,19 @@ Code  tt          ss          ff
 62    112.87      103.03      116.76
 63    114.61      105.67      119.23
 ====  ==========  ==========  ==========
+
+With the range lift in place the dac bench was run once more at each corner (``signoff sim signoff/rx.toml dac --corner X``, schematic, no mismatch), measuring the fine range alone:
+
+======================================  ==========  ==========  ==========
+Figure                                  tt          ss          ff
+======================================  ==========  ==========  ==========
+span, fine (limit 90 mV)                94.2 mV     84.8 mV     98.3 mV
+largest step, fine (limit 3 mV)         1.80 mV     1.48 mV     1.98 mV
+slicer input common mode                0.865 V     0.798 V     0.901 V
+CPU time of the bench                   791 s       742 s       768 s
+======================================  ==========  ==========  ==========
+
+The lift's 48 units hang on dn and dp through their switches in the fine range too, and the extra load cuts every fine step, so the span at ss misses the specification's 90 mV.
 
 The trip at code 0 moves by about ±1 mV between the two slicers because the partner of the even slicer sits at +8 and that of the odd slicer at −8, and the kickback of the partner reaches the slicer through rx_ctle.
 

@@ -51,3 +51,13 @@ Kickback run over its CPU time at ss and ff
 
 The kickback run first used KLU, as the lane does. At ss and ff it took 34 to 36 s of CPU against 14 to 17 s at tt, and 25 s of that went to the operating point of the whole slice, which the default solver reached in 5 s. The run now uses the default solver, which gave the same kickback to four decimals and 16.2 s at ss.
 
+
+Slicer run stopped at ss with a time step too small
+---------------------------------------------------
+
+With the redesigned rx_dac the slicer run of the model bench stopped at ss (1.14 V, 100 °C) 12.1 ns into its 12.5 ns transient, with ngspice reporting a time step too small at the internal node of one rx_sr, whose slicer sat near its trip at the end of a search. The same deck ran to its end without KLU and with KLU under gear integration. The slicer run now uses ``.options klu method=gear``, and the model bench then trained at tt, ss and ff. The lane keeps the trapezoidal rule.
+
+Singular matrix warning taken as a failure
+------------------------------------------
+
+The bench stopped on any log line that named a singular matrix. With the redesigned rx_dac, the first Newton attempt of an operating point of the whole slice reports one at an idle coarse node of a DAC unit, and gmin stepping then converges. The warning no longer stops the bench. An aborted analysis, a time step too small, no convergence or an error line still does.

@@ -75,3 +75,13 @@ Coarse range limited by the unit switches
 -----------------------------------------
 
 The coarse devices of a unit pass through that unit's own two series switches, which also set the fine step, so more copies add little. At ss, 0 °C and 1.14 V, coarse code 40 tripped at 109.7 mV with six copies behind a 0.3 µm range switch, 112.2 mV with fourteen and 118.7 mV with ten behind a 0.6 µm switch, and coarse code 63 at 177.2 and 188.7 mV with the last two. Level tracking needs about 225 mV there. Ten copies behind a 0.6 µm range switch were kept. This is not fixed.
+
+Levels beyond the coarse reach
+------------------------------
+
+After the CTLE retune the levels that tracking must reach (main cursor plus h1) are 194 to 213 mV at the locked corners, and the redesigned coarse range reached only 159 to 170 mV, so training would have ended with ADAPT_RANGE at every corner. range now also enables a block of 48 units on intn, which lifts the threshold by about 134 mV at tt. One slicer measures both levels with the lift in place, so the lift cancels in h1. The model bench then trained at tt, ss and ff (``signoff sim signoff/rx.toml model --corner X``, schematic).
+
+Fine span lost to the range lift
+--------------------------------
+
+The 48 units of the range lift hang on dn and dp through their switches while range is low too, and their load cuts every fine step. The dac bench gave a fine span of 84.8 mV at ss against 105.4 mV before the lift (94.2 mV at tt, 98.3 mV at ff, schematic). The lift needs a path that leaves dn and dp unloaded in the fine range, for example its own clock switch onto intn. Not repaired yet.

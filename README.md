@@ -1,6 +1,6 @@
 # Receive slice
 
-A 1.6 Gb/s NRZ receive slice in the style of LVDS for a host link, in IHP SG13G2 with the 1.2 V devices (sg13_lv). It takes the two pads behind a lossy channel and delivers eight bits at 200 MHz (d[7:0] with clk200), which the training logic will pack into 16-bit words at 100 MHz. The input stage is rail to rail for a sender common mode anywhere from 0.2 to 1.0 V. It sums an NMOS pair folded through PMOS cascodes and a PMOS source-coupled pair into resistive loads with a cross-coupled NMOS pair whose loop gain stays below one (Lim, Lee and Kwon, LVDS I/O Cells with Rail-to-Rail Input Receiver, section 2). A source-degenerated CTLE and a loop-unrolled one-tap DFE of four StrongARM slicers equalise the channel. Each slicer carries its offset trim and its ±h1 threshold in one 7-bit current-injection DAC.
+A 1.6 Gb/s NRZ receive slice in the style of LVDS for a host link, in IHP SG13G2 with the 1.2 V devices (sg13_lv). It takes the two pads behind a lossy channel and delivers eight bits at 200 MHz (d[7:0] with clk200), which rx_logic packs into 16-bit words at 100 MHz. rx_logic also trains the slicers: it trims their offsets and adapts the unrolled thresholds on a PRBS7. The input stage is rail to rail for a sender common mode anywhere from 0.2 to 1.0 V. It sums an NMOS pair folded through PMOS cascodes and a PMOS source-coupled pair into resistive loads with a cross-coupled NMOS pair whose loop gain stays below one (Lim, Lee and Kwon, LVDS I/O Cells with Rail-to-Rail Input Receiver, section 2). A source-degenerated CTLE and a loop-unrolled one-tap DFE of four StrongARM slicers equalise the channel. Each slicer carries its offset trim and its ±h1 threshold in one 7-bit current-injection DAC.
 
 ```
  padp/padn -> rx_pad + rx_term -> rx_instage -> rx_ctle -> 4 x rx_sa + rx_dac -> 4 x rx_sr -> 2 x rx_mux
@@ -15,33 +15,42 @@ Every block is one hand-written SPICE subcircuit under cir/, sized on the kit's 
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. Nothing is drawn yet, so no figure comes from an extracted layout. The lane's eye at tt is in doc/lane_eye_tt.png and the channel's loss in model/channel_loss.png. Transistor runs in ngspice are noiseless, so a run of a few hundred bits proves no low error rate.
+Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. Nothing is drawn yet, so no figure comes from an extracted layout. The figures below come from one `bash .ci/run` on a clean clone of the commit that redesigned rx_dac, whose `signoff run signoff/rx.toml` ran every bench at tt (1.2 V, 27 °C), ss (1.14 V, 100 °C) and ff (1.26 V, 0 °C). Transistor runs in ngspice are noiseless, so a run of a few hundred bits proves no low error rate. The lane's eye at tt is in doc/lane_eye_tt.png, the channel's loss in model/channel_loss.png, the bathtub in doc/bathtub.png and a training trace in doc/training_trace_tt.png.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| PRBS7 errors through the channel, 0.6 V common mode | 0 of 254 counted bits at tt, ss and ff (314 simulated each) | 0 | schematic, bench lane at each corner (`signoff sim signoff/rx.toml lane --corner X`) |
-| inner eye at the slicer inputs | 233.7 mV (tt), 207.3 mV (ss), 215.8 mV (ff) | 50 mV at ss, extracted | schematic, bench lane at each corner |
-| energy per bit, clock buffers included | 4.92 pJ (tt), 4.38 pJ (ss), 6.03 pJ (ff) | 12 pJ at tt | schematic, bench lane at each corner, over the 254 counted bits |
-| model eye against the lane | 9.7% (tt), 11.5% (ss), 8.3% (ff) | 20% | model (numpy link budget) and schematic, bench lane at each corner |
-| estimated bit error rate at 0.25 UI | 10^-13.6 (tt), 10^-11.6 (ss), 10^-9.6 (ff) | 10^-12 (stretch) | model, bench lane at each corner, an estimate assuming 1.0 mV rms noise at the slicer input and 0.02 UI rms random jitter |
+| PRBS7 errors through the channel, 0.6 V common mode, codes found by rx_logic on the model | 0 of 254 counted bits at tt, ss and ff (314 simulated each), no select error | 0 | schematic, bench lane |
+| inner eye at the slicer inputs, worst over the slicer's aperture, against the selected slicer | 208.1 mV (tt), 192.7 mV (ss), 206.3 mV (ff) | 50 mV at ss, extracted | schematic, bench lane |
+| energy per bit, clock buffers included | 4.98 pJ (tt), 4.43 pJ (ss), 6.10 pJ (ff) | 12 pJ at tt | schematic, bench lane, over the 254 counted bits |
+| model eye against the lane | 9.6% (tt), 4.6% (ss), 16.1% (ff) | 20% | SystemVerilog model and schematic, bench lane |
+| training time, rx_logic on the model | 33.8 µs at tt, ss and ff | 100 µs | model, bench model |
+| training done | 1 at tt, ss and ff, codes e0/e1/o0/o1 of -18/18/-19/19 (tt), -29/29/-29/29 (ss), -15/15/-14/14 (ff) | 1 | model, bench model |
+| trained thresholds against trim plus or minus the pulse's h1 | 4.18 mV (tt), 0.84 mV (ss), 1.29 mV (ff) | two fine steps (design review R3.8) | model, bench model |
+| slicer offset after trim, worst of 20 mismatch samples | 3.12 mV | 8 mV | schematic, bench offset at tt |
+| offset drift, trimmed at 27 °C, read at 0 and 100 °C | 4.20 mV | 12 mV (stretch) | schematic, bench offset at tt |
+| offset before trim, worst of 20 samples | 16.4 mV | recorded | schematic, bench offset at tt |
+| 30 mV PRBS7 at 0.2, 0.6 and 1.0 V common mode, 0 and 100 °C | 0 errors in 127 decisions in every run | 0 | schematic, bench sensitivity at tt, ss and ff |
+| estimated bit error rate at 0.25 UI | 10^-396 (tt), 10^-241 (ss), 10^-268 (ff) | 10^-12 (stretch) | model, bench model, an estimate assuming 1.0 mV rms noise at the slicer input and 0.02 UI rms random jitter, without the kickback |
 | channel loss at 800 MHz | 14.00 dB | 13.8 to 14.2 dB | model, `python3 model/channel.py` |
 | termination at DC, cm 0.2 to 1.0 V | 99.7 Ω (tt), 108.7 Ω (ss), 91.2 Ω (ff) | 85 to 115 Ω | schematic, bench term |
+| logic testbench | 13 cases, 2 listed misses (opposite_trims, compressive_range) | 0 failures | RTL on the model, bench logic |
+| reset test | 0 unknown outputs | 0 | RTL in Icarus Verilog, bench reset |
 
-The DAC codes of the lane come from the numpy link budget, not from the training logic, which is not built yet: each branch threshold is the slicer's measured offset trimmed away plus or minus the h1 of the front end's pulse response, converted to a code through the DAC table measured at the same corner. signoff/pending lists every row of the specification that is not met or not built yet, with its reason, and CI prints it.
+rx_logic trains the slice on the SystemVerilog model at each corner from the block runs of the same bench run, and the lane takes exactly the codes that it found. signoff/pending lists every row of the specification that is not met or not built yet, with its reason, and CI prints it with the slowest bench runs.
 
 ## Running
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, Verilator 5, Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The main job, the whole lane in transistors at the typical corner:
-
-    make lane
-
-The tests, then `signoff run` on every configuration in signoff/:
+`make` writes the channel, lints and synthesises rx_logic to the kit's standard cells (`make rtl`) and builds the training harness and logic testbench with Verilator (`make train`). The tests, then `signoff run` on every configuration in signoff/:
 
     make test
 
-`make instage-sweeps` and `make instage-benches` rerun the input stage's recorded device and common-mode sweeps, and `tools/bench.sh DECK PROCESS VDD TEMP` runs any other design bench under benches/ at one corner.
+The whole lane in transistors at the typical corner, after training on the model:
+
+    make lane
+
+Recorded runs that CI does not make: `make crossed` runs each block's shortest bench at the crossed corners (doc/crossed_corners.rst), `make model-ss-cold-offsets` trains the model at ss and 0 °C with slicer offsets of +30 and -30 mV, and `make instage-sweeps` and `make instage-benches` rerun the input stage's device and common-mode sweeps. `tools/bench.sh DECK PROCESS VDD TEMP [PASSIVE]` runs any design bench under benches/ at one corner.
 
 ## Layout of the repository
 
@@ -49,9 +58,11 @@ The tests, then `signoff run` on every configuration in signoff/:
 |---|---|
 | cir/ | one block a file, and the top level rx_slice.sp |
 | benches/ | design benches of each block, the termination bench and rx_bench.py, the script of the model and lane benches |
-| model/ | the channel and its generator, the far-end bench driver, the link budget and the measurement code |
+| model/ | the channel and its generator, the far-end bench driver, the SystemVerilog real-number model, the link budget and the measurement code |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
 | doc/ | architecture, design review, block pages, the lane's bring-up and one note per design failure |
-| tests/ | tests of the measurement code and the channel, with their inputs in tests/cases |
+| rtl/ | rx_logic in SystemVerilog, its lint and synthesis |
+| tb/ | the logic testbench and training harness, and the Icarus reset test |
+| tests/ | tests of the measurement code, the channel and the benches' parsing, with their inputs in tests/cases and the planted faults in tests/faults |
 
 Junction areas are left to the kit's models, which compute them from each device's width and fingers. Every internal net of a block carries an estimated wire load as a small capacitor named cw_NET. The channel is the project's own model, and no compliance with a standard is claimed.
