@@ -15,7 +15,7 @@ Every block is one hand-written SPICE subcircuit under cir/, sized on the kit's 
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. Nothing is drawn yet, so no figure comes from an extracted layout. The figures below come from one `bash .ci/run` on a clean clone of the commit that redesigned rx_dac, whose `signoff run signoff/rx.toml` ran every bench at tt (1.2 V, 27 °C), ss (1.14 V, 100 °C) and ff (1.26 V, 0 °C). Transistor runs in ngspice are noiseless, so a run of a few hundred bits proves no low error rate. The lane's eye at tt is in doc/lane_eye_tt.png, the channel's loss in model/channel_loss.png, the bathtub in doc/bathtub.png and a training trace in doc/training_trace_tt.png.
+Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. Nothing is drawn yet, so no figure comes from an extracted layout. The figures below come from one `bash .ci/run` on a clean clone of the commit that redesigned rx_dac (the dac and sensitivity rows from the reruns that the table names), whose `signoff run signoff/rx.toml` ran every bench at tt (1.2 V, 27 °C), ss (1.14 V, 100 °C) and ff (1.26 V, 0 °C). Transistor runs in ngspice are noiseless, so a run of a few hundred bits proves no low error rate. The lane's eye at tt is in doc/lane_eye_tt.png, the channel's loss in model/channel_loss.png, the bathtub in doc/bathtub.png and a training trace in doc/training_trace_tt.png.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
@@ -29,7 +29,9 @@ Each figure names the run that made it and whether it comes from the model, the 
 | slicer offset after trim, worst of 20 mismatch samples | 3.12 mV | 8 mV | schematic, bench offset at tt |
 | offset drift, trimmed at 27 °C, read at 0 and 100 °C | 4.20 mV | 12 mV (stretch) | schematic, bench offset at tt |
 | offset before trim, worst of 20 samples | 16.4 mV | recorded | schematic, bench offset at tt |
-| 30 mV PRBS7 at 0.2, 0.6 and 1.0 V common mode, 0 and 100 °C | 0 errors in 127 decisions in every run | 0 | schematic, bench sensitivity at tt, ss and ff |
+| 30 mV PRBS7 at 0.2, 0.6 and 1.0 V common mode, 0 and 100 °C | 0 errors in 127 decisions in all 18 runs | 0 | schematic, bench sensitivity at tt, ss and ff, run again under gear integration after the CI run stopped on a time step at tt, 0.6 V, 0 °C |
+| DAC span, fine range, slicer behind rx_ctle | 94.2 mV (tt), 84.8 mV (ss, missed), 98.3 mV (ff) | 90 mV | schematic, bench dac, run again after the CI run stopped on the lifted range |
+| largest DAC step, fine range | 1.80 mV (tt), 1.48 mV (ss), 1.98 mV (ff) | 3 mV | schematic, bench dac, the same runs |
 | estimated bit error rate at 0.25 UI | 10^-396 (tt), 10^-241 (ss), 10^-268 (ff) | 10^-12 (stretch) | model, bench model, an estimate assuming 1.0 mV rms noise at the slicer input and 0.02 UI rms random jitter, without the kickback |
 | channel loss at 800 MHz | 14.00 dB | 13.8 to 14.2 dB | model, `python3 model/channel.py` |
 | termination at DC, cm 0.2 to 1.0 V | 99.7 Ω (tt), 108.7 Ω (ss), 91.2 Ω (ff) | 85 to 115 Ω | schematic, bench term |
