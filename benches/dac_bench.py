@@ -344,7 +344,6 @@ def main():
     # anchors at 0 and +-32, then the ends of the fine range from their slope
     # the range (dac_range high) carries a fixed lift that cancels in training, so its table is
     # measured by the model bench at each corner and not here
-    zero = (0, 0)
     wide = {(0, 0): (0.0, 0.015), (32, 0): (0.085, 0.06), (-32, 0): (-0.085, 0.06)}
     first = search(setup, "anchors", list(wide), {s: {t: wide[t][0] for t in wide} for s in SLICERS},
                    table, 24, lambda t: wide[t][1])
