@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := "tt 1.2 27" "ss 1.14 100" "ff 1.26 0"
 CROSSED := "ss 1.14 0" "ff 1.26 100"
 
-.PHONY: all test unit signoff lane model channel rtl train standin crossed model-ss-cold-offsets \
+.PHONY: all test unit signoff lane model channel rtl train standin crossed model-ss-cold-offsets dac-every-code \
         instage-sweeps instage-benches clean
 
 all: channel rtl train
@@ -43,6 +43,18 @@ crossed:
 # recorded run: training at the slow, cold crossing with opposite slicer offsets
 model-ss-cold-offsets: channel train
 	RX_EXTRA_OFFSET_MV=30,-30,-30,30 signoff sim signoff/rx.toml model --corner ss --at temp=0
+
+# every fine code at tt in four parts side by side, one ngspice thread each, to check that the six
+# steps of the dac bench bound the largest; a recorded run, never part of CI
+DAC_PARTS := -64:-32 -32:0 0:32 32:63
+dac-every-code:
+	@mkdir -p build/dac_every
+	@for part in $(DAC_PARTS); do \
+	  name=$$(echo $$part | tr ':' '_'); \
+	  RX_DAC_CODES=$$part signoff sim -j 1 --out build/dac_every/$$name signoff/rx.toml dac --corner tt \
+	    > build/dac_every/$$name.log 2>&1 & \
+	done; wait
+	@grep -h "every_step_mv\|largest step" build/dac_every/*/spec/dac/tt/command.log
 
 instage-sweeps:
 	@for corner in $(CORNERS) $(CROSSED); do \

@@ -7,7 +7,6 @@ usage: python3 benches/ctle_isi.py PROCESS VDD TEMP [--passive typ|wcs|bcs] [--c
 import argparse
 import json
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -18,6 +17,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import link_budget  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bench_io  # noqa: E402
+# the ISI bench's own name for the shared bench error
+from bench_io import BenchError as IsiError  # noqa: E402
+from bench_io import cpu_seconds, figure  # noqa: E402
+
 UI = 625e-12
 DATA_EDGE = 50e-12 / 0.6
 SAMPLES_PER_UI = 16
@@ -27,36 +32,15 @@ BLOCKS = ["rx_pad", "rx_term", "rx_bias", "rx_instage", "rx_ctle", "rx_sa"]
 FAILURES = ("timestep too small", "aborted", "singular matrix", "no convergence", "error")
 
 
-class IsiError(RuntimeError):
-    pass
-
-
 # measurement
 
 def read_columns(path):
     """Names and rows of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise IsiError(f"no output {path.name}")
-    with open(path) as stream:
-        names = stream.readline().split()
-        try:
-            rows = np.loadtxt(stream, ndmin=2)
-        except ValueError as failure:
-            raise IsiError(f"garbled output {path.name}: {failure}") from failure
-    if not names or rows.size == 0 or rows.shape[1] != len(names):
-        raise IsiError(f"garbled output {path.name}")
-    if not np.all(np.isfinite(rows)):
-        raise IsiError(f"NaN in {path.name}")
-    return names, rows
+    return bench_io.read_columns(Path(path))
 
 
 def column(data, name):
-    names, rows = data
-    lower = [n.lower() for n in names]
-    if name.lower() not in lower:
-        raise IsiError(f"vector {name} missing")
-    return rows[:, lower.index(name.lower())]
+    return bench_io.columns(data, name)[0]
 
 
 def check_log(text):
@@ -252,17 +236,6 @@ def front_end(folder, cm, ctle=None):
                               "bias_ua")}
     return dict(freq=freq, response=response, dc=float(column(dc, "dre")[0]),
                 high=level_high, low=level_low, operating=operating)
-
-
-def figure(name, value):
-    if value is None or not np.isfinite(value):
-        raise IsiError(f"figure {name} has no value")
-    print(f"{name} = {value:.6g}")
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main(argv):

@@ -5,9 +5,8 @@ usage: python3 benches/dac_bench.py
 """
 
 import os
-import resource
-import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +14,10 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 from model import trip  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bench_io  # noqa: E402
+from bench_io import BenchError, cpu_seconds, figure  # noqa: E402
 
 PERIOD = 1.25e-9
 UI = PERIOD / 2
@@ -31,22 +34,11 @@ PARTNER_CODE = 8
 FINE_CODES = (-64, -63, -33, -32, -1, 0, 1, 31, 32, 62, 63)
 STEP_PAIRS = ((-64, -63), (-33, -32), (-1, 0), (0, 1), (31, 32), (62, 63))
 SLICERS = ("even", "odd")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def figure(name, value):
-    if value is None or not np.isfinite(value):
-        raise BenchError(f"figure {name} has no value")
-    print(f"{name} = {value:.6g}")
-    sys.stdout.flush()
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+# the ends' ramps, 77 to 137 mV either side, at 1.7 mV a cycle
+END_GUESS = 0.107
+END_REACH = 0.030
+# the final codes run in this many transients side by side
+FINAL_PARTS = 4
 
 
 # measurement
@@ -109,10 +101,7 @@ def worst_step(trips, pairs):
 
 class Setup:
     def __init__(self):
-        names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"]
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise BenchError("unset: " + " ".join(missing))
+        bench_io.environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
         self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         self.work = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -121,6 +110,7 @@ class Setup:
             if not path.is_file():
                 raise BenchError(f"missing file {path}")
         self.work.mkdir(parents=True, exist_ok=True)
+        self.lock = threading.Lock()
 
     def run(self, name, body, output):
         text = "\n".join([f"dac trip points, {name}", f".include {self.header}",
@@ -128,13 +118,10 @@ class Setup:
         (self.work / f"{name}.sp").write_text(text)
         log = self.work / f"{name}.log"
         (self.work / output).unlink(missing_ok=True)
-        before = cpu_seconds()
-        with open(self.work / f"{name}.out", "w") as stream:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", log.name], cwd=self.work,
-                                    stdout=stream, stderr=subprocess.STDOUT)
-        with open(self.work / "cpu.txt", "a") as stream:
-            stream.write(f"{name} {cpu_seconds() - before:.1f}\n")
-        if result.returncode != 0:
+        returncode, seconds = bench_io.run_ngspice(self.work, f"{name}.sp", log.name, f"{name}.out")
+        with self.lock, open(self.work / "cpu.txt", "a") as stream:
+            stream.write(f"{name} {seconds:.1f}\n")
+        if returncode != 0:
             raise BenchError(f"ngspice failed on {name}, see {log}")
         text = log.read_text(errors="replace") if log.exists() else ""
         for line in text.lower().splitlines():
@@ -146,19 +133,9 @@ class Setup:
 
 
 def read_columns(path):
-    if not path.is_file() or path.stat().st_size == 0:
-        raise BenchError(f"no output {path.name}")
-    with open(path) as stream:
-        names = [name.lower() for name in stream.readline().split()]
-        try:
-            rows = np.loadtxt(stream, ndmin=2)
-        except ValueError as error:
-            raise BenchError(f"garbled output {path.name}: {error}") from error
-    if rows.size == 0 or rows.shape[1] != len(names):
-        raise BenchError(f"garbled output {path.name}")
-    if not np.all(np.isfinite(rows)):
-        raise BenchError(f"NaN in {path.name}")
-    return {name: rows[:, index] for index, name in enumerate(names)}
+    """Columns of a wrdata file by lower-case name."""
+    names, rows = bench_io.read_columns(path)
+    return {name.lower(): rows[:, index] for index, name in enumerate(names)}
 
 
 def pwl(points):
@@ -263,6 +240,9 @@ def ramps(setup, name, plan, table, cycles):
     for slicer in SLICERS:
         saves += [f"v(op_{slicer})", f"v(on_{slicer})"]
     body = "\n".join(circuit(inputs, codes, ranges) + [
+        # gear integration (known trap): under the trapezoidal rule the ends run at ss stopped with
+        # a time step too small once the lift's switches followed range; klu, as in the model bench
+        ".options klu method=gear",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         f"save {' '.join(saves)}",
         f"tran 100p {stop:.6g}",
@@ -289,11 +269,26 @@ def ramps(setup, name, plan, table, cycles):
 
 # search
 
-def search(setup, name, targets, estimates, table, cycles, half):
+def split(items, parts):
+    """items in parts runs of nearly equal length, in their order."""
+    if parts < 1:
+        raise BenchError("a search needs at least one part")
+    parts = min(parts, len(items))
+    size, extra = divmod(len(items), parts)
+    runs, start = [], 0
+    for n in range(parts):
+        stop = start + size + (1 if n < extra else 0)
+        runs.append(items[start:stop])
+        start = stop
+    return runs
+
+
+def search(setup, name, targets, estimates, table, cycles, half, parts=1):
     """Trip of each (code, coarse) target on both slicers, with ramps of 2 * half around the estimates.
 
     estimates is {slicer: {target: trip}}. Segments run from the highest window down, so that the
-    ctle input always steps down between them and settles from below into its ramp.
+    ctle input always steps down between them and settles from below into its ramp. With parts
+    above 1 the segments are shared among that many transients, run side by side.
     """
     windows = []
     for target in targets:
@@ -301,7 +296,11 @@ def search(setup, name, targets, estimates, table, cycles, half):
         windows.append((min(centres) - half(target), max(centres) + half(target)))
     order = sorted(range(len(targets)), key=lambda n: -windows[n][1])
     plan = [({slicer: targets[n][0] for slicer in SLICERS}, targets[n][1], *windows[n]) for n in order]
-    found = ramps(setup, name, plan, table, cycles)
+    runs = split(plan, parts)
+    names = [name] if len(runs) == 1 else [f"{name}_{n}" for n in range(len(runs))]
+    found_runs = bench_io.side_by_side(*[(ramps, setup, deck, run, table, cycles)
+                                         for deck, run in zip(names, runs)])
+    found = {slicer: [trip_ for run in found_runs for trip_ in run[slicer]] for slicer in SLICERS}
     result = {slicer: {} for slicer in SLICERS}
     for position, n in enumerate(order):
         for slicer in SLICERS:
@@ -334,6 +333,45 @@ def interpolate(known, target):
     return float(values[low] + slope * (code - codes[low]))
 
 
+def every_code_range():
+    """Recorded-run option RX_DAC_CODES=LOW:HIGH, every fine code from LOW to HIGH; None if unset.
+
+    It checks that the six steps of the sign-off run bound the largest step: the make target
+    dac-every-code runs the fine range in four parts side by side. CI never sets it.
+    """
+    text = os.environ.get("RX_DAC_CODES", "").strip()
+    if not text:
+        return None
+    try:
+        low, high = (int(field) for field in text.split(":"))
+    except ValueError as error:
+        raise BenchError(f"RX_DAC_CODES={text} is not LOW:HIGH") from error
+    if not -64 <= low < high <= 63:
+        raise BenchError(f"RX_DAC_CODES={text} is not LOW:HIGH within -64 to 63")
+    return low, high
+
+
+def measure_every_code(setup, codes, known, table, slope):
+    """Trip of every code from LOW to HIGH on both slicers, and the largest step among them."""
+    low, high = codes
+    targets = [(code, 0) for code in range(low, high + 1)]
+    estimate = {s: {t: interpolate(known[s], t) for t in targets} for s in SLICERS}
+    # codes far from the measured anchors may bow away from the straight line by a few mV
+    found = search(setup, "every", targets, estimate, table, 20,
+                   lambda t: 0.0025 + 0.01 * abs(t[0] * slope))
+    worst = []
+    for slicer in SLICERS:
+        trips = {code: found[slicer][(code, 0)] for code in range(low, high + 1)}
+        step, at = worst_step(trips, [(code, code + 1) for code in range(low, high)])
+        worst.append(step)
+        print(f"{slicer}: largest step {step * 1e3:.3f} mV from code {at}")
+        for code in range(low, high + 1):
+            print(f"{slicer} fine {code:4d} {trips[code] * 1e3:9.3f} mV")
+    figure("every_low", low)
+    figure("every_high", high)
+    figure("every_step_mv", max(worst) * 1e3)
+
+
 def main():
     setup = Setup()
     table_in, table_out, slicer_cm, cm_pin = transfer(setup)
@@ -341,25 +379,35 @@ def main():
     figure("slicer_cm_v", slicer_cm)
     figure("cm_pin_v", cm_pin)
 
-    # anchors at 0 and +-32, then the ends of the fine range from their slope
+    # anchors at 0 and +-32 and the ends of the fine range, each code in its own transient, side by
+    # side; the ends' windows are wide enough for every corner (end trips of 94 to 120 mV in the
+    # runs so far), so they need nothing from the anchors
     # the range (dac_range high) carries a fixed lift that cancels in training, so its table is
     # measured by the model bench at each corner and not here
     wide = {(0, 0): (0.0, 0.015), (32, 0): (0.085, 0.06), (-32, 0): (-0.085, 0.06)}
-    first = search(setup, "anchors", list(wide), {s: {t: wide[t][0] for t in wide} for s in SLICERS},
-                   table, 24, lambda t: wide[t][1])
+    ends = {(-64, 0): -END_GUESS, (63, 0): END_GUESS}
+    first, second = bench_io.side_by_side(
+        (search, setup, "anchors", list(wide), {s: {t: wide[t][0] for t in wide} for s in SLICERS},
+         table, 24, lambda t: wide[t][1], len(wide)),
+        (search, setup, "ends", list(ends), {s: dict(ends) for s in SLICERS}, table, 36,
+         lambda t: END_REACH, len(ends)))
     slope = min((first[s][(32, 0)] - first[s][(-32, 0)]) / 64 for s in SLICERS)
     if slope <= 0:
         raise BenchError("the fine range does not raise the threshold")
-    ends = [(-64, 0), (63, 0)]
-    guess = {s: {t: interpolate(first[s], t) for t in ends} for s in SLICERS}
-    second = search(setup, "ends", ends, guess, table, 30, lambda t: 0.005 + 0.2 * abs(t[0] * slope))
     known = {s: {**first[s], **second[s]} for s in SLICERS}
 
-    # final ramps, 0.2 to 0.3 mV a cycle
+    # final ramps, 0.2 to 0.3 mV a cycle; the margin of 1.8 mV covers the slicer input's shift
+    # from the DC transfer with the clocks running (1.4 mV at ss), which a 1.2 mV margin did not
     fine_targets = [(code, 0) for code in FINE_CODES]
     estimate = {s: {t: interpolate(known[s], t) for t in fine_targets} for s in SLICERS}
     final = search(setup, "final", fine_targets, estimate, table, 20,
-                   lambda t: 0.0018 + 0.01 * abs(t[0] * slope))
+                   lambda t: 0.0018 + 0.01 * abs(t[0] * slope), FINAL_PARTS)
+
+    every = every_code_range()
+    if every is not None:
+        measure_every_code(setup, every, known, table, slope)
+        figure("cpu_s", cpu_seconds())
+        return
 
     # figures of each slicer, the worse of the two printed
     spans, steps = [], []

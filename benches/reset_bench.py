@@ -66,7 +66,7 @@ def run(folder):
     compile_log = folder / "iverilog.log"
     run_log = folder / "reset_tb.log"
 
-    command = ["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image)] + [str(path) for path in sources()]
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-s", "reset_tb", "-o", str(image)] + [str(path) for path in sources()]
     result = subprocess.run(command, capture_output=True, text=True)
     compile_log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:

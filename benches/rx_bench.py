@@ -8,9 +8,9 @@ import importlib.util
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +18,10 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 from model import link_budget, measure, params, trip  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bench_io  # noqa: E402
+from bench_io import BenchError, columns, cpu_seconds, figure, read_columns  # noqa: E402
 
 UI = 625e-12
 PERIOD = 2 * UI
@@ -63,24 +67,11 @@ KICK_LEAD = 50e-12
 # sr latch whose slicer sat near its trip at the end of a search
 SLICER_OPTIONS = ".options klu method=gear"
 SLICER_STEP = 100e-12
+SLICER_RETRY_STEP = 70e-12
 LANE_OPTIONS = ".options klu"
 LANE_STEP = 20e-12
 # under klu the operating point of the whole slice took 25 s at ss against 5 s on the default solver
 KICK_OPTIONS = ""
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def figure(name, value):
-    if value is None or not np.isfinite(value):
-        raise BenchError(f"figure {name} has no value")
-    if float(value).is_integer() and abs(value) < 1e9:
-        print(f"{name} = {int(value)}")
-    else:
-        print(f"{name} = {value:.6g}")
-    sys.stdout.flush()
 
 
 def extra_offsets():
@@ -100,11 +91,8 @@ def extra_offsets():
 
 class Setup:
     def __init__(self):
-        names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
-                 "SIGNOFF_VDD", "SIGNOFF_CM"]
-        missing = [n for n in names if not os.environ.get(n)]
-        if missing:
-            raise BenchError("unset: " + " ".join(missing))
+        bench_io.environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+                             "SIGNOFF_VDD", "SIGNOFF_CM")
         self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         self.work = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -118,6 +106,8 @@ class Setup:
                 raise BenchError(f"missing file {path}")
         self.work.mkdir(parents=True, exist_ok=True)
         (self.work / "cpu.txt").unlink(missing_ok=True)
+        self.lock = threading.Lock()
+        self.retries = 0
 
     def deck(self, title, body):
         lines = [title] + [f".include {p}" for p in self.includes] + [body, ".end", ""]
@@ -129,19 +119,18 @@ class Setup:
         log = self.work / f"{name}.log"
         for output in outputs:
             (self.work / output).unlink(missing_ok=True)
-        before = cpu_seconds()
-        with open(self.work / f"{name}.out", "w") as stream:
-            result = subprocess.run(["ngspice", "-b", path.name, "-o", log.name], cwd=self.work,
-                                    stdout=stream, stderr=subprocess.STDOUT)
-        self.note_cpu(name, cpu_seconds() - before)
-        if result.returncode != 0:
-            raise BenchError(f"ngspice failed on {name}, see {log}")
+        returncode, seconds = bench_io.run_ngspice(self.work, path.name, log.name, f"{name}.out")
+        self.note_cpu(name, seconds)
         text = log.read_text(errors="replace") if log.exists() else ""
+        console = (self.work / f"{name}.out").read_text(errors="replace")
         # a singular matrix in the first newton attempt of an operating point is only a warning,
-        # which gmin stepping resolves; a real failure ends in one of these
+        # which gmin stepping resolves; a real failure ends in one of these, in the log or on the
+        # console
         for bad in ("Timestep too small", "aborted", "no convergence"):
-            if bad.lower() in text.lower():
+            if bad.lower() in (text + console).lower():
                 raise BenchError(f"ngspice reports '{bad}' in {log}")
+        if returncode != 0:
+            raise BenchError(f"ngspice failed on {name}, see {log}")
 
         # a control line that fails (an alter of a missing vector, say) only prints an error
         for line in text.splitlines():
@@ -149,33 +138,13 @@ class Setup:
                 raise BenchError(f"ngspice reports '{line.strip()[:80]}' in {log}")
         return [read_columns(self.work / o) for o in outputs]
 
+    def count_retry(self):
+        with self.lock:
+            self.retries += 1
+
     def note_cpu(self, name, seconds):
-        with open(self.work / "cpu.txt", "a") as stream:
+        with self.lock, open(self.work / "cpu.txt", "a") as stream:
             stream.write(f"{name} {seconds:.1f}\n")
-
-
-def read_columns(path):
-    if not path.is_file() or path.stat().st_size == 0:
-        raise BenchError(f"no output {path.name}")
-    with open(path) as stream:
-        names = stream.readline().split()
-        rows = np.loadtxt(stream, ndmin=2)
-    if rows.size == 0 or rows.shape[1] != len(names):
-        raise BenchError(f"garbled output {path.name}")
-    if not np.all(np.isfinite(rows)):
-        raise BenchError(f"NaN in {path.name}")
-    return names, rows
-
-
-def columns(data, *wanted):
-    names, rows = data
-    lower = [n.lower() for n in names]
-    picked = []
-    for name in wanted:
-        if name.lower() not in lower:
-            raise BenchError(f"vector {name} missing")
-        picked.append(rows[:, lower.index(name.lower())])
-    return picked
 
 
 # sources and the slice instance
@@ -373,12 +342,23 @@ def slicer_deck(setup, name, cm, groups, clocks, odd_clock):
                       f"rrange_{s} {'vhi' if slot['coarse'] else '0'} range_{s} 1k"]
             for bit, level in zip(range(6, -1, -1), code_bits(slot["code"])):
                 lines.append(f"rc{bit}_{s} {'vhi' if level else '0'} c{bit}_{s} 1k")
-    lines += [SLICER_OPTIONS, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"save {' '.join(saves)}",
-              f"tran 10p {stop:.6g} 0 {SLICER_STEP:.6g}",
-              f"wrdata {name}.txt {' '.join(saves)}", ".endc"]
-    (data,) = setup.run(name, setup.deck(f"slicer runs {name}", "\n".join(lines)), [f"{name}.txt"])
-    return data
+    def run(deck, step):
+        control = [SLICER_OPTIONS, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                   f"save {' '.join(saves)}",
+                   f"tran 10p {stop:.6g} 0 {step:.6g}",
+                   f"wrdata {deck}.txt {' '.join(saves)}", ".endc"]
+        (data,) = setup.run(deck, setup.deck(f"slicer runs {deck}", "\n".join(lines + control)), [f"{deck}.txt"])
+        return data
+
+    try:
+        return run(name, SLICER_STEP)
+    except BenchError as failure:
+        if "timestep too small" not in str(failure).lower():
+            raise
+    # a slicer left at its trip by the search can hold the solver on one point; the same deck on
+    # another time grid gets past it (at ss and 0 C one of two decks did), once, and is counted
+    setup.count_retry()
+    return run(f"{name}_retry", SLICER_RETRY_STEP)
 
 
 def slicer_run(setup, cm):
@@ -386,8 +366,15 @@ def slicer_run(setup, cm):
     slots = [dict(code=c, coarse=r, kind="table", phase="even") for r in (False, True) for c in TABLE_CODES]
     slots += [dict(code=0, coarse=False, kind="aperture", phase="even", delays=d) for d in APERTURE_DELAYS]
     groups = [slots[n:n + 2] for n in range(0, len(slots), 2)]
-    data = slicer_deck(setup, "slicers", cm, groups, DECISIONS, odd_clock=False)
-    (time,) = columns(data, "time")
+    # two decks side by side, each with half the groups, so that the block runs take about half
+    # the wall time where cores are free (the faults, the tail of a sign-off run)
+    parts = (groups[:len(groups) // 2], groups[len(groups) // 2:])
+    found = bench_io.side_by_side(*[(slicer_deck, setup, f"slicers_{n}", cm, part, DECISIONS, False)
+                                    for n, part in enumerate(parts)])
+    for part, data in zip(parts, found):
+        for group in part:
+            for slot in group:
+                slot["data"] = data
     half = setup.vdd / 2
 
     # trip points
@@ -396,8 +383,9 @@ def slicer_run(setup, cm):
         if slot["kind"] != "table":
             continue
         s = slot["name"]
-        clk, outp, outn, inp, inn = columns(data, f"v({slot['clock']})", f"v(op_{s})", f"v(on_{s})",
-                                            f"v(inp_{s})", f"v(inn_{s})")
+        data = slot["data"]
+        time, clk, outp, outn, inp, inn = columns(data, "time", f"v({slot['clock']})", f"v(op_{s})",
+                                                  f"v(on_{s})", f"v(inp_{s})", f"v(inn_{s})")
         edges, inputs, bits = trip.sampled_decisions(time, clk, outp, outn, inp - inn)
         if edges.size != DECISIONS:
             raise BenchError(f"slot {s} made {edges.size} decisions, {DECISIONS} expected")
@@ -418,7 +406,8 @@ def slicer_run(setup, cm):
         if slot["kind"] != "aperture":
             continue
         s = slot["name"]
-        clk, latp, latn = columns(data, f"v({slot['clock']})", f"v(xsa_{s}.latp)", f"v(xsa_{s}.latn)")
+        time, clk, latp, latn = columns(slot["data"], "time", f"v({slot['clock']})", f"v(xsa_{s}.latp)",
+                                        f"v(xsa_{s}.latn)")
         crossings = measure.crossings(time, clk, half, True)
         if crossings.size != DECISIONS:
             raise BenchError(f"aperture slot {s} saw {crossings.size} clock edges")
@@ -451,6 +440,12 @@ def clock_run(setup, cm):
             raise BenchError("clock buffer delay out of range")
         delay.append(value)
     return delay
+
+
+def clock_and_kick(setup, cm):
+    """Clock buffer delays, then the kickback that the even delay places."""
+    delays = clock_run(setup, cm)
+    return delays, kick_run(setup, delays[0])
 
 
 def kick_run(setup, delay):
@@ -540,9 +535,9 @@ def run_model(setup, offsets):
     channel = channel_module()
     figure("channel_loss_db", float(channel.loss_db(800e6)))
     front = front_end(setup)
-    slicers = slicer_run(setup, front["output_cm"])
-    delay0, delay180 = clock_run(setup, front["output_cm"])
-    kickback, kick_spread, kick_level = kick_run(setup, delay0)
+    slicers, ((delay0, delay180), (kickback, kick_spread, kick_level)) = bench_io.side_by_side(
+        (slicer_run, setup, front["output_cm"]), (clock_and_kick, setup, front["output_cm"]))
+    figure("slicer_retries", setup.retries)
     table_codes = slicers["codes"]
     tables = {s: slicers["fine"] for s in SLICERS}
     ranges = {s: slicers["coarse"] for s in SLICERS}
@@ -794,11 +789,6 @@ def eye_plot(setup, model, lane):
     drawing.tight_layout()
     drawing.savefig(setup.work / f"lane_eye_{setup.corner}.png")
     plt.close(drawing)
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main():

@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import bench_io  # noqa: E402
 import slicer_trim as trim  # noqa: E402
 from model import link_budget, measure  # noqa: E402
 from model import trip as trip_model  # noqa: E402
@@ -43,21 +44,8 @@ def data_points(bits, start, low, high):
 
 
 def read_columns(path, names):
-    if not path.is_file() or path.stat().st_size == 0:
-        raise BenchError(f"no output {path.name}")
-    with open(path) as stream:
-        header = stream.readline().split()
-        try:
-            rows = np.loadtxt(stream, ndmin=2)
-        except ValueError as failure:
-            raise BenchError(f"garbled output {path.name}: {failure}") from None
-    if rows.size == 0 or rows.shape[1] != len(header) or not np.all(np.isfinite(rows)):
-        raise BenchError(f"garbled output {path.name}")
-    lower = [name.lower() for name in header]
-    missing = [name for name in names if name.lower() not in lower]
-    if missing:
-        raise BenchError(f"{path.name} lacks {' '.join(missing)}")
-    return [rows[:, lower.index(name.lower())] for name in names]
+    """The named columns of a wrdata file, in the order asked."""
+    return bench_io.columns(bench_io.read_columns(path), *names)
 
 
 def front_end(spice, work):

@@ -2,12 +2,14 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from bench_io import BenchError, cpu_seconds, environment, figure  # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -22,32 +24,6 @@ PHASE_OF = {"e0": "even", "e1": "even", "o0": "odd", "o1": "odd"}
 CODE_BITS = 7
 CODE_MIN = -(1 << (CODE_BITS - 1))
 CODE_MAX = (1 << (CODE_BITS - 1)) - 1
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def figure(name, value, digits=6):
-    if value is None or not np.isfinite(value):
-        raise BenchError(f"figure {name} has no value")
-    if float(value).is_integer() and abs(value) < 1e9:
-        print(f"{name} = {int(value)}")
-    else:
-        print(f"{name} = {value:.{digits}g}")
-    sys.stdout.flush()
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def environment(*names):
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("unset: " + " ".join(missing))
-    return {name: os.environ[name] for name in names}
 
 
 def number(environment, name):

@@ -180,8 +180,10 @@ xbcx mcx ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=10
 * the tracked levels (main cursor plus or minus h1, 130 to 220 mV) lie beyond the coarse reach
 * of about 160 mV, so range also lifts the threshold by about 120 mV; both levels of a tracking
 * pass carry the same lift in the same slicer, so its value cancels in h1
-xefnk dn vdd bnfk vss sg13_lv_nmos w=0.15u l=0.16u m=48
-xefpk dp vdd bpfk vss sg13_lv_nmos w=0.15u l=0.16u m=48
+* the upper switches follow range, not vdd: held on, their channels and the 48 unit nodes
+* loaded dn and dp in the fine range and took its span at ss from 105.4 to 84.8 mv
+xefnk dn range bnfk vss sg13_lv_nmos w=0.15u l=0.16u m=48
+xefpk dp range bpfk vss sg13_lv_nmos w=0.15u l=0.16u m=48
 xsfnk bnfk range mfk vss sg13_lv_nmos w=0.15u l=0.16u m=48
 xsfpk bpfk vss mfk vss sg13_lv_nmos w=0.15u l=0.16u m=48
 xrfk mfk cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=48

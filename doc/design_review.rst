@@ -137,12 +137,12 @@ The first lane was read as netlists and waveforms, and its benches were rerun at
      - At the CTLE's real common mode the largest DAC step was 3.08 to 3.34 mV at ff, the span at ss 0 °C 87.5 mV, and the steps compressed by 40% toward the ends.
      - misses dac_step, dac_span
      - rx_dac was redesigned: every unit limits its own transfer through two series switches, and each unit pairs a replica device with a mirror device from rx_bias, so the step holds over the corners. The dac bench measures the slicer in place behind rx_ctle.
-     - Bench dac at tt, ss and ff (doc/blocks/rx_dac.rst). Mismatch was not run and the chosen subset of steps was not checked by a run of every code, so both stay listed.
+     - Bench dac at tt, ss and ff (doc/blocks/rx_dac.rst). The range lift first cost the fine range its span at ss (84.8 mV); its switches now follow range, and the span at ss is 98.9 mV. Mismatch was not run and the crossings other than ss 0 °C were not, so both stay listed; the run of every code is the make target dac-every-code (doc/blocks/rx_dac.rst).
    * - R3.8
      - The coarse transfer compressed, so one range ratio made h1 54 to 93% too large at ss.
      - degrades margin silently
-     - One slicer measures both levels in the same range, so its trim and the range's own offset cancel in h1. The range of the new DAC multiplies each unit through its own switches, and a fixed lift of the range puts the levels inside its reach. RANGE_RATIO is a design constant.
-     - model.h1_error_mv at every corner and the logic case compressive_range.
+     - One slicer measures both levels in the same range, so its trim and the range's own offset cancel in h1. The range of the new DAC multiplies each unit through its own switches, and a fixed lift of the range puts the levels inside its reach. RANGE_RATIO is a design constant, 1.25, chosen on the model runs of the current DAC.
+     - model.h1_error_mv at every corner, the recorded run at ss 0 °C and the logic case compressive_range. The crossing misses by 0.2 mV and compressive_range by about four codes, since the conversion moves with temperature and along the range; both stay listed (h1-error, logic_failures) after three recorded attempts (the pages Level conversion in rx_logic, attempts 1 to 3).
    * - R3.10
      - The kickback of a phase's two slicers moves a partner's trip by 5 to 6.6 mV between codes +10 and -10, and the trim ran before the partner's code was known.
      - eats the trim limit
@@ -167,7 +167,7 @@ The first lane was read as netlists and waveforms, and its benches were rerun at
      - The coarse end fell short of the levels at ss 0 °C.
      - blocks training at a crossing
      - The range is lifted by a fixed offset, and the CTLE retune came before the DAC work.
-     - The recorded run make model-ss-cold-offsets (doc/lane_bringup.rst).
+     - The recorded run make model-ss-cold-offsets: training ends with done in 33.8 µs at ss, 1.14 V, 0 °C with offsets of +30 and -30 mV, the range reaching 272.5 mV at code 63 (doc/lane_bringup.rst).
    * - R4.3
      - A sensitivity bench without rx_ctle gives the slicer up to twice its real signal.
      - hides a sensitivity miss

@@ -241,20 +241,26 @@ This run trains the model at ss, 1.14 V and 0 °C, where the coarse range is sho
 
 RX_EXTRA_OFFSET_MV (four values in mV, e0, e1, o0, o1) is an option of the bench ``model`` for recorded runs. It writes extra_offset_* into the parameter file and adds them to the thresholds of the link budget. It is never set in CI, and the bench ``lane`` refuses it, because the transistors carry no such offset.
 
-The run was made once. Its block runs are from the schematic (CPU: front end 24.9 s, slicers 182.0 s, clock 7.5 s) and its training figures from the model.
+The run was first made with the rx_dac of the first lane, before the range lift. Its coarse range ended at 232.5 mV, the branch-1 slicer of the even phase, carrying -30 mV, pinned its code at 63 in the first pass of level tracking, and the logic reported ADAPT_RANGE (status 5), as it must: the coarse end fell short of level tracking at this crossing (R4.2).
 
-=======================  ====================  ===================================================
-Figure                   Value                 Note
-=======================  ====================  ===================================================
-main cursor, h1          185.0 mV, 34.9 mV     link budget
-fine table               -107.5 to +104.4 mV   codes -64 and 63
-coarse table             -242.3 to +232.5 mV   codes -64 and 63
-aperture                 17.7 to 71.2 ps
-trims e0, e1, o0, o1     -16, 15, 15, -16      the offsets trimmed away within a code
-trained, status          0, 5 (ADAPT_RANGE)    after 6.67 µs
-=======================  ====================  ===================================================
+It was made again with the redesigned rx_dac, its range lift and the lift's switches following range. The first try of that stopped in the bench's DAC table: the trip search of one code left a resolved bracket of 3.5 mV, because the decision closest to the trip did not resolve. An unresolved decision inside the bracket now counts as the trip (the section Trip search at the slow cold corner of the lane failure notes), and the run then went through with RANGE_RATIO at 24 (1.5): training done, h1_error_mv 4.53. It was made once more with RANGE_RATIO at its present reset value, 20 (1.25), and with the block runs split into two slicer decks side by side. One of the two decks stopped with a time step too small near its end and ran again on a 70 ps grid (model.slicer_retries = 1, the section Time step too small in one slicer deck of the lane failure notes). Its block runs are from the schematic (CPU: front end 28.0 s, slicer decks 118.9, 126.3 and 98.8 s for the rerun, clock 9.7 s, kickback 14.0 s) and its training figures from the model.
 
-Training fails. The branch-1 slicer of the even phase carries -30 mV, so it must reach the level of main cursor plus h1 (about 220 mV) plus 30 mV in the coarse range, and the coarse range ends at 232.5 mV. Its code pinned at 63 in the first pass of level tracking, and the logic reported ADAPT_RANGE as it must. The coarse end falls short of level tracking at this crossing, as the review of the remaining work found (R4.2). With a trim of 30 mV it needs about 250 mV here.
+=======================  ======================  ===================================================
+Figure                   Value                   Note
+=======================  ======================  ===================================================
+main cursor, h1          185.0 mV, 34.9 mV       pulse response at the aperture's middle
+residual ISI             36.8 mV                 past h1
+fine table, e0           -111.9 to +108.9 mV     codes -64 and 63
+range table, e0          -24.8 to +272.0 mV      codes -64 and 63, lift included
+aperture                 15.9 to 70.5 ps
+trims e0, e1, o0, o1     -17, 17, 17, -18        the added offsets trimmed away within a code
+codes e0, e1, o0, o1     -40, 40, -8, 7
+trained, status          1, 0                    after 33.8 µs
+h1_error_mv              3.68                    two fine steps are 3.48 mV here
+model eye                202.8 mV
+=======================  ======================  ===================================================
+
+Training succeeds at this crossing: the even phase's branch-1 slicer reaches its levels (coarse codes 57.0 and 20.8) inside the lifted range. The trained thresholds are up to 3.68 mV from the trim plus or minus the pulse's h1, 0.2 mV more than the two fine steps that R3.8 allows: one constant RANGE_RATIO converts the level difference, and the conversion that h1 needs here (1.290 to 1.450) barely overlaps the one at ss and 100 °C (listed as h1-error; the logic manual's register section).
 
 Earlier lane
 ------------

@@ -74,7 +74,7 @@ Address  Register        Type  Reset                   Fields
 0x30     SETTLE          RW    200                     [15:0] cycles of each settle step
 0x34     IDLE_WAIT       RW    256                     [15:0] cycles from sender_idle to the first vote, at least 200
 0x38     H1_INIT         RW    8                       [5:0] partner code during trim and ±offset during lock, fine codes
-0x3C     RANGE_RATIO     RW    16                      [7:0] coarse step over fine step, Q4.4
+0x3C     RANGE_RATIO     RW    20                      [7:0] coarse step over fine step, Q4.4
 0x40     ITERATIONS      RW    64                      [7:0] tracking iterations a pass, at least 32
 0x44     CAL_TIMEOUT     RW    1,000                   [15:0] time-out of each calibration branch
 0x48     LOCK_TIMEOUT    RW    2,000                   [15:0] time-out of the checker lock
@@ -82,7 +82,18 @@ Address  Register        Type  Reset                   Fields
 0x50     VERIFY_TIMEOUT  RW    2,064                   [15:0] time-out of flush and verification
 =======  ==============  ====  ======================  =========================================================================
 
-A write of less than 200 to IDLE_WAIT stores 200, and a write of less than 32 to ITERATIONS stores 32, so that the register always reads the value in use. The reset values of H1_INIT and RANGE_RATIO are the localparams H1_INIT_DEFAULT and RANGE_RATIO_DEFAULT in rx_pkg. H1_INIT_DEFAULT is also read by the offset bench. RANGE_RATIO_DEFAULT is the coarse-to-fine step ratio that the design of rx_dac fixes, 24 (1.5). The coarse step of rx_dac is set by the ratio of each unit's devices behind its own switches, and the model bench's tables put the ratio that h1 needs at 1.25 to 1.56 of the fine step over the corners (doc/blocks/rx_dac.rst), so one constant serves every corner.
+A write of less than 200 to IDLE_WAIT stores 200, and a write of less than 32 to ITERATIONS stores 32, so that the register always reads the value in use. The reset values of H1_INIT and RANGE_RATIO are the localparams H1_INIT_DEFAULT and RANGE_RATIO_DEFAULT in rx_pkg. H1_INIT_DEFAULT is also read by the offset bench. RANGE_RATIO_DEFAULT is the conversion from a coarse level difference to fine codes that the design of rx_dac fixes, 20 (1.25). It was chosen on the model bench's own runs of the current rx_dac (``signoff sim signoff/rx.toml model --corner X``, schematic, and the recorded run at ss and 0 °C with offsets of +30 and -30 mV): from each run's tracked levels, trims and fine table, the values of RANGE_RATIO for which every trained threshold would lie within two fine steps of the trim plus or minus the pulse's h1 are
+
+======================  =========  ================  ====================
+Run                     fine step  values that meet  h1 error at 1.25
+======================  =========  ================  ====================
+tt                      2.10 mV    1.180 to 1.495    3.17 mV (limit 4.19)
+ss                      1.69 mV    1.115 to 1.305    0.66 mV (limit 3.38)
+ff                      2.39 mV    1.125 to 1.540    0.70 mV (limit 4.78)
+ss, 0 °C, ±30 mV        1.74 mV    1.290 to 1.450    3.68 mV (limit 3.48)
+======================  =========  ================  ====================
+
+The windows come from runs made while the reset value was still 24; the tracked levels do not depend on RANGE_RATIO, so each run's levels, trims and table give the codes that any value would set. The last column at ss and 0 °C is from a run with 1.25 itself, whose slicer deck ran again on a finer grid and moved the error from the predicted 3.63 mV to 3.68 mV. The three locked corners share 1.180 to 1.305, and 1.25 is its middle. The slow corner at 0 °C shares only 1.290 to 1.305 with them, too narrow for a constant to hold against process and temperature, so at that crossing the thresholds stay up to 3.68 mV off, 0.2 mV beyond two fine steps (listed as h1-error). The ratio that h1 needs moves with temperature as well as with process, which only a relation measured by the slice itself would follow (the three recorded attempts, the pages Level conversion in rx_logic, attempts 1 to 3). Before the lift's switches followed range the reset value was 24 (1.5); unloading the fine range raised the fine step and lowered the ratio.
 
 CTRL is written as a whole, so a restart is a write of 0x3 when automatic training is to stay on. The STATUS reset value shows busy and the settle state, because training starts at once.
 
@@ -190,7 +201,7 @@ Every figure below is from the RTL. None comes from the slice's model or from tr
 Check                                Result
 ===================================  =======================================================================
 lint (make -C rtl lint)              Verilator 5.046 --lint-only -Wall, no warning, no waiver
-synthesis (make -C rtl synth)        4,851 cells (715 flip-flops) of the typical sg13g2_stdcell Liberty (1.20 V, 25 °C),
+synthesis (make -C rtl synth)        4,885 cells (715 flip-flops) of the typical sg13g2_stdcell Liberty (1.20 V, 25 °C),
                                      no latch, no unmapped cell
 reset test (bench reset)             unknowns = 0 in Icarus Verilog 13, 86 output bits checked in reset and after release
 training on the stand-in slice       done after 6,761 cycles (33.8 µs), 14 cases passed in Icarus Verilog 13 and

@@ -209,32 +209,35 @@ Three checks recur. A trim passes when it lies within two codes of the code whos
 Results
 -------
 
-One run of ``python3 benches/logic_bench.py`` on the RTL as it stood gave 13 cases and 2 failures, in 19 s of wall time and 35 s of CPU after the build. Codes and trims are e0, e1, o0, o1, and h1 is in fine codes, even then odd.
+One run of the bench ``logic`` (``signoff sim signoff/rx.toml logic``) on the RTL with RANGE_RATIO reset to 20 (1.25) and the parameter set of tests/cases with the DAC tables of the current rx_dac gave 13 cases and 1 failure. Codes and trims are e0, e1, o0, o1, and h1 is in fine codes, even then odd.
 
 ===================  ======  ==============  ==============  ===========  ======  ===================================
 Case                 Result  Codes           Trims           h1           Cycles  Note
 ===================  ======  ==============  ==============  ===========  ======  ===================================
-normal               pass    −9, 7, −7, 8    −4, 2, −2, 3    5.31, 5.38   6,763
+normal               pass    −13, 11, −11,   −4, 2, −2, 4    8.94, 8.69   6,763
+                             13
 cal_range            pass                    −64, 0, 0, 0                 633     CAL_RANGE
 not_quiet            pass                    −7, 0, 12, 0                 683     CAL_NOT_QUIET
 adapt_range          pass                                                 1,334   ADAPT_RANGE
-first_bit            pass    −9, 7, −7, 8    −4, 2, −2, 3    5.31, 5.38   6,763   1,127 stale bits inverted
-opposite_trims       fail    −19, 18, −5, 4  −14, 13, 0, −1  5.31, 5.25   6,763   codes wanted −22.7, 22.5, −8.8, 8.8
-idle_round_trip      pass    −5, 5, −5, 4    0, 0, 0, −1     5.38, 4.94   6,707
-word_order           pass    −9, 7, −7, 8    −4, 2, −2, 3    5.31, 5.38   6,763   64 words, no PRBS7 mismatch
-compressive_range    fail    −6, 4, −5, 4    −1, −1, 0, −1   4.50, 4.50   6,763   codes wanted ±8.8
+first_bit            pass    −13, 11, −11,   −4, 2, −2, 4    8.94, 8.69   6,763   1,141 stale bits inverted
+                             13
+opposite_trims       pass    −23, 23, −9, 9  −14, 14, 0, 0   8.56, 9.00   6,763
+idle_round_trip      pass    −9, 9, −9, 9    0, 0, 0, 0      9.12, 8.50   6,707
+word_order           pass    −13, 11, −11,   −4, 2, −2, 4    8.94, 8.69   6,763   64 words, no PRBS7 mismatch
+                             13
+compressive_range    fail    −5, 5, −5, 5    0, 0, 0, 0      5.19, 4.94   6,763   codes wanted −9.3, 9.6, −9.3, 9.6
 timeout_cal          pass                                                 479     CAL_TIMEOUT
 timeout_lock         pass                                                 1,129   LOCK_TIMEOUT
 timeout_adapt        pass                                                 1,155   ADAPT_TIMEOUT
 timeout_verify       pass                                                 4,720   VERIFY_TIMEOUT
 ===================  ======  ==============  ==============  ===========  ======  ===================================
 
-opposite_trims and compressive_range are misses. h1 comes out at 5.3 and 4.5 fine codes against the 8.8 of the pulse, because RANGE_RATIO resets to 16 (1.0) while the coarse step at the levels is about 1.6 to 1.7 fine steps in these tables. The trims of opposite_trims are right, so the offsets cancel as intended. Trial runs with +range_ratio passed both cases at 27 (1.69). At 24 to 26 opposite_trims passed and compressive_range missed its two-code limit by 0.8 codes. These trials only point at a reset value. They change no case.
+compressive_range is a miss. Its coarse table is bent by 40% toward its ends, so near the levels a coarse code is worth about twice what RANGE_RATIO assumes and h1 comes out at about half the pulse's. One constant cannot follow a table whose step changes along the range; the three recorded attempts (the pages Level conversion in rx_logic, attempts 1 to 3) and the choice of the reset value in the logic manual's register section say why it stays. adapt_range scales the channel so that main cursor plus h1 lies a quarter beyond the coarse table's code 63, since a fixed scale of 1.8 stopped reaching past the range once the lift's switches followed range (the rx_logic failure notes).
 
 Logic fault
 -----------
 
-tests/faults/logic_h1_sign.patch is a deliberate test bug for the fault check of signoff/rx.toml. It swaps the sign of h1 between the branches in rx_thresholds, so that branch 1 gets trim − h1 and branch 0 gets trim + h1, and it must make the row logic_failures fail. Verification on the model still passes with the swapped thresholds, because the eye at tt is far wider than 2 h1, so the fault is caught by the check that the codes are formed as trim ± h1 and by the accuracy check. The patch was applied by hand to copies of the project under build/. With the reset value of RANGE_RATIO the bench gave 6 failures with the patch against 2 without it (normal, first_bit, idle_round_trip and word_order fail in addition). With RANGE_RATIO reset to 27 in the copy it gave 6 failures against none. The check passes only once the unpatched bench has no failure, which needs the reset value of RANGE_RATIO settled (see Results).
+tests/faults/logic_h1_sign.patch is a deliberate test bug for the fault check of signoff/rx.toml. It swaps the sign of h1 between the branches in rx_thresholds, so that branch 1 gets trim − h1 and branch 0 gets trim + h1, and it must make the row logic_failures fail. Verification on the model still passes with the swapped thresholds, because the eye at tt is far wider than 2 h1, so the fault is caught by the check that the codes are formed as trim ± h1 and by the accuracy check. The patch was applied by hand to copies of the project under build/ while RANGE_RATIO reset to 16: the bench gave 6 failures with the patch against 2 without it. The check of signoff passes only once the unpatched bench has no failure, and compressive_range still misses, so the fault is listed as pending.
 
 Building and running
 --------------------

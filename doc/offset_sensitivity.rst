@@ -38,7 +38,7 @@ Stage                              Codes                                        
 =================================  ==============================================  ==================================================
 warm-up, 1 period                  e0, o0 at 0, e1, o1 at +h1_init                 level of the slicer input at zero input
 trim, branch 0                     e1, o1 at +h1_init                              codes of e0 and o0, 7 decisions each
-raw, branch 0                      e0, o0 at 0                                     trip at code 0 within a 2 mV bracket
+raw, branch 0                      e0, o0 at 0                                     trip at code 0 within a 4 mV bracket
 flush, 1 period                    e0, o0 at −h1_init, input back at zero
 trim, branch 1                     e0, o0 at −h1_init                              codes of e1 and o1
 raw, branch 1                      e1, o1 at 0

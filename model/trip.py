@@ -113,9 +113,10 @@ def search_trip(vin, bits, resolution):
     vin is the input at each decision and bits the decisions (1 above the trip, -1 unresolved).
     The trip lies between the highest input decided 0 and the lowest decided 1. Where these
     overlap, the overlap is the band and the trip its middle. A bracket or band wider than
-    resolution means that the search lost the trip (a trip beyond its reach). An unresolved
-    decision is left out, since the search only comes that close to the trip at its end, but
-    more than a quarter of them fails.
+    resolution means that the search lost the trip (a trip beyond its reach). A slicer leaves a
+    decision unresolved only with its input at the trip, so an unresolved input counts on both
+    sides: inside the bracket it becomes the trip (at ss and 0 C one sat 0.4 mV below the lowest
+    1 and left a resolved bracket of 3.5 mV). More than a quarter of them unresolved fails.
     """
     vin = np.asarray(vin, dtype=float)
     bits = np.asarray(bits)
@@ -132,6 +133,10 @@ def search_trip(vin, bits, resolution):
         side = "above" if ones.size == 0 else "below"
         raise TripError(f"the trip lies {side} the search, {vin.min():.4g} .. {vin.max():.4g} V")
     low, high = zeros.max(), ones.min()
+    at_trip = vin[bits < 0]
+    inside = at_trip[(at_trip > low) & (at_trip < high)]
+    if inside.size:
+        low, high = inside.max(), inside.min()
     width = abs(high - low)
     if width > resolution:
         raise TripError(f"search bracket of {width * 1e3:.3f} mV is wider than {resolution * 1e3:.3f} mV")

@@ -22,9 +22,9 @@ $(BUILD)/$(TOP).v: $(SOURCES) sources.f synth.ys Makefile
 	  yosys -l $(BUILD)/synth.log -c synth.ys > /dev/null
 	@mv $@.tmp $@
 
-standin: $(SOURCES) ../tb/reset/standin_tb.sv
+standin: $(SOURCES) ../tb/reset/standin_tb.sv ../tb/rx_logic_ports.svh
 	@mkdir -p $(BUILD)
-	iverilog -g2012 -s standin_tb -o $(BUILD)/standin_tb.vvp $(SOURCES) ../tb/reset/standin_tb.sv
+	iverilog -g2012 -I ../tb -s standin_tb -o $(BUILD)/standin_tb.vvp $(SOURCES) ../tb/reset/standin_tb.sv
 	vvp -n $(BUILD)/standin_tb.vvp | tee $(BUILD)/standin.log
 	@grep -q '^failures = 0$$' $(BUILD)/standin.log
 

@@ -5,7 +5,7 @@ package rx_pkg;
   localparam int unsigned IDLE_WAIT_DEFAULT      = 256;
   localparam int unsigned IDLE_WAIT_MIN          = 200;
   localparam int unsigned H1_INIT_DEFAULT        = 8;
-  localparam int unsigned RANGE_RATIO_DEFAULT    = 24;
+  localparam int unsigned RANGE_RATIO_DEFAULT    = 20;
   localparam int unsigned ITERATIONS_DEFAULT     = 64;
   localparam int unsigned ITERATIONS_MIN         = 32;
   localparam int unsigned CAL_TIMEOUT_DEFAULT    = 1000;

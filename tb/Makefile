@@ -7,7 +7,7 @@ RTL     := $(addprefix $(ROOT)/rtl/, $(shell cat $(ROOT)/rtl/sources.f))
 SOURCES := $(MODEL) $(RTL) rx_tb.sv
 
 # the model steps at ui/32, which is not a whole number of picoseconds
-VERILATOR_FLAGS := --binary --timing --no-sched-zero-delay -O3 --timescale 1ps/1fs \
+VERILATOR_FLAGS := -I$(ROOT)/tb --binary --timing --no-sched-zero-delay -O3 --timescale 1ps/1fs \
                    --top-module rx_tb --build-jobs 2 -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL
 
 .PHONY: all train logic clean
@@ -18,7 +18,7 @@ train: $(BUILD)/model/rx_train
 
 logic: $(BUILD)/tb/rx_logic_tb
 
-$(BUILD)/model/rx_train: $(SOURCES) Makefile $(ROOT)/rtl/sources.f
+$(BUILD)/model/rx_train: $(SOURCES) rx_logic_ports.svh Makefile $(ROOT)/rtl/sources.f
 	@mkdir -p $(BUILD)/model
 	verilator $(VERILATOR_FLAGS) -Mdir $(BUILD)/model/obj -o rx_train $(SOURCES)
 	cp $(BUILD)/model/obj/rx_train $@

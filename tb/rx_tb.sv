@@ -30,27 +30,7 @@ module rx_tb;
   logic [31:0]              version;
 
   // logic
-  logic        psel = 1'b0;
-  logic        penable = 1'b0;
-  logic        pwrite = 1'b0;
-  logic [7:0]  paddr = '0;
-  logic [31:0] pwdata = '0;
-  logic [31:0] prdata;
-  logic        pready;
-  logic        pslverr;
-  logic [6:0]  dac_e0;
-  logic [6:0]  dac_e1;
-  logic [6:0]  dac_o0;
-  logic [6:0]  dac_o1;
-  logic        dac_range;
-  logic        sel_force;
-  logic        sel_value;
-  logic        cal_short;
-  logic        sender_idle;
-  logic [15:0] word;
-  logic        word_clk;
-  logic        train_done;
-  logic        train_fail;
+  `include "rx_logic_ports.svh"
 
   rx_slice_model slice (
     .run, .ignore_idle, .round_trip, .scale, .rst_n, .dac_e0, .dac_e1, .dac_o0, .dac_o1, .dac_range,
@@ -448,7 +428,10 @@ module rx_tb;
       end
       "cal_range": set_extra_offset(rx_model_pkg::E0, 0.15);
       "not_quiet": ignore_idle = 1'b1;
-      "adapt_range": scale = 1.8;
+      // the level main + h1 is put a quarter beyond the coarse reach at code 63, whatever the
+      // tables, so that tracking pins there (a fixed scale of 1.8 stopped doing so once the range grew)
+      "adapt_range": scale = 1.25 * rx_model_pkg::coarse[0][rx_model_pkg::TABLE_LENGTH - 1]
+                             / (rx_model_pkg::pulse[sample_tick(0)] + rx_model_pkg::pulse[sample_tick(0) + 32]);
       "opposite_trims": begin
         set_extra_offset(rx_model_pkg::E0, 30.0e-3);
         set_extra_offset(rx_model_pkg::E1, -30.0e-3);

@@ -125,3 +125,27 @@ def test_setup_needs_the_signoff_variables(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(dac_bench.BenchError):
         dac_bench.Setup()
+
+
+def test_every_code_range_reads_low_and_high(monkeypatch):
+    monkeypatch.delenv("RX_DAC_CODES", raising=False)
+    assert dac_bench.every_code_range() is None
+    monkeypatch.setenv("RX_DAC_CODES", "-64:-32")
+    assert dac_bench.every_code_range() == (-64, -32)
+    monkeypatch.setenv("RX_DAC_CODES", "32:63")
+    assert dac_bench.every_code_range() == (32, 63)
+
+
+@pytest.mark.parametrize("text", ["5", "a:b", "10:2", "-65:0", "0:64", "3:3", "1:2:3"])
+def test_every_code_range_rejects_garbled_ranges(monkeypatch, text):
+    monkeypatch.setenv("RX_DAC_CODES", text)
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.every_code_range()
+
+
+def test_split_keeps_the_order_and_shares_evenly():
+    assert dac_bench.split(list(range(11)), 4) == [[0, 1, 2], [3, 4, 5], [6, 7, 8], [9, 10]]
+    assert dac_bench.split([1, 2], 3) == [[1], [2]]
+    assert dac_bench.split([1, 2, 3], 1) == [[1, 2, 3]]
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.split([1, 2], 0)

@@ -120,7 +120,7 @@ def test_trims_and_offsets_of_a_known_slice(offsets):
         at_trim = offset + fake.kick * (8 if partner[1] == "1" else -8)
         code = found["trims"][slicer]
         assert at_trim + fake.step * code < 0 <= at_trim + fake.step * (code + 1)
-        assert found["raw"][slicer] == pytest.approx(at_trim, abs=1.1e-3)
+        assert found["raw"][slicer] == pytest.approx(at_trim, abs=offset_bench.RAW_RESOLUTION / 2 + 0.1e-3)
         assert found["residual"][slicer] == pytest.approx(data_mode_offset(fake, found, slicer), abs=0.6e-3)
         assert found["as_trimmed"][slicer] == pytest.approx(at_trim + fake.step * code, abs=0.6e-3)
         for temperature in (0, 100):

@@ -145,6 +145,39 @@ def test_search_leaves_out_an_unresolved_decision():
     assert value == pytest.approx(0.0731, abs=2 * 0.1 / 256)
 
 
+def test_search_takes_an_unresolved_decision_inside_the_bracket_as_the_trip():
+    # the trip search of code 16 fine at ss, 1.14 V and 0 C: the decision at 28.128 mV did not
+    # resolve, which left the resolved bracket at 25.0 to 28.523 mV, wider than 1.5625 mV
+    inputs = np.array([0.0, 100.405, 50.068, 25.0, 37.543, 31.265, 28.128, 29.7, 28.915, 28.523]) * 1e-3
+    bits = np.array([0, 1, 1, 0, 1, 1, -1, 1, 1, 1])
+    value, bracket = trip.search_trip(inputs, bits, 1.5625e-3)
+    assert value == pytest.approx(28.128e-3, abs=1e-9)
+    assert bracket == pytest.approx(0.0, abs=1e-9)
+    # the same decision resolved as 0 gives the same bracket's middle
+    value, _ = trip.search_trip(inputs, np.where(bits < 0, 0, bits), 1.5625e-3)
+    assert value == pytest.approx(0.5 * (28.128e-3 + 28.523e-3), abs=1e-9)
+
+
+def test_search_ignores_an_unresolved_decision_outside_the_bracket():
+    inputs, bits = _search(0.0731)
+    resolved = trip.search_trip(inputs, bits, 2 * 0.1 / 256)[0]
+    above = np.append(inputs, 0.09)
+    below = np.append(inputs, 0.05)
+    for extra in (above, below):
+        value, _ = trip.search_trip(extra, np.append(bits, -1), 2 * 0.1 / 256)
+        assert value == pytest.approx(resolved, abs=1e-12)
+
+
+def test_search_with_two_unresolved_decisions_takes_their_middle_in_either_order():
+    inputs = np.array([0.0, 10.0, 5.0, 2.0, 3.0, 2.6, 2.4, 2.8, 2.1, 2.9]) * 1e-3
+    bits = np.array([0, 1, 1, 0, 1, -1, -1, 1, 0, 1])
+    forward = trip.search_trip(inputs, bits, 2e-3)
+    backward = trip.search_trip(inputs[::-1], bits[::-1], 2e-3)
+    for value, bracket in (forward, backward):
+        assert value == pytest.approx(2.5e-3, abs=1e-9)
+        assert bracket == pytest.approx(0.2e-3, abs=1e-9)
+
+
 def _latch_record(window, step_delays, height=4e-3, offset=0.0):
     # integrating slicer: a small imbalance builds from the input integrated over the window,
     # then regenerates with a time constant of 20 ps

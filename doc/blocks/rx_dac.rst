@@ -105,7 +105,7 @@ slicer input common mode                0.865 V     0.798 V     0.901 V
 CPU time of the bench                   791 s       742 s       768 s
 ======================================  ==========  ==========  ==========
 
-The lift's 48 units hang on dn and dp through their switches in the fine range too, and the extra load cuts every fine step, so the span at ss misses the specification's 90 mV.
+The lift's 48 units hung on dn and dp through their switches in the fine range too, and the extra load cut every fine step, so the span at ss missed the specification's 90 mV. The lift's upper switches now follow range, so in the fine range they are off. The dac bench at ss then gave a span of 98.97 mV and a largest step of 1.77 mV (the section Fine span lost to the range lift of the rx_dac failure notes); the sign-off figures at every corner are in the results table of README.md.
 
 The trip at code 0 moves by about ±1 mV between the two slicers because the partner of the even slicer sits at +8 and that of the odd slicer at −8, and the kickback of the partner reaches the slicer through rx_ctle.
 
@@ -134,7 +134,7 @@ Not met
 
 The coarse range reaches 158.6 mV at ss, 158.8 mV at ss and 0 °C, and 169 to 170 mV at tt and ff, short of the 225 mV or so that level tracking needs at ss and 0 °C with a trim of up to 30 mV. Its step near the levels is 1.15 to 1.45 times the fine step, so no single RANGE_RATIO holds within 10% at every corner (10.8% at ss and 0 °C and 12.6% at ff with 1.3125). The coarse devices draw through each unit's own switches, which also set the fine step, and three ways of giving them a path of their own either added charge in the fine range or loaded the integrating nodes (doc/failures/rx_dac.rst, and the three range attempts under doc/attempts).
 
-The bench takes 15 to 19 CPU minutes a corner on the shared machine, against an aim of about 3. Every trip needs a ramp of about 20 cycles of four slicers, rx_ctle, rx_bias and rx_clkbuf at 1.5 to 2 s a cycle, and the bench measures 16 trips on each slicer after two rounds that find them. Its time-out is set to 60 minutes.
+The bench takes 12 to 16 CPU minutes a corner on the shared machine, against an aim of about 3. Every trip needs a ramp of about 20 cycles of four slicers, rx_ctle, rx_bias and rx_clkbuf at 1.5 to 2 s a cycle, and the bench measures 11 trips on each slicer after a first round of five that places them. To shorten its wall time, each code of the first round and each of four parts of the final codes runs as a transient of its own, side by side: at ss the bench then took 935 CPU s in about 260 s of wall time on a loaded machine, against 742 CPU s in about 500 s as one transient a round. Its time-out is set to 60 minutes.
 
 The bench measures six of the 127 steps. They were chosen because every unit limits its own transfer, so a step depends only on the units that change and on the slope of the slicer at that threshold, and the six cover the largest carry, the sign change and the steepest slope at both ends. No run of all 128 codes was made to check that choice.
 

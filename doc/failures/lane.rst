@@ -61,3 +61,13 @@ Singular matrix warning taken as a failure
 ------------------------------------------
 
 The bench stopped on any log line that named a singular matrix. With the redesigned rx_dac, the first Newton attempt of an operating point of the whole slice reports one at an idle coarse node of a DAC unit, and gmin stepping then converges. The warning no longer stops the bench. An aborted analysis, a time step too small, no convergence or an error line still does.
+
+Trip search at the slow cold corner
+-----------------------------------
+
+The recorded model run at ss, 1.14 V and 0 °C stopped in the DAC table: for fine code 16 the search's sixth decision, at 28.128 mV, did not resolve, and the resolved bracket, from the 0 at 25.0 mV to the 1 at 28.523 mV, was 3.5 mV wide against the 1.56 mV that the check allows. The same run with the rx_dac as it was before the lift's switches followed range stopped the same way at code -24 (1.95 mV). A slicer leaves a decision unresolved only when its input sits at the trip, so the search had found the trip and the check had thrown it away. Fix: an unresolved decision inside the resolved bracket now counts as the trip (model/trip.py, with tests of the recorded case, of one outside the bracket and of two in either order). The run then trained.
+
+Time step too small in one slicer deck
+--------------------------------------
+
+The block runs' slicer deck was split into two decks run side by side to halve its wall time. In the recorded model run at ss, 1.14 V and 0 °C the second deck then stopped with a time step too small at the integrating node of a slicer near the end of its search, at 10.9 ns, on every try; the single deck had run through at that corner, and both decks ran through at tt, ss and ff. A slicer left at its trip by the search can hold the solver on one point. Fix: a deck that stops with a time step too small runs once more with a largest step of 70 ps instead of 100 ps, the bench counts it as model.slicer_retries, and any other failure, or a second one, still stops the bench. The rerun went through and the run trained.

@@ -84,4 +84,9 @@ After the CTLE retune the levels that tracking must reach (main cursor plus h1) 
 Fine span lost to the range lift
 --------------------------------
 
-The 48 units of the range lift hang on dn and dp through their switches while range is low too, and their load cuts every fine step. The dac bench gave a fine span of 84.8 mV at ss against 105.4 mV before the lift (94.2 mV at tt, 98.3 mV at ff, schematic). The lift needs a path that leaves dn and dp unloaded in the fine range, for example its own clock switch onto intn. Not repaired yet.
+The 48 units of the range lift hang on dn and dp through their switches while range is low too, and their load cuts every fine step. The dac bench gave a fine span of 84.8 mV at ss against 105.4 mV before the lift (94.2 mV at tt, 98.3 mV at ff, schematic). Fix: the upper series switches of the lift, which were held on from vdd, now take their gate from range. In the fine range both switches of every lift unit are off, and dn and dp see only the drain junctions of the 48 upper switches. The dac bench at ss (``signoff sim signoff/rx.toml dac --corner ss``, schematic) then gave a span of 98.97 mV and a largest step of 1.77 mV (62 to 63) with the 20-cycle final ramps. Its first run stopped in the ends transient with a time step too small, and the ramps now run under gear integration and KLU, as the model bench's slicer runs do.
+
+Final ramps cut too short in the dac bench
+------------------------------------------
+
+To save CPU the final ramps of the dac bench were cut from 20 to 14 cycles and the margin of each window from 1.8 to 1.2 mV. At ss the run stopped: code 63 of the even slicer showed no turn from 0 to 1 inside 97.9 to 102.9 mV. The slicer input sat 1.4 mV above what the CTLE's DC transfer (taken with the clocks low) predicts, so the trip at 99.2 mV fell on the first cycles of the ramp. The ramps went back to 20 cycles and 1.8 mV, and the bench now saves wall time instead by running the anchors, the ends and four parts of the final codes as transients side by side.

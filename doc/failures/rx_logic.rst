@@ -15,3 +15,13 @@ Icarus Verilog reads less than Verilator
 ----------------------------------------
 
 An enum comparison written straight into a port connection made Icarus Verilog 13 report that it "requires an explicit cast" at an unrelated line, and Icarus refuses a signal used before its declaration, which Verilator's lint accepts. The comparison now drives a signal of its own, and every signal is declared before use.
+
+RANGE_RATIO left behind by the DAC
+----------------------------------
+
+When the lift's switches of rx_dac were made to follow range, the fine range lost its load and its step grew (2.10 mV at tt against 1.84 mV), so the conversion that h1 needs fell. With the reset value of RANGE_RATIO still at 24 (1.5), the model bench gave h1 errors of 5.65 mV at tt and 9.26 mV at ss against two fine steps of 4.19 and 3.38 mV. The reset value is now 20 (1.25), chosen from the model runs of the current DAC as the logic manual's register section shows.
+
+Range scale of a logic case tied to the old table
+-------------------------------------------------
+
+adapt_range scaled the channel by a fixed 1.8 so that main cursor plus h1 would lie beyond the coarse range. Once the lift's switches followed range the range reached 341 mV at code 63 and the scaled level no longer did, so tracking settled and training ended with done: the case failed because its stimulus had stopped doing what the case is about, not because of the logic. The scale is now worked out from the table itself, a quarter beyond code 63, and the case passes with ADAPT_RANGE again.

@@ -1,0 +1,75 @@
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import bench_io  # noqa: E402
+
+
+def test_figure_prints_whole_numbers_as_integers(capsys):
+    bench_io.figure("bits", 254.0)
+    bench_io.figure("eye_mv", 208.123456)
+    assert capsys.readouterr().out.splitlines() == ["bits = 254", "eye_mv = 208.123"]
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), float("inf")])
+def test_figure_without_a_value_fails(value):
+    with pytest.raises(bench_io.BenchError):
+        bench_io.figure("eye_mv", value)
+
+
+def test_environment_names_what_is_unset(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert bench_io.environment("SIGNOFF_DIR") == {"SIGNOFF_DIR": "/tmp"}
+    with pytest.raises(bench_io.BenchError, match="SIGNOFF_HEADER"):
+        bench_io.environment("SIGNOFF_DIR", "SIGNOFF_HEADER")
+
+
+def test_read_columns_and_columns(tmp_path):
+    path = tmp_path / "a.txt"
+    path.write_text("time v(a) V(B)\n0 1 2\n1e-9 3 4\n")
+    data = bench_io.read_columns(path)
+    a, b = bench_io.columns(data, "v(a)", "v(b)")
+    assert np.array_equal(a, [1, 3]) and np.array_equal(b, [2, 4])
+    with pytest.raises(bench_io.BenchError, match="missing"):
+        bench_io.columns(data, "v(c)")
+
+
+@pytest.mark.parametrize("text", ["", "time v(a)\n0 1\n1\n", "time v(a)\n0 nan\n", "time v(a)\n0 x\n"])
+def test_read_columns_rejects_empty_and_garbled_files(tmp_path, text):
+    path = tmp_path / "a.txt"
+    path.write_text(text)
+    with pytest.raises(bench_io.BenchError):
+        bench_io.read_columns(path)
+    with pytest.raises(bench_io.BenchError):
+        bench_io.read_columns(tmp_path / "missing.txt")
+
+
+def test_side_by_side_overlaps_and_keeps_the_order():
+    begun = time.monotonic()
+    results = bench_io.side_by_side((time.sleep, 0.3), (lambda a, b: a - b, 5, 2), (time.sleep, 0.3))
+    assert results == [None, 3, None]
+    assert time.monotonic() - begun < 0.55
+
+
+def test_side_by_side_raises_the_first_failure_in_order():
+    def fail(text):
+        raise bench_io.BenchError(text)
+
+    with pytest.raises(bench_io.BenchError, match="first"):
+        bench_io.side_by_side((fail, "first"), (fail, "second"))
+    assert bench_io.side_by_side() == []
+
+
+def test_run_ngspice_returns_the_exit_code_and_its_own_cpu(tmp_path):
+    (tmp_path / "ok.sp").write_text("divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.op\n.end\n")
+    code, seconds = bench_io.run_ngspice(tmp_path, "ok.sp", "ok.log", "ok.out")
+    assert code == 0 and 0 <= seconds < 30
+    assert (tmp_path / "ok.log").is_file()
+    code, _ = bench_io.run_ngspice(tmp_path, "missing.sp", "missing.log", "missing.out")
+    assert code != 0

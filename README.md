@@ -52,7 +52,7 @@ The whole lane in transistors at the typical corner, after training on the model
 
     make lane
 
-Recorded runs that CI does not make: `make crossed` runs each block's shortest bench at the crossed corners (doc/crossed_corners.rst), `make model-ss-cold-offsets` trains the model at ss and 0 °C with slicer offsets of +30 and -30 mV, and `make instage-sweeps` and `make instage-benches` rerun the input stage's device and common-mode sweeps. `tools/bench.sh DECK PROCESS VDD TEMP [PASSIVE]` runs any design bench under benches/ at one corner.
+Recorded runs that CI does not make: `make crossed` runs each block's shortest bench at the crossed corners (doc/crossed_corners.rst), `make model-ss-cold-offsets` trains the model at ss and 0 °C with slicer offsets of +30 and -30 mV, `make dac-every-code` measures every fine code of rx_dac at tt in four parts side by side, and `make instage-sweeps` and `make instage-benches` rerun the input stage's device and common-mode sweeps. `tools/bench.sh DECK PROCESS VDD TEMP [PASSIVE]` runs any design bench under benches/ at one corner.
 
 ## Layout of the repository
 
