@@ -2,6 +2,7 @@
 reads an ngspice wrdata file (written with wr_singlescale and wr_vecnames)."""
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -92,3 +93,34 @@ def side_by_side(*calls):
     with ThreadPoolExecutor(max_workers=len(calls)) as pool:
         futures = [pool.submit(call[0], *call[1:]) for call in calls]
         return [future.result() for future in futures]
+
+
+# a singular matrix in the first Newton attempt of an operating point is only a warning, which gmin
+# stepping resolves; a run that really failed shows one of these, in its log or on its console
+FAILURES = ("timestep too small", "aborted", "no convergence")
+
+
+def ngspice_failure(log_text, console_text):
+    """The first sign of a failed ngspice run, or None: a failure word anywhere, or a log line that
+    starts with 'error' (a control line that failed, an alter of a missing vector, say)."""
+    for text in (log_text, console_text):
+        for line in text.splitlines():
+            lower = line.strip().lower()
+            if any(word in lower for word in FAILURES):
+                return line.strip()[:120]
+    for line in log_text.splitlines():
+        if re.match(r"\s*error\b", line, re.IGNORECASE):
+            return line.strip()[:120]
+    return None
+
+
+def check_run(work, name, log, returncode):
+    """Stop the bench if the ngspice run of deck name (log in work/log, console in work/name.out)
+    failed: a sign of failure first, since it says more than the exit code."""
+    text = (work / log).read_text(errors="replace") if (work / log).exists() else ""
+    console = (work / f"{name}.out").read_text(errors="replace") if (work / f"{name}.out").exists() else ""
+    failure = ngspice_failure(text, console)
+    if failure:
+        raise BenchError(f"ngspice reports '{failure}' in {work / log}")
+    if returncode != 0:
+        raise BenchError(f"ngspice failed on {name}, see {work / log}")

@@ -121,14 +121,9 @@ class Setup:
         returncode, seconds = bench_io.run_ngspice(self.work, f"{name}.sp", log.name, f"{name}.out")
         with self.lock, open(self.work / "cpu.txt", "a") as stream:
             stream.write(f"{name} {seconds:.1f}\n")
-        if returncode != 0:
-            raise BenchError(f"ngspice failed on {name}, see {log}")
-        text = log.read_text(errors="replace") if log.exists() else ""
-        for line in text.lower().splitlines():
-            line = line.strip()
-            if line.startswith("error") or any(bad in line for bad in ("timestep too small", "aborted",
-                                                                        "singular matrix")):
-                raise BenchError(f"ngspice reports '{line}' in {log}")
+        # KLU reports a singular matrix in the first Newton attempt of some operating points (tt),
+        # which gmin stepping resolves, so only a real failure stops the bench
+        bench_io.check_run(self.work, name, log.name, returncode)
         return read_columns(self.work / output)
 
 
@@ -396,18 +391,18 @@ def main():
         raise BenchError("the fine range does not raise the threshold")
     known = {s: {**first[s], **second[s]} for s in SLICERS}
 
+    every = every_code_range()
+    if every is not None:
+        measure_every_code(setup, every, known, table, slope)
+        figure("cpu_s", cpu_seconds())
+        return
+
     # final ramps, 0.2 to 0.3 mV a cycle; the margin of 1.8 mV covers the slicer input's shift
     # from the DC transfer with the clocks running (1.4 mV at ss), which a 1.2 mV margin did not
     fine_targets = [(code, 0) for code in FINE_CODES]
     estimate = {s: {t: interpolate(known[s], t) for t in fine_targets} for s in SLICERS}
     final = search(setup, "final", fine_targets, estimate, table, 20,
                    lambda t: 0.0018 + 0.01 * abs(t[0] * slope), FINAL_PARTS)
-
-    every = every_code_range()
-    if every is not None:
-        measure_every_code(setup, every, known, table, slope)
-        figure("cpu_s", cpu_seconds())
-        return
 
     # figures of each slicer, the worse of the two printed
     spans, steps = [], []

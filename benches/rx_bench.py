@@ -121,21 +121,7 @@ class Setup:
             (self.work / output).unlink(missing_ok=True)
         returncode, seconds = bench_io.run_ngspice(self.work, path.name, log.name, f"{name}.out")
         self.note_cpu(name, seconds)
-        text = log.read_text(errors="replace") if log.exists() else ""
-        console = (self.work / f"{name}.out").read_text(errors="replace")
-        # a singular matrix in the first newton attempt of an operating point is only a warning,
-        # which gmin stepping resolves; a real failure ends in one of these, in the log or on the
-        # console
-        for bad in ("Timestep too small", "aborted", "no convergence"):
-            if bad.lower() in (text + console).lower():
-                raise BenchError(f"ngspice reports '{bad}' in {log}")
-        if returncode != 0:
-            raise BenchError(f"ngspice failed on {name}, see {log}")
-
-        # a control line that fails (an alter of a missing vector, say) only prints an error
-        for line in text.splitlines():
-            if re.match(r"\s*error\b", line, re.IGNORECASE):
-                raise BenchError(f"ngspice reports '{line.strip()[:80]}' in {log}")
+        bench_io.check_run(self.work, name, log.name, returncode)
         return [read_columns(self.work / o) for o in outputs]
 
     def count_retry(self):

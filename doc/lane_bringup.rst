@@ -152,7 +152,9 @@ bench ``lane``            1,321.6                          823.3
 
 The kickback run came later and adds to the block runs. It took 13.7 s of CPU in the model bench at tt from the project root, and 16.6 s, 33.9 s and 35.6 s in the lane runs at tt, ss and ff, which still used KLU for it. A model bench at ss on the default solver, which the run now uses, gave 16.2 s and the same kickback. The machine was loaded with 4 to 5 other runs throughout. With the kickback the block runs of the model bench at tt come to 235.8 s (front end 27.9 s, slicers 185.1 s, clock 9.1 s, kickback 13.7 s).
 
-The block runs miss the 3 CPU minutes planned for them. The three attempts are recorded in the pages Block runs of the lane benches, attempts 1 to 3. The time-outs in the configuration are 15 minutes for ``model`` and 45 for ``lane``, at least three times the wall time of the runs below (230 s and 829 s).
+The block runs miss the 3 CPU minutes planned for them. The three attempts are recorded in the pages Block runs of the lane benches, attempts 1 to 3.
+
+Since then the block runs run side by side: the DAC table and aperture as two slicer decks of half the groups each, and the clock buffer delay followed by the kickback beside them, all after the front end, whose common mode they need. This saves wall time, not CPU: it matters where cores are free, at the tail of a sign-off run and in the faults, which rerun the model bench at every corner on a quarter of the cores. With rx_dac's lift switches following range, ``signoff sim signoff/rx.toml model --corner tt`` took 283 CPU s for its block runs (front end 26.8 s, slicer decks 110.2 and 108.2 s, clock 10.7 s, kickback 15.1 s, harness 12.4 s) in about 250 s of wall time with about 12 processes on the 8 cores, and ``signoff sim signoff/rx.toml lane --corner tt`` took 528 CPU s for its transient of 314 bits (1.68 s a bit), with 0 errors, an eye of 198.9 mV, an agreement of 10.1% and 4.98 pJ a bit (schematic, 254 counted bits). The time-outs in the configuration are 20 minutes for ``model`` and 60 for ``lane``, more than three times the wall time of these runs on an idle core.
 
 Results at tt
 -------------

@@ -73,3 +73,30 @@ def test_run_ngspice_returns_the_exit_code_and_its_own_cpu(tmp_path):
     assert (tmp_path / "ok.log").is_file()
     code, _ = bench_io.run_ngspice(tmp_path, "missing.sp", "missing.log", "missing.out")
     assert code != 0
+
+
+def test_ngspice_failure_lets_a_singular_matrix_warning_pass():
+    log = "Warning: singular matrix:  check node n.xctle.xrsb.nr1#i1\nNo. of Data Rows : 586\n"
+    assert bench_io.ngspice_failure(log, "") is None
+
+
+def test_ngspice_failure_names_the_first_sign_of_a_failed_run():
+    log = ("doAnalyses: TRAN:  Timestep too small; time = 1.08818e-08, timestep = 1.25e-22\n"
+           "tran simulation(s) aborted\nError: incomplete or empty netlist\n")
+    assert bench_io.ngspice_failure(log, "").startswith("doAnalyses: TRAN:  Timestep too small")
+    assert bench_io.ngspice_failure("", "tran simulation(s) aborted\n") == "tran simulation(s) aborted"
+    assert bench_io.ngspice_failure("Error: no such vector v(x)\n", "") == "Error: no such vector v(x)"
+    assert bench_io.ngspice_failure("run has no convergence in dc\n", "") is not None
+    # an error word inside a line is not a failed control line
+    assert bench_io.ngspice_failure("reltol error estimate fine\n", "") is None
+
+
+def test_check_run_stops_on_a_failure_word_before_the_exit_code(tmp_path):
+    (tmp_path / "a.log").write_text("Warning: singular matrix\n")
+    (tmp_path / "a.out").write_text("")
+    bench_io.check_run(tmp_path, "a", "a.log", 0)
+    with pytest.raises(bench_io.BenchError, match="failed on a"):
+        bench_io.check_run(tmp_path, "a", "a.log", 1)
+    (tmp_path / "a.out").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-8\n")
+    with pytest.raises(bench_io.BenchError, match="Timestep too small"):
+        bench_io.check_run(tmp_path, "a", "a.log", 1)
