@@ -117,7 +117,7 @@ The first lane was read as netlists and waveforms, and its benches were rerun at
      - The lane bench needed 35 CPU minutes a corner and the model bench 19, so no number of cores brought CI under 30 minutes, and on a loaded machine the model bench timed out.
      - breaks CI
      - The DAC table became a trip search with one decision a clock, all 34 codes side by side with the step schedule written as a function of time, and the front end's DC point rides on its AC grid. The lane runs under KLU at a 20 ps largest step. Every command bench has a time-out of at least three times its wall time, and .ci/run prints the slowest bench runs.
-     - The block runs of the model bench take 216 to 236 CPU s at tt against 3 minutes, after three recorded attempts (doc/attempts/lane_cpu_1.rst to lane_cpu_3.rst), so that part stays listed as bench-cost. The lane transient takes 1.9 CPU s a simulated bit (doc/lane_bringup.rst).
+     - The block runs of the model and lane benches take 219 to 239 CPU s a corner against 3 minutes, after three recorded attempts (the pages Block runs of the lane benches, attempts 1 to 3), so that part stays listed as bench-cost; they now run as side-by-side decks, which halves their wall time where cores are free. The lane transient takes 1.53 to 1.82 CPU s a simulated bit. The dac bench runs its transients side by side as well. One ``bash .ci/run`` on a clean clone of commit 5d6b971 took 1,661 s, the spec runs 1,408 s and the faults 140 s (doc/lane_bringup.rst).
    * - R3.2
      - Design benches fed an ideal 50 µA, and the input stage's least gain is -0.50 dB at ss near 0.275 V.
      - misses "adds gain"
@@ -147,7 +147,7 @@ The first lane was read as netlists and waveforms, and its benches were rerun at
      - The kickback of a phase's two slicers moves a partner's trip by 5 to 6.6 mV between codes +10 and -10, and the trim ran before the partner's code was known.
      - eats the trim limit
      - The trim runs with the partner at its h1_init code, which the offset bench uses too, and the offset rows are measured in the four-slicer arrangement.
-     - Bench offset (offset.partner_shift_mv, 0.23 to 1.60 mV over 20 samples at tt).
+     - Bench offset (offset.partner_shift_mv, 0.16 to 1.54 mV over 20 samples at tt, and offset.trimmed_mv at most 3.06 mV in data mode).
    * - R3.11
      - With the tap reversed the lane still gave 0 errors and the same eye.
      - hides a broken DFE
@@ -162,7 +162,7 @@ The first lane was read as netlists and waveforms, and its benches were rerun at
      - With 6 CPU minutes of block runs and 2.5 s a lane bit, the lane bench alone needs 19 minutes.
      - breaks CI
      - As R3.1.
-     - The CI run time that .ci/run prints.
+     - The CI run time that .ci/run prints: 1,661 s on a clean clone of commit 5d6b971.
    * - R4.2
      - The coarse end fell short of the levels at ss 0 °C.
      - blocks training at a crossing

@@ -232,6 +232,32 @@ energy_pj                4.38                  6.03                  lane
 
 At ss the kick comes about 20 ps later than at tt, as does the aperture, so the deepest ratio again falls inside the aperture. At ff the aperture ends at 38.8 ps, before the deepest sample, and the model's eye is read down to a ratio of 0.743 there. The agreement at ff, 17.9%, is the closest to the limit. Its remaining causes were not investigated.
 
+Sign-off run with the present rx_dac and RANGE_RATIO
+----------------------------------------------------
+
+The sections above give the runs of the bring-up, each with the revision it used. With the lift's switches of rx_dac following range and RANGE_RATIO reset to 20 (1.25), one ``bash .ci/run`` on a clean clone of commit 5d6b971 with an empty HOME exited 0 after 1,661 s (SIGNOFF OPEN, every failure listed). Its benches ``model`` and ``lane`` gave, at tt, ss and ff with the sender's common mode at 0.6 V (block runs from the schematic, training and eye_model_mv from the model, the lane from the schematic over 254 counted bits of 314 simulated, log10_ber an estimate with 1.0 mV rms noise and 0.02 UI rms jitter):
+
+=======================  ====================  ====================  ====================
+Figure                   tt                    ss                    ff
+=======================  ====================  ====================  ====================
+main cursor, h1          179.7 mV, 31.2 mV     161.1 mV, 33.2 mV     179.9 mV, 28.1 mV
+residual ISI             32.7 mV               30.2 mV               35.8 mV
+codes e0, e1, o0, o1     -15, 15, -15, 15      -24, 24, -24, 24      -12, 12, -12, 12
+trims                    0, 0, 0, 0            0, 0, 0, 0            0, 0, 0, 0
+training                 done in 33.8 µs       done in 33.8 µs       done in 33.8 µs
+h1_error_mv              3.17 (limit 4.19)     0.66 (limit 3.38)     0.70 (limit 4.78)
+errors, select errors    0, 0                  0, 0                  0, 0
+eye_mv                   198.9                 181.8                 203.7
+eye_model_mv             218.9                 190.2                 235.5
+agreement_pct            10.1                  4.6                   15.6
+energy_pj                4.98                  4.44                  6.10
+log10_ber (model)        -424                  -227                  -299
+lane transient CPU       512 s (1.63 a bit)    482 s (1.53 a bit)    570 s (1.82 a bit)
+slicer_retries           0                     0                     0
+=======================  ====================  ====================  ====================
+
+The trims are 0 because the model bench measures one slicer's tables and gives them to all four, without mismatch. The slowest bench runs were the three lanes (755 to 938 s of wall time on the loaded machine), then the dac bench (488 to 521 s), and the faults took 140 s.
+
 Recorded run at ss and 0 °C with slicer offsets
 -----------------------------------------------
 

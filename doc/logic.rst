@@ -93,7 +93,7 @@ ff                      2.39 mV    1.125 to 1.540    0.70 mV (limit 4.78)
 ss, 0 °C, ±30 mV        1.74 mV    1.290 to 1.450    3.68 mV (limit 3.48)
 ======================  =========  ================  ====================
 
-The windows come from runs made while the reset value was still 24; the tracked levels do not depend on RANGE_RATIO, so each run's levels, trims and table give the codes that any value would set. The last column at ss and 0 °C is from a run with 1.25 itself, whose slicer deck ran again on a finer grid and moved the error from the predicted 3.63 mV to 3.68 mV. The three locked corners share 1.180 to 1.305, and 1.25 is its middle. The slow corner at 0 °C shares only 1.290 to 1.305 with them, too narrow for a constant to hold against process and temperature, so at that crossing the thresholds stay up to 3.68 mV off, 0.2 mV beyond two fine steps (listed as h1-error). The ratio that h1 needs moves with temperature as well as with process, which only a relation measured by the slice itself would follow (the three recorded attempts, the pages Level conversion in rx_logic, attempts 1 to 3). Before the lift's switches followed range the reset value was 24 (1.5); unloading the fine range raised the fine step and lowered the ratio.
+The windows come from runs made while the reset value was still 24; the tracked levels do not depend on RANGE_RATIO, so each run's levels, trims and table give the codes that any value would set. The last column comes from runs with 1.25 itself: at tt, ss and ff the sign-off run of commit 5d6b971 gave exactly the predicted errors, and at ss and 0 °C a recorded run, whose slicer deck ran again on a finer grid, moved the error from the predicted 3.63 mV to 3.68 mV. The three locked corners share 1.180 to 1.305, and 1.25 is its middle. The slow corner at 0 °C shares only 1.290 to 1.305 with them, too narrow for a constant to hold against process and temperature, so at that crossing the thresholds stay up to 3.68 mV off, 0.2 mV beyond two fine steps (listed as h1-error). The ratio that h1 needs moves with temperature as well as with process, which only a relation measured by the slice itself would follow (the three recorded attempts, the pages Level conversion in rx_logic, attempts 1 to 3). Before the lift's switches followed range the reset value was 24 (1.5); unloading the fine range raised the fine step and lowered the ratio.
 
 CTRL is written as a whole, so a restart is a write of 0x3 when automatic training is to stay on. The STATUS reset value shows busy and the settle state, because training starts at once.
 

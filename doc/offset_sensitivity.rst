@@ -104,52 +104,50 @@ The slicer is trimmed with the source idle at zero differential. The PRBS7 from 
 Results
 -------
 
-Every figure below is from the schematic, with the retuned rx_ctle (two-section degeneration) and the rx_dac of the first lane, run with `signoff sim`. Nothing is drawn yet. No noise is simulated, and 127 decisions prove no error rate. rx_dac is being redesigned, so these figures hold for the first-lane DAC only and must be run again when the new one is in place.
+Every figure below is from the schematic, with the retuned rx_ctle (two-section degeneration) and the redesigned rx_dac with its lift switches following range, from the offset and sensitivity runs of one ``bash .ci/run`` on a clean clone of commit 5d6b971 (its ``signoff run signoff/rx.toml``). Nothing is drawn yet. No noise is simulated, and 127 decisions prove no error rate.
 
-Offset at tt, 1.2 V, trimmed at 27 °C, 20 samples of the kit's mismatch (seeds 1 to 20). Codes are those of e0, e1, o0 and o1. The trimmed, shift, drift and raw columns are the bench's four worst-of figures in mV, and the last column is the level at zero input in mV. offset.trimmed_mv is at most 3.18 mV against the specification's 8 mV, and offset.drift_mv at most 3.72 mV against 12 mV. Every bracket was 1 mV wide or less, and no trim ended at −64 or +63. The residuals lie between −3.18 and +0.88 mV in data mode and between −2.56 and +0.25 mV as trimmed.
+Offset at tt, 1.2 V, trimmed at 27 °C, 20 samples of the kit's mismatch (seeds 1 to 20). Codes are those of e0, e1, o0 and o1. The trimmed, shift, drift and raw columns are the bench's four worst-of figures in mV (the raw one within a 4 mV bracket), and the last column is the level at zero input in mV. offset.trimmed_mv is at most 3.06 mV against the specification's 8 mV, and offset.drift_mv at most 3.39 mV against 12 mV. Every residual bracket was 1 mV wide or less, and no trim ended at −64 or +63.
 
 ======  ================  =======  =======  =======  =======  =======
 Sample  Codes             Trimmed  Shift    Drift    Raw      Zero
 ======  ================  =======  =======  =======  =======  =======
-1       −2 +0 −2 +0       1.66     0.83     2.17     2.62     −2.86
-2       +0 −3 +1 −1       2.10     0.42     1.67     6.27     −1.55
-3       −2 +4 +2 −1       3.09     1.08     3.72     9.62     −0.71
-4       +4 −2 −2 −1       1.56     0.97     1.60     10.25    +0.25
-5       −3 −1 −4 −2       1.59     0.91     2.45     9.20     +3.57
-6       −1 +0 +3 +3       3.18     1.24     2.72     9.71     +4.66
-7       −3 −1 −4 −5       0.17     1.14     1.36     10.18    −3.13
-8       +4 −1 +0 +2       2.14     0.23     1.87     11.67    +2.57
-9       −4 −4 −2 −2       1.80     1.12     2.80     8.06     −3.48
-10      +0 −2 +0 −6       1.24     1.60     0.97     12.00    −2.35
-11      +0 +6 +0 −3       2.39     0.48     2.86     15.90    +3.68
-12      +3 −1 −3 −2       1.24     0.54     1.70     6.38     −1.98
-13      −2 +2 −1 −1       0.98     0.74     2.35     5.08     +0.27
-14      +3 −2 +1 −3       2.37     0.97     2.79     9.28     +1.22
-15      +0 +1 −2 +2       2.62     0.50     3.33     6.72     −2.65
-16      −2 −2 −1 −1       1.72     0.87     1.17     4.41     −4.03
-17      +2 −2 −6 −3       1.76     1.27     3.06     11.59    +0.44
-18      −5 −3 +1 −1       2.11     0.81     2.29     11.46    +1.65
-19      −2 −2 +3 −1       2.22     0.92     2.87     6.78     +0.17
-20      +2 +0 −1 +3       1.38     0.76     1.21     8.99     +2.22
+1       −2 −4 +3 −4       0.51     0.64     0.95     5.94     −2.75
+2       −1 +4 +1 −4       0.84     0.50     1.68     7.25     −1.71
+3       −2 +2 −2 +6       1.34     0.92     2.92     12.45    −0.64
+4       +4 +7 −6 +3       1.71     0.21     1.74     11.70    −0.08
+5       −6 +3 +9 −5       2.21     0.80     1.91     17.62    +4.41
+6       −2 −5 +1 +5       0.96     0.16     2.26     10.48    +4.64
+7       −5 +3 −7 −5       0.82     0.40     1.07     11.44    −3.08
+8       +5 −2 +6 +2       1.97     0.39     2.56     12.26    +2.60
+9       −7 −7 +4 −3       1.97     0.73     1.61     11.28    −3.12
+10      −2 −1 −4 −3       1.59     0.76     1.70     5.53     −2.38
+11      +0 +0 +3 +3       1.50     0.47     2.01     5.98     +3.66
+12      +5 −3 −5 −2       1.33     0.60     1.59     8.09     −2.15
+13      −3 −6 −4 −2       0.74     0.90     1.68     10.46    +0.13
+14      +7 −2 +3 −6       2.33     0.70     2.93     11.45    +1.23
+15      +0 +7 +0 −1       0.73     0.71     1.83     11.55    −2.66
+16      −4 −2 +3 −2       1.19     0.61     0.80     6.23     −4.04
+17      +3 −8 +7 +5       2.10     0.80     2.80     13.37    +1.00
+18      −9 +9 +7 +3       3.06     1.54     3.39     16.42    +1.71
+19      −3 +2 −6 −1       1.01     0.76     1.60     8.45     −0.00
+20      +1 +8 −7 −1       1.40     1.25     1.96     12.71    +1.78
 ======  ================  =======  =======  =======  =======  =======
 
-Sensitivity at every corner's supply, 30 mV at the pads on a long run (29.998 to 30.005 mV measured), 127 decisions of e0 in each run, no mismatch. Each cell gives the errors in the decisions compared and the smallest slicer input of the right sign (eye_mv). The trim code was 0 in every run except at ss and 0 °C, where it was −1. The latency found was 0 bits in every run.
+Sensitivity at every corner's supply, 30 mV at the pads on a long run, 127 decisions of e0 in each run, no mismatch. Each cell gives the errors in the decisions compared and the smallest slicer input of the right sign (eye_mv).
 
 ======  =======  ======================  ======================
 Corner  cm (V)   0 °C                    100 °C
 ======  =======  ======================  ======================
 tt      0.2      0 of 127, 23.1 mV       0 of 127, 17.6 mV
-tt      0.6      0 of 127, 24.3 mV       0 of 127, 20.6 mV
+tt      0.6      0 of 127, 24.2 mV       0 of 127, 20.6 mV
 tt      1.0      0 of 127, 26.8 mV       0 of 127, 22.3 mV
-ss      0.2      0 of 127, 25.4 mV       0 of 127, 19.3 mV
+ss      0.2      0 of 127, 25.4 mV       0 of 127, 19.0 mV
 ss      0.6      0 of 127, 22.7 mV       0 of 127, 20.6 mV
-ss      1.0      0 of 127, 25.8 mV       0 of 127, 23.3 mV
-ff      0.2      0 of 127, 21.7 mV       0 of 127, 18.2 mV
+ss      1.0      0 of 127, 25.9 mV       0 of 127, 23.3 mV
+ff      0.2      0 of 127, 21.6 mV       0 of 127, 18.2 mV
 ff      0.6      0 of 127, 25.3 mV       0 of 127, 21.2 mV
-ff      1.0      0 of 127, 27.3 mV       0 of 127, 22.3 mV
+ff      1.0      0 of 127, 27.2 mV       0 of 127, 22.3 mV
 ======  =======  ======================  ======================
-
-The run at tt, 1.0 V and 100 °C first stopped on the warning of a singular matrix in the first Newton attempt of the operating point under KLU, from which gmin stepping recovered. The bench no longer stops on that warning, because a failed operating point ends in an error message of its own, and the table gives the rerun.
 
 Run time
 ~~~~~~~~
@@ -157,11 +155,11 @@ Run time
 ============================================  ======================  =====================
 Bench                                         CPU s a run             All runs of the rows
 ============================================  ======================  =====================
-offset, 20 samples at tt                      130 to 303, mean 187    62 CPU minutes
-sensitivity, 18 corners and conditions        61 to 106               23.5 CPU minutes
+offset, 20 samples at tt                      104 to 247, mean 141    47 CPU minutes
+sensitivity, 18 corners and conditions        90 to 135               35 CPU minutes
 ============================================  ======================  =====================
 
-The runs shared the machine with other simulations, which changed the CPU time of the same run by up to half. The offset bench simulates about 130 ns in three transients, and its four DACs take about three quarters of the CPU time (a 10 ns run of the bank took 11.6 s with them and 2.7 s without). The benches' time-outs are 16 minutes (offset) and 8 minutes (sensitivity), three times the longest run or more.
+All runs shared the 8 cores with the rest of the sign-off run. The raw search now stops at a 4 mV bracket instead of 2 mV, since the raw offset has no limit, which took 208 decisions of the first sample down to 162. The offset bench simulates about 120 ns in three transients (190 decisions a sample on average), and its four DACs take about three quarters of the CPU time (a 10 ns run of the bank took 11.6 s with them and 2.7 s without, an earlier measurement). The benches' time-outs are 20 minutes (offset) and 8 minutes (sensitivity), three times the longest run or more.
 
 Not run
 -------

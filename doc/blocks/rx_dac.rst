@@ -105,7 +105,19 @@ slicer input common mode                0.865 V     0.798 V     0.901 V
 CPU time of the bench                   791 s       742 s       768 s
 ======================================  ==========  ==========  ==========
 
-The lift's 48 units hung on dn and dp through their switches in the fine range too, and the extra load cut every fine step, so the span at ss missed the specification's 90 mV. The lift's upper switches now follow range, so in the fine range they are off. The dac bench at ss then gave a span of 98.97 mV and a largest step of 1.77 mV (the section Fine span lost to the range lift of the rx_dac failure notes); the sign-off figures at every corner are in the results table of README.md.
+The lift's 48 units hung on dn and dp through their switches in the fine range too, and the extra load cut every fine step, so the span at ss missed the specification's 90 mV. The lift's upper switches now follow range, so in the fine range they are off. The dac bench at ss then gave a span of 98.97 mV and a largest step of 1.77 mV (the section Fine span lost to the range lift of the rx_dac failure notes). The sign-off run of commit 5d6b971 (``bash .ci/run`` on a clean clone, schematic, no mismatch) gave:
+
+======================================  ==========  ==========  ==========
+Figure                                  tt          ss          ff
+======================================  ==========  ==========  ==========
+span, fine (limit 90 mV)                109.1 mV    98.9 mV     112.3 mV
+largest step, fine (limit 3 mV)         2.15 mV     1.88 mV     1.97 mV
+mean fine step, model bench table       2.10 mV     1.69 mV     2.39 mV
+mean coarse step, model bench table     2.92 mV     2.13 mV     3.35 mV
+CPU time of the dac bench               979 s       973 s       1,017 s
+======================================  ==========  ==========  ==========
+
+Unloading the fine range raised its step by 14% at tt, which lowered the conversion from coarse levels to fine codes that RANGE_RATIO holds (the logic manual's register section).
 
 The trip at code 0 moves by about ±1 mV between the two slicers because the partner of the even slicer sits at +8 and that of the odd slicer at −8, and the kickback of the partner reaches the slicer through rx_ctle.
 
@@ -136,7 +148,19 @@ The coarse range reaches 158.6 mV at ss, 158.8 mV at ss and 0 °C, and 169 to 17
 
 The bench takes 12 to 16 CPU minutes a corner on the shared machine, against an aim of about 3. Every trip needs a ramp of about 20 cycles of four slicers, rx_ctle, rx_bias and rx_clkbuf at 1.5 to 2 s a cycle, and the bench measures 11 trips on each slicer after a first round of five that places them. To shorten its wall time, each code of the first round and each of four parts of the final codes runs as a transient of its own, side by side: at ss the bench then took 935 CPU s in about 260 s of wall time on a loaded machine, against 742 CPU s in about 500 s as one transient a round. Its time-out is set to 60 minutes.
 
-The bench measures six of the 127 steps. They were chosen because every unit limits its own transfer, so a step depends only on the units that change and on the slope of the slicer at that threshold, and the six cover the largest carry, the sign change and the steepest slope at both ends. No run of all 128 codes was made to check that choice.
+The bench measures six of the 127 steps. They were chosen because every unit limits its own transfer, so a step depends only on the units that change and on the slope of the slicer at that threshold, and the six cover the largest carry, the sign change and the steepest slope at both ends.
+
+``make dac-every-code`` checked that choice at tt, once: the dac bench measured every fine code of both slicers, in four parts of 32 or 33 codes side by side, each part one transient of 20-cycle ramps with windows of ±2.5 mV plus 1% of the code's trip (schematic, no mismatch; the every-code transient took 1,245 to 1,312 CPU s a part, besides the first round and the final ramps that the run also made). The six steps of the bench at tt gave 2.15 mV (``signoff sim signoff/rx.toml dac --corner tt``, span 109.1 mV).
+
+=====================================  ============================  ============================
+Figure, every code at tt               even slicer                   odd slicer
+=====================================  ============================  ============================
+mean step, spread (one sigma)          1.74 mV, 0.29 mV              1.73 mV, 0.38 mV
+largest step                           2.29 mV (-16 to -15)          2.96 mV (-58 to -57)
+smallest step                          0.69 mV (-7 to -6)            -0.05 mV (61 to 62)
+=====================================  ============================  ============================
+
+The subset does not bound the largest step: the even slicer's steps reach 2.29 mV at codes the six do not hold, 0.14 mV above the bench's figure, though every step stays under the specification's 3 mV. Two of the odd slicer's trips lie about 1.2 mV off the line of their neighbours, each giving a pair of steps that add to about twice the mean step: codes -58 (0.31 and 2.96 mV) and 61 (2.94 and -0.05 mV). Codes -61 to -55 and 56 to 63 were then measured again in short runs of their own. Around -58 the steps came out even, 1.21 to 1.64 mV, so that outlier was the measurement's. Around 61 the same 2.94 and -0.05 mV came back, so either the odd slicer's code 61 trips 0.05 mV above code 62 or the ramp has a systematic error at that level; which of the two was not found. Both stay listed (dac-step-subset).
 
 No mismatch run was made, so the steps at the carries include no unit mismatch. The kit gives every instance one draw of width (4 nm, or 2.7% of 0.15 µm) however many copies it has, so the weights move as wholes and the step at the carry from 31 to 32 would move by about one unit (one sigma), about 2 mV. A mismatch run would probably break the 3 mV limit there, and the weights would have to be drawn as separate instances or from wider devices. benches/dac_trip.sp and benches/sa_decision.sp now take ib from rx_bias but were not rerun with the present DAC, and the slicer's decision time was not measured again.
 

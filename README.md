@@ -15,27 +15,27 @@ Every block is one hand-written SPICE subcircuit under cir/, sized on the kit's 
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. Nothing is drawn yet, so no figure comes from an extracted layout. The figures below come from one `bash .ci/run` on a clean clone of the commit that redesigned rx_dac (the dac and sensitivity rows from the reruns that the table names), whose `signoff run signoff/rx.toml` ran every bench at tt (1.2 V, 27 °C), ss (1.14 V, 100 °C) and ff (1.26 V, 0 °C). Transistor runs in ngspice are noiseless, so a run of a few hundred bits proves no low error rate. The lane's eye at tt is in doc/lane_eye_tt.png, the channel's loss in model/channel_loss.png, the bathtub in doc/bathtub.png and a training trace in doc/training_trace_tt.png.
+Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. Nothing is drawn yet, so no figure comes from an extracted layout. The figures below come from one `bash .ci/run` on a clean clone of the commit that shares the ngspice run check between benches (5d6b971), with an empty HOME: it exited 0 after 1,661 s with SIGNOFF OPEN, every failure listed. Its `signoff run signoff/rx.toml` ran every bench at tt (1.2 V, 27 °C), ss (1.14 V, 100 °C) and ff (1.26 V, 0 °C). Transistor runs in ngspice are noiseless, so a run of a few hundred bits proves no low error rate. The lane's eye at tt is in doc/lane_eye_tt.png, the channel's loss in model/channel_loss.png, the bathtub in doc/bathtub.png and a training trace in doc/training_trace_tt.png.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
 | PRBS7 errors through the channel, 0.6 V common mode, codes found by rx_logic on the model | 0 of 254 counted bits at tt, ss and ff (314 simulated each), no select error | 0 | schematic, bench lane |
-| inner eye at the slicer inputs, worst over the slicer's aperture, against the selected slicer | 208.1 mV (tt), 192.7 mV (ss), 206.3 mV (ff) | 50 mV at ss, extracted | schematic, bench lane |
-| energy per bit, clock buffers included | 4.98 pJ (tt), 4.43 pJ (ss), 6.10 pJ (ff) | 12 pJ at tt | schematic, bench lane, over the 254 counted bits |
-| model eye against the lane | 9.6% (tt), 4.6% (ss), 16.1% (ff) | 20% | SystemVerilog model and schematic, bench lane |
+| inner eye at the slicer inputs, worst over the slicer's aperture, against the selected slicer | 198.9 mV (tt), 181.8 mV (ss), 203.7 mV (ff) | 50 mV at ss, extracted | schematic, bench lane |
+| energy per bit, clock buffers included | 4.98 pJ (tt), 4.44 pJ (ss), 6.10 pJ (ff) | 12 pJ at tt | schematic, bench lane, over the 254 counted bits |
+| model eye against the lane | 10.1% (tt), 4.6% (ss), 15.6% (ff) | 20% | SystemVerilog model and schematic, bench lane |
 | training time, rx_logic on the model | 33.8 µs at tt, ss and ff | 100 µs | model, bench model |
-| training done | 1 at tt, ss and ff, codes e0/e1/o0/o1 of -18/18/-19/19 (tt), -29/29/-29/29 (ss), -15/15/-14/14 (ff) | 1 | model, bench model |
-| trained thresholds against trim plus or minus the pulse's h1 | 4.18 mV (tt), 0.84 mV (ss), 1.29 mV (ff) | two fine steps (design review R3.8) | model, bench model |
-| slicer offset after trim, worst of 20 mismatch samples | 3.12 mV | 8 mV | schematic, bench offset at tt |
-| offset drift, trimmed at 27 °C, read at 0 and 100 °C | 4.20 mV | 12 mV (stretch) | schematic, bench offset at tt |
-| offset before trim, worst of 20 samples | 16.4 mV | recorded | schematic, bench offset at tt |
-| 30 mV PRBS7 at 0.2, 0.6 and 1.0 V common mode, 0 and 100 °C | 0 errors in 127 decisions in all 18 runs | 0 | schematic, bench sensitivity at tt, ss and ff, run again under gear integration after the CI run stopped on a time step at tt, 0.6 V, 0 °C |
-| DAC span, fine range, slicer behind rx_ctle | 94.2 mV (tt), 84.8 mV (ss, missed), 98.3 mV (ff) | 90 mV | schematic, bench dac, run again after the CI run stopped on the lifted range |
-| largest DAC step, fine range | 1.80 mV (tt), 1.48 mV (ss), 1.98 mV (ff) | 3 mV | schematic, bench dac, the same runs |
-| estimated bit error rate at 0.25 UI | 10^-396 (tt), 10^-241 (ss), 10^-268 (ff) | 10^-12 (stretch) | model, bench model, an estimate assuming 1.0 mV rms noise at the slicer input and 0.02 UI rms random jitter, without the kickback |
+| training done | 1 at tt, ss and ff, codes e0/e1/o0/o1 of -15/15/-15/15 (tt), -24/24/-24/24 (ss), -12/12/-12/12 (ff) | 1 | model, bench model |
+| trained thresholds against trim plus or minus the pulse's h1 | 3.17 mV (tt), 0.66 mV (ss), 0.70 mV (ff); 3.68 mV at ss, 0 °C with ±30 mV offsets (missed, listed) | two fine steps: 4.19, 3.38, 4.78 and 3.48 mV (design review R3.8) | model, bench model; the crossing from `make model-ss-cold-offsets` |
+| slicer offset after trim, worst of 20 mismatch samples | 3.06 mV | 8 mV | schematic, bench offset at tt |
+| offset drift, trimmed at 27 °C, read at 0 and 100 °C | 3.39 mV | 12 mV (stretch) | schematic, bench offset at tt |
+| offset before trim, worst of 20 samples | 17.6 mV | recorded | schematic, bench offset at tt, 4 mV brackets |
+| 30 mV PRBS7 at 0.2, 0.6 and 1.0 V common mode, 0 and 100 °C | 0 errors in 127 decisions in all 18 runs | 0 | schematic, bench sensitivity at tt, ss and ff |
+| DAC span, fine range, slicer behind rx_ctle | 109.1 mV (tt), 98.9 mV (ss), 112.3 mV (ff) | 90 mV | schematic, bench dac |
+| largest DAC step, fine range, six steps | 2.15 mV (tt), 1.88 mV (ss), 1.97 mV (ff) | 3 mV | schematic, bench dac; every code at tt gives up to 2.29 mV (doc/blocks/rx_dac.rst) |
+| estimated bit error rate at 0.25 UI | 10^-424 (tt), 10^-227 (ss), 10^-299 (ff) | 10^-12 (stretch) | model, bench model, an estimate assuming 1.0 mV rms noise at the slicer input and 0.02 UI rms random jitter, without the kickback |
 | channel loss at 800 MHz | 14.00 dB | 13.8 to 14.2 dB | model, `python3 model/channel.py` |
 | termination at DC, cm 0.2 to 1.0 V | 99.7 Ω (tt), 108.7 Ω (ss), 91.2 Ω (ff) | 85 to 115 Ω | schematic, bench term |
-| logic testbench | 13 cases, 2 listed misses (opposite_trims, compressive_range) | 0 failures | RTL on the model, bench logic |
+| logic testbench | 13 cases, 1 listed miss (compressive_range) | 0 failures | RTL on the model, bench logic |
 | reset test | 0 unknown outputs | 0 | RTL in Icarus Verilog, bench reset |
 
 rx_logic trains the slice on the SystemVerilog model at each corner from the block runs of the same bench run, and the lane takes exactly the codes that it found. signoff/pending lists every row of the specification that is not met or not built yet, with its reason, and CI prints it with the slowest bench runs.
