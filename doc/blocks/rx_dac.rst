@@ -117,7 +117,7 @@ mean coarse step, model bench table     2.92 mV     2.13 mV     3.35 mV
 CPU time of the dac bench               979 s       973 s       1,017 s
 ======================================  ==========  ==========  ==========
 
-Unloading the fine range raised its step by 14% at tt, which lowered the conversion from coarse levels to fine codes that RANGE_RATIO holds (the logic manual's register section).
+Unloading the fine range raised its step by 14% at tt, which lowered the conversion from coarse levels to fine codes that RANGE_RATIO holds (the logic manual's register section). At the crossing ss, 1.14 V, 0 °C with rppd and cap_cmim at wcs, ``signoff sim signoff/rx.toml dac --corner ss --at temp=0`` gave a span of 98.9 mV and a largest step of 1.78 mV at a slicer input common mode of 0.867 V, in 807 CPU s (schematic, no mismatch). The crossings at ff and 100 °C and with the passives crossed were not run with the present DAC.
 
 The trip at code 0 moves by about ±1 mV between the two slicers because the partner of the even slicer sits at +8 and that of the odd slicer at −8, and the kickback of the partner reaches the slicer through rx_ctle.
 
