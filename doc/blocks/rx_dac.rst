@@ -117,7 +117,9 @@ mean coarse step, model bench table     2.92 mV     2.13 mV     3.35 mV
 CPU time of the dac bench               979 s       973 s       1,017 s
 ======================================  ==========  ==========  ==========
 
-Unloading the fine range raised its step by 14% at tt, which lowered the conversion from coarse levels to fine codes that RANGE_RATIO holds (the logic manual's register section). At the crossing ss, 1.14 V, 0 °C with rppd and cap_cmim at wcs, ``signoff sim signoff/rx.toml dac --corner ss --at temp=0`` gave a span of 98.9 mV and a largest step of 1.78 mV at a slicer input common mode of 0.867 V, in 807 CPU s (schematic, no mismatch). The crossings at ff and 100 °C and with the passives crossed were not run with the present DAC.
+Unloading the fine range raised its step by 14% at tt, which lowered the conversion from coarse levels to fine codes that RANGE_RATIO holds (the logic manual's register section). At the crossing ss, 1.14 V, 0 °C with rppd and cap_cmim at wcs, ``signoff sim signoff/rx.toml dac --corner ss --at temp=0`` gave a span of 98.9 mV and a largest step of 1.78 mV at a slicer input common mode of 0.867 V, in 807 CPU s (schematic, no mismatch). At ff, 1.26 V, 100 °C with bcs passives (``--corner ff --at temp=100``) it gave 107.6 mV and 1.95 mV at 0.828 V, in 961 CPU s. The crossings of the passives against the devices were not run with the present DAC.
+
+A trial with the kit's mismatch (``signoff sim signoff/rx.toml dac --corner tt --samples 2``) stopped in both samples: code 63 of the even slicer did not trip inside the final window (102.3 to 117.4 mV in the first sample) that the first round had placed. The bench runs each round, and now each part, as an ngspice run of its own, and the likely cause is that every run draws its own mismatch, so the first round places the window for a different slicer; this was not checked. Until the bench holds one draw across its runs, it runs without mismatch (listed as dac-mismatch).
 
 The trip at code 0 moves by about ±1 mV between the two slicers because the partner of the even slicer sits at +8 and that of the odd slicer at −8, and the kickback of the partner reaches the slicer through rx_ctle.
 
