@@ -39,6 +39,10 @@ END_GUESS = 0.107
 END_REACH = 0.030
 # the final codes run in this many transients side by side
 FINAL_PARTS = 4
+# with the clocks running the slicer input sits 1 to 1.4 mV above what the DC transfer (clocks
+# low) gives, so every ramp starts that much high; a trip near a window's low end then left one
+# decision of 0 on the ramp, too few for its turn (code 63 at ss, and with mismatch at tt)
+LOW_MARGIN = 1.5e-3
 
 
 # measurement
@@ -288,7 +292,7 @@ def search(setup, name, targets, estimates, table, cycles, half, parts=1):
     windows = []
     for target in targets:
         centres = [estimates[slicer][target] for slicer in SLICERS]
-        windows.append((min(centres) - half(target), max(centres) + half(target)))
+        windows.append((min(centres) - half(target) - LOW_MARGIN, max(centres) + half(target)))
     order = sorted(range(len(targets)), key=lambda n: -windows[n][1])
     plan = [({slicer: targets[n][0] for slicer in SLICERS}, targets[n][1], *windows[n]) for n in order]
     runs = split(plan, parts)

@@ -137,7 +137,7 @@ The first lane was read as netlists and waveforms, and its benches were rerun at
      - At the CTLE's real common mode the largest DAC step was 3.08 to 3.34 mV at ff, the span at ss 0 °C 87.5 mV, and the steps compressed by 40% toward the ends.
      - misses dac_step, dac_span
      - rx_dac was redesigned: every unit limits its own transfer through two series switches, and each unit pairs a replica device with a mirror device from rx_bias, so the step holds over the corners. The dac bench measures the slicer in place behind rx_ctle.
-     - Bench dac at tt, ss and ff (doc/blocks/rx_dac.rst). The range lift first cost the fine range its span at ss (84.8 mV); its switches now follow range, and the span at ss is 98.9 mV. It also ran at ss 0 °C (98.9 mV, 1.78 mV) and ff 100 °C (107.6 mV, 1.95 mV). A trial with mismatch stopped in both samples and the passive crossings were not run, so both stay listed; the run of every code is the make target dac-every-code (doc/blocks/rx_dac.rst).
+     - Bench dac at tt, ss and ff (doc/blocks/rx_dac.rst). The range lift first cost the fine range its span at ss (84.8 mV); its switches now follow range, and the span at ss is 98.9 mV. It also ran at ss 0 °C (98.9 mV, 1.78 mV) and ff 100 °C (107.6 mV, 1.95 mV). A trial with two mismatch samples at tt gave largest steps of 2.79 and 2.70 mV; 20 samples and the passive crossings were not run, so both stay listed; the run of every code is the make target dac-every-code (doc/blocks/rx_dac.rst).
    * - R3.8
      - The coarse transfer compressed, so one range ratio made h1 54 to 93% too large at ss.
      - degrades margin silently

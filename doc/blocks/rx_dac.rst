@@ -119,7 +119,7 @@ CPU time of the dac bench               979 s       973 s       1,017 s
 
 Unloading the fine range raised its step by 14% at tt, which lowered the conversion from coarse levels to fine codes that RANGE_RATIO holds (the logic manual's register section). At the crossing ss, 1.14 V, 0 °C with rppd and cap_cmim at wcs, ``signoff sim signoff/rx.toml dac --corner ss --at temp=0`` gave a span of 98.9 mV and a largest step of 1.78 mV at a slicer input common mode of 0.867 V, in 807 CPU s (schematic, no mismatch). At ff, 1.26 V, 100 °C with bcs passives (``--corner ff --at temp=100``) it gave 107.6 mV and 1.95 mV at 0.828 V, in 961 CPU s. The crossings of the passives against the devices were not run with the present DAC.
 
-A trial with the kit's mismatch (``signoff sim signoff/rx.toml dac --corner tt --samples 2``) stopped in both samples: code 63 of the even slicer did not trip inside the final window (102.3 to 117.4 mV in the first sample) that the first round had placed. The bench runs each round, and now each part, as an ngspice run of its own, and the likely cause is that every run draws its own mismatch, so the first round places the window for a different slicer; this was not checked. Until the bench holds one draw across its runs, it runs without mismatch (listed as dac-mismatch).
+A trial with the kit's mismatch (``signoff sim signoff/rx.toml dac --corner tt --samples 2``) first stopped in both samples: code 63 of the even slicer showed a single 0 on its final ramp. With the clocks running the slicer input sits about 1 mV above what the DC transfer gives, so each ramp starts that much high, and with mismatch the two slicers' estimates differ, which widens the window and steepens the ramp. Every window now reaches 1.5 mV further down. The trial then gave spans of 107.7 and 108.7 mV and largest steps of 2.79 mV (odd slicer, 31 to 32) and 2.70 mV (even slicer, 62 to 63), against 108.7 mV and 1.91 mV without mismatch in the same run (schematic). Two samples show that a mismatch draw can bring a step near the 3 mV limit; the 20 samples that the offset rows use were not run for the DAC (listed as dac-mismatch).
 
 The trip at code 0 moves by about ±1 mV between the two slicers because the partner of the even slicer sits at +8 and that of the odd slicer at −8, and the kickback of the partner reaches the slicer through rx_ctle.
 

@@ -90,3 +90,8 @@ Final ramps cut too short in the dac bench
 ------------------------------------------
 
 To save CPU the final ramps of the dac bench were cut from 20 to 14 cycles and the margin of each window from 1.8 to 1.2 mV. At ss the run stopped: code 63 of the even slicer showed no turn from 0 to 1 inside 97.9 to 102.9 mV. The slicer input sat 1.4 mV above what the CTLE's DC transfer (taken with the clocks low) predicts, so the trip at 99.2 mV fell on the first cycles of the ramp. The ramps went back to 20 cycles and 1.8 mV, and the bench now saves wall time instead by running the anchors, the ends and four parts of the final codes as transients side by side.
+
+Final ramps that start above their window
+-----------------------------------------
+
+The same shift stopped a trial of the dac bench with the kit's mismatch at tt: the even and odd slicers' estimates differed by several mV, the final window of code 63 spanned 102.3 to 117.4 mV, the ramp rose 0.75 mV a cycle from a start that sat 1 mV high, and the even slicer's trip at 104.3 mV left a single 0 on the ramp. Every window of the bench now reaches 1.5 mV further down than its estimate and margin, and both samples of the trial then ran through.
