@@ -105,16 +105,16 @@ slicer input common mode                0.865 V     0.798 V     0.901 V
 CPU time of the bench                   791 s       742 s       768 s
 ======================================  ==========  ==========  ==========
 
-The lift's 48 units hung on dn and dp through their switches in the fine range too, and the extra load cut every fine step, so the span at ss missed the specification's 90 mV. The lift's upper switches now follow range, so in the fine range they are off. The dac bench at ss then gave a span of 98.97 mV and a largest step of 1.77 mV (the section Fine span lost to the range lift of the rx_dac failure notes). The sign-off run of commit 5d6b971 (``bash .ci/run`` on a clean clone, schematic, no mismatch) gave:
+The lift's 48 units hung on dn and dp through their switches in the fine range too, and the extra load cut every fine step, so the span at ss missed the specification's 90 mV. The lift's upper switches now follow range, so in the fine range they are off. The dac bench at ss then gave a span of 98.97 mV and a largest step of 1.77 mV (the section Fine span lost to the range lift of the rx_dac failure notes). The sign-off run of commit b23473c (``bash .ci/run`` on a clean clone, schematic, no mismatch), whose ramps start 1.5 mV lower than those of the run before it, gave:
 
 ======================================  ==========  ==========  ==========
 Figure                                  tt          ss          ff
 ======================================  ==========  ==========  ==========
-span, fine (limit 90 mV)                109.1 mV    98.9 mV     112.3 mV
-largest step, fine (limit 3 mV)         2.15 mV     1.88 mV     1.97 mV
+span, fine (limit 90 mV)                108.7 mV    99.1 mV     112.2 mV
+largest step, fine (limit 3 mV)         1.91 mV     1.65 mV     2.16 mV
 mean fine step, model bench table       2.10 mV     1.69 mV     2.39 mV
 mean coarse step, model bench table     2.92 mV     2.13 mV     3.35 mV
-CPU time of the dac bench               979 s       973 s       1,017 s
+CPU time of the dac bench               938 s       900 s       930 s
 ======================================  ==========  ==========  ==========
 
 Unloading the fine range raised its step by 14% at tt, which lowered the conversion from coarse levels to fine codes that RANGE_RATIO holds (the logic manual's register section). At the crossing ss, 1.14 V, 0 °C with rppd and cap_cmim at wcs, ``signoff sim signoff/rx.toml dac --corner ss --at temp=0`` gave a span of 98.9 mV and a largest step of 1.78 mV at a slicer input common mode of 0.867 V, in 807 CPU s (schematic, no mismatch). At ff, 1.26 V, 100 °C with bcs passives (``--corner ff --at temp=100``) it gave 107.6 mV and 1.95 mV at 0.828 V, in 961 CPU s. The crossings of the passives against the devices were not run with the present DAC.
@@ -152,7 +152,7 @@ The bench takes 12 to 16 CPU minutes a corner on the shared machine, against an 
 
 The bench measures six of the 127 steps. They were chosen because every unit limits its own transfer, so a step depends only on the units that change and on the slope of the slicer at that threshold, and the six cover the largest carry, the sign change and the steepest slope at both ends.
 
-``make dac-every-code`` checked that choice at tt, once: the dac bench measured every fine code of both slicers, in four parts of 32 or 33 codes side by side, each part one transient of 20-cycle ramps with windows of ±2.5 mV plus 1% of the code's trip (schematic, no mismatch; the every-code transient took 1,245 to 1,312 CPU s a part, besides the first round and the final ramps that the run also made). The six steps of the bench at tt gave 2.15 mV (``signoff sim signoff/rx.toml dac --corner tt``, span 109.1 mV).
+``make dac-every-code`` checked that choice at tt, once: the dac bench measured every fine code of both slicers, in four parts of 32 or 33 codes side by side, each part one transient of 20-cycle ramps with windows of ±2.5 mV plus 1% of the code's trip (schematic, no mismatch; the every-code transient took 1,245 to 1,312 CPU s a part, besides the first round and the final ramps that the run also made). The six steps of the bench at tt gave 2.15 mV then (``signoff sim signoff/rx.toml dac --corner tt``, span 109.1 mV), and 1.91 mV once the ramps started 1.5 mV lower; the largest of two runs of the same six steps differs by about 0.25 mV.
 
 =====================================  ============================  ============================
 Figure, every code at tt               even slicer                   odd slicer
@@ -162,7 +162,7 @@ largest step                           2.29 mV (-16 to -15)          2.96 mV (-5
 smallest step                          0.69 mV (-7 to -6)            -0.05 mV (61 to 62)
 =====================================  ============================  ============================
 
-The subset does not bound the largest step: the even slicer's steps reach 2.29 mV at codes the six do not hold, 0.14 mV above the bench's figure, though every step stays under the specification's 3 mV. Two of the odd slicer's trips lie about 1.2 mV off the line of their neighbours, each giving a pair of steps that add to about twice the mean step: codes -58 (0.31 and 2.96 mV) and 61 (2.94 and -0.05 mV). Codes -61 to -55 and 56 to 63 were then measured again in short runs of their own. Around -58 the steps came out even, 1.21 to 1.64 mV, so that outlier was the measurement's. Around 61 the same 2.94 and -0.05 mV came back, so either the odd slicer's code 61 trips 0.05 mV above code 62 or the ramp has a systematic error at that level; which of the two was not found. Both stay listed (dac-step-subset).
+The subset does not bound the largest step: the even slicer's steps reach 2.29 mV at codes the six do not hold, above the bench's 2.15 and 1.91 mV, though every step stays under the specification's 3 mV. Two of the odd slicer's trips lie about 1.2 mV off the line of their neighbours, each giving a pair of steps that add to about twice the mean step: codes -58 (0.31 and 2.96 mV) and 61 (2.94 and -0.05 mV). Codes -61 to -55 and 56 to 63 were then measured again in short runs of their own. Around -58 the steps came out even, 1.21 to 1.64 mV, so that outlier was the measurement's. Around 61 the same 2.94 and -0.05 mV came back, so either the odd slicer's code 61 trips 0.05 mV above code 62 or the ramp has a systematic error at that level; which of the two was not found. Both stay listed (dac-step-subset).
 
 No mismatch run was made, so the steps at the carries include no unit mismatch. The kit gives every instance one draw of width (4 nm, or 2.7% of 0.15 µm) however many copies it has, so the weights move as wholes and the step at the carry from 31 to 32 would move by about one unit (one sigma), about 2 mV. A mismatch run would probably break the 3 mV limit there, and the weights would have to be drawn as separate instances or from wider devices. benches/dac_trip.sp and benches/sa_decision.sp now take ib from rx_bias but were not rerun with the present DAC, and the slicer's decision time was not measured again.
 

@@ -15,7 +15,7 @@ Every block is one hand-written SPICE subcircuit under cir/, sized on the kit's 
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. Nothing is drawn yet, so no figure comes from an extracted layout. The figures below come from one `bash .ci/run` on a clean clone of the commit that shares the ngspice run check between benches (5d6b971), with an empty HOME: it exited 0 after 1,661 s with SIGNOFF OPEN, every failure listed. Its `signoff run signoff/rx.toml` ran every bench at tt (1.2 V, 27 °C), ss (1.14 V, 100 °C) and ff (1.26 V, 0 °C). Transistor runs in ngspice are noiseless, so a run of a few hundred bits proves no low error rate. The lane's eye at tt is in doc/lane_eye_tt.png, the channel's loss in model/channel_loss.png, the bathtub in doc/bathtub.png and a training trace in doc/training_trace_tt.png.
+Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. Nothing is drawn yet, so no figure comes from an extracted layout. The figures below come from one `bash .ci/run` on a clean clone of the commit that starts every dac ramp 1.5 mV lower (b23473c), with an empty HOME: it exited 0 after 1,724 s with SIGNOFF OPEN, every failure listed. Two earlier runs of the same kind (5d6b971, 1,661 s, and 2cbb781, 1,622 s) gave the same figure in every row but the two DAC rows. Its `signoff run signoff/rx.toml` ran every bench at tt (1.2 V, 27 °C), ss (1.14 V, 100 °C) and ff (1.26 V, 0 °C). Transistor runs in ngspice are noiseless, so a run of a few hundred bits proves no low error rate. The lane's eye at tt is in doc/lane_eye_tt.png, the channel's loss in model/channel_loss.png, the bathtub in doc/bathtub.png and a training trace in doc/training_trace_tt.png.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
@@ -30,8 +30,8 @@ Each figure names the run that made it and whether it comes from the model, the 
 | offset drift, trimmed at 27 °C, read at 0 and 100 °C | 3.39 mV | 12 mV (stretch) | schematic, bench offset at tt |
 | offset before trim, worst of 20 samples | 17.6 mV | recorded | schematic, bench offset at tt, 4 mV brackets |
 | 30 mV PRBS7 at 0.2, 0.6 and 1.0 V common mode, 0 and 100 °C | 0 errors in 127 decisions in all 18 runs | 0 | schematic, bench sensitivity at tt, ss and ff |
-| DAC span, fine range, slicer behind rx_ctle | 109.1 mV (tt), 98.9 mV (ss), 112.3 mV (ff) | 90 mV | schematic, bench dac |
-| largest DAC step, fine range, six steps | 2.15 mV (tt), 1.88 mV (ss), 1.97 mV (ff) | 3 mV | schematic, bench dac; every code at tt gives up to 2.29 mV (doc/blocks/rx_dac.rst) |
+| DAC span, fine range, slicer behind rx_ctle | 108.7 mV (tt), 99.1 mV (ss), 112.2 mV (ff) | 90 mV | schematic, bench dac |
+| largest DAC step, fine range, six steps | 1.91 mV (tt), 1.65 mV (ss), 2.16 mV (ff) | 3 mV | schematic, bench dac; every code at tt gives up to 2.29 mV, and two mismatch samples at tt 2.79 and 2.70 mV (doc/blocks/rx_dac.rst) |
 | estimated bit error rate at 0.25 UI | 10^-424 (tt), 10^-227 (ss), 10^-299 (ff) | 10^-12 (stretch) | model, bench model, an estimate assuming 1.0 mV rms noise at the slicer input and 0.02 UI rms random jitter, without the kickback |
 | channel loss at 800 MHz | 14.00 dB | 13.8 to 14.2 dB | model, `python3 model/channel.py` |
 | termination at DC, cm 0.2 to 1.0 V | 99.7 Ω (tt), 108.7 Ω (ss), 91.2 Ω (ff) | 85 to 115 Ω | schematic, bench term |
