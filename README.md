@@ -15,7 +15,7 @@ Every block is one hand-written SPICE subcircuit under cir/, sized on the kit's 
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. Nothing is drawn yet, so no figure comes from an extracted layout. The figures below come from one `bash .ci/run` on a clean clone of the commit that starts every dac ramp 1.5 mV lower (b23473c), with an empty HOME: it exited 0 after 1,724 s with SIGNOFF OPEN, every failure listed. Two earlier runs of the same kind (5d6b971, 1,661 s, and 2cbb781, 1,622 s) gave the same figure in every row but the two DAC rows. Its `signoff run signoff/rx.toml` ran every bench at tt (1.2 V, 27 °C), ss (1.14 V, 100 °C) and ff (1.26 V, 0 °C). Transistor runs in ngspice are noiseless, so a run of a few hundred bits proves no low error rate. The lane's eye at tt is in doc/lane_eye_tt.png, the channel's loss in model/channel_loss.png, the bathtub in doc/bathtub.png and a training trace in doc/training_trace_tt.png.
+Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. Nothing is drawn yet, so no figure comes from an extracted layout. The figures below come from one `bash .ci/run` on a clean clone of the commit that starts every dac ramp 1.5 mV lower (b23473c), with an empty HOME: it exited 0 after 1,724 s with SIGNOFF OPEN, every failure listed. Two earlier runs of the same kind (5d6b971, 1,661 s, and 2cbb781, 1,622 s) gave the same figure in every row but the two DAC rows. Each `signoff run signoff/rx.toml` ran every bench at tt (1.2 V, 27 °C), ss (1.14 V, 100 °C) and ff (1.26 V, 0 °C). Transistor runs in ngspice are noiseless, so a run of a few hundred bits proves no low error rate. The lane's eye at tt is in doc/lane_eye_tt.png, the channel's loss in model/channel_loss.png, the bathtub in doc/bathtub.png and a training trace in doc/training_trace_tt.png.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
