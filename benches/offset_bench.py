@@ -20,8 +20,8 @@ DRIFT_TEMPERATURES = (0, 100)
 # centres the raw search on the trimmed code, where a wrong guess costs steps, not accuracy
 NOMINAL_STEP = 2.2e-3
 RAW_REACH = 3e-3
-# the raw offset has no limit and is recorded for the DAC range, so a 4 mV bracket serves it and
-# saves about a tenth of each sample's transient
+# the raw offset has no limit and is recorded for the DAC range, so a 4 mV bracket serves it; it
+# took the first two samples from 208 and 190 decisions to 162 and 161
 RAW_RESOLUTION = 4e-3
 RESIDUAL_REACH = 1.5e-3
 RESIDUAL_RESOLUTION = 1e-3

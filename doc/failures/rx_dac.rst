@@ -95,3 +95,8 @@ Final ramps that start above their window
 -----------------------------------------
 
 The same shift stopped a trial of the dac bench with the kit's mismatch at tt: the even and odd slicers' estimates differed by several mV, the final window of code 63 spanned 102.3 to 117.4 mV, the ramp rose 0.75 mV a cycle from a start that sat 1 mV high, and the even slicer's trip at 104.3 mV left a single 0 on the ramp. Every window of the bench now reaches 1.5 mV further down than its estimate and margin, and both samples of the trial then ran through.
+
+Singular-matrix warning taken as a failure in the dac bench
+-----------------------------------------------------------
+
+Under KLU, the first Newton attempt of some operating points reports a singular matrix, which gmin stepping then resolves. The dac bench stopped on that warning: first in its DC transfer at ss, when KLU was set for every deck (it is now set for the ramps alone), and then in the ramps at tt, in all four parts of the first every-code run. The bench now judges an ngspice run by the same check as the lane bench (benches/bench_io.py): a time step too small, an aborted analysis, no convergence or an error line stops it, and a warning does not.
