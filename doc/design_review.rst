@@ -117,7 +117,7 @@ The first lane was read as netlists and waveforms, and its benches were rerun at
      - The lane bench needed 35 CPU minutes a corner and the model bench 19, so no number of cores brought CI under 30 minutes, and on a loaded machine the model bench timed out.
      - breaks CI
      - The DAC table became a trip search with one decision a clock, all 34 codes side by side with the step schedule written as a function of time, and the front end's DC point rides on its AC grid. The lane runs under KLU at a 20 ps largest step. Every command bench has a time-out of at least three times its wall time, and .ci/run prints the slowest bench runs.
-     - The block runs of the model and lane benches take 219 to 239 CPU s a corner against 3 minutes, after three recorded attempts (the pages Block runs of the lane benches, attempts 1 to 3), so that part stays listed as bench-cost; they now run as side-by-side decks, which halves their wall time where cores are free. The lane transient takes 1.53 to 1.82 CPU s a simulated bit. The dac bench runs its transients side by side as well. ``bash .ci/run`` on clean clones took 1,661 s (commit 5d6b971: spec runs 1,408 s, faults 140 s), 1,622 s (2cbb781) and 1,724 s (b23473c: 1,471 s and 134 s) (doc/lane_bringup.rst).
+     - The block runs of the model and lane benches take 219 to 239 CPU s a corner against 3 minutes, after three recorded attempts (the pages Block runs of the lane benches, attempts 1 to 3), so that part stays listed as bench-cost; they now run as side-by-side decks, which halves their wall time where cores are free. The lane transient takes 1.53 to 1.82 CPU s a simulated bit. The dac bench runs its transients side by side as well. ``bash .ci/run`` on clean clones took 1,661 s (commit 5d6b971: spec runs 1,408 s, faults 140 s), 1,622 s (2cbb781), 1,724 s (b23473c: 1,471 s and 134 s) and 1,811 s (a5b6e23: 1,557 s and 131 s), the last over the 30-minute aim (doc/lane_bringup.rst).
    * - R3.2
      - Design benches fed an ideal 50 µA, and the input stage's least gain is -0.50 dB at ss near 0.275 V.
      - misses "adds gain"
@@ -162,7 +162,7 @@ The first lane was read as netlists and waveforms, and its benches were rerun at
      - With 6 CPU minutes of block runs and 2.5 s a lane bit, the lane bench alone needs 19 minutes.
      - breaks CI
      - As R3.1.
-     - The CI run time that .ci/run prints: 1,661, 1,622 and 1,724 s on clean clones of commits 5d6b971, 2cbb781 and b23473c.
+     - The CI run time that .ci/run prints: 1,661, 1,622, 1,724 and 1,811 s on clean clones of commits 5d6b971, 2cbb781, b23473c and a5b6e23, with the same figures; the last is 11 s over 30 minutes, so the margin is within the run-to-run spread of the shared machine (listed as bench-cost).
    * - R4.2
      - The coarse end fell short of the levels at ss 0 °C.
      - blocks training at a crossing
