@@ -3,13 +3,23 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := "tt 1.2 27" "ss 1.14 100" "ff 1.26 0"
 CROSSED := "ss 1.14 0" "ff 1.26 100"
 
-.PHONY: all test unit signoff lane model channel rtl train standin crossed model-ss-cold-offsets dac-every-code \
+.PHONY: all test unit signoff lane model channel layout rtl train standin crossed model-ss-cold-offsets dac-every-code \
         instage-sweeps instage-benches clean
 
-all: channel rtl train
+all: channel rtl train layout
 
 channel:
 	$(PYTHON) model/channel.py
+
+# the drawn blocks, from their KLayout scripts and the kit's PCells
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN := rx_term
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd output=$@ -r $<
 
 # lint, synthesis to the kit's cells with no latch
 rtl:

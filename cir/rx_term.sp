@@ -8,7 +8,6 @@ xarmn inn ctap vss rppd w=10u l=1.65u
 
 * centre tap, ac ground only, so the sender keeps its dc common mode
 xcentre ctap vss cap_cmim w=40u l=40u
-cw_ctap ctap vss 3f $ wire
 
 * short switch
 * near 0.6 V common mode at ss and 0 C both halves are in weak inversion, so the width is set
@@ -22,7 +21,5 @@ xinvn gate_p cal_short vss vss sg13_lv_nmos w=1u l=0.13u
 xinvp gate_p cal_short vdd vdd sg13_lv_pmos w=2u l=0.13u
 xbufn gate_n gate_p vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xbufp gate_n gate_p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-cw_gate_p gate_p vss 5f $ wire
-cw_gate_n gate_n vss 5f $ wire
 
 .ends rx_term
