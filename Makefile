@@ -4,7 +4,7 @@ CORNERS := "tt 1.2 27" "ss 1.14 100" "ff 1.26 0"
 CROSSED := "ss 1.14 0" "ff 1.26 100"
 
 .PHONY: all test unit signoff lane model channel layout rtl train standin crossed model-ss-cold-offsets dac-every-code \
-        instage-sweeps instage-benches clean
+        instage-sweeps instage-grid instage-benches clean
 
 all: channel rtl train layout
 
@@ -13,7 +13,7 @@ channel:
 
 # the drawn blocks, from their KLayout scripts and the kit's PCells
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-DRAWN := rx_term
+DRAWN := rx_term rx_instage
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
@@ -71,6 +71,11 @@ instage-sweeps:
 	  tools/bench.sh benches/instage_devices.sp $$corner || exit 1; \
 	  tools/bench.sh benches/instage_gm.sp $$corner || exit 1; \
 	done
+
+# recorded run: least gain of rx_instage over the input common mode on a 25 mV grid, at 0 and 100 C
+GRID_CORNERS := "tt 1.2 0 typ" "tt 1.2 100 typ" "ss 1.14 0 wcs" "ss 1.14 100 wcs" "ff 1.26 0 bcs" "ff 1.26 100 bcs"
+instage-grid:
+	@for corner in $(GRID_CORNERS); do tools/bench.sh benches/instage_grid.sp $$corner || exit 1; done
 
 instage-benches:
 	@for corner in $(CORNERS) $(CROSSED); do for deck in ac dc; do \

@@ -26,9 +26,13 @@ xctle outp outn coutp coutn ccm ibc vld 0 rx_ctle
 cwp outp 0 10f
 cwn outn 0 10f
 
+* test current for the output resistance
+itest outp outn dc 0 ac 1
+
 .control
 set num_threads=1
-let loop_worst = 0
+set loop_worst = 0
+set margin_worst = 1e3
 foreach c 0.2 0.6 1.0
   alterparam cm = $c
   reset
@@ -50,16 +54,29 @@ foreach c 0.2 0.6 1.0
   let vovn = @n.xdut.xmn1.nsg13_lv_nmos[vgs]-@n.xdut.xmn1.nsg13_lv_nmos[vth]
   let vovp = abs(@n.xdut.xmp1.nsg13_lv_pmos[vgs])-abs(@n.xdut.xmp1.nsg13_lv_pmos[vth])
   echo "  nmos gm/id $&gidn vov $&vovn  pmos gm/id $&gidp vov $&vovp"
+  let vdc = @n.xdut.xmc1.nsg13_lv_pmos[vds]
+  let vdsatc = @n.xdut.xmc1.nsg13_lv_pmos[vdss]
+  echo "  pmos cascode vds $&vdc vdsat $&vdsatc"
 
-  * latch loop gain, bounded by its gm into the load resistor alone (945 ohm nominal)
+  * latch loop gain gm*r0, with r0 the half-circuit output resistance once the latch's
+  * negative conductance is taken out of the resistance measured with it
   let gmx = @n.xdut.xmx1.nsg13_lv_nmos[gm]
-  let loop = gmx*945
-  let gmx = gmx*1e3
-  echo "  latch gm_ms $&gmx loop_gain_bound $&loop"
-  if loop > loop_worst
-    let loop_worst = loop
+  let margin = @n.xdut.xmxt.nsg13_lv_nmos[vds]-@n.xdut.xmxt.nsg13_lv_nmos[vdss]
+  set gmx = $&gmx
+  set margin = $&margin
+  ac lin 1 1k 1k
+  let rhalf = abs(v(outp)-v(outn))/2
+  let loop = $gmx*rhalf/(1+$gmx*rhalf)
+  let gmxms = $gmx*1e3
+  echo "  latch gm_ms $&gmxms loop_gain $&loop tail_vds_over_vdsat $margin"
+  if loop > $loop_worst
+    set loop_worst = $&loop
+  end
+  if $margin < $margin_worst
+    set margin_worst = $margin
   end
 end
-print loop_worst
+echo "loop_worst = $loop_worst"
+echo "tail_margin_worst_v = $margin_worst"
 .endc
 .end

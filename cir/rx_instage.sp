@@ -7,7 +7,7 @@ xmpb pb pb vdd vdd sg13_lv_pmos w=10u l=0.25u ng=2 $ 5 ua/um, the density every 
 
 * cascode gates
 xmcbn pcas ib vss vss sg13_lv_nmos w=5u l=0.25u $ 50 ua
-xmcb pcas pcas vdd vdd sg13_lv_pmos w=0.8u l=0.25u $ narrow, so the fold nodes sit about 0.2 v below vdd
+xmcb pcas pcas vdd vdd sg13_lv_pmos w=1.6u l=0.25u $ narrow, so the fold nodes sit about 0.2 v below vdd
 xmgbp ncas pb vdd vdd sg13_lv_pmos w=10u l=0.25u ng=2 $ 50 ua
 xmgb ncas ncas vss vss sg13_lv_nmos w=0.6u l=0.5u $ narrow, so the summing nodes sit near 0.25 v
 
@@ -19,8 +19,8 @@ xmtn1 sn1 ib vss vss sg13_lv_nmos w=5u l=0.25u m=8 $ 400 ua
 xmtn2 sn2 ib vss vss sg13_lv_nmos w=5u l=0.25u m=8 $ 400 ua
 xmf1 fold_n pb vdd vdd sg13_lv_pmos w=10u l=0.25u ng=2 m=17 $ 850 ua, covers the pair plus the summing current
 xmf2 fold_p pb vdd vdd sg13_lv_pmos w=10u l=0.25u ng=2 m=17 $ 850 ua
-xmc1 outn pcas fold_n vdd sg13_lv_pmos w=20u l=0.13u ng=4 $ short and wide for the 0.2 v left above the output
-xmc2 outp pcas fold_p vdd sg13_lv_pmos w=20u l=0.13u ng=4 $ same
+xmc1 outn pcas fold_n vdd sg13_lv_pmos w=40u l=0.13u ng=8 $ wide for headroom, it carries the whole fold current at 0.2 v in (1.2 ma at ff 100 c)
+xmc2 outp pcas fold_p vdd sg13_lv_pmos w=40u l=0.13u ng=8 $ same
 
 * pmos pair, summed through nmos common gates
 xmp1 sum_n inp sp1 sp1 sg13_lv_pmos w=60u l=0.13u ng=12 $ shortest length, the only one with ft over 5 ghz at 5 ua/um
@@ -36,15 +36,15 @@ xmg2 outp ncas sum_p vss sg13_lv_nmos w=12u l=0.13u ng=3 $ same
 * pmos tails steered into the summing nodes once the nmos pair conducts
 xms1 sum_n vsw sp1 sp1 sg13_lv_pmos w=60u l=0.13u ng=12 $ matches the pair, so half the tail moves at cm = vsw
 xms2 sum_p vsw sp2 sp2 sg13_lv_pmos w=60u l=0.13u ng=12 $ same
-xmswb vsw pb vdd vdd sg13_lv_pmos w=0.3u l=0.25u $ about 1.5 ua, so vsw sits where the nmos pair carries 3% of its tail
-xmswr vsw vsw swt swt sg13_lv_nmos w=5u l=0.25u $ replica of one nmos pair finger
+xmswb vsw pb vdd vdd sg13_lv_pmos w=0.45u l=0.25u $ about 2.2 ua, so vsw sits where the nmos pair carries 4.5% of its tail
+xmswr vsw vsw swt vss sg13_lv_nmos w=5u l=0.25u $ replica of one nmos pair finger, body on vss for the kit's lvs (swt sits a few mv up)
 xmswt swt ib vss vss sg13_lv_nmos w=5u l=0.25u $ replica of one tail unit, in triode like the real tail at turn-on
 
 * loads and latch
-xrl1 outp cmx vss rppd w=1u l=3.5u $ 950 ohm a side sets the gain
-xrl2 outn cmx vss rppd w=1u l=3.5u $ same
-xmx1 outp outn sx vss sg13_lv_nmos w=0.8u l=0.5u $ loop gain near 0.1, long for a low threshold above the tail
-xmx2 outn outp sx vss sg13_lv_nmos w=0.8u l=0.5u $ same
+xrl1 outp cmx vss rppd w=1u l=2.75u $ 780 ohm a side sets the gain with the latch
+xrl2 outn cmx vss rppd w=1u l=2.75u $ same
+xmx1 outp outn sx vss sg13_lv_nmos w=4u l=0.5u $ loop gain 0.15 to 0.21, wide for a low vgs that keeps the tail saturated
+xmx2 outn outp sx vss sg13_lv_nmos w=4u l=0.5u $ same
 xmxt sx ib vss vss sg13_lv_nmos w=5u l=0.25u $ 50 ua, a fixed tail keeps the loop gain steady over the corners
 
 * output common mode
@@ -61,25 +61,4 @@ xcc vctl vss cap_cmim w=26u l=26u $ 1 pf, dominant pole of the common-mode loop
 xrr1 vdd vref vss rppd w=1u l=42.5u $ vref = 0.63 vdd, stands in for a replica of the next stage's input
 xrr2 vref vss vss rppd w=1u l=72u $ 40 ua
 
-cw_pb pb vss 3f $ wire
-cw_pcas pcas vss 3f $ wire
-cw_ncas ncas vss 3f $ wire
-cw_sn1 sn1 vss 2f $ wire
-cw_sn2 sn2 vss 2f $ wire
-cw_sp1 sp1 vss 2f $ wire
-cw_sp2 sp2 vss 2f $ wire
-cw_fold_n fold_n vss 3f $ wire
-cw_fold_p fold_p vss 3f $ wire
-cw_sum_n sum_n vss 3f $ wire
-cw_sum_p sum_p vss 3f $ wire
-cw_vsw vsw vss 2f $ wire
-cw_swt swt vss 1f $ wire
-cw_sx sx vss 1f $ wire
-cw_cmx cmx vss 2f $ wire
-cw_cmsp cmsp vss 1f $ wire
-cw_cmsn cmsn vss 1f $ wire
-cw_vctl vctl vss 3f $ wire
-cw_cq cq vss 1f $ wire
-cw_ct ct vss 1f $ wire
-cw_vref vref vss 2f $ wire
 .ends rx_instage

@@ -92,16 +92,20 @@ supply                     0.666 mA          0.807 mA         0.801 mA         0
 rx_instage (instage_op.sp, instage_ac.sp and instage_dc.sp)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+These rows come from the stage as repaired for its gain and latch load, each bench rerun alone with tools/bench.sh at the four crossings, and not from the recorded run of tools/crossed.sh.
+
 =====================================  ================  ================  ================  ================  =======================
 Figure                                 ss0               ff100             ff/wcs            ss/bcs            Limit or budget
 =====================================  ================  ================  ================  ================  =======================
-DC gain into rx_ctle, 0.2 to 1.0 V in  0.62 to 2.47 dB   0.16 to 1.78 dB   1.76 to 3.84 dB   -1.48 to 0.33 dB  0 to 4 dB (budget)
--3 dB bandwidth into rx_ctle, lowest   0.73 GHz          0.91 GHz          0.72 GHz          0.95 GHz          1.5 GHz (budget)
-output common mode                     0.718 to 0.740 V  0.766 to 0.806 V  0.778 to 0.812 V  0.709 to 0.745 V  0.70 to 0.85 V (budget)
-supply, highest                        1.74 mA           4.40 mA           2.58 mA           3.15 mA           3.0 mA at tt (budget)
-compression at ±250 mV, worst          2.00 dB           0.85 dB           1.50 dB           0.68 dB           1 dB (budget)
-latch gm times load resistor           0.10              0.13              0.13              0.10              below 1
+DC gain into rx_ctle, 0.2 to 1.0 V in  0.33 to 2.03 dB   1.53 to 2.83 dB   1.94 to 3.71 dB   -0.09 to 0.71 dB  0 to 4 dB (budget)
+-3 dB bandwidth into rx_ctle, lowest   0.73 GHz          0.87 GHz          0.69 GHz          0.89 GHz          1.5 GHz (budget)
+output common mode                     0.715 to 0.735 V  0.760 to 0.805 V  0.776 to 0.806 V  0.699 to 0.747 V  0.70 to 0.85 V (budget)
+supply, highest                        1.69 mA           4.36 mA           2.53 mA           3.14 mA           3.0 mA at tt (budget)
+compression at ±250 mV, worst          2.38 dB           1.26 dB           2.04 dB           0.91 dB           1 dB (budget)
+latch loop gain, highest               0.17              0.18              0.21              0.15              below 0.5
 =====================================  ================  ================  ================  ================  =======================
+
+On the 25 mV grid of instage_grid.sp the gain at ss/bcs 100 °C is least at 0.25 V in (-0.28 dB), and at ff/wcs 0 °C greatest at 0.35 V in (4.01 dB).
 
 rx_sr, rx_mux and rx_dff (digital_timing.sp)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -164,22 +168,22 @@ term_switch.sp     0.4 s    0.4 s    0.5 s    0.5 s
 bias.sp            8.9 s    8.8 s    9.5 s    9.2 s
 bias_startup.sp    22.3 s   21.3 s   19.0 s   22.3 s
 clkbuf.sp          4.2 s    2.9 s    3.9 s    3.6 s
-instage_op.sp      1.3 s    1.0 s    1.2 s    1.2 s
-instage_ac.sp      6.1 s    6.4 s    7.6 s    6.3 s
-instage_dc.sp      3.8 s    4.0 s    4.1 s    2.4 s
+instage_op.sp      1.0 s    1.1 s    1.7 s    1.5 s
+instage_ac.sp      7.7 s    7.0 s    7.5 s    6.6 s
+instage_dc.sp      3.8 s    3.8 s    4.1 s    3.6 s
 digital_timing.sp  38.0 s   38.4 s   39.2 s   39.1 s
 demux_function.sp  129.3 s  130.1 s  129.5 s  147.0 s
 ctle_ac.sp         0.8 s    0.5 s    0.5 s    0.6 s
 sa_decision.sp     63.5 s   59.3 s   51.0 s   56.8 s
 =================  =======  =======  =======  =======
 
-The whole run took 18.5 CPU minutes.
+The whole run took 18.5 CPU minutes. The rows of the three rx_instage benches are those of their reruns on the repaired stage.
 
 Failed at the crossings
 -----------------------
 
-rx_instage fails its gain window at ss devices with bcs passives and 100 °C, where the DC gain into rx_ctle is -1.48 to 0.33 dB and below 0 dB from 0.2 to 0.8 V in. Its compression at ±250 mV reaches 2.00 dB at ss0 and 1.50 dB at ff/wcs 0 °C against 1 dB, and its bandwidth (0.72 to 0.95 GHz) misses 1.5 GHz here as at every locked corner. rx_ctle peaks by 10.86 to 11.49 dB at 800 MHz at ss0 and ff/wcs against 6 to 10 dB, and by 10.02 dB at 0.85 V in at ff100 and ss/bcs. rx_sa decides at 10 mV in 243 ps at ss0 and 236 ps at ss/bcs against 200 ps. rx_term, rx_bias, rx_clkbuf, rx_div4 and rx_demux4 hold every limit and budget at the four crossings, and rx_pad stays within 1.3 fF of its nominal 200 fF. The retiming window of rx_sr, rx_mux and rx_dff holds as well, while their 60 ps budget is stated at tt and is missed there already.
+rx_instage misses its gain window at ss devices with bcs passives and 100 °C, where the gain on the 25 mV grid is below 0 dB from 0.225 to 0.3 V in (-0.28 dB at 0.25 V) and the output common mode falls to 0.699 V at 1.0 V in, and at ff devices with wcs passives and 0 °C, where the gain reaches 4.01 dB at 0.35 V in. Its compression at ±250 mV reaches 2.38 dB at ss0 and 2.04 dB at ff/wcs 0 °C against 1 dB, and its bandwidth (0.69 to 1.00 GHz) misses 1.5 GHz here as at every locked corner. rx_ctle peaks by 10.86 to 11.49 dB at 800 MHz at ss0 and ff/wcs against 6 to 10 dB, and by 10.02 dB at 0.85 V in at ff100 and ss/bcs. rx_sa decides at 10 mV in 243 ps at ss0 and 236 ps at ss/bcs against 200 ps. rx_term, rx_bias, rx_clkbuf, rx_div4 and rx_demux4 hold every limit and budget at the four crossings, and rx_pad stays within 1.3 fF of its nominal 200 fF. The retiming window of rx_sr, rx_mux and rx_dff holds as well, while their 60 ps budget is stated at tt and is missed there already.
 
 The retiming row adds the slicer budget of 150 ps, as the digital page does, and takes the flip-flop's setup of -4 ps from dff_window.sp at ss, which was not rerun at the crossings. With the slicer's own 243 ps at ss0, the path is 565 ps against 625 ps. The supply budgets are stated at tt, so the higher currents at 100 °C are not counted as failures.
 
-In one line: at the crossings rx_instage loses its gain at ss/bcs 100 °C (-1.48 dB), rx_ctle over-peaks at ss0 and ff/wcs (up to 11.49 dB), and rx_sa is slow at ss0 (243 ps at 10 mV).
+In one line: at the crossings rx_instage loses its gain at ss/bcs 100 °C (-0.28 dB), rx_ctle over-peaks at ss0 and ff/wcs (up to 11.49 dB), and rx_sa is slow at ss0 (243 ps at 10 mV).

@@ -92,7 +92,7 @@ Second review
      - No configuration checks DRC or LVS of the drawn blocks or simulates their fresh extraction, so a wrong layout would pass every row.
      - hides a layout fault
      - A configuration of kind analog for each of rx_term and rx_instage, and each block's layout key in signoff/rx.toml, so that every run extracts the layout built from source.
-     - The layouts are not drawn yet (pending, review2-layout-configs).
+     - signoff/rx_term.toml and signoff/rx_instage.toml run DRC, LVS, the capacitance-only extraction and their one row on the layout that ``make layout`` builds, and signoff/rx.toml simulates both extractions in every bench that holds the blocks. The layout fault (a centre-tap bus cut short on one arm of rx_term) fails the LVS of signoff/rx_term.toml.
    * - R2.4
      - The edges and bit order of word[15:0] against word_clk are not defined, so a user may capture on the edge where it changes.
      - data corruption at the user
@@ -102,7 +102,7 @@ Second review
 Review of the first lane
 ------------------------
 
-The first lane was read as netlists and waveforms, and its benches were rerun at tt, ss and ff with short block runs at the corners and crossings. R3.2 to R3.4 (the input stage's gain, latch load and NMOS bodies) are repaired with the layout of the input stage, and R3.9 (retiming of slow decisions) with the logic's flow, so they stand in signoff/pending until then. The second reading of the plan for the remaining work (R4.1 to R4.5) follows in the same table.
+The first lane was read as netlists and waveforms, and its benches were rerun at tt, ss and ff with short block runs at the corners and crossings. R3.2 to R3.4 (the input stage's gain, latch load and NMOS bodies) were repaired on the schematic before the stage was drawn, and its gain was then read again on the extraction. R3.9 (retiming of slow decisions) comes with the logic's flow and stands in signoff/pending until then. The second reading of the plan for the remaining work (R4.1 to R4.5) follows in the same table.
 
 .. list-table::
    :header-rows: 1
@@ -119,10 +119,20 @@ The first lane was read as netlists and waveforms, and its benches were rerun at
      - The DAC table became a trip search with one decision a clock, all 34 codes side by side with the step schedule written as a function of time, and the front end's DC point rides on its AC grid. The lane runs under KLU at a 20 ps largest step. Every command bench has a time-out of at least three times its wall time, and .ci/run prints the slowest bench runs.
      - The block runs of the model and lane benches take 219 to 239 CPU s a corner against 3 minutes, after three recorded attempts (the pages Block runs of the lane benches, attempts 1 to 3), so that part stays listed as bench-cost; they now run as side-by-side decks, which halves their wall time where cores are free. The lane transient takes 1.53 to 1.82 CPU s a simulated bit. The dac bench runs its transients side by side as well. ``bash .ci/run`` on clean clones took 1,661 s (commit 5d6b971: spec runs 1,408 s, faults 140 s), 1,622 s (2cbb781), 1,724 s (b23473c: 1,471 s and 134 s) and 1,811 s (a5b6e23: 1,557 s and 131 s), the last over the 30-minute aim (doc/lane_bringup.rst).
    * - R3.2
-     - Design benches fed an ideal 50 µA, and the input stage's least gain is -0.50 dB at ss near 0.275 V.
+     - Design benches fed an ideal 50 µA while rx_bias gives 36.5 to 75.4 µA. With that bias the input stage's least gain was -0.54 dB at ss 100 °C near 0.275 V in, -0.45 dB at tt 100 °C and 0.15 dB at ff 100 °C at 0.2 V, where the PMOS cascodes had 0.21 to 0.27 V across them against 0.37 to 0.44 V of saturation voltage.
      - misses "adds gain"
-     - Every design bench now takes its bias from rx_bias. The gain comes with the input stage's layout.
-     - doc/crossed_corners.rst and the block pages. The gain stays listed (budget-instage).
+     - Every design bench takes its bias from rx_bias. The PMOS cascodes are 40 µm in eight fingers instead of 20 µm, on a gate diode twice as wide. The steering replica is fed 2.2 µA instead of 1.5 µA, which narrows the gain's spread over the common mode, and the loads are 780 Ω instead of 945 Ω to centre the gain with the stronger latch of R3.3.
+     - benches/instage_grid.sp on the schematic, 25 mV steps from 0.2 to 1.0 V at tt, ss and ff, each at 0 and 100 °C: least gain 0.33 dB (ss, 0 °C, 0.575 V), greatest 3.71 dB (ff, 0 °C, 0.375 V). The bench instage (instage.gain_db) reads 0.2, 0.6 and 1.0 V. Bandwidth and compression moved further from their budgets (the page rx_instage, Not met). On the extracted layout, ``signoff run signoff/rx_instage.toml`` gave instage.gain_db of 0.33 to 2.76 dB over 0.2, 0.6 and 1.0 V, 0 and 100 °C at tt, ss and ff, the least at ss, 0.6 V and 0 °C.
+   * - R3.3
+     - The latch load's loop gain was 0.07 to 0.11 (0.6 to 1.0 dB), and its tail was in triode at ss.
+     - the defining technique idles
+     - The latch devices are 4 µm / 0.5 µm instead of 0.8 µm / 0.5 µm on the same 50 µA tail. Their lower gate voltage keeps the tail saturated, and the loop gain is 0.15 to 0.21, which adds 1.4 to 2.0 dB.
+     - benches/instage_grid.sp at the same six corners: loop gain at most 0.21 (ff, 0 °C) against 0.5, and the tail at least 73 mV above its saturation voltage (ss, 100 °C). benches/instage_hyst.sp at tt, ss, ff, ss 0 °C and ff 100 °C: the switching points sit symmetrically at ±0.19 to ±0.25 mV, so no hysteresis.
+   * - R3.4
+     - The NMOS bodies of xmn1, xmn2 and xmswr were on their sources, which the kit's LVS cannot match, because it takes an NMOS body from the substrate.
+     - blocks LVS
+     - xmswr's body is on vss. Its source sits 4 to 7 mV above vss. xmn1 and xmn2 keep their bodies on their sources and are drawn in the kit's isolbox, which stays out of the schematic.
+     - The common-mode grid with and without the move, on the schematic at the six corners and both passive crossings: the gain moves by at most 0.019 dB. ``signoff run signoff/rx_instage.toml`` matches the drawn stage by LVS, with xmn1 and xmn2 in their isolboxes.
    * - R3.5
      - The residual ISI past h1 was 80 to 86 mV at every corner against 40, and the estimated error rate at ±0.25 UI fell to 10^-9.6 at ff.
      - degrades margin

@@ -130,6 +130,8 @@ KLU, 20 ps, reltol 1e-4                3.51            0       206.41
 
 KLU gives the same solution as the default solver, 9% faster. The eye moves by up to 5.8 mV (2.8%) across a halved time step and a tenfold tighter reltol, which is the numerical spread of eye_mv, and the errors stay at 0. On the KLU run at 20 ps the eye read at the clock crossing against the sent bit's thresholds, as the earlier bench read it, is 290.2 mV (from the run's waveforms by a scratch script). The slicers kick v(ctp, ctn) down within the aperture, so the eye over the aperture is 78 mV smaller.
 
+A whole lane at tt (254 counted bits of 314 simulated, schematic, run once through signoff sim) with the largest step raised to 40 ps took 2.02 CPU s a bit, against 1.74 in a CI run of the same bench at 20 ps, with 0 errors, eye_mv 199.75 against 198.94 and a model agreement of 9.9% against 10.1%. The edges, not the cap, set the time step, so the cap stays at 20 ps.
+
 The slicers run keeps the defaults (trtol of 7, largest step 100 ps). Against a run with a largest step of 10 ps its fine table is short by 3.6% in span (5.3 mV at the end codes) and its coarse table is within 6.1 mV. A trtol of 3 brings the fine table within 0.5 mV and the coarse one within 1.6 mV at about 60% more CPU. The aperture moves by less than 1 ps between these runs.
 
 CPU

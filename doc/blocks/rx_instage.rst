@@ -1,13 +1,13 @@
 rx_instage
 ==========
 
-rx_instage is the dual input stage between the termination and the CTLE (Lim, Lee and Kwon, LVDS I/O Cells with Rail-to-Rail Input Receiver, section 2). An NMOS pair folded through PMOS cascodes carries the upper input common modes and a PMOS pair summed through NMOS common-gate devices carries the lower ones. Neither pair's drain sits at an output. Both paths deliver their currents into rppd loads with a small cross-coupled NMOS pair, and an output common-mode loop holds the outputs near 0.63 vdd for the CTLE input pair.
+rx_instage is the dual input stage between the termination and the CTLE (Lim, Lee and Kwon, LVDS I/O Cells with Rail-to-Rail Input Receiver, section 2). An NMOS pair folded through PMOS cascodes carries the upper input common modes and a PMOS pair summed through NMOS common-gate devices carries the lower ones. Neither pair's drain sits at an output. Both paths deliver their currents into rppd loads with a cross-coupled NMOS pair whose loop gain stays near 0.2, and an output common-mode loop holds the outputs near 0.63 vdd for the CTLE input pair.
 
 ::
 
     vdd -- fold source 850 uA --+-- fold_n -- PMOS cascode (pcas) --+
                                 |                                   |
-    inp --------------- NMOS pair drain                             +-- outn -- 945 ohm -- cmx
+    inp --------------- NMOS pair drain                             +-- outn -- 780 ohm -- cmx
                         (400 uA tail a side, 607 ohm across)        |
     vdd -- PMOS tail 350 uA -- sp1 -+- PMOS pair (inp) ---+          |
                                     +- steering PMOS (vsw) +- sum_n -- NMOS common gate (ncas)
@@ -19,19 +19,19 @@ The figure shows one side. outn also carries one latch device and one common-mod
 Bias
 ----
 
-ib takes the current of rx_bias into a diode-connected NMOS (5 µm / 0.25 µm). rx_bias is a constant-gm reference, so this current is 49 µA at tt but 36.5 µA at ss 0 °C and 75.4 µA at ff 100 °C, and every current in the stage follows it. Every NMOS current source is a multiple of that unit at the same density. An NMOS copy feeds a PMOS diode, which is the unit of every PMOS current source. The cascode gates come from narrow diodes at 50 µA, which put the fold nodes about 0.2 V below vdd and the summing nodes near 0.25 V.
+ib takes the current of rx_bias into a diode-connected NMOS (5 µm / 0.25 µm). rx_bias is a constant-gm reference, so this current is 49 µA at tt but 36.5 µA at ss 0 °C and 75.4 µA at ff 100 °C, and every current in the stage follows it. Every NMOS current source is a multiple of that unit at the same density. An NMOS copy feeds a PMOS diode, which is the unit of every PMOS current source. The cascode gates come from narrow diodes at 50 µA, which put the fold nodes 0.13 to 0.26 V below vdd and the summing nodes 0.15 to 0.36 V above vss over the corners. The PMOS cascodes are 40 µm / 0.13 µm in eight fingers. At 0.2 V in they carry the whole fold current, 1.2 mA at ff 100 °C, and their width keeps them saturated at every corner but ff 100 °C, where they have 0.24 to 0.27 V across against the model's 0.28 to 0.33 V of saturation voltage.
 
 Input pairs
 -----------
 
-The NMOS pair is 30 µm / 0.25 µm with 400 µA tails on each source and 607 Ω of rppd between the sources. The PMOS pair is 60 µm / 0.13 µm with 350 µA tails and 347 Ω. Each pair's bodies are tied to its sources. The lengths come from the device sweep below. At 0.25 µm the NMOS needs the least gate voltage of any length whose fT stays above 7.5 GHz at every corner, and 0.13 µm is the only PMOS length that keeps its fT above 5 GHz. At bias the NMOS pair runs at gm/Id of 9 to 12.5 and the PMOS pair at 12 to 13.5, in moderate inversion.
+The NMOS pair is 30 µm / 0.25 µm with 400 µA tails on each source and 607 Ω of rppd between the sources. The PMOS pair is 60 µm / 0.13 µm with 350 µA tails and 347 Ω. Each pair's bodies are tied to its sources, so the NMOS pair is drawn in the kit's isolbox. The lengths come from the device sweep below. At 0.25 µm the NMOS needs the least gate voltage of any length whose fT stays above 7.5 GHz at every corner, and 0.13 µm is the only PMOS length that keeps its fT above 5 GHz. At bias the NMOS pair runs at gm/Id of 9 to 12.5 and the PMOS pair at 12 to 13.5, in moderate inversion.
 
-With both pairs on, the degenerated pairs add up to about twice the gain of one. To avoid that, a PMOS of the pair's size on each PMOS source, gated by vsw, steers the PMOS tails into the summing nodes once the NMOS pair conducts. vsw is made by a replica of one NMOS finger standing on a replica tail unit and fed with about 1.5 µA, so it sits where the NMOS pair carries 3% of its tail current, and it moves with the NMOS threshold over the corners. Because the steered current still reaches the summing nodes, the common-gate currents do not change with the input common mode.
+With both pairs on, the degenerated pairs add up to about twice the gain of one. To avoid that, a PMOS of the pair's size on each PMOS source, gated by vsw, steers the PMOS tails into the summing nodes once the NMOS pair conducts. vsw is made by a replica of one NMOS finger standing on a replica tail unit and fed with about 2.2 µA, so it sits where the NMOS pair carries 4.5% of its tail current, and it moves with the NMOS threshold over the corners. The replica's body is on vss, because the kit's LVS takes an NMOS body from the substrate. Its source sits 4 to 7 mV above vss. Because the steered current still reaches the summing nodes, the common-gate currents do not change with the input common mode.
 
 Loads, latch and output common mode
 -----------------------------------
 
-Each output has a 945 Ω rppd to the centre tap cmx. The latch is 0.8 µm / 0.5 µm on a 50 µA tail. Its gm times the load resistor is 0.09 to 0.14, so its loop gain stays far below one. A five-transistor amplifier compares cmx with vref, a 0.63 vdd rppd divider, and drives NMOS sinks at the outputs. The sinks are cascoded by ncas so that their output resistance does not change the gain as their current moves from 0.05 to 0.6 mA over the input common mode and the corners. A 1 pF cap_cmim on the amplifier output sets the dominant pole of the loop.
+Each output has a 780 Ω rppd (2.75 µm long) to the centre tap cmx. The latch is 4 µm / 0.5 µm on one tail unit of 50 µA. Its loop gain is the gm of one latch device times the half-circuit output resistance without the latch's negative conductance. It is 0.15 to 0.21 at every locked corner at 0 and 100 °C and every input common mode, which adds 1.4 to 2.0 dB and stays far enough below one that the stage has no hysteresis. The wide latch devices need little gate voltage, so the tail stays at least 73 mV above its saturation voltage. A five-transistor amplifier compares cmx with vref, a 0.63 vdd rppd divider, and drives NMOS sinks at the outputs. The sinks are cascoded by ncas so that their output resistance does not change the gain as their current moves from 0.04 to 0.7 mA over the input common mode and the corners. A 1 pF cap_cmim on the amplifier output sets the dominant pole of the loop.
 
 vref stands in for a replica of what the CTLE input needs. It keeps the output common mode inside 0.70 to 0.85 V at every corner and input common mode below, but it does not follow the CTLE.
 
@@ -53,7 +53,7 @@ vss   supply     ground
 Device sweep
 ------------
 
-benches/instage_devices.sp biases one 10 µm device at a fixed density (NMOS 10 µA/µm, PMOS 5 µA/µm, the stage's own densities), with 0.4 V across it and its body on its source, and reads the model's threshold and the frequency where the current gain falls to one. Each cell gives Vth / fT.
+benches/instage_devices.sp biases one 10 µm device at a fixed density (NMOS 10 µA/µm, PMOS 5 µA/µm, the stage's own densities), with 0.4 V across it and its body on its source, and reads the model's threshold and the frequency where the current gain falls to one. Each cell gives Vth / fT. The sweep characterises single devices and was not rerun after the repair of the gain, which changed no input device.
 
 NMOS:
 
@@ -95,20 +95,48 @@ benches/instage_gm.sp holds both outputs at 0.63 vdd and reads the differential 
 =======  ======  ======  ======  =========  ==========  ==========================
 cm (V)   tt      ss      ff      ss 0 °C    ff 100 °C   supply, tt / ss 0 °C (mA)
 =======  ======  ======  ======  =========  ==========  ==========================
-0.2      1.53    1.35    1.67    1.51       1.80        2.50 / 1.63
-0.3      1.50    1.27    1.90    1.22       1.98        2.50 / 1.61
-0.4      1.61    1.27    1.97    1.23       1.94        2.54 / 1.63
-0.5      1.50    1.24    1.74    1.22       1.80        2.59 / 1.68
-0.6      1.44    1.22    1.68    1.19       1.72        2.61 / 1.70
-0.7      1.46    1.23    1.70    1.22       1.71        2.62 / 1.71
-0.8      1.49    1.25    1.73    1.26       1.72        2.63 / 1.72
-0.9      1.52    1.27    1.75    1.29       1.73        2.64 / 1.73
-1.0      1.53    1.29    1.76    1.31       1.73        2.64 / 1.74
+0.2      1.60    1.44    1.75    1.53       1.94        2.46 / 1.58
+0.3      1.62    1.42    2.02    1.30       2.14        2.46 / 1.56
+0.4      1.73    1.43    2.07    1.34       2.08        2.50 / 1.58
+0.5      1.53    1.33    1.75    1.24       1.87        2.54 / 1.62
+0.6      1.44    1.26    1.68    1.16       1.76        2.56 / 1.65
+0.7      1.46    1.26    1.70    1.19       1.74        2.57 / 1.66
+0.8      1.49    1.28    1.72    1.22       1.75        2.58 / 1.67
+0.9      1.51    1.30    1.74    1.25       1.75        2.59 / 1.68
+1.0      1.53    1.31    1.76    1.27       1.75        2.60 / 1.69
 =======  ======  ======  ======  =========  ==========  ==========================
 
-The largest ratio over the input common mode at one corner, read in 50 mV steps, is 1.29 (ss 0 °C). The stage has no dead band at ss 0 °C, the corner where short-channel thresholds would leave neither pair conducting well at 0.6 V.
+The largest ratio over the input common mode at one corner, read in 50 mV steps, is 1.32 (ss 0 °C). The stage has no dead band at ss 0 °C, the corner where short-channel thresholds would leave neither pair conducting well at 0.6 V.
 
-Both sweeps run at the five corners with ``make instage-sweeps``, which calls tools/bench.sh for each deck at tt, ss, ff and the crossed corners ss 1.14 V 0 °C and ff 1.26 V 100 °C. The tables are printed in build/bench/<deck>-<process>-<vdd>V-<temp>C/run.log, and the largest to smallest transconductance ratio is printed as gm_ratio.
+Both sweeps run at the five corners with ``make instage-sweeps``, which calls tools/bench.sh for each deck at tt, ss, ff and the crossed corners ss 1.14 V 0 °C and ff 1.26 V 100 °C. The tables are printed in build/bench/<deck>-<process>-<vdd>V-<temp>C/run.log, and the largest to smallest transconductance ratio is printed as gm_ratio. The table above comes from instage_gm.sp alone, rerun with tools/bench.sh at the five corners on the repaired stage.
+
+Gain over the input common mode
+-------------------------------
+
+benches/instage_grid.sp sweeps the sender common mode from 0.2 to 1.0 V in 25 mV steps in one ngspice run, in the circuit of the figures below, and reads the differential gain at 1 kHz from the 50 Ω source terminals to the stage outputs. It prints the least and greatest gain with the common mode where each occurs, the largest latch loop gain and the least margin of the latch tail above its saturation voltage. Each row is one run of
+
+::
+
+    tools/bench.sh benches/instage_grid.sp PROCESS VDD TEMP PASSIVE
+
+and ``make instage-grid`` runs the six rows at the locked corners in turn. Every figure is from the schematic. The two rows with crossed passives are not locked corners.
+
+===========================  ========================  ========================  =================  ====================
+Corner                       least gain                greatest gain             largest loop gain  least tail margin
+===========================  ========================  ========================  =================  ====================
+tt, typ, 1.2 V, 0 °C         1.04 dB at 0.275 V        2.56 dB at 0.4 V          0.19               168 mV
+tt, typ, 1.2 V, 100 °C       0.81 dB at 0.2 V          2.06 dB at 0.375 V        0.18               111 mV
+ss, wcs, 1.14 V, 0 °C        0.33 dB at 0.575 V        2.02 dB at 0.2 V          0.17               122 mV
+ss, wcs, 1.14 V, 100 °C      0.51 dB at 0.25 V         1.15 dB at 1.0 V          0.16               73 mV
+ff, bcs, 1.26 V, 0 °C        1.64 dB at 0.225 V        3.71 dB at 0.375 V        0.21               212 mV
+ff, bcs, 1.26 V, 100 °C      1.53 dB at 0.2 V          2.90 dB at 0.35 V         0.18               139 mV
+ss, bcs, 1.14 V, 100 °C      -0.28 dB at 0.25 V        0.71 dB at 1.0 V          0.15               35 mV
+ff, wcs, 1.26 V, 0 °C        1.94 dB at 0.2 V          4.01 dB at 0.35 V         0.21               232 mV
+===========================  ========================  ========================  =================  ====================
+
+Before the repair the same grid gave a least gain of -0.54 dB at ss 100 °C (0.275 V), -0.45 dB at tt 100 °C and 0.15 dB at ff 100 °C (both at 0.2 V), and latch loop gains of 0.08 to 0.11 with the tail in triode at ss 0 °C and at 100 °C. Each run takes about 15 CPU seconds.
+
+The sign-off bench benches/instage.sp is the same circuit at one common mode and prints gain_db, the gain at 1 kHz. signoff sets the common mode to 0.2, 0.6 and 1.0 V and the temperature to 0 and 100 °C at each corner. The deck includes rx_bias and rx_ctle itself, because rx_instage is the only cell of its configuration. ``signoff sim`` of this bench on the schematic, with a configuration of kind analog that lists rx_instage without a layout, gave 0.81 to 2.17 dB at tt, 0.33 to 2.02 dB at ss and 1.53 to 2.76 dB at ff.
 
 Figures
 -------
@@ -118,50 +146,38 @@ Every figure is from the schematic. The benches drive each input through 50 Ω a
 ============================================  ===============  ==============  ==============  ==============  ==============  =================
 Figure                                        tt               ss              ff              ss0             ff100           Bench
 ============================================  ===============  ==============  ==============  ==============  ==============  =================
-DC gain into rx_ctle (limit 0 to 4 dB)        1.14 to 2.72 dB  -0.44 to 1.30   1.32 to 3.50    0.62 to 2.47    0.16 to 1.78    instage_ac.sp
-largest to smallest gain (limit 2:1)          1.20             1.22            1.29            1.24            1.21            instage_ac.sp
--3 dB bandwidth into rx_ctle (limit 1.5 GHz)  0.81 to 0.91     0.75 to 0.88    0.89 to 0.99    0.73 to 0.81    0.91 to 1.08    instage_ac.sp
-DC gain, equivalent load                      1.49 to 3.12 dB  -0.14 to 1.67   1.67 to 3.89    0.99 to 2.89    0.44 to 2.13    instage_ac.sp
--3 dB bandwidth, equivalent load              1.56 to 1.80     1.49 to 1.85    1.68 to 1.88    1.54 to 1.74    1.59 to 2.00    instage_ac.sp
-input capacitance a side at 1 GHz (< 250 fF)  91 to 102 fF     88 to 98 fF     93 to 108 fF    88 to 97 fF     94 to 110 fF    instage_ac.sp
-output common mode (limit 0.70 to 0.85 V)     0.750 to 0.774   0.714 to 0.741  0.780 to 0.810  0.718 to 0.740  0.766 to 0.806  instage_ac.sp
-supply current (budget 3.0 mA at tt)          2.49 to 2.65 mA  2.37 to 2.60    2.99 to 3.15    1.61 to 1.74    4.15 to 4.40    instage_ac.sp
-compression at ±250 mV in (limit 1 dB)        0.47 to 1.15 dB  0.36 to 0.86    0.07 to 1.40    0.77 to 2.00    0.41 to 0.85    instage_dc.sp
-compression, worst input common mode          1.15 at 0.4 V    0.86 at 0.6 V   1.40 at 0.4 V   2.00 at 0.2 V   0.85 at 0.4 V   instage_dc.sp
-latch gm times load resistor                  0.12             0.09            0.15            0.10            0.13            instage_op.sp
-switching points, rising / falling ramp       ±0.20 to ±0.22   ±0.20 to ±0.24  ±0.19 to ±0.21                                  instage_hyst.sp
-PRBS7 ±30 mV in, worst sampled output         33.6 to 39.2 mV  28.7 to 32.0    34.9 to 42.4                                    instage_tran.sp
-PRBS7 ±350 mV in, worst sampled output        346 to 377 mV    291 to 318      383 to 410                                      instage_tran.sp
+DC gain into rx_ctle (limit 0 to 4 dB)        1.48 to 2.60 dB  0.54 to 1.15    1.64 to 3.61    0.33 to 2.03    1.53 to 2.83    instage_ac.sp
+largest to smallest gain (limit 2:1)          1.14             1.07            1.25            1.22            1.16            instage_ac.sp
+-3 dB bandwidth into rx_ctle (limit 1.5 GHz)  0.79 to 0.85     0.73 to 0.80    0.86 to 0.93    0.73 to 0.78    0.87 to 0.96    instage_ac.sp
+DC gain, equivalent load                      1.84 to 2.95 dB  0.88 to 1.51    1.99 to 3.98    0.70 to 2.37    1.83 to 3.16    instage_ac.sp
+-3 dB bandwidth, equivalent load              1.43 to 1.54     1.36 to 1.49    1.50 to 1.60    1.38 to 1.47    1.47 to 1.63    instage_ac.sp
+input capacitance a side at 1 GHz (< 250 fF)  90 to 103 fF     88 to 99 fF     92 to 107 fF    87 to 97 fF     93 to 110 fF    instage_ac.sp
+output common mode (limit 0.70 to 0.85 V)     0.748 to 0.771   0.708 to 0.740  0.778 to 0.806  0.715 to 0.735  0.760 to 0.805  instage_ac.sp
+supply current (budget 3.0 mA at tt)          2.46 to 2.60 mA  2.38 to 2.57    2.95 to 3.09    1.56 to 1.69    4.16 to 4.36    instage_ac.sp
+compression at ±250 mV in (limit 1 dB)        0.90 to 1.65 dB  0.68 to 1.07    0.63 to 1.93    1.32 to 2.38    0.85 to 1.26    instage_dc.sp
+compression, worst input common mode          1.65 at 0.4 V    1.07 at 0.4 V   1.93 at 0.4 V   2.38 at 0.2 V   1.26 at 0.4 V   instage_dc.sp
+latch loop gain (limit below 0.5)             0.17 to 0.19     0.15 to 0.16    0.19 to 0.21    0.16 to 0.17    0.16 to 0.18    instage_op.sp
+latch tail above its saturation voltage       156 to 176 mV    73 to 100       212 to 236      122 to 139      139 to 177      instage_op.sp
+switching points, rising / falling ramp (mV)  ±0.21 to ±0.23   ±0.22 to ±0.25  ±0.20 to ±0.22  ±0.23 to ±0.25  ±0.19 to ±0.21  instage_hyst.sp
+PRBS7 ±30 mV in, worst sampled output         33.6 to 35.9 mV  29.0 to 30.6    36.0 to 39.3                                    instage_tran.sp
+PRBS7 ±350 mV in, worst sampled output        328 to 356 mV    296 to 319      354 to 381                                      instage_tran.sp
 PRBS7, wrongly sampled bits (127 a run)       0                0               0                                               instage_tran.sp
-output common mode settling to 10 mV          13.9 / 10.1 ns   16.3 / 8.8      13.8 / 10.0                                     instage_cmstep.sp
+output common mode settling to 10 mV          21.9 / 14.7 ns   24.3 / 13.0     19.1 / 14.2                                     instage_cmstep.sp
 ============================================  ===============  ==============  ==============  ==============  ==============  =================
 
-Compression is the large-signal gain across ±250 mV of DC differential input against the small-signal gain at zero. instage_hyst.sp ramps the differential input from -100 to +100 mV and back at 1 mV/ns and reads the input at each output zero crossing. The two crossings sit symmetrically at ±0.19 to ±0.24 mV, which is the stage delay times the ramp rate, so no hysteresis is seen. instage_tran.sp sends eight preamble bits and one PRBS7 period at 1.6 Gb/s (50 ps from 20 to 80%) at 0.2, 0.6 and 1.0 V common mode, samples every counted bit at eight phases over one unit interval, and reports the best phase's smallest output of the right sign. instage_op.sp prints the operating point, the branch currents and gm/Id of both pairs at 0.2, 0.6 and 1.0 V. instage_cmstep.sp steps the input common mode from 0.2 to 1.0 V and back in 1 ns and reads the time until the output common mode stays within 10 mV of its final value (up / down). The loop settles without ringing. During such a step the outputs swing transiently between 0.2 and 1.08 V.
+Every row was rerun on the repaired stage with tools/bench.sh, at the corners shown. Compression is the large-signal gain across ±250 mV of DC differential input against the small-signal gain at zero. The latch loop gain is defined under Loads, latch and output common mode, and instage_op.sp reads it at 0.2, 0.6 and 1.0 V with the operating point, the branch currents and gm/Id of both pairs. instage_hyst.sp ramps the differential input from -100 to +100 mV and back at 1 mV/ns and reads the input at each output zero crossing. The two crossings sit symmetrically at ±0.19 to ±0.25 mV, which is the stage delay times the ramp rate, so no hysteresis is seen at any of the five corners. instage_tran.sp sends eight preamble bits and one PRBS7 period at 1.6 Gb/s (50 ps from 20 to 80%) at 0.2, 0.6 and 1.0 V common mode, samples every counted bit at eight phases over one unit interval, and reports the best phase's smallest output of the right sign. instage_cmstep.sp steps the input common mode from 0.2 to 1.0 V and back in 1 ns and reads the time until the output common mode stays within 10 mV of its final value (up / down). During such a step the outputs swing transiently between 0.19 and 1.10 V.
 
 Bias from rx_bias
 -----------------
 
-The figures above were first taken with an ideal 50 µA into ib. With rx_bias in its place the stage runs at 0.73 times that current at ss 0 °C and at 1.5 times at ff 100 °C, and the figures moved as follows. At tt, ss and ff they moved by at most 0.23 dB of gain and 0.19 mA of supply current.
-
-============================================  =====================  =====================
-Figure                                        ideal 50 µA            rx_bias
-============================================  =====================  =====================
-supply current, ss 0 °C                       2.11 to 2.29 mA        1.61 to 1.74 mA
-supply current, ff 100 °C                     3.02 to 3.16 mA        4.15 to 4.40 mA
-DC gain into rx_ctle, ss 0 °C                 1.03 to 2.88 dB        0.62 to 2.47 dB
-DC gain into rx_ctle, ff 100 °C               0.77 to 1.95 dB        0.16 to 1.78 dB
-compression at ±250 mV, ss 0 °C               1.46 dB at 0.2 V       2.00 dB at 0.2 V
-largest to smallest gm, all corners           1.26 (ss 0 °C)         1.29 (ss 0 °C)
-============================================  =====================  =====================
-
-At ff 100 °C and 0.2 V in, where the gain is least (0.16 dB), each PMOS cascode carries 1.19 mA with only 0.27 V across it (instage_op.sp). At ss 0 °C the lower current lowers every transconductance and lets the summing path run out of range sooner at +250 mV.
+The stage was first sized with an ideal 50 µA into ib. With rx_bias in its place it runs at 0.73 times that current at ss 0 °C and at 1.5 times at ff 100 °C. At ff 100 °C the fold current then left the PMOS cascodes of the first sizes in triode, and at ss 0 °C the lower current lowers every transconductance and lets the summing path run out of range sooner at +250 mV. The failures page gives the figures of both biases on the first sizes.
 
 Not met
 -------
 
-- Bandwidth into the real rx_ctle is 0.73 to 1.08 GHz against 1.5 GHz. The CTLE input pair (100 µm / 0.2 µm) presents about 190 fF a side at 1 GHz, where the budget assumed about 23 fF. Into the equivalent load the stage reaches 1.49 to 2.00 GHz, and 1.5 GHz is missed there only at ss at 1.0 V in. Reaching 1.5 GHz into the present CTLE would need about twice the transconductance, so about twice the current.
-- Gain is below 0 dB at ss from 0.2 to 0.4 V in (lowest -0.44 dB at 0.3 V), where the PMOS pair is partly steered and the NMOS pair not yet on.
-- Compression at ±250 mV exceeds 1 dB near 0.4 V at tt (1.15 dB) and ff (1.40 dB), where both pairs run at part of their tail current, just at 0.6 V at tt (1.01 dB), and at ss 0 °C (2.00 dB at 0.2 V, 1.1 to 1.2 dB from 0.6 V up).
-- The supply current reaches 4.40 mA at ff 100 °C, because the current of rx_bias rises with temperature. The 3.0 mA budget is stated at tt, where the stage draws 2.65 mA at most.
+- Bandwidth into the real rx_ctle is 0.73 to 0.96 GHz against 1.5 GHz. The CTLE input pair (100 µm / 0.2 µm) presents about 190 fF a side at 1 GHz, where the budget assumed about 23 fF. Into the equivalent load the stage reaches 1.36 to 1.63 GHz and misses 1.5 GHz at tt from 0.5 V in up, at ss and ss 0 °C everywhere, at ff 100 °C from 0.6 V up and at ff at 1.0 V. The wider cascodes and latch of the gain repair took about 2 to 7% of the bandwidth into rx_ctle and 8 to 19% into the equivalent load. Reaching 1.5 GHz into the present CTLE would need about twice the transconductance, so about twice the current.
+- Compression at ±250 mV exceeds 1 dB from 0.4 V up at tt (1.65 dB at most) and ff (1.93 dB), at 0.4 V at ss (1.07 dB) and ff 100 °C (1.26 dB), and at every common mode at ss 0 °C (2.38 dB at 0.2 V). The stronger latch raised the worst compression of each corner by 0.2 to 0.5 dB.
+- The supply current reaches 4.36 mA at ff 100 °C, because the current of rx_bias rises with temperature. The 3.0 mA budget is stated at tt, where the stage draws 2.60 mA at most.
 - The output common mode is set by a vdd divider, not by a replica of the CTLE input.
-- With the passives crossed against the devices, the gain at ss devices with bcs passives and 100 °C is -1.48 to 0.33 dB, and the compression at ff devices with wcs passives and 0 °C reaches 1.50 dB. Crossed corners gives these runs.
+- With the passives crossed against the devices, the least gain at ss devices with bcs passives and 100 °C is -0.28 dB at 0.25 V in, and the greatest at ff devices with wcs passives and 0 °C is 4.01 dB at 0.35 V. Crossed corners gives these runs.
+- The figures come from the schematic with estimated wire loads. The gain on the extracted layout is not measured yet.
