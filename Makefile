@@ -15,11 +15,18 @@ channel:
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := rx_term rx_instage
 
-layout: $(DRAWN:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/pex/%.spice)
 
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd output=$@ -r $<
+
+# the extraction that signoff/rx.toml simulates: Magic's netlist through signoff, with the fingers of
+# each transistor merged into one instance, which halves the CPU time of the benches that hold the
+# drawn blocks; signoff checks it against the schematic on every run
+build/pex/%.spice: build/gds/%.gds cir/%.sp signoff/%.toml layout/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # lint, synthesis to the kit's cells with no latch
 rtl:

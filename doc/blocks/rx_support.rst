@@ -15,6 +15,8 @@ Two rppd arms of 10 µm by 1.65 µm run from inp and inn to a centre tap, which 
 
 A CMOS transmission gate (NMOS 220 µm, PMOS 440 µm, both 0.25 µm long) shorts inp to inn while cal_short is high. cal_short drives an inverter of 1/2 µm, which drives the PMOS gate and a second inverter for the NMOS gate, so the 0.9 pF of switch gates stays off the pin. The width is set by the worst point, a common mode near 0.65 V at ss and 0 °C, where both halves are in weak inversion. The 0.25 µm length has a lower threshold than the minimum length and, in the sizing runs at ss, about half its resistance at the same width. The price is about 340 fF per side that the open switch adds to the input.
 
+rx_term is drawn (layout/rx_term.py, page rx_term), and every bench of signoff/rx.toml that holds it simulates its extraction, which has no wire loads of the schematic's own. On that extraction the open switch and its wiring add about 500 fF per side (term_switch.sp at 0.6 V, tt).
+
 rx_bias
 -------
 
@@ -42,7 +44,7 @@ rx_clkbuf  ck0 ck180 cks0 cks180 ckd0 ckd180 vdd vss  ck180 is ck0 delayed by 62
 Testbenches
 -----------
 
-Every figure below comes from the schematic, with junction areas from the kit's defaults and the wire loads of each block. The decks in benches/ include ``corner.spice`` first, the corner header of the run folder. The corners are tt (1.2 V, 27 °C), ss (1.14 V, 100 °C, resistors and capacitors wcs) and ff (1.26 V, 0 °C, bcs). The 0 °C and 100 °C runs change only the temperature of that header. tools/corner.sh writes it, and its optional fourth argument sets the corner of rppd and cap_cmim apart from the devices, as described in Crossed corners.
+Every figure below comes from the schematic, with junction areas from the kit's defaults and the wire loads of each block (rx_term's schematic has none since it was drawn). The decks in benches/ include ``corner.spice`` first, the corner header of the run folder. The corners are tt (1.2 V, 27 °C), ss (1.14 V, 100 °C, resistors and capacitors wcs) and ff (1.26 V, 0 °C, bcs). The 0 °C and 100 °C runs change only the temperature of that header. tools/corner.sh writes it, and its optional fourth argument sets the corner of rppd and cap_cmim apart from the devices, as described in Crossed corners.
 
 ===============  ============================================================================================
 Deck             What it runs

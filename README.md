@@ -44,7 +44,7 @@ rx_logic trains the slice on the SystemVerilog model at each corner from the blo
 
 The project needs ngspice 45, Verilator 5, Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`make` writes the channel, lints and synthesises rx_logic to the kit's standard cells (`make rtl`) and builds the training harness and logic testbench with Verilator (`make train`). The tests, then `signoff run` on every configuration in signoff/:
+`make` writes the channel, lints and synthesises rx_logic to the kit's standard cells (`make rtl`), builds the training harness and logic testbench with Verilator (`make train`) and draws the two drawn blocks into build/gds with KLayout (`make layout`). The tests, then `signoff run` on every configuration in signoff/:
 
     make test
 
@@ -61,10 +61,11 @@ Recorded runs that CI does not make: `make crossed` runs each block's shortest b
 | cir/ | one block a file, and the top level rx_slice.sp |
 | benches/ | design benches of each block, the termination bench and rx_bench.py, the script of the model and lane benches |
 | model/ | the channel and its generator, the far-end bench driver, the SystemVerilog real-number model, the link budget and the measurement code |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| layout/ | the KLayout scripts that draw rx_term and rx_instage from the kit's PCells, and plot.py, which draws their PNGs |
+| signoff/ | the configurations (rx.toml for the slice, rx_term.toml and rx_instage.toml for the drawn blocks), the copies of the locked limits and the pending list |
 | doc/ | architecture, design review, block pages, the lane's bring-up and one note per design failure |
 | rtl/ | rx_logic in SystemVerilog, its lint and synthesis |
 | tb/ | the logic testbench and training harness, and the Icarus reset test |
 | tests/ | tests of the measurement code, the channel and the benches' parsing, with their inputs in tests/cases and the planted faults in tests/faults |
 
-Junction areas are left to the kit's models, which compute them from each device's width and fingers. Every internal net of a block carries an estimated wire load as a small capacitor named cw_NET. The channel is the project's own model, and no compliance with a standard is claimed.
+Junction areas are left to the kit's models, which compute them from each device's width and fingers. Every internal net of a block that is not drawn carries an estimated wire load as a small capacitor named cw_NET. rx_term and rx_instage are drawn by KLayout scripts under layout/ from the kit's PCells (`make layout` writes build/gds), so their schematics carry no wire loads. Every bench of signoff/rx.toml that holds them simulates the extraction of the layout just built: `make layout` draws each block, extracts it with `signoff extract` (capacitance only) and merges the fingers of each transistor into one instance (layout/merge_fingers.py), and signoff checks that netlist against the schematic on every run. The merge halves the CPU time: a sensitivity run at tt, 0.2 V and 100 °C took 139 CPU s against 259 with every finger apart, and its eye moved from 20.225 to 20.214 mV. The channel is the project's own model, and no compliance with a standard is claimed.
