@@ -529,9 +529,14 @@ def run_model(setup, offsets):
     ranges = {s: slicers["coarse"] for s in SLICERS}
     start, stop = slicers["aperture"]
 
-    # the eye centre is placed in the middle of the aperture
+    # rx_instage compresses the lane's swing, which the ac response can't see, so the pulse is
+    # scaled by the large-signal gain at the long-run level
     time, pulse = link_budget.pulse_response(front["freq"], front["response"], UI, DATA_EDGE,
                                              SAMPLES_PER_UI, dc=front["dc"], top=True)
+    ratio = link_budget.large_signal_ratio(front["dc"], front["high"], front["low"])
+    pulse = pulse * ratio
+
+    # the eye centre is placed in the middle of the aperture
     centre = link_budget.best_phase(time, pulse, UI)
     sample_even = centre - 0.5 * (start + stop)
     sample_odd = sample_even + delay180 - delay0
@@ -585,6 +590,7 @@ def run_model(setup, offsets):
     figure("residual_isi_mv", residual * 1e3)
     figure("front_offset_mv", front["offset"] * 1e3)
     figure("long_run_mv", 0.5 * (front["high"] - front["low"]) * 1e3)
+    figure("large_signal_ratio", ratio)
     figure("ctle_cm_v", front["output_cm"])
     figure("short_ratio", front["short_ratio"])
     figure("idle_delay_ns", idle_delay * 1e9)

@@ -53,6 +53,13 @@ The decisions stay on y + noise without the kick. The DAC tables come from a tri
 
 In data mode the two slicers of a phase decide alike, so a kick that depends on their decisions is odd in the input and is contained in the ratio measured on a long run of ones. A least-squares fit on the waveforms of the lane run at tt (a ratio and a term in the sign of the decision at each delay) gave a decision term of at most 7.5 mV inside the aperture and up to 18 mV from 120 to 200 ps, after the latch has regenerated. The model carries no separate decision term.
 
+Large-signal ratio
+------------------
+
+The model bench takes the pulse from the small-signal response of the front end, which cannot see that rx_instage compresses the lane's swing. The same block run reads the slicer input for a long 1 and a long 0 of the far end (two operating points), and the pulse is scaled by the ratio of that long-run level to the small-signal level at DC. The ratio is printed as model.large_signal_ratio. It treats the compression as one gain at the long-run swing, which holds as long as the eye is set by levels near that swing.
+
+Without the ratio, the lane with the drawn rx_term and rx_instage gave a model agreement of 15.6, 6.7 and 25.3% at tt, ss and ff (CI run on commit 7d54494), while the ratios of that run were 0.83, 0.91 and 0.82 and the lane's eye over the model's 0.87, 0.94 and 0.80.
+
 Parameter file
 --------------
 
@@ -65,7 +72,7 @@ corner NAME                         corner of the block runs behind the file
 ui T                                unit interval (s)
 samples_per_ui 32                   samples of the pulse a unit interval, which must equal the model's 32
 pulse N v0 ... v(N−1)               differential pulse at the slicer input for a bit of +1 against the mid level,
-                                    sample k at k ui/32 after the bit's launch (V)
+                                    sample k at k ui/32 after the bit's launch, large-signal ratio included (V)
 sample_even T, sample_odd T         time after a bit's launch at which its phase samples it (s)
 aperture_start T, aperture_stop T   window around the sampling instant over which the eye is read (s)
 kickback N r0 ... r(N−1)            ratio of the slicer input to its value ahead of the clock edge, sample j at

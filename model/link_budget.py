@@ -52,6 +52,21 @@ def pulse_response(freq, response, ui, edge, samples_per_ui=32, amplitude=1.0, d
     return np.arange(count) * dt, pulse
 
 
+def large_signal_ratio(dc, high, low):
+    """Gain at the long-run swing against the small-signal gain at DC.
+
+    high and low are the levels for a long 1 and a long 0 of a unit bit, dc the small-signal
+    response at zero frequency. A front end that compresses gives a ratio below one, and the
+    model scales its linear pulse response by it.
+    """
+    dc, high, low = (float(_finite(name, value)) for name, value in (("dc", dc), ("high", high), ("low", low)))
+    if dc <= 0:
+        raise BudgetError("the small-signal response at DC is not positive")
+    if high <= low:
+        raise BudgetError("the level of a long 1 is not above that of a long 0")
+    return 0.5 * (high - low) / dc
+
+
 def cursors(time, pulse, sample_time, ui, pre=2, post=160):
     """Cursor values p(sample_time + k ui) for k = -pre ... post, as a dict.
 

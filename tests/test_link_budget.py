@@ -187,3 +187,17 @@ def test_h1_error_counts_from_the_trim():
     h1 = {"even": 0.018, "odd": 0.018}
     error, _ = link_budget.h1_error(codes, trims, h1, TABLE_CODES, FINE)
     assert error < 0.001
+
+
+def test_large_signal_ratio_of_a_compressing_front_end():
+    assert link_budget.large_signal_ratio(0.2, 0.1, -0.08) == pytest.approx(0.45)
+    assert link_budget.large_signal_ratio(0.2, 0.2, -0.2) == pytest.approx(1.0)
+
+
+def test_large_signal_ratio_refuses_swapped_levels_and_bad_gain():
+    with pytest.raises(link_budget.BudgetError):
+        link_budget.large_signal_ratio(0.2, -0.08, 0.1)
+    with pytest.raises(link_budget.BudgetError):
+        link_budget.large_signal_ratio(-0.2, 0.1, -0.08)
+    with pytest.raises(link_budget.BudgetError):
+        link_budget.large_signal_ratio(float("nan"), 0.1, -0.08)

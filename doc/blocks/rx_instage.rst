@@ -180,4 +180,4 @@ Not met
 - The supply current reaches 4.36 mA at ff 100 °C, because the current of rx_bias rises with temperature. The 3.0 mA budget is stated at tt, where the stage draws 2.60 mA at most.
 - The output common mode is set by a vdd divider, not by a replica of the CTLE input.
 - With the passives crossed against the devices, the least gain at ss devices with bcs passives and 100 °C is -0.28 dB at 0.25 V in, and the greatest at ff devices with wcs passives and 0 °C is 4.01 dB at 0.35 V. Crossed corners gives these runs.
-- The figures come from the schematic with estimated wire loads. The gain on the extracted layout is not measured yet.
+- The figures above come from the schematic with the estimated wire loads that it carried before the stage was drawn. On the extracted layout (page rx_instage layout) the gain row is met at 0.33 to 2.76 dB, and the bandwidth into rx_ctle falls to 0.68 to 0.88 GHz.

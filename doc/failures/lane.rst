@@ -71,3 +71,8 @@ Time step too small in one slicer deck
 --------------------------------------
 
 The block runs' slicer deck was split into two decks run side by side to halve its wall time. In the recorded model run at ss, 1.14 V and 0 °C the second deck then stopped with a time step too small at the integrating node of a slicer near the end of its search, at 10.9 ns, on every try; the single deck had run through at that corner, and both decks ran through at tt, ss and ff. A slicer left at its trip by the search can hold the solver on one point. Fix: a deck that stops with a time step too small runs once more with a largest step of 70 ps instead of 100 ps, the bench counts it as model.slicer_retries, and any other failure, or a second one, still stops the bench. The rerun went through and the run trained.
+
+Model agreement missed at ff with the drawn input stage
+-------------------------------------------------------
+
+The first CI run with rx_term and rx_instage drawn and extracted (commit 7d54494) gave a model agreement of 25.3% at ff against 20%, with 0 errors at every corner. The lane's eye fell from 203.7 to 168.0 mV there, the model's only from 235.5 to 210.5 mV. The repaired input stage compresses more (its latch loop gain rose from about 0.1 to 0.2), and the model took its pulse from the small-signal response alone. The long-run level at the slicer input was 0.82 of the small-signal level at DC at ff, against 0.85 before the repair. The model bench now scales the pulse by that ratio (Real-number model and logic testbench, section Large-signal ratio).
