@@ -137,7 +137,7 @@ ff      0 °C         1.639  2.171  2.764
 ff      100 °C       1.522  1.817  2.055
 ======  ===========  =====  =====  =====
 
-The row (at least 0 dB) is met on the extraction, with 0.33 dB to spare at ss, 0.6 V and 0 °C. Mismatch was not simulated, and neither the lane nor the sensitivity bench has used the extraction.
+The row (at least 0 dB) is met on the extraction, with 0.33 dB to spare at ss, 0.6 V and 0 °C. Mismatch was not simulated. Every bench of signoff/rx.toml that holds rx_instage simulates this extraction with the fingers of each transistor merged into one instance (layout/merge_fingers.py), which signoff checks against the schematic. In the CI run of commit 2f77664 the lane gave 0 errors in 254 counted bits at tt, ss and ff with an eye of 176.9 mV at ss, and the sensitivity bench 0 errors in all 18 runs.
 
 Drawing
 -------

@@ -82,7 +82,7 @@ ss      28.29 Ω                         349.2 fF   513.9 fF
 ff      12.87 Ω                         334.0 fF   493.7 fF
 ======  ==============================  =========  =========
 
-At tt the extracted netlist without its wiring capacitors gives 358.0 fF, so the layout's junctions add 17 fF a side and the wiring 145 fF, most of it the capacitance between inp and inn counted twice in differential mode. No lane or sensitivity run has used the extraction yet.
+At tt the extracted netlist without its wiring capacitors gives 358.0 fF, so the layout's junctions add 17 fF a side and the wiring 145 fF, most of it the capacitance between inp and inn counted twice in differential mode. Every bench of signoff/rx.toml that holds rx_term simulates this extraction with the fingers of each transistor merged (README, Results). In the CI run of commit 2f77664 the lane gave 0 errors in 254 counted bits at tt, ss and ff with an eye of 176.9 mV at ss, and the sensitivity bench 0 errors in all 18 runs.
 
 Drawing
 -------
