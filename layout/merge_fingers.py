@@ -62,7 +62,7 @@ def parse_mos(line):
 
 def merge(text):
     """The netlist with parallel fingers merged, and the count of devices before and after."""
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     before = 0
     for line in joined_lines(text):
         device = parse_mos(line)
@@ -71,12 +71,11 @@ def merge(text):
             continue
         before += 1
         name, (drain, gate, source, body), model, parameters = device
-        key = (model, parameters["l"], gate, body, tuple(sorted((drain, source))),
-               tuple(sorted((k, v) for k, v in parameters.items() if k not in SUMMED)))
+        kept = tuple(sorted((k, v) for k, v in parameters.items() if k not in SUMMED + ("ng",)))
+        key = (model, gate, body, tuple(sorted((drain, source))), kept)
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "count": 0,
                            **{k: 0.0 for k in SUMMED}}
-            order.append(key)
             out.append(key)
         group = groups[key]
         flipped = drain != group["drain"]
@@ -92,14 +91,14 @@ def merge(text):
         if isinstance(item, str):
             lines.append(item)
             continue
-        model, length, gate, body, _, rest = item
+        model, gate, body, _, kept = item
         group = groups[item]
         fields = [group["name"], group["drain"], gate, group["source"], body, model,
-                  f"w={group['w']:.6g}", f"l={length}", f"ng={group['count']}"]
+                  f"w={group['w']:.6g}", f"ng={group['count']}"]
         fields += [f"{k}={group[k]:.6g}" for k in ("ad", "pd", "as", "ps") if group[k] > 0]
-        fields += [f"{k}={v}" for k, v in rest if k not in ("ng", "l")]
+        fields += [f"{k}={v}" for k, v in kept]
         lines.append(" ".join(fields))
-    return "\n".join(lines) + "\n", before, len(order)
+    return "\n".join(lines) + "\n", before, len(groups)
 
 
 def main(argv):
