@@ -15,7 +15,7 @@ Every block is one hand-written SPICE subcircuit under cir/, sized on the kit's 
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. rx_term and rx_instage are drawn, and every bench that holds them simulates their extraction (capacitance only, fingers merged), while the other blocks are schematics with estimated wire loads; "extracted" below marks those runs. The figures come from one `bash .ci/run` on a clean clone of the commit that scales the model's pulse by the front end's large-signal ratio (2f77664), with an empty HOME: it exited 0 after 1,949 s with SIGNOFF OPEN for signoff/rx.toml, every failure listed, and SIGNOFF PASS for signoff/rx_term.toml and signoff/rx_instage.toml. Each `signoff run signoff/rx.toml` ran every bench at tt (1.2 V, 27 °C), ss (1.14 V, 100 °C) and ff (1.26 V, 0 °C). Transistor runs in ngspice are noiseless, so a run of a few hundred bits proves no low error rate. The lane's eye at tt is in doc/lane_eye_tt.png, the channel's loss in model/channel_loss.png, the bathtub in doc/bathtub.png, a training trace in doc/training_trace_tt.png and the layouts in doc/blocks/rx_term_layout.png and doc/blocks/rx_instage_layout.png.
+Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout. rx_term and rx_instage are drawn, and every bench that holds them simulates their extraction (capacitance only, fingers merged), while the other blocks are schematics with estimated wire loads; "extracted" below marks those runs. The figures come from one `bash .ci/run` on a clean clone of the commit that scales the model's pulse by the front end's large-signal ratio (2f77664), with an empty HOME: it exited 0 after 1,949 s with SIGNOFF OPEN for signoff/rx.toml, every failure listed, and SIGNOFF PASS for signoff/rx_term.toml and signoff/rx_instage.toml. A second run on commit 98de041, which only restructured layout/merge_fingers.py with the same merged netlists, took 1,896 s and gave the same figure in every row. Each `signoff run signoff/rx.toml` ran every bench at tt (1.2 V, 27 °C), ss (1.14 V, 100 °C) and ff (1.26 V, 0 °C). Transistor runs in ngspice are noiseless, so a run of a few hundred bits proves no low error rate. The lane's eye at tt is in doc/lane_eye_tt.png, the channel's loss in model/channel_loss.png, the bathtub in doc/bathtub.png, a training trace in doc/training_trace_tt.png and the layouts in doc/blocks/rx_term_layout.png and doc/blocks/rx_instage_layout.png.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
