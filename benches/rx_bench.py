@@ -510,7 +510,8 @@ def run_harness(setup, values):
     plot = setup.work / f"train_trace_{setup.corner}.png"
     if not PLOT_TRACE.is_file():
         raise BenchError("model/plot_trace.py is missing")
-    drawn = subprocess.run([sys.executable, str(PLOT_TRACE), str(trace), str(plot)], cwd=ROOT,
+    title = f"rx_logic training on the model, {setup.corner}"
+    drawn = subprocess.run([sys.executable, str(PLOT_TRACE), str(trace), str(plot), title], cwd=ROOT,
                            capture_output=True, text=True)
     if drawn.returncode != 0 or not plot.is_file():
         raise BenchError(f"plot_trace.py failed: {drawn.stderr.strip()[-200:]}")
@@ -777,7 +778,8 @@ def eye_plot(setup, model, lane):
             axes.plot([-60, 60], [value * 1e3] * 2, color=colours[phase], linewidth=1.2)
     axes.set_xlabel("time from slicer clock crossing (ps)")
     axes.set_ylabel("v(ctp, ctn) (mV)")
-    axes.set_title(f"slicer input, schematic, {setup.corner}, {lane['total']} bits simulated", fontsize=8)
+    axes.set_title(f"slicer input, {setup.corner}, rx_term and rx_instage extracted, other blocks schematic, "
+                   f"{lane['total']} bits simulated", fontsize=7)
     drawing.tight_layout()
     drawing.savefig(setup.work / f"lane_eye_{setup.corner}.png")
     plt.close(drawing)

@@ -83,11 +83,12 @@ def _spans(mask):
 
 
 def main():
-    if len(sys.argv) != 3:
-        print("usage: plot_trace.py TRACE PNG", file=sys.stderr)
+    if len(sys.argv) not in (3, 4):
+        print("usage: plot_trace.py TRACE PNG [TITLE]", file=sys.stderr)
         return 2
+    title = sys.argv[3] if len(sys.argv) == 4 else "rx_logic training on the model"
     try:
-        plot(sys.argv[1], sys.argv[2], title=Path(sys.argv[1]).name)
+        plot(sys.argv[1], sys.argv[2], title=title)
     except TraceError as error:
         print(f"plot_trace: {error}", file=sys.stderr)
         return 1
