@@ -3,7 +3,8 @@
 
 Other code imports channel_s21(f), bulk_delay(), loss_db(f) and
 pulse_response(). Running the file solves the cable length, prints the
-loss and writes channel.sp and channel_loss.png beside it.
+loss and writes channel.sp and channel_loss.png beside it, and the
+Touchstone file build/channel/channel.s4p.
 
 Every figure is for the differential mode between 100 ohm ports. The
 structure is symmetric, so it is computed on the odd-mode half circuit,
@@ -16,7 +17,11 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import skrf
 from scipy.optimize import brentq
+from skrf.media import DefinedGammaZ0
+from skrf.network import concat_ports
+from skrf.vectorFitting import VectorFitting
 
 LIGHT = 299792458.0
 HALF_Z0 = 50.0
@@ -53,7 +58,13 @@ FIT_POLES = 16
 STATE_CAPACITANCE = 1e-12
 SUM_RESISTANCE = 1e3
 
+# touchstone grid: the 1 mhz step keeps the phase step of the bulk delay
+# under 0.8 rad and spans 1 us in time
+TOUCHSTONE_STEP = 1e6
+TOUCHSTONE_TOP = 20e9
+
 HERE = Path(__file__).resolve().parent
+BUILD = HERE.parent / "build" / "channel"
 
 
 def _check_frequency(f):
@@ -61,6 +72,10 @@ def _check_frequency(f):
     if f.size == 0 or not np.all(np.isfinite(f)) or np.any(f < 0):
         raise ValueError("frequencies must be finite and not negative")
     return f
+
+
+def _frequency(f):
+    return skrf.Frequency.from_f(f, unit="Hz")
 
 
 # line per unit length
@@ -107,57 +122,33 @@ def _front_delay(line, length):
     return length * math.sqrt(eps_inf) / LIGHT
 
 
-# abcd cascade
+# sections as scikit-rf networks between 50 ohm ports
 
-def _line_abcd(f, line, length):
-    z, y = _series_shunt(f, line)
-    theta = np.sqrt(z * y) * length
-    safe = np.where(theta == 0, 1, theta)
-    sinhc = np.where(theta == 0, 1, np.sinh(safe) / safe)
-    a = np.cosh(theta)
-    return np.array([[a, z * length * sinhc], [y * length * sinhc, a]])
-
-
-def _shunt_abcd(y):
-    one = np.ones_like(y)
-    return np.array([[one, 0 * y], [y, one]])
-
-
-def _series_abcd(z):
-    one = np.ones_like(z)
-    return np.array([[one, z], [0 * z, one]])
+def _line(frequency, line, length):
+    # the renormalisation from the line's own impedance to 50 ohm loses
+    # digits as that impedance grows towards dc (1e-7 at 1 hz), so the dc
+    # point is the line's series resistance, not a limit
+    f = frequency.f
+    z, y = _series_shunt(np.where(f > 0, f, 1.0), line)
+    gamma = np.sqrt(z * y)
+    medium = DefinedGammaZ0(frequency, z0_port=HALF_Z0, z0=z / gamma,
+                            gamma=gamma)
+    network = medium.line(length, unit="m")
+    resistor = DefinedGammaZ0(frequency, z0=HALF_Z0).resistor(
+        line["r_dc"] * length)
+    network.s = np.where((f == 0)[:, None, None], resistor.s, network.s)
+    return network
 
 
-def _package_abcd(f):
-    s = 2j * math.pi * f
-    half = _shunt_abcd(s * PACKAGE_CAPACITANCE / 2)
-    return _cascade(half, _series_abcd(s * PACKAGE_INDUCTANCE), half)
+def _package(frequency):
+    medium = DefinedGammaZ0(frequency, z0=HALF_Z0)
+    half = medium.shunt_capacitor(PACKAGE_CAPACITANCE / 2)
+    return half ** medium.inductor(PACKAGE_INDUCTANCE) ** half
 
 
-def _cascade(*stages):
-    total = stages[0]
-    for stage in stages[1:]:
-        total = np.einsum("ijk,jlk->ilk", total, stage)
-    return total
-
-
-def _s_from_abcd(m, z0=HALF_Z0):
-    a, b, c, d = m[0, 0], m[0, 1], m[1, 0], m[1, 1]
-    den = a + b / z0 + c * z0 + d
-    return np.array([[(a + b / z0 - c * z0 - d) / den,
-                      2 * (a * d - b * c) / den],
-                     [2 / den,
-                      (-a + b / z0 - c * z0 + d) / den]])
-
-
-def _lines_abcd(f, length):
-    board = _line_abcd(f, BOARD, BOARD["length"])
-    return _cascade(board, _line_abcd(f, CABLE, length), board)
-
-
-def _full_abcd(f, length):
-    package = _package_abcd(f)
-    return _cascade(package, _lines_abcd(f, length), package)
+def _lines(frequency, length):
+    board = _line(frequency, BOARD, BOARD["length"])
+    return board ** _line(frequency, CABLE, length) ** board
 
 
 def _lines_delay(length):
@@ -165,10 +156,18 @@ def _lines_delay(length):
         + _front_delay(CABLE, length)
 
 
+def _evaluate(f, build):
+    """S-parameters (len(f) x 2 x 2) of build(frequency) at any f, which
+    scikit-rf needs ascending and without repeats."""
+    f = np.atleast_1d(_check_frequency(f))
+    grid, index = np.unique(f, return_inverse=True)
+    return build(_frequency(grid)).s[index]
+
+
 # cable length
 
 def _loss_at(length, f=TARGET_FREQUENCY):
-    s21 = _s_from_abcd(_full_abcd(np.array([f]), length))[1, 0, 0]
+    s21 = half_circuit(np.array([f]), length).s[0, 1, 0]
     return -20 * math.log10(abs(s21))
 
 
@@ -181,12 +180,21 @@ def cable_length():
 
 # public api
 
-def differential_s(f, cable=None):
-    """2 x 2 x len(f) differential S-parameters, 100 ohm ports, with delay."""
-    f = np.atleast_1d(_check_frequency(f))
+def half_circuit(f, cable=None):
+    """Odd-mode half circuit as a scikit-rf Network between 50 ohm ports,
+    package, board, cable, board and package, with its delay. f must be
+    ascending."""
+    frequency = _frequency(np.atleast_1d(_check_frequency(f)))
     if cable is None:
         cable = cable_length()
-    return _s_from_abcd(_full_abcd(f, cable))
+    package = _package(frequency)
+    return package ** _lines(frequency, cable) ** package
+
+
+def differential_s(f, cable=None):
+    """2 x 2 x len(f) differential S-parameters, 100 ohm ports, with delay."""
+    s = _evaluate(f, lambda frequency: half_circuit(frequency.f, cable))
+    return np.moveaxis(s, 0, -1)
 
 
 def channel_s21(f, cable=None):
@@ -225,85 +233,37 @@ def pulse_response(ui=UI, samples_per_ui=32, delay_free=True, span_ui=1024):
     return np.arange(count) * step, v
 
 
+def four_port(f, cable=None):
+    """Single-ended four-port of the channel between 50 ohm ports: 1 txp,
+    2 txn, 3 rxp, 4 rxn, through paths 1-3 and 2-4. Each side is the
+    odd-mode half circuit, so the common mode is not modelled faithfully."""
+    side = half_circuit(f, cable)
+    network = concat_ports([side, side.copy()], port_order="second")
+    network.name = "channel"
+    return network
+
+
+def write_touchstone(path=None):
+    """Write four_port() from DC to TOUCHSTONE_TOP; returns the path."""
+    path = Path(path) if path else BUILD / "channel.s4p"
+    count = int(round(TOUCHSTONE_TOP / TOUCHSTONE_STEP)) + 1
+    network = four_port(np.linspace(0, TOUCHSTONE_TOP, count))
+    network.comments = (
+        f"generated by model/channel.py\n"
+        f"cable {cable_length():.3f} m, differential loss {loss_db():.2f} dB "
+        f"at 800 MHz\n"
+        f"ports 1 txp, 2 txn, 3 rxp, 4 rxn, through paths 1-3 and 2-4\n"
+        f"each side is the odd-mode half circuit, the common mode is not "
+        f"modelled faithfully")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    network.write_touchstone(str(path), form="ri", skrf_comment=False)
+    return path
+
+
 # rational fit, vector fitting on the delay-free lines
 
-def _basis(s, poles):
-    columns = []
-    for p in poles:
-        if p.imag == 0:
-            columns.append(1 / (s - p.real))
-        else:
-            columns.append(1 / (s - p) + 1 / (s - p.conjugate()))
-            columns.append(1j / (s - p) - 1j / (s - p.conjugate()))
-    return np.array(columns).T
-
-
-def _split_poles(values):
-    poles = []
-    for p in values:
-        if p.real > 0:
-            p = complex(-p.real, p.imag)
-        if abs(p.imag) < 1e-9 * abs(p):
-            poles.append(complex(p.real, 0))
-        elif p.imag > 0:
-            poles.append(p)
-    return sorted(poles, key=abs)
-
-
-def _state_space(poles, weights):
-    size = len(weights)
-    a = np.zeros((size, size))
-    b = np.zeros(size)
-    k = 0
-    for p in poles:
-        if p.imag == 0:
-            a[k, k] = p.real
-            b[k] = 1
-            k += 1
-        else:
-            a[k:k + 2, k:k + 2] = [[p.real, p.imag], [-p.imag, p.real]]
-            b[k] = 2
-            k += 2
-    return a - np.outer(b, weights)
-
-
-def _residues(s, h, poles):
-    phi = _basis(s, poles)
-    matrix = np.vstack([phi.real, phi.imag])
-    coef = np.linalg.lstsq(matrix, np.concatenate([h.real, h.imag]),
-                           rcond=None)[0]
-    return coef, phi @ coef
-
-
-def _vector_fit(f, h, order=FIT_POLES, passes=20):
-    """Strictly proper fit sum r / (s - p) of h(f); returns poles (upper
-    half plane and real), their residues and the fitted values."""
-    s = 2j * math.pi * f
-    tops = np.logspace(math.log10(f[1]), math.log10(f[-1]), order // 2)
-    poles = [complex(-w / 50, w) for w in 2 * math.pi * tops]
-    for _ in range(passes):
-        phi = _basis(s, poles)
-        matrix = np.hstack([phi, -h[:, None] * phi])
-        matrix = np.vstack([matrix.real, matrix.imag])
-        coef = np.linalg.lstsq(matrix, np.concatenate([h.real, h.imag]),
-                               rcond=None)[0]
-        sigma = coef[phi.shape[1]:]
-        poles = _split_poles(np.linalg.eigvals(_state_space(poles, sigma)))
-    coef, fitted = _residues(s, h, poles)
-    residues = []
-    k = 0
-    for p in poles:
-        if p.imag == 0:
-            residues.append(complex(coef[k]))
-            k += 1
-        else:
-            residues.append(complex(coef[k], coef[k + 1]))
-            k += 2
-    return poles, residues, fitted
-
-
 def _fit_grid():
-    return np.concatenate([np.logspace(4, 8, 120, endpoint=False),
+    return np.concatenate([[0.0], np.logspace(4, 8, 120, endpoint=False),
                            np.linspace(1e8, 25e9, 500)])
 
 
@@ -315,9 +275,52 @@ def _series_resistance(length):
 def _delay_free_lines(f, length):
     """S21 of board, cable and board between 50 ohm ports with the delay
     and the transfer of their dc resistance taken out, 1 at dc."""
-    s21 = _s_from_abcd(_lines_abcd(f, length))[1, 0]
+    s21 = _evaluate(f, lambda frequency: _lines(frequency, length))[:, 1, 0]
     resistor = 2 * HALF_Z0 / (2 * HALF_Z0 + _series_resistance(length))
-    return s21 * np.exp(2j * math.pi * f * _lines_delay(length)) / resistor
+    h = s21 * np.exp(2j * math.pi * f * _lines_delay(length)) / resistor
+    return np.where(f == 0, 1.0, h)
+
+
+def matched_network(f, h):
+    """Matched two-port that transmits h both ways, the form of the
+    subcircuit's two-port."""
+    s = np.zeros((len(f), 2, 2), dtype=complex)
+    s[:, 0, 1] = s[:, 1, 0] = h
+    return skrf.Network(frequency=_frequency(f), s=s, z0=HALF_Z0)
+
+
+def make_passive(fit, f_max):
+    """Passivity check of a fitted matched two-port, with enforcement if it
+    fails; raises if the fit is still not passive. The subcircuit realises
+    the transmission alone, so the reflection terms are dropped first."""
+    if not fit.is_passive():
+        fit.passivity_enforce(n_samples=400, f_max=f_max)
+    fit.residues[[0, 3]] = 0
+    if not fit.is_passive():
+        raise RuntimeError("rational fit of the lines is not passive")
+    return fit
+
+
+def fit_lines(length=None):
+    """Passive vector fit of the delay-free lines, held as a matched
+    two-port. Returns the VectorFitting."""
+    length = cable_length() if length is None else length
+    f = _fit_grid()
+    h = _delay_free_lines(f, length)
+
+    # the grid starts at dc, where the fit is held to exactly 1
+    fit = VectorFitting(matched_network(f, h))
+    tops = np.logspace(math.log10(f[1]), math.log10(f[-1]), FIT_POLES // 2)
+    fit.poles = np.array([complex(-w / 50, w) for w in 2 * math.pi * tops])
+    fit.vector_fit(init_pole_spacing="custom", fit_constant=False,
+                   fit_proportional=False, enforce_dc=True)
+    return make_passive(fit, f[-1])
+
+
+def _fit_error(fit, length):
+    f = _fit_grid()
+    return np.max(np.abs(fit.get_model_response(1, 0, f)
+                         - _delay_free_lines(f, length)))
 
 
 # spice
@@ -395,9 +398,9 @@ def _spice_text(poles, residues, length):
         "* differential signal sees 100 ohm. the common mode is not modelled",
         "* faithfully.",
         "* board and cable are their dc resistance and a matched two-port",
-        "* (method of characteristics) holding a rational fit of the rest of",
-        f"* their delay-free s21, behind a lossless t line of "
-        f"{T_LINE_DELAY * 1e12:.0f} ps.",
+        "* (method of characteristics) holding a passive vector fit",
+        f"* (scikit-rf {skrf.__version__}) of the rest of their delay-free s21,",
+        f"* behind a lossless t line of {T_LINE_DELAY * 1e12:.0f} ps.",
         "* the echo off the sender lands a few ui after the cursor instead of",
         "* two flight times later.",
         ".subckt channel txp txn rxp rxn",
@@ -407,20 +410,6 @@ def _spice_text(poles, residues, length):
         body += _side_lines(side, poles, residues,
                              _series_resistance(length))
     return "\n".join(head + body + [".ends channel", ""])
-
-
-def _fit_lines(length):
-    f = _fit_grid()
-    h = _delay_free_lines(f, length)
-    poles, residues, fitted = _vector_fit(f, h)
-
-    # scale to exactly 1 at dc, because a matched two-port below 1 is an
-    # attenuator with a shunt to ground that pulls down the common mode
-    dc = sum((r / -p).real * (1 if p.imag == 0 else 2)
-             for p, r in zip(poles, residues))
-    residues = [r / dc for r in residues]
-    error = np.max(np.abs(fitted / dc - h))
-    return poles, residues, error
 
 
 def _plot_loss(path):
@@ -459,12 +448,16 @@ def main():
     print(f"pulse, 1 V emf    cursor {1e3 * v[peak]:.1f} mV at "
           f"{t[peak] * 1e12:.0f} ps, h1..h3 {taps} mV")
 
-    poles, residues, error = _fit_lines(length)
-    states = sum(1 if p.imag == 0 else 2 for p in poles)
+    fit = fit_lines(length)
+    states = sum(1 if p.imag == 0 else 2 for p in fit.poles)
     print(f"dc resistance     {_series_resistance(length):.3f} ohm a side")
-    print(f"fit               {states} states, max error {error:.2e}")
-    (HERE / "channel.sp").write_text(_spice_text(poles, residues, length))
+    print(f"fit               {states} states, max error "
+          f"{_fit_error(fit, length):.2e}, passive")
+    (HERE / "channel.sp").write_text(
+        _spice_text(fit.poles, fit.residues[2], length))
     _plot_loss(HERE / "channel_loss.png")
+    touchstone = write_touchstone().relative_to(HERE.parent)
+    print(f"touchstone        {touchstone}")
     return 0
 
 
