@@ -19,6 +19,7 @@ WORKERS = 2
 CASES = [
     "normal",
     "cal_range",
+    "library_cal_range",
     "not_quiet",
     "adapt_range",
     "first_bit",

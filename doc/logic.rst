@@ -97,6 +97,8 @@ The windows come from runs made while the reset value was still 24; the tracked 
 
 CTRL is written as a whole, so a restart is a write of 0x3 when automatic training is to stay on. The STATUS reset value shows busy and the settle state, because training starts at once.
 
+The C library that trains the slice through these registers, and through which the model's training harness trains it, is described on the page Training library.
+
 Training sequence
 -----------------
 

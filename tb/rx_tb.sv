@@ -8,6 +8,16 @@ module rx_tb;
   localparam int CYCLE_LIMIT = 40000;
   localparam real CYCLE_US = 0.005;
   localparam int WORDS_CHECKED = 64;
+  // a status read takes three clk cycles, so the library's poll limit spans the same cycles
+  localparam int POLL_LIMIT = CYCLE_LIMIT / 3;
+
+  // training library, one bus access a call of rx_dpi_next
+  import "DPI-C" function int rx_dpi_train(input int max_polls);
+  import "DPI-C" function int rx_dpi_next(output int write, output int address, output int data);
+  import "DPI-C" function void rx_dpi_reply(input int data, input int bus_error);
+  import "DPI-C" function int rx_dpi_results(output int status[6], output int trims[4], output int codes[4],
+                                             output int levels[4], output int h1[2]);
+  import "DPI-C" function string rx_error_name(input int code);
 
   // slice model
   logic                     run = 1'b0;
@@ -59,13 +69,16 @@ module rx_tb;
 
   // registers read back after training
   logic [31:0] status_word;
+  bit          library_path = 1'b0;
+  int          library_result;
+  int          library_status[6];
   int          trims[4];
   int          codes[4];
   int          levels[4];
   real         h1_fine[2];
 
   // apb, driven on the falling edge of clk200
-  task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
+  task automatic bus_write(input logic [7:0] address, input logic [31:0] data, output logic error);
     @(negedge clk200);
     psel = 1'b1;
     penable = 1'b0;
@@ -75,13 +88,13 @@ module rx_tb;
     @(negedge clk200);
     penable = 1'b1;
     @(negedge clk200);
-    if (pslverr) $fatal(1, "tb: write to unmapped address %h", address);
+    error = pslverr;
     psel = 1'b0;
     penable = 1'b0;
     pwrite = 1'b0;
   endtask
 
-  task automatic apb_read(input logic [7:0] address, output logic [31:0] data);
+  task automatic bus_read(input logic [7:0] address, output logic [31:0] data, output logic error);
     @(negedge clk200);
     psel = 1'b1;
     penable = 1'b0;
@@ -90,10 +103,22 @@ module rx_tb;
     @(negedge clk200);
     penable = 1'b1;
     data = prdata;
-    if (pslverr) $fatal(1, "tb: read of unmapped address %h", address);
     @(negedge clk200);
+    error = pslverr;
     psel = 1'b0;
     penable = 1'b0;
+  endtask
+
+  task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
+    logic error;
+    bus_write(address, data, error);
+    if (error) $fatal(1, "tb: write to unmapped address %h", address);
+  endtask
+
+  task automatic apb_read(input logic [7:0] address, output logic [31:0] data);
+    logic error;
+    bus_read(address, data, error);
+    if (error) $fatal(1, "tb: read of unmapped address %h", address);
   endtask
 
   function automatic int code7(logic [6:0] value);
@@ -211,11 +236,47 @@ module rx_tb;
     h1_fine[1] = real'(value[31:16]) / 16.0;
   endtask
 
+  // training through the C library, which starts it, waits with its poll limit and reads the results
+  task automatic train_by_library(output bit ended);
+    int          write;
+    int          address;
+    int          data;
+    int          h1_read[2];
+    logic [31:0] value;
+    logic        error;
+    int          started;
+    started = rx_dpi_train(POLL_LIMIT);
+    if (started != 0) $fatal(1, "tb: the library did not start: %s", rx_error_name(started));
+    while (rx_dpi_next(write, address, data) != 0) begin
+      value = 32'(data);
+      error = 1'b1;
+      if (address >= 0 && address < 256) begin
+        if (write != 0) begin
+          bus_write(8'(address), value, error);
+        end else begin
+          bus_read(8'(address), value, error);
+          // the trace takes the state from every status read, as a polling user sees it
+          if (!error && 8'(address) == ADDR_STATUS) state_now = int'(value[11:8]);
+        end
+      end
+      rx_dpi_reply(int'(value), int'(error));
+    end
+    library_result = rx_dpi_results(library_status, trims, codes, levels, h1_read);
+    h1_fine[0] = real'(h1_read[0]) / 16.0;
+    h1_fine[1] = real'(h1_read[1]) / 16.0;
+    ended = library_status[1] != 0 || library_status[2] != 0;
+    if (!ended && rx_error_name(library_result) != "TIMEOUT")
+      $fatal(1, "tb: the library failed with %s", rx_error_name(library_result));
+    repeat (2) @(negedge clk200);
+    training = 1'b0;
+  endtask
+
   function automatic int status_code();
-    return int'(status_word[7:4]);
+    return library_path ? library_status[3] : int'(status_word[7:4]);
   endfunction
 
   function automatic bit trained();
+    if (library_path) return library_result == 0 && library_status[1] != 0 && status_code() == int'(STATUS_NONE);
     return train_done && !train_fail && status_code() == int'(STATUS_NONE);
   endfunction
 
@@ -427,6 +488,10 @@ module rx_tb;
         poison = name == "first_bit";
       end
       "cal_range": set_extra_offset(rx_model_pkg::E0, 0.15);
+      "library_cal_range": begin
+        set_extra_offset(rx_model_pkg::E0, 0.15);
+        library_path = 1'b1;
+      end
       "not_quiet": ignore_idle = 1'b1;
       // the level main + h1 is put a quarter beyond the coarse reach at code 63, whatever the
       // tables, so that tracking pins there (a fixed scale of 1.8 stopped doing so once the range grew)
@@ -490,6 +555,12 @@ module rx_tb;
         check_words();
       end
       "cal_range": expect_status(STATUS_CAL_RANGE, "CAL_RANGE");
+      "library_cal_range": begin
+        expect_status(STATUS_CAL_RANGE, "CAL_RANGE");
+        expect_true(rx_error_name(library_result) == "CAL_RANGE",
+                    $sformatf("library=%s(want_CAL_RANGE)", rx_error_name(library_result)));
+        notes = {notes, $sformatf(" library=%0d(%s)", library_result, rx_error_name(library_result))};
+      end
       "not_quiet": expect_status(STATUS_CAL_NOT_QUIET, "CAL_NOT_QUIET");
       "adapt_range": expect_status(STATUS_ADAPT_RANGE, "ADAPT_RANGE");
       "opposite_trims", "compressive_range": begin
@@ -521,12 +592,14 @@ module rx_tb;
       if (!set_up_case(case_name)) $fatal(1, "tb: unknown case %s", case_name);
       train();
       program_case(case_name);
-      wait_end(ended);
+      if (library_path) train_by_library(ended);
+      else wait_end(ended);
       if (ended) begin
-        read_results();
+        if (!library_path) read_results();
         judge_case(case_name);
       end else begin
-        expect_true(1'b0, $sformatf("no_end_within_%0d_cycles", CYCLE_LIMIT));
+        expect_true(1'b0, library_path ? $sformatf("no_end_within_%0d_polls", POLL_LIMIT)
+                                       : $sformatf("no_end_within_%0d_cycles", CYCLE_LIMIT));
       end
       $display("case %s: %s, status %0d, codes %0d %0d %0d %0d, trims %0d %0d %0d %0d, h1 %.2f %.2f, %0d cycles%s",
                case_name, failures == 0 ? "pass" : "fail", status_code(), codes[0], codes[1], codes[2], codes[3],
@@ -545,13 +618,13 @@ module rx_tb;
     trace_file = $fopen(trace_path, "w");
     if (trace_file == 0) $fatal(1, "tb: cannot write %s", trace_path);
     $fdisplay(trace_file, "# cycle state e0 e1 o0 o1 dac_range sel_force sel_value");
+    library_path = 1'b1;
     train();
     program_case("");
-    wait_end(ended);
+    train_by_library(ended);
     $fclose(trace_file);
     trace_file = 0;
-    if (!ended) $fatal(1, "tb: no end of training within %0d cycles", CYCLE_LIMIT);
-    read_results();
+    if (!ended) $fatal(1, "tb: no end of training within %0d status polls", POLL_LIMIT);
     print_figures();
     write_eye();
     $display("eye_bits = %0d", rx_model_pkg::eye_count);
