@@ -125,7 +125,7 @@ Training harness
 
   build/model/rx_train +params=PATH +trace=PATH +eye=PATH
 
-It trains rx_logic from reset and prints one figure a line as ``name = value``. It then holds the line at its mid level until the channel has forgotten the training data, sends PRBS7 from seed 0x7F with the trained codes and the select free, and writes one row for each bit of eye_bits. It exits non-zero if an assertion fires, the parameter file is missing or garbled, or training does not end within 40,000 cycles. An optional +range_ratio=N writes the RANGE_RATIO register before training, to try values of its reset value. No case uses it.
+It trains rx_logic through the training library (doc/library.rst), which runs in its own thread and reaches the register block over DPI-C one APB access at a time: rx_open, rx_train with a limit of 13,333 status polls (the 40,000 cycles that the harness allowed before), and the reads of trims, codes, levels and h1. It prints one figure a line as ``name = value``. It then holds the line at its mid level until the channel has forgotten the training data, sends PRBS7 from seed 0x7F with the trained codes and the select free, and writes one row for each bit of eye_bits. It exits non-zero if an assertion fires, the parameter file is missing or garbled, or the library returns an error code. An optional +range_ratio=N writes the RANGE_RATIO register before training, to try values of its reset value. No case uses it.
 
 ========================================  ==================================================================
 Figure                                    Meaning
@@ -196,6 +196,10 @@ Three checks recur. A trim passes when it lies within two codes of the code whos
      - coarse tables bent so that each trip lies up to 40% below the line of the centre slope, with the same reach at both ends (R3.8)
      - trims, codes formed, codes accurate
      - done
+   * - library_cal_range
+     - as cal_range, trained through the training library
+     - the library's return code
+     - CAL_RANGE (-11)
    * - timeout_cal
      - calibration time-out written to 20 cycles
      - status
@@ -216,7 +220,7 @@ Three checks recur. A trim passes when it lies within two codes of the code whos
 Results
 -------
 
-One run of the bench ``logic`` (``signoff sim signoff/rx.toml logic``) on the RTL with RANGE_RATIO reset to 20 (1.25) and the parameter set of tests/cases with the DAC tables of the current rx_dac gave 13 cases and 1 failure. Codes and trims are e0, e1, o0, o1, and h1 is in fine codes, even then odd.
+One run of the bench ``logic`` (``signoff sim signoff/rx.toml logic``) on the RTL with RANGE_RATIO reset to 20 (1.25) and the parameter set of tests/cases with the DAC tables of the current rx_dac gave 13 cases and 1 failure. The case library_cal_range was added with the training library, and the run that added it gave 14 cases and the same failure, with every other case's line unchanged. Codes and trims are e0, e1, o0, o1, and h1 is in fine codes, even then odd.
 
 ===================  ======  ==============  ==============  ===========  ======  ===================================
 Case                 Result  Codes           Trims           h1           Cycles  Note
@@ -233,6 +237,7 @@ idle_round_trip      pass    −9, 9, −9, 9    0, 0, 0, 0      9.12, 8.50   6,
 word_order           pass    −13, 11, −11,   −4, 2, −2, 4    8.94, 8.69   6,763   64 words, no PRBS7 mismatch
                              13
 compressive_range    fail    −5, 5, −5, 5    0, 0, 0, 0      5.19, 4.94   6,763   codes wanted −9.3, 9.6, −9.3, 9.6
+library_cal_range    pass                    −64, 0, −1, 0                642     CAL_RANGE, library returned −11
 timeout_cal          pass                                                 479     CAL_TIMEOUT
 timeout_lock         pass                                                 1,129   LOCK_TIMEOUT
 timeout_adapt        pass                                                 1,155   ADAPT_TIMEOUT
@@ -249,7 +254,7 @@ tests/faults/logic_h1_sign.patch is a deliberate test bug for the fault check of
 Building and running
 --------------------
 
-``make -C tb train`` builds build/model/rx_train with Verilator (--binary --timing, C++ at the default optimisation). ``make -C tb logic`` copies it to build/tb/rx_logic_tb, because the harness and the cases are one binary that +case selects. The sources are the model files, the RTL listed in rtl/sources.f and tb/rx_tb.sv. A build takes about 110 s of CPU. Then::
+``make -C tb train`` builds build/model/rx_train with Verilator (--binary --timing, C++ at the default optimisation), linked with the training library and its DPI-C thread (sw/, compiled with -std=c99 and linked with -pthread). ``make -C tb logic`` copies it to build/tb/rx_logic_tb, because the harness and the cases are one binary that +case selects. The sources are the model files, the RTL listed in rtl/sources.f and tb/rx_tb.sv. A build takes about 110 s of CPU. Then::
 
   python3 benches/logic_bench.py                 all cases
   python3 benches/logic_bench.py normal          one case
