@@ -81,12 +81,14 @@ ib_dac at 14 µs, slow / fast / held  36.1 / 36.1 / 36.1 µA    74.9 / 74.9 / 74
 rx_clkbuf (clkbuf.sp)
 ~~~~~~~~~~~~~~~~~~~~~
 
+These rows come from rx_clkbuf with the delay pair of its digital clocks, clkbuf.sp rerun alone with tools/bench.sh at the four crossings, and not from the recorded run of tools/crossed.sh. The recorded run, without the pair, gave ck0 to ckd0 of 108.6, 70.5, 69.1 and 109.0 ps and a duty cycle of 50.01 to 50.57%.
+
 =========================  ================  ===============  ===============  ================  =====================
 Figure                     ss0               ff100            ff/wcs           ss/bcs            Limit or budget
 =========================  ================  ===============  ===============  ================  =====================
-ck0 to cks0 / ck0 to ckd0  106.9 / 108.6 ps  70.7 / 70.5 ps   69.0 / 69.1 ps   107.3 / 109.0 ps
-duty cycle, four outputs   50.54 to 50.57%   50.01 to 50.09%  50.09 to 50.14%  50.54 to 50.56%   47 to 53% (budget)
-supply                     0.666 mA          0.807 mA         0.801 mA         0.664 mA          1.5 mA at tt (budget)
+ck0 to cks0 / ck0 to ckd0  96.3 / 266.4 ps   63.9 / 158.8 ps  62.6 / 155.1 ps  96.6 / 267.5 ps
+duty cycle, four outputs   49.45 to 50.47%   49.63 to 50.00%  49.60 to 50.06%  49.45 to 50.46%   47 to 53% (budget)
+supply                     0.714 mA          0.867 mA         0.859 mA         0.712 mA          1.5 mA at tt (budget)
 =========================  ================  ===============  ===============  ================  =====================
 
 rx_instage (instage_op.sp, instage_ac.sp and instage_dc.sp)
@@ -119,8 +121,22 @@ rx_mux, d0 or d1 to q, three cases   188 to 222 ps          101 to 116 ps       
 rx_mux, forced select, wrong checks  0                      0                      0                      0                      0
 rx_dff, clock to rising / falling q  283 / 349 ps           152 / 182 ps           146 / 176 ps           284 / 350 ps
 rx_sr / rx_mux / rx_dff current      11.1 / 19.7 / 16.4 µA  13.1 / 23.2 / 19.0 µA  13.0 / 22.8 / 18.9 µA  11.1 / 19.7 / 16.4 µA
-retiming path, slicer to setup       472 ps                 317 ps                 312 ps                 472 ps                 625 ps (budget)
 ===================================  =====================  =====================  =====================  =====================  ====================
+
+Retiming path (retime_window.sp)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck holds rx_clkbuf, the four slicers with their DACs, the latches, both muxes, the retiming flip-flops, rx_div4 and both rx_demux4, with 2 mV at the selected slicer (page Digital back end, Retiming window). These rows come from the repaired rx_clkbuf, the deck run with tools/bench.sh at the four crossings. Before the repair it gave a setup margin of −14 ps and 5 wrong bits at ss0, and 334 ps and 0 wrong bits at ff100.
+
+=========================================  ==============  ==============  ==============  ==============  =================
+Figure                                     ss0             ff100           ff/wcs          ss/bcs          Limit or budget
+=========================================  ==============  ==============  ==============  ==============  =================
+decision at 2 mV, slicer edge to mux       611 ps          270 ps          272 ps          589 ps
+retiming edge after the slicer edge        770 ps          703 ps          701 ps          770 ps
+setup margin at 2 mV                       156 ps          430 ps          426 ps          179 ps          above 0
+hold margin                                380 ps          145 ps          142 ps          377 ps          above 0
+wrong retimed bits                         0 of 32         0 of 32         0 of 32         0 of 32         0
+=========================================  ==============  ==============  ==============  ==============  =================
 
 rx_div4 and rx_demux4 (demux_function.sp)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -167,7 +183,7 @@ pad.sp             0.3 s    0.3 s    0.3 s    0.2 s
 term_switch.sp     0.4 s    0.4 s    0.5 s    0.5 s
 bias.sp            8.9 s    8.8 s    9.5 s    9.2 s
 bias_startup.sp    22.3 s   21.3 s   19.0 s   22.3 s
-clkbuf.sp          4.2 s    2.9 s    3.9 s    3.6 s
+clkbuf.sp          6.0 s    5.1 s    6.6 s    7.0 s
 instage_op.sp      1.0 s    1.1 s    1.7 s    1.5 s
 instage_ac.sp      7.7 s    7.0 s    7.5 s    6.6 s
 instage_dc.sp      3.8 s    3.8 s    4.1 s    3.6 s
@@ -175,15 +191,16 @@ digital_timing.sp  38.0 s   38.4 s   39.2 s   39.1 s
 demux_function.sp  129.3 s  130.1 s  129.5 s  147.0 s
 ctle_ac.sp         0.8 s    0.5 s    0.5 s    0.6 s
 sa_decision.sp     63.5 s   59.3 s   51.0 s   56.8 s
+retime_window.sp   332.6 s  344.3 s  446.1 s  447.5 s
 =================  =======  =======  =======  =======
 
-The whole run took 18.5 CPU minutes. The rows of the three rx_instage benches are those of their reruns on the repaired stage.
+The whole run took 18.5 CPU minutes. The rows of the three rx_instage benches, of clkbuf.sp and of retime_window.sp are those of their reruns, which ran beside other jobs on the same machine. retime_window.sp joined tools/crossed.sh after the recorded run and adds about 26 CPU minutes to it.
 
 Failed at the crossings
 -----------------------
 
-rx_instage misses its gain window at ss devices with bcs passives and 100 °C, where the gain on the 25 mV grid is below 0 dB from 0.225 to 0.3 V in (-0.28 dB at 0.25 V) and the output common mode falls to 0.699 V at 1.0 V in, and at ff devices with wcs passives and 0 °C, where the gain reaches 4.01 dB at 0.35 V in. Its compression at ±250 mV reaches 2.38 dB at ss0 and 2.04 dB at ff/wcs 0 °C against 1 dB, and its bandwidth (0.69 to 1.00 GHz) misses 1.5 GHz here as at every locked corner. rx_ctle peaks by 10.86 to 11.49 dB at 800 MHz at ss0 and ff/wcs against 6 to 10 dB, and by 10.02 dB at 0.85 V in at ff100 and ss/bcs. rx_sa decides at 10 mV in 243 ps at ss0 and 236 ps at ss/bcs against 200 ps. rx_term, rx_bias, rx_clkbuf, rx_div4 and rx_demux4 hold every limit and budget at the four crossings, and rx_pad stays within 1.3 fF of its nominal 200 fF. The retiming window of rx_sr, rx_mux and rx_dff holds as well, while their 60 ps budget is stated at tt and is missed there already.
+rx_instage misses its gain window at ss devices with bcs passives and 100 °C, where the gain on the 25 mV grid is below 0 dB from 0.225 to 0.3 V in (-0.28 dB at 0.25 V) and the output common mode falls to 0.699 V at 1.0 V in, and at ff devices with wcs passives and 0 °C, where the gain reaches 4.01 dB at 0.35 V in. Its compression at ±250 mV reaches 2.38 dB at ss0 and 2.04 dB at ff/wcs 0 °C against 1 dB, and its bandwidth (0.69 to 1.00 GHz) misses 1.5 GHz here as at every locked corner. rx_ctle peaks by 10.86 to 11.49 dB at 800 MHz at ss0 and ff/wcs against 6 to 10 dB, and by 10.02 dB at 0.85 V in at ff100 and ss/bcs. rx_sa decides at 10 mV in 243 ps at ss0 and 236 ps at ss/bcs against 200 ps. rx_term, rx_bias, rx_clkbuf, rx_div4 and rx_demux4 hold every limit and budget at the four crossings, and rx_pad stays within 1.3 fF of its nominal 200 fF. The retiming window, measured on the real path with the repaired rx_clkbuf, holds at all four crossings with at least 156 ps of setup margin at 2 mV (ss0) and 142 ps of hold margin (ff/wcs), while the 60 ps budget of rx_sr and rx_mux is stated at tt and is missed there already.
 
-The retiming row adds the slicer budget of 150 ps, as the digital page does, and takes the flip-flop's setup of -4 ps from dff_window.sp at ss, which was not rerun at the crossings. With the slicer's own 243 ps at ss0, the path is 565 ps against 625 ps. The supply budgets are stated at tt, so the higher currents at 100 °C are not counted as failures.
+The recorded run closed the retiming path on a slicer budget of 150 ps and found it held at every crossing. The real path at ss0 did not hold before the repair, because the slicer at 2 mV with the latch and the mux takes 611 ps and the digital clocks led the slicer clocks (Retiming path above). The supply budgets are stated at tt, so the higher currents at 100 °C are not counted as failures.
 
 In one line: at the crossings rx_instage loses its gain at ss/bcs 100 °C (-0.28 dB), rx_ctle over-peaks at ss0 and ff/wcs (up to 11.49 dB), and rx_sa is slow at ss0 (243 ps at 10 mV).

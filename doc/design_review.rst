@@ -102,7 +102,7 @@ Second review
 Review of the first lane
 ------------------------
 
-The first lane was read as netlists and waveforms, and its benches were rerun at tt, ss and ff with short block runs at the corners and crossings. R3.2 to R3.4 (the input stage's gain, latch load and NMOS bodies) were repaired on the schematic before the stage was drawn, and its gain was then read again on the extraction. R3.9 (retiming of slow decisions) comes with the logic's flow and stands in signoff/pending until then. The second reading of the plan for the remaining work (R4.1 to R4.5) follows in the same table.
+The first lane was read as netlists and waveforms, and its benches were rerun at tt, ss and ff with short block runs at the corners and crossings. R3.2 to R3.4 (the input stage's gain, latch load and NMOS bodies) were repaired on the schematic before the stage was drawn, and its gain was then read again on the extraction. R3.9 (retiming of slow decisions) was repaired in rx_clkbuf on the schematic. The second reading of the plan for the remaining work (R4.1 to R4.5) follows in the same table.
 
 .. list-table::
    :header-rows: 1
@@ -153,6 +153,11 @@ The first lane was read as netlists and waveforms, and its benches were rerun at
      - degrades margin silently
      - One slicer measures both levels in the same range, so its trim and the range's own offset cancel in h1. The range of the new DAC multiplies each unit through its own switches, and a fixed lift of the range puts the levels inside its reach. RANGE_RATIO is a design constant, 1.25, chosen on the model runs of the current DAC.
      - model.h1_error_mv at every corner, the recorded run at ss 0 °C and the logic case compressive_range. The crossing misses by 0.2 mV and compressive_range by about four codes, since the conversion moves with temperature and along the range; both stay listed (h1-error, logic_failures) after three recorded attempts (the pages Level conversion in rx_logic, attempts 1 to 3).
+   * - R3.9
+     - At ss, 1.14 V, 0 °C the slicer decides in 230 ps at 10 mV and 361 ps at 1 mV, against the 150 ps on which the retiming table was closed, and in the slice's loads the digital clocks lead the slicer clocks by 15 to 29 ps. With 2 mV at the slicer the even mux output changes after ckd180 has risen, so the previous bit is retimed.
+     - wrong bits at a crossing
+     - rx_clkbuf delays ckd0 and ckd180 through an inverter pair ahead of each digital output inverter, by 116 ps at tt, 158 ps at ss and 0 °C and 88 ps at ff and 100 °C. rx_div4 and both rx_demux4 move with them. The retiming window is restated from decision times measured on the real path instead of the slicer budget.
+     - benches/retime_window.sp on the schematic (rx_clkbuf, four slicers with their DACs, latches, muxes, retiming flip-flops, divider and demuxes, 2 mV at the selected slicer) at tt, ss, ff, ss 0 °C, ff 100 °C and both passive crossings: 0 wrong bits of 32 everywhere, a setup margin of at least 156 ps (ss 0 °C) and a hold margin of at least 141 ps (ff). Before the repair the same bench gave −14 ps and 5 wrong bits at ss 0 °C (the page Digital back end, Retiming window). ``signoff sim signoff/rx.toml lane --corner ss`` after the repair, with the extracted rx_term and rx_instage: 0 bit errors and 0 select errors in 254 counted bits, eye 174.4 mV, retime margin 363 ps and hold 849 ps, energy 4.46 pJ a bit, model agreement 6.6%. The lane's PRBS rarely puts the input between the two thresholds, so its hold figure seldom meets the select path that the design bench forces.
    * - R3.10
      - The kickback of a phase's two slicers moves a partner's trip by 5 to 6.6 mV between codes +10 and -10, and the trim ran before the partner's code was known.
      - eats the trim limit

@@ -32,6 +32,8 @@ jobs=(
   "demux_function.sp 27 27 edges errors clk200_fall_after_ckd0 load_after_shift load_before_shift i_chain"
   "ctle_ac.sp 27 27 input_cm output_cm dc_gain_db peaking_800m_db supply_ma"
   "sa_decision.sp 27 27 'vid 10m decision' 'code 63 range 0 current' 'code 63 range 1 current'"
+  "retime_window.sp 27 27 wrong_bits decision_even_max_ps decision_odd_max_ps ckd180_after_cks0_ps \
+    setup_margin_ps hold_margin_ps"
 )
 
 # one bench at one corner, with the figures it printed copied to figures.txt
@@ -53,7 +55,7 @@ run() {
   echo "$deck $process/$passive ${vdd}V ${temp}C: $status, $(cat "$folder/cpu_seconds") s"
 }
 
-# runs start in list order, so the ctle, slicer and dac decks run last
+# runs start in list order, so the ctle, slicer, dac and retiming decks run last
 running=0
 for job in "${jobs[@]}"; do
   eval "set -- $job"

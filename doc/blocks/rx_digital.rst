@@ -91,21 +91,39 @@ The demux chain is the even and odd retiming rx_dff, rx_div4 and both rx_demux4,
 Retiming window
 ---------------
 
-The even mux output carries bit k from its own decision until the odd phase's next decision moves its select, and it is retimed half a period after its sampling edge. The select of bit k was settled one half period earlier, so the setup path runs through the mux data input. The path must fit in 625 ps at ss, and the flip-flop's hold must be shorter than the earliest change of the mux output after the retiming edge at ff.
+The even mux output carries bit k from its own decision until the odd phase's next decision moves its select, and it is retimed on ckd180, half a period after its sampling edge. The select of bit k was settled one half period earlier, so the setup path runs from cks0 through the slicer, the latch and the mux data input. The hold path runs from cks180 through an odd slicer, its latch, the odd mux and the select of the even mux. The odd mux output is retimed on ckd0 in the same way. rx_clkbuf delays ckd0 and ckd180 behind cks0 and cks180 by an inverter pair (page Support blocks, rx_clkbuf), so the retiming edge comes 76 to 145 ps after the middle of the period.
 
-==============================================================  ==========  ======
-Check                                                           Corner      Value
-==============================================================  ==========  ======
-slicer budget (rx_sa)                                           ss          150 ps
-rx_sr, s to q                                                   ss          105 ps
-rx_mux, d to q                                                  ss          221 ps
-rx_dff, setup                                                   ss          -4 ps
-sum, against 625 ps                                             ss          472 ps
-earliest change: rx_sr r to q, rx_mux d to q, rx_mux sel to q   ff          239 ps
-rx_dff, hold                                                    ff          52 ps
-==============================================================  ==========  ======
+The window is measured on the real path by benches/retime_window.sp, on the schematic with the slice's wire loads. rx_clkbuf is fed from ck0 and ck180 through 50 Ω with the edges of clkbuf.sp. It drives the four slicers with their DACs at code 0, and its digital clocks drive both retiming flip-flops, rx_div4 and both rx_demux4. The four rx_sr and both rx_mux are wired as in rx_slice, and the DACs take ib from rx_bias. Each branch's pair of slicers sees its input through 200 Ω at a common mode of 0.85 V. The input stands for the sent bit and a previous-bit term of ±20 mV, so the slicer that the select names sees ±2 mV and the other one at least 38 mV of the previous bit's sign, as in the loop-unrolled DFE. A 16-bit pattern repeats every 10 ns. Its even bits alternate, so an even bit retimed one edge late is always wrong, and its odd bits make the selected latch flip in 10 of the 16 counted decisions and move the select after the edge in others. A second run at ±100 mV with a previous-bit term of ±100 mV gives fast decisions, which set the earliest change after the edge. Each run counts eight cycles (16 retimed bits) after four of settling.
 
-The earliest change leaves out the slicer, which only adds to the margin. Both checks hold with over 150 ps to spare, before any skew between the slicer clocks and the digital clocks that rx_clkbuf adds.
+The decision time runs from the rising edge of the slicer clock to the mux output at vdd/2, wherever the selected latch flips, and is the worse of the two phases. The setup margin is the retiming edge minus that mux transition minus the setup of rx_dff. The hold margin is the earliest mux change after the retiming edge minus the hold of rx_dff. Setup and hold are the worst of dff_window.sp over the corners: 1 ps of setup (0.9 ps at ss and 0 °C, −4 ps at tt and ss, −5 ps at ff and ff 100 °C) and 98 ps of hold (ss). A bit is wrong when the retimed output, read 600 ps after its edge, differs from the sent bit. Every figure below comes from the schematic, from ``tools/bench.sh benches/retime_window.sp`` at each corner, with rx_clkbuf as it is now.
+
+==========  ================  ==============  ============  =================  ===========  ==========
+Corner      Decision at 2 mV  Retiming edge   Setup margin  Earliest change    Hold margin  Wrong bits
+==========  ================  ==============  ============  =================  ===========  ==========
+tt          385 ps            729 ps          342 ps        332 ps             234 ps       0 of 32
+ss          546 ps            769 ps          220 ps        470 ps             372 ps       0 of 32
+ff          275 ps            701 ps          423 ps        239 ps             141 ps       0 of 32
+ss 0 °C     611 ps            770 ps          156 ps        478 ps             380 ps       0 of 32
+ff 100 °C   270 ps            703 ps          430 ps        243 ps             145 ps       0 of 32
+ff/wcs      272 ps            701 ps          426 ps        240 ps             142 ps       0 of 32
+ss/bcs      589 ps            770 ps          179 ps        475 ps             377 ps       0 of 32
+==========  ================  ==============  ============  =================  ===========  ==========
+
+The retiming edge is counted from the slicer clock edge of the bit. The earliest change comes from the 100 mV run at every corner. The passive crossings ff/wcs and ss/bcs ran at 27 °C (Crossed corners). The decision time at 2 mV is the slicer, the latch and the mux together. This window was first closed on a slicer budget of 150 ps, which with the latch's s to q and the mux's d to q gave 476 ps at ss. Measured, the path takes 546 ps at ss and 611 ps at ss and 0 °C. The setup side is therefore tightest at ss and 0 °C and the hold side at ff.
+
+Before the delay pair, ckd0 rose 19 to 31 ps before cks0 in these loads, and the same bench gave the following. At ss and 0 °C five of the 16 bits of the 2 mV run were retimed one edge late, and the earliest change of 10 ps was that late decision itself.
+
+==========  ================  ==============  ============  =================  ===========  ==========
+Corner      Decision at 2 mV  Retiming edge   Setup margin  Earliest change    Hold margin  Wrong bits
+==========  ================  ==============  ============  =================  ===========  ==========
+tt          385 ps            604 ps          217 ps        457 ps             359 ps       0 of 32
+ss          547 ps            597 ps          48 ps         642 ps             544 ps       0 of 32
+ff          275 ps            608 ps          331 ps        332 ps             234 ps       0 of 32
+ss 0 °C     612 ps            599 ps          −14 ps        10 ps              −88 ps       5 of 32
+ff 100 °C   270 ps            606 ps          334 ps        339 ps             241 ps       0 of 32
+==========  ================  ==============  ============  =================  ===========  ==========
+
+rx_div4 and both rx_demux4 run on the same delayed clocks, so the relations of the load to the shifts in the table of figures are unchanged. demux_function.sp drives ckd0 and ckd180 from its own drivers and gave the same figures at tt, ss and ff after the change.
 
 Not met
 -------

@@ -27,7 +27,9 @@ The start-up circuit senses the NMOS gate. While it is low, a 0.15/10 µm PMOS h
 rx_clkbuf
 ---------
 
-Each bench phase passes through an input inverter (7/14 µm) that drives two output inverters, one for the slicer clock (16/26 µm) and one for the digital clock (6/12 µm, for 60 fF). Every path has two inversions, so each output is in phase with its input. The slicer clock drives 96 µm of clock gates in two slicers and two DACs plus 20 fF of wire. That load is mostly NMOS gates and slowed the falling edge in simulation, so the PMOS of this stage is only 1.6 times its NMOS. The duty cycle then stays within 0.6% of 50% at every corner.
+Each bench phase passes through an input inverter (7/14 µm) that drives two paths. The slicer path is one output inverter (16/26 µm). The digital path is a delay pair of inverters (0.6/1 µm, then 2.4/4.8 µm) and an output inverter (6/12 µm, for 60 fF). The slicer path has two inversions and the digital path four, so each output is in phase with its input. The slicer clock drives 96 µm of clock gates in two slicers and two DACs plus 20 fF of wire. That load is mostly NMOS gates and slowed the falling edge in simulation, so the PMOS of this stage is only 1.6 times its NMOS.
+
+The delay pair places the retiming edges late enough for a slow decision. A decision at 2 mV reaches the mux output up to 611 ps after its slicer clock edge at ss and 0 °C, and without the pair ckd180 rose 599 ps after cks0 in the slice's loads, so the previous bit was retimed (Retiming window on the page Digital back end). The pair adds 116 ps to the digital clocks at tt, 158 ps at ss and 0 °C and 88 ps at ff and 100 °C in clkbuf.sp. Its first stage is small, so that the input inverter's node stays light, which also brings cks0 8 to 12 ps earlier than before. Its PMOS is 1.7 times its NMOS, which centres the digital clocks' duty cycle. The duty cycle of every output stays within 0.6% of 50% at every corner in clkbuf.sp and within 0.8% in the slice's loads.
 
 Ports
 -----
@@ -46,16 +48,17 @@ Testbenches
 
 Every figure below comes from the schematic, with junction areas from the kit's defaults and the wire loads of each block (rx_term's schematic has none since it was drawn). The decks in benches/ include ``corner.spice`` first, the corner header of the run folder. The corners are tt (1.2 V, 27 °C), ss (1.14 V, 100 °C, resistors and capacitors wcs) and ff (1.26 V, 0 °C, bcs). The 0 °C and 100 °C runs change only the temperature of that header. tools/corner.sh writes it, and its optional fourth argument sets the corner of rppd and cap_cmim apart from the devices, as described in Crossed corners.
 
-===============  ============================================================================================
-Deck             What it runs
-===============  ============================================================================================
-term.sp          differential DC resistance with the switch open, ±10 mV from a 50 Ω driver at ``cm``
-term_switch.sp   open and closed resistance from 0.2 to 1.0 V common mode, leakage, input capacitance
-pad.sp           pad and diode capacitance by AC at 100 MHz, 0.2 to 1.0 V
-bias.sp          output and supply currents into the blocks fed, output current at a pin forced to 0.3 and 0.8 V
-bias_startup.sp  supply ramps of 10 µs and 100 ns from 0 V, and a core held at zero current until released
-clkbuf.sp        800 MHz phases through 50 Ω with 50 ps edges, equivalent gate and wire loads
-===============  ============================================================================================
+================  ============================================================================================
+Deck              What it runs
+================  ============================================================================================
+term.sp           differential DC resistance with the switch open, ±10 mV from a 50 Ω driver at ``cm``
+term_switch.sp    open and closed resistance from 0.2 to 1.0 V common mode, leakage, input capacitance
+pad.sp            pad and diode capacitance by AC at 100 MHz, 0.2 to 1.0 V
+bias.sp           output and supply currents into the blocks fed, output current at a pin forced to 0.3 and 0.8 V
+bias_startup.sp   supply ramps of 10 µs and 100 ns from 0 V, and a core held at zero current until released
+clkbuf.sp         800 MHz phases through 50 Ω with 50 ps edges, equivalent gate and wire loads
+retime_window.sp  rx_clkbuf in the slice's clock loads, with the retiming path (page Digital back end)
+================  ============================================================================================
 
 The clock loads in clkbuf.sp are gates of the kit's devices with 20 fF of wire each, because the slicer and DAC cells were not yet in cir/ when the figures were taken. The slicer clock load copies the clock devices of rx_sa and rx_dac as they stood then (a 12 µm tail and four 1 µm resets per slicer, 32 µm of clocked switches per DAC, 88 µm of NMOS and 8 µm of PMOS in all). The digital clock load is about 40 fF of NMOS and PMOS gates. The buffers have their own supply source in the deck, so the current is theirs alone.
 
@@ -111,33 +114,47 @@ The bench first loaded each output with a 4/0.5 µm NMOS diode. With the real lo
 Clock buffers
 ~~~~~~~~~~~~~
 
-Delays run from the 50% crossing of the rising edge at the pin ck0 to that of the output. Duty cycle and edges are read in the fifth period (clkbuf.sp). ck180 to cks180 equals ck0 to cks0 at every corner, because both phases are the same circuit with the same load.
+Delays run from the 50% crossing of the rising edge at the pin ck0 to that of the output. Duty cycle and edges are read in the fifth period (clkbuf.sp). ck180 to cks180 equals ck0 to cks0 at every corner, because both phases are the same circuit with the same load. The figures come from tools/bench.sh with the delay pair in place. Before the pair, ck0 to ckd0 was 85.1 ps at tt, 110.1 ps at ss, 68.7 ps at ff, 108.6 ps at ss and 0 °C and 70.5 ps at ff and 100 °C, and the supply was 0.728 mA at tt.
 
 =========  ===========  ===========  ========================  ===========  ========
 Corner     ck0 to cks0  ck0 to ckd0  Duty cycle, four outputs  cks0 20-80%  Supply
 =========  ===========  ===========  ========================  ===========  ========
-tt         84.4 ps      85.1 ps      50.34 to 50.36%           33.9 ps      0.728 mA
-tt 0 °C    84.1 ps      84.8 ps      50.35 to 50.36%           33.1 ps      0.728 mA
-tt 100 °C  85.8 ps      86.3 ps      50.25 to 50.31%           36.1 ps      0.729 mA
-ss         108.7 ps     110.1 ps     50.45 to 50.47%           45.0 ps      0.663 mA
-ss 0 °C    106.9 ps     108.6 ps     50.54 to 50.57%           42.0 ps      0.666 mA
-ff         68.6 ps      68.7 ps      50.11 to 50.15%           26.8 ps      0.800 mA
-ff 100 °C  70.7 ps      70.5 ps      50.01 to 50.09%           29.7 ps      0.807 mA
+tt         76.5 ps      201.1 ps     49.50 to 50.26%           31.6 ps      0.780 mA
+tt 0 °C    76.2 ps      200.0 ps     49.49 to 50.27%           30.9 ps      0.781 mA
+tt 100 °C  77.5 ps      203.9 ps     49.55 to 50.19%           33.6 ps      0.782 mA
+ss         97.6 ps      269.1 ps     49.55 to 50.38%           42.0 ps      0.711 mA
+ss 0 °C    96.3 ps      266.4 ps     49.45 to 50.47%           39.2 ps      0.714 mA
+ff         62.3 ps      153.8 ps     49.59 to 50.07%           25.0 ps      0.859 mA
+ff 100 °C  63.9 ps      158.8 ps     49.63 to 50.00%           27.6 ps      0.867 mA
 =========  ===========  ===========  ========================  ===========  ========
+
+clkbuf.sp loads each output with equivalent gates. In the slice's own loads (benches/retime_window.sp, which holds the four slicers with their DACs and every flip-flop on the digital clocks) cks0 is slower and ckd180 faster. The table gives the rising edge of ckd180 after that of cks0 in those loads, before and after the delay pair, and the other figures after it. An edge in phase with cks180 would come 625 ps after cks0.
+
+=========  ==========================  ==========================  ===============  ============  =================  ========
+Corner     ckd180 after cks0, before   ckd180 after cks0, after    ckd duty cycle   cks0 20-80%   ckd180 20-80%      Supply
+=========  ==========================  ==========================  ===============  ============  =================  ========
+tt         604 ps                      729 ps                      49.40 to 49.42%  50.0 ps       21.2 ps            0.895 mA
+ss         597 ps                      769 ps                      49.38 to 49.40%  65.6 ps       28.4 ps            0.816 mA
+ff         608 ps                      701 ps                      49.51 to 49.52%  38.8 ps       16.9 ps            0.985 mA
+ss 0 °C    599 ps                      770 ps                      49.29 to 49.30%  58.8 ps       26.0 ps            0.817 mA
+ff 100 °C  606 ps                      703 ps                      49.53%           43.5 ps       19.0 ps            0.999 mA
+=========  ==========================  ==========================  ===============  ============  =================  ========
+
+The supply there is higher than in clkbuf.sp, because the clock switches of the slicers and DACs present more gate than the equivalent load.
 
 Limits
 ------
 
-=======================================================  ===========================  ======
-Requirement                                              Worst case                   Status
-=======================================================  ===========================  ======
-termination 85 to 115 Ω at every corner and common mode  91.16 Ω (ff), 108.67 Ω (ss)  met
-switch under 40 Ω from 0.2 to 1.0 V                      36.7 Ω (ss, 0 °C)            met
-pad 200 fF at 0.6 V                                      199.85 fF (tt)               met
-bias about 50 µA an output and 0.2 mA in all, at tt      48.76 µA, 172 µA             met
-bias start-up on both ramps at every corner              starts everywhere            met
-clock duty cycle 47 to 53%                               50.57% (ss, 0 °C)            met
-clock buffers 1.5 mA at tt                               0.728 mA                     met
-=======================================================  ===========================  ======
+=======================================================  ============================================  ======
+Requirement                                              Worst case                                    Status
+=======================================================  ============================================  ======
+termination 85 to 115 Ω at every corner and common mode  91.16 Ω (ff), 108.67 Ω (ss)                   met
+switch under 40 Ω from 0.2 to 1.0 V                      36.7 Ω (ss, 0 °C)                             met
+pad 200 fF at 0.6 V                                      199.85 fF (tt)                                met
+bias about 50 µA an output and 0.2 mA in all, at tt      48.76 µA, 172 µA                              met
+bias start-up on both ramps at every corner              starts everywhere                             met
+clock duty cycle 47 to 53%                               49.29% (ckd0 in the slice's loads, ss, 0 °C)  met
+clock buffers 1.5 mA at tt                               0.780 mA (0.895 mA in the slice's loads)      met
+=======================================================  ============================================  ======
 
 The bias supply current exceeds 0.2 mA at 100 °C (219 µA at tt, 264 µA at ff), because the constant-gm current rises with temperature. The budget is stated at tt. pad.sp, term_switch.sp, bias.sp, bias_startup.sp and clkbuf.sp were also run with the passives crossed against the devices, and those figures are in Crossed corners.
