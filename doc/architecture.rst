@@ -86,6 +86,6 @@ rx_bias       ib_instage ib_ctle ib_dac vdd vss                           consta
 Clocking and retiming
 ---------------------
 
-The even slicers decide on the rising edge of cks0 and the odd slicers on the rising edge of cks180. The even mux selects with the odd mux output, and the odd mux with the even mux output, so each picks the slicer whose branch matches the previous bit. A mux output is valid from its own decision until the other phase's next decision moves its select. The even mux output is therefore retimed on ckd180 and the odd one on ckd0. Both rx_demux4 shift registers run on ckd180, so the odd bit that follows an even bit enters the same stage on the same edge. rx_div4 runs on ckd0, so the load on the falling edge of clk200 falls half a clock period away from every shift.
+The even slicers decide on the rising edge of cks0 and the odd slicers on the rising edge of cks180. The even mux selects with the odd mux output, and the odd mux with the even mux output, so each picks the slicer whose branch matches the previous bit. A mux output is valid from its own decision until the other phase's next decision moves its select. The even mux output is therefore retimed on ckd180 and the odd one on ckd0. rx_clkbuf delays the digital clocks by two more inverters than the slicer clocks, so the retiming edge comes 76 to 145 ps after the half-period point (701 to 770 ps after the sampling edge, retime_window.sp on the schematic at tt, ss, ff and the crossings), and a decision at 2 mV, which reaches the mux output up to 611 ps after its sampling edge at ss and 0 °C, is still retimed right (design review R3.9). Both rx_demux4 shift registers run on ckd180, so the odd bit that follows an even bit enters the same stage on the same edge. rx_div4 runs on ckd0, so the load on the falling edge of clk200 falls half a clock period away from every shift.
 
 Branch 1 of each phase serves a previous bit of 1 and takes the threshold +h1. Branch 0 serves a previous bit of 0 and takes -h1. Each slicer also carries its own offset trim in the same code.
