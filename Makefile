@@ -4,7 +4,7 @@ CORNERS := "tt 1.2 27" "ss 1.14 100" "ff 1.26 0"
 CROSSED := "ss 1.14 0" "ff 1.26 100"
 
 .PHONY: all test unit signoff lane model channel layout rtl train standin crossed model-ss-cold-offsets dac-every-code \
-        instage-sweeps instage-grid instage-benches clean
+        instage-sweeps instage-grid instage-benches flow clean
 
 all: channel rtl train layout
 
@@ -38,6 +38,10 @@ train:
 
 standin:
 	$(MAKE) -C rtl standin
+
+# rx_logic through the OpenROAD flow of the kit into build/flow, and its timing at the slow and fast corners
+flow:
+	flow/run.sh build/flow
 
 unit: all
 	$(PYTHON) -m pytest -q tests

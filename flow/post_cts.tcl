@@ -1,0 +1,7 @@
+# the SDC propagates its clocks once the tree is built
+set ::clock_tree_built 1
+read_sdc $::env(RX_LOGIC_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
