@@ -1,0 +1,32 @@
+Planted faults
+==============
+
+Each fault is a slip that a designer could make, kept as a patch under tests/faults/ whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds what it touches and reruns the one row named in its entry at every corner, and the fault is caught when that row fails on the copy while it passes on the project. Each is aimed at a short bench, so that the faults add little to a CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Configuration and row
+     - Slip
+     - How it shows
+   * - pad_esd_swapped
+     - signoff/rx.toml, termination
+     - the clamp to vss of rx_pad instantiated with its PAD and VSS pins swapped
+     - the clamp is forward biased by the sender's common mode and shunts the termination that the pads present
+   * - dac_range_side
+     - signoff/rx.toml, training_done
+     - the range offset block of rx_dac switched onto intp instead of intn
+     - the levels lie beyond the coarse range, so training on the model cannot end with done
+   * - logic_h1_sign
+     - signoff/rx.toml, logic_failures
+     - the branch thresholds of rx_thresholds formed with the sign of h1 swapped
+     - thresholds of trim − h1 on branch 1 and trim + h1 on branch 0
+   * - layout_term_ctap_bus
+     - signoff/rx_term.toml, LVS
+     - the centre-tap bus on Metal2 of rx_term cut short of one arm
+     - one arm is left open at the centre tap
+
+The termination bench of signoff/rx.toml (benches/term_pads.sp) measures the differential resistance at the pads, with both rx_pad instances beside the extracted rx_term, because that is the load that the sender sees. With pad_esd_swapped applied to a copy, ``signoff sim signoff/rx.toml term`` gave 28.8 Ω (tt), 26.9 Ω (ss) and 29.6 Ω (ff) at 1.0 V common mode against 99.7, 108.7 and 91.2 Ω on the project, and 99.66, 105.06 and 91.15 Ω at 0.6 V. At 0.2 V the forward bias is too small to move the figure.
+
+logic_h1_sign can't yet be judged: the unpatched logic testbench already misses logic_failures on the case compressive_range, so the fault has no passing row to turn into a failing one, and it stays in signoff/pending.

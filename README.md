@@ -11,7 +11,7 @@ A 1.6 Gb/s NRZ receive slice in the style of LVDS for a host link, in IHP SG13G2
  rx_bias -> rx_instage, rx_ctle, rx_dac
 ```
 
-Every block is one hand-written SPICE subcircuit under cir/, sized on the kit's models, with the reasons for its sizes beside the devices. The top level cir/rx_slice.sp only wires them. doc/architecture.rst gives the ports and the clocking, and doc/blocks/ gives each block's design and measured figures.
+Every block is one hand-written SPICE subcircuit under cir/, sized on the kit's models, with the reasons for its sizes beside the devices. The top level cir/rx_slice.sp only wires them. doc/datasheet.rst is the user's reference (pins, registers, training and every row of the specification at each corner), doc/architecture.rst gives the ports and the clocking, and doc/blocks/ gives each block's design and measured figures. rx_logic is placed and routed by the kit's stock OpenROAD flow (doc/flow.rst), and the C library under sw/ trains the slice through its registers (doc/library.rst).
 
 ## Results
 
@@ -45,9 +45,9 @@ rx_logic trains the slice on the SystemVerilog model at each corner from the blo
 
 ## Running
 
-The project needs ngspice 45, Verilator 5, Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME`, gcc, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`make` writes the channel, lints and synthesises rx_logic to the kit's standard cells (`make rtl`), builds the training harness and logic testbench with Verilator (`make train`) and draws the two drawn blocks into build/gds with KLayout (`make layout`). The tests, then `signoff run` on every configuration in signoff/:
+`make` writes the channel (and its Touchstone file, build/channel/channel.s4p), lints and synthesises rx_logic to the kit's standard cells (`make rtl`), builds the training harness and logic testbench with Verilator and the C training library (`make train`) and draws the two drawn blocks into build/gds with KLayout (`make layout`). `make flow` places and routes rx_logic into build/flow, as the bench flow does in its own folder. The tests, then `signoff run` on every configuration in signoff/:
 
     make test
 
@@ -69,6 +69,9 @@ Recorded runs that CI does not make: `make crossed` runs each block's shortest b
 | doc/ | architecture, design review, block pages, the lane's bring-up and one note per design failure |
 | rtl/ | rx_logic in SystemVerilog, its lint and synthesis |
 | tb/ | the logic testbench and training harness, and the Icarus reset test |
-| tests/ | tests of the measurement code, the channel and the benches' parsing, with their inputs in tests/cases and the planted faults in tests/faults |
+| flow/ | the OpenROAD flow of rx_logic: its configuration, constraints, per-corner timing script and the image of the routed block |
+| sw/ | the C training library and its DPI-C link to the model |
+| tools/ | the one-corner bench runner, the crossed-corner run, the list of slowest runs and the datasheet's table generator |
+| tests/ | tests of the measurement code, the channel, the library and the benches' parsing, with their inputs in tests/cases and the planted faults in tests/faults |
 
 Junction areas are left to the kit's models, which compute them from each device's width and fingers. Every internal net of a block that is not drawn carries an estimated wire load as a small capacitor named cw_NET. rx_term and rx_instage are drawn by KLayout scripts under layout/ from the kit's PCells (`make layout` writes build/gds), so their schematics carry no wire loads. Every bench of signoff/rx.toml that holds them simulates the extraction of the layout just built: `make layout` draws each block, extracts it with `signoff extract` (capacitance only) and merges the fingers of each transistor into one instance (layout/merge_fingers.py), and signoff checks that netlist against the schematic on every run. The merge halves the CPU time: a sensitivity run at tt, 0.2 V and 100 °C took 139 CPU s against 259 with every finger apart, and its eye moved from 20.225 to 20.214 mV. The channel is the project's own model, and no compliance with a standard is claimed.
