@@ -76,3 +76,8 @@ Model agreement missed at ff with the drawn input stage
 -------------------------------------------------------
 
 The first CI run with rx_term and rx_instage drawn and extracted (commit 7d54494) gave a model agreement of 25.3% at ff against 20%, with 0 errors at every corner. The lane's eye fell from 203.7 to 168.0 mV there, the model's only from 235.5 to 210.5 mV. The repaired input stage compresses more (its latch loop gain rose from about 0.1 to 0.2), and the model took its pulse from the small-signal response alone. The long-run level at the slicer input was 0.82 of the small-signal level at DC at ff, against 0.85 before the repair. The model bench now scales the pulse by that ratio (Real-number model and logic testbench, section Large-signal ratio).
+
+Sensitivity runs timed out on a loaded machine
+----------------------------------------------
+
+The CI run of commit feadcca, the first with the logic's flow beside the transistor benches, stopped four of the eighteen sensitivity runs (tt at 0.2 and 0.6 V, 0 and 100 °C) at the bench's limit of 8 minutes, with their ngspice processes still simulating. The same run at tt, 0.2 V and 0 °C ended by itself on a less loaded machine after 281 CPU s with 0 errors, and with the earlier rx_clkbuf after 233 CPU s, so neither the clock buffer's delay nor the circuit held it. The limit was below three times the run's own CPU time, and the machine carried up to eleven runnable processes on eight cores while the flow, the DAC and offset benches and the lanes ran together. The bench now has 20 minutes, three times the longest idle run at tt and 0.2 V. The ss and ff runs took 238 to 311 s of wall time in the same CI run.
