@@ -23,6 +23,20 @@ def environment(*names):
     return {name: os.environ[name] for name in names}
 
 
+def check_signoff_inputs():
+    """Both files that signoff hands a command bench; a bench that takes nothing from them still
+    reads them, since signoff refuses the figures of one that doesn't."""
+    if "SIGNOFF_DIR" not in os.environ:
+        print("note: run by hand, $SIGNOFF_HEADER and $SIGNOFF_NETLIST not checked")
+        return
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(name, "")
+        if not value or not os.path.isfile(value):
+            raise BenchError(f"${name} is not set or names no file ({value!r})")
+        with open(value) as handle:
+            handle.read()
+
+
 def figure(name, value, digits=6):
     """Print one figure as signoff reads it; a missing or non-finite value stops the bench."""
     if value is None or not np.isfinite(value):

@@ -20,9 +20,8 @@ CLOCK = "clk200"
 
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
-
-class BenchError(Exception):
-    pass
+sys.path.insert(0, str(ROOT / "benches"))
+from bench_io import BenchError, check_signoff_inputs  # noqa: E402
 
 
 def to_float(text, what):
@@ -208,18 +207,6 @@ def figures(run):
         ("core_area_um2", run["core_area"]),
     ]
     return lines
-
-
-def check_signoff_inputs():
-    # the flow takes nothing from the slice's netlist, but a bench under signoff must see both files
-    if "SIGNOFF_DIR" not in os.environ:
-        print("note: run by hand, $SIGNOFF_HEADER and $SIGNOFF_NETLIST not checked")
-        return
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        value = os.environ.get(name, "")
-        if not value or not Path(value).is_file():
-            raise BenchError(f"${name} is not set or names no file ({value!r})")
-        Path(value).read_text()
 
 
 def run_flow(folder):

@@ -11,9 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 TESTBENCH = ROOT / "tb" / "reset" / "reset_tb.sv"
 
-
-class BenchError(Exception):
-    pass
+sys.path.insert(0, str(ROOT / "benches"))
+from bench_io import BenchError, check_signoff_inputs  # noqa: E402
 
 
 def parse_count(text, name):
@@ -46,18 +45,6 @@ def sources():
     if not names or missing:
         raise BenchError("missing sources: " + (", ".join(missing) or "empty file list"))
     return paths
-
-
-def check_signoff_inputs():
-    # the logic takes nothing from the kit, but a bench under signoff must see both files
-    if "SIGNOFF_DIR" not in os.environ:
-        print("note: run by hand, $SIGNOFF_HEADER and $SIGNOFF_NETLIST not checked")
-        return
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        value = os.environ.get(name, "")
-        if not value or not Path(value).is_file():
-            raise BenchError(f"${name} is not set or names no file ({value!r})")
-        Path(value).read_text()
 
 
 def run(folder):

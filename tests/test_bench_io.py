@@ -100,3 +100,18 @@ def test_check_run_stops_on_a_failure_word_before_the_exit_code(tmp_path):
     (tmp_path / "a.out").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-8\n")
     with pytest.raises(bench_io.BenchError, match="Timestep too small"):
         bench_io.check_run(tmp_path, "a", "a.log", 1)
+
+
+def test_signoff_inputs_must_name_files(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    with pytest.raises(bench_io.BenchError):
+        bench_io.check_signoff_inputs()
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(bench_io.BenchError):
+        bench_io.check_signoff_inputs()
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+    bench_io.check_signoff_inputs()
