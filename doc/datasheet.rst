@@ -137,7 +137,7 @@ Step   Action                                              Cycles at 200 MHz  Ti
 8      verification over 16,384 bits                       2,064              2,064
 =====  ==================================================  =================  ==============
 
-A successful training takes about 6,760 cycles (33.8 µs). If every step with a time-out ran to it, training would end after at most 14,739 cycles (73.7 µs), inside the specification's 100 µs. A failure sets train_fail and the status code. The C training library (doc/library.rst) runs this sequence over the register interface and returns an error code for every failure.
+A successful training took 6,772 cycles (33.9 µs) on the model at tt, ss and ff through the C library (bench model of the CI run of commit 57a3ab5), of which the library's open and restart take 9. If every step with a time-out ran to it, training would end after at most 14,739 cycles (73.7 µs), inside the specification's 100 µs. A failure sets train_fail and the status code. The C training library (doc/library.rst) runs this sequence over the register interface and returns an error code for every failure.
 
 Characteristics
 ---------------
@@ -151,19 +151,19 @@ Plots
 
 .. figure:: ../model/channel_loss.png
 
-   Channel insertion loss, model (model/channel.py).
+   Channel insertion loss, model (model/channel.py on scikit-rf), 14.00 dB at 800 MHz.
 
 .. figure:: lane_eye_ss.png
 
-   Eye at the slicer inputs at ss, rx_term and rx_instage extracted, other blocks schematic, lane bench.
+   Eye at the slicer inputs at ss, rx_term and rx_instage extracted, other blocks schematic, 314 bits simulated, bench lane of the CI run of commit 57a3ab5.
 
 .. figure:: bathtub.png
 
-   Bathtub of the model, an estimate with its assumed noise and jitter.
+   Bathtub at tt and ss, an estimate of the link budget (model/link_budget.py) on the pulse responses of rx_ctle's schematic bench ctle_isi.py, assuming 1.0 mV rms noise at the slicer input and 0.02 UI rms random jitter (doc/blocks/rx_ctle.rst).
 
 .. figure:: training_trace_tt.png
 
-   Training trace of rx_logic on the model at tt, model bench.
+   Training trace of rx_logic on the model at tt through the C library, bench model of the CI run of commit 57a3ab5.
 
 .. figure:: blocks/rx_term_layout.png
 
@@ -172,6 +172,10 @@ Plots
 .. figure:: blocks/rx_instage_layout.png
 
    Layout of rx_instage.
+
+.. figure:: rx_logic_routed.png
+
+   rx_logic routed by the stock OpenROAD flow (doc/flow.rst).
 
 Not met
 -------
