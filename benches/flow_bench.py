@@ -51,13 +51,20 @@ def drc_count(text):
     return count
 
 
-def metric_drc_count(text):
-    """detailedroute__route__drc_errors of the route step's metrics."""
+def metrics_of(text, what):
+    """A step's metrics file as a dict; anything else stops the bench."""
     try:
         metrics = json.loads(text)
     except json.JSONDecodeError as error:
-        raise BenchError(f"garbled route metrics: {error}") from None
-    value = metrics.get("detailedroute__route__drc_errors") if isinstance(metrics, dict) else None
+        raise BenchError(f"garbled {what} metrics: {error}") from None
+    if not isinstance(metrics, dict):
+        raise BenchError(f"garbled {what} metrics")
+    return metrics
+
+
+def metric_drc_count(text):
+    """detailedroute__route__drc_errors of the route step's metrics."""
+    value = metrics_of(text, "route").get("detailedroute__route__drc_errors")
     if not isinstance(value, int) or isinstance(value, bool) or value < 0:
         raise BenchError(f"no DRC count in the route metrics ({value!r})")
     return value
@@ -65,12 +72,7 @@ def metric_drc_count(text):
 
 def design_size(text):
     """Cell count (fill cells apart), cell area and core area in um2 from the final step's metrics."""
-    try:
-        metrics = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise BenchError(f"garbled final metrics: {error}") from None
-    if not isinstance(metrics, dict):
-        raise BenchError("garbled final metrics")
+    metrics = metrics_of(text, "final")
     size = {}
     for name, key in (("cells", "finish__design__instance__count"),
                       ("cell_area", "finish__design__instance__area"),
