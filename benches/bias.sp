@@ -12,11 +12,11 @@ vcm cm vss 0.6
 rsp cm inp 50
 rsn cm inn 50
 xinstage inp inn outp outn ib_instage vdd vss rx_instage
-xctle outp outn coutp coutn ctlecm ib_ctle vdd vss rx_ctle
-xdac1 vdd vdd vss ctlecm ib_dac vss vss vss vss vss vss vss vss vdd vss rx_dac
-xdac2 vdd vdd vss ctlecm ib_dac vss vss vss vss vss vss vss vss vdd vss rx_dac
-xdac3 vdd vdd vss ctlecm ib_dac vss vss vss vss vss vss vss vss vdd vss rx_dac
-xdac4 vdd vdd vss ctlecm ib_dac vss vss vss vss vss vss vss vss vdd vss rx_dac
+xctle outp outn coutp coutn ctlecm ib_ctle vss vss vss vdd vss rx_ctle
+xdac1 vdd vdd vss ctlecm ib_dac vss vss vss vss vss vss vss vdd vss rx_dac
+xdac2 vdd vdd vss ctlecm ib_dac vss vss vss vss vss vss vss vdd vss rx_dac
+xdac3 vdd vdd vss ctlecm ib_dac vss vss vss vss vss vss vss vdd vss rx_dac
+xdac4 vdd vdd vss ctlecm ib_dac vss vss vss vss vss vss vss vdd vss rx_dac
 cw_outp outp vss 10f
 cw_outn outn vss 10f
 .ends loads

@@ -12,7 +12,7 @@ vcm cm vss 0.6
 rsp cm inp 50
 rsn cm inn 50
 xinstage inp inn outp outn ib_instage vdd vss rx_instage
-xctle outp outn coutp coutn ctlecm ib_ctle vdd vss rx_ctle
+xctle outp outn coutp coutn ctlecm ib_ctle vss vss vss vdd vss rx_ctle
 xdacdiode ib_dac ib_dac vss vss sg13_lv_nmos w=0.15u l=0.5u m=12
 xdacdecouple ib_dac vss cap_cmim w=20u l=20u
 cw_outp outp vss 10f

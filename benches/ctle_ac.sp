@@ -20,7 +20,7 @@ vinn sn 0 dc 0.78 ac -0.5
 rsp sp inp 200
 rsn sn inn 200
 
-xdut inp inn outp outn cm ib vdd vss rx_ctle
+xdut inp inn outp outn cm ib vss vss vss vdd vss rx_ctle
 
 * four slicers and the route
 * one phase resets while the other evaluates, so two slicers are held in each state

@@ -22,7 +22,7 @@ rcmn sn cmx 1k
 rsp sp inp 200
 rsn sn inn 200
 
-xdut inp inn outp outn cm ib vdd vss rx_ctle
+xdut inp inn outp outn cm ib vss vss vss vdd vss rx_ctle
 
 * four slicers and the route
 * one phase resets while the other evaluates, so two slicers are held in each state

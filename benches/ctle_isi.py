@@ -147,7 +147,7 @@ def front_end_deck(cm, ctle=None):
         "xbias ib_instage ib_ctle ib_dac vdd 0 rx_bias",
         "xdacload ib_dac ib_dac 0 0 sg13_lv_nmos w=1u l=1u m=4",
         "xinstage padp padn isp isn ib_instage vdd 0 rx_instage",
-        "xctle isp isn ctp ctn cm ib_ctle vddctle 0 rx_ctle",
+        "xctle isp isn ctp ctn cm ib_ctle 0 0 0 vddctle 0 rx_ctle",
         "",
         "* four slicers, one phase in reset and one evaluating",
         "vreset ckreset 0 0",

@@ -111,8 +111,8 @@ rsn1 sn1 inn1 200
 rsp2 sp2 inp2 200
 rsn2 sn2 inn2 200
 
-xlarge inp1 inn1 outp1 outn1 cm1 ib1 vdd vss rx_ctle
-xsmall inp2 inn2 outp2 outn2 cm2 ib2 vdd vss rx_ctle
+xlarge inp1 inn1 outp1 outn1 cm1 ib1 vss vss vss vdd vss rx_ctle
+xsmall inp2 inn2 outp2 outn2 cm2 ib2 vss vss vss vdd vss rx_ctle
 
 * slicer clocks, 800 MHz in two phases, 50 ps edges through 50 ohm
 vck0 ck0s 0 pulse(0 {vdd} 0 83p 83p 542p 1250p)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Trip points of one slicer pair against DAC code, behind rx_ctle as in the slice.
+"""Trip points of one slicer pair against DAC code, behind rx_ctle as in the slice, with the
+training shift off and at its largest setting.
 
 usage: python3 benches/dac_bench.py
 """
@@ -34,6 +35,10 @@ PARTNER_CODE = 8
 FINE_CODES = (-64, -63, -33, -32, -1, 0, 1, 31, 32, 62, 63)
 STEP_PAIRS = ((-64, -63), (-33, -32), (-1, 0), (0, 1), (31, 32), (62, 63))
 SLICERS = ("even", "odd")
+# the step with the shift on is the mean step over the whole range, read against the same mean
+# with it off; a single step is uncertain by about 0.25 mV between runs, too much for 2%
+SHIFT_CODES = (-64, 0, 63)
+SHIFT_SETTING = 3
 # the ends' ramps, 77 to 137 mV either side, at 1.7 mV a cycle
 END_GUESS = 0.107
 END_REACH = 0.030
@@ -85,6 +90,33 @@ def local_step(trips, low, high):
     if high <= low:
         raise BenchError("the codes of a local step must rise")
     return (trips[high] - trips[low]) / (high - low)
+
+
+def mean_step(trips):
+    """Mean step over the whole fine range."""
+    for code in (-64, 63):
+        if code not in trips or trips[code] is None or not np.isfinite(trips[code]):
+            raise BenchError(f"code {code} is missing")
+    step = local_step(trips, -64, 63)
+    if step <= 0:
+        raise BenchError("the fine range does not raise the threshold")
+    return step
+
+
+def shift_change(off, on):
+    """Slicer whose mean step moves most with the shift on, with its steps off and on and the
+    relative change, from {slicer: step} of each state."""
+    if not off or set(off) != set(on):
+        raise BenchError("the steps with the shift off and on cover different slicers")
+    worst = None
+    for slicer in off:
+        for value in (off[slicer], on[slicer]):
+            if value is None or not np.isfinite(value) or value <= 0:
+                raise BenchError(f"the {slicer} slicer has no positive step")
+        change = on[slicer] / off[slicer] - 1
+        if worst is None or abs(change) > abs(worst[3]):
+            worst = (slicer, off[slicer], on[slicer], change)
+    return worst
 
 
 def worst_step(trips, pairs):
@@ -141,11 +173,12 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def circuit(inputs, codes, ranges):
+def circuit(inputs, codes, shift):
     """The slicer pair of each phase on one clock buffer and bias, behind rx_ctle.
 
     inputs: pwl points of the ctle input difference; codes: pwl points of each measured
-    slicer's code, as {slicer: [(time, code)]}; ranges: pwl points of dac_range (0 or 1).
+    slicer's code, as {slicer: [(time, code)]}; shift: whether the training shift is on, at
+    its largest setting.
     """
     lines = ["vsup vdd 0 {vdd}", "vlogic vhi 0 {vdd}",
              f"vcmin cmin 0 {INPUT_CM}",
@@ -154,7 +187,7 @@ def circuit(inputs, codes, ranges):
              f"rip sip inp {SOURCE_OHM}", f"rin sin inn {SOURCE_OHM}", "cw_inp inp 0 3f", "cw_inn inn 0 3f",
              "xbias ib_instage ib_ctle ib_dac vdd 0 rx_bias",
              "xinload ib_instage ib_instage 0 0 sg13_lv_nmos w=5u l=0.25u",
-             "xctle inp inn ctp ctn cm ib_ctle vdd 0 rx_ctle",
+             "xctle inp inn ctp ctn cm ib_ctle shift_on shift1 shift0 vdd 0 rx_ctle",
              "cw_ctp ctp 0 5f", "cw_ctn ctn 0 5f", "cw_cm cm 0 5f", "cw_ib_dac ib_dac 0 5f",
              f"vck0 cks 0 pulse(0 {{vdd}} {PERIOD / 4:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
              f"{UI - CLOCK_EDGE:.6g} {PERIOD:.6g})",
@@ -163,8 +196,10 @@ def circuit(inputs, codes, ranges):
              "rck0 cks ck0 50", "rck180 ckh ck180 50",
              "xclk ck0 ck180 cks0 cks180 ckd0 ckd180 vdd 0 rx_clkbuf",
              "cd0 ckd0 0 30f", "cd180 ckd180 0 30f",
-             f"vrange rsrc 0 {pwl([(t, level * 1.0) for t, level in ranges])}",
-             "erange rlev 0 rsrc 0 {vdd}", "rrange rlev range 1k"]
+             f"rshift_on {'vhi' if shift else '0'} shift_on 1k"]
+    # the setting stays at its largest with the shift off too, so that only shift_on differs
+    for bit in (1, 0):
+        lines.append(f"rshift{bit} {'vhi' if (SHIFT_SETTING >> bit) & 1 else '0'} shift{bit} 1k")
 
     # even: branch 0 measured, branch 1 partner at +8; odd: branch 1 measured, branch 0 at -8
     slots = [("even", "cks0", None), ("even_partner", "cks0", PARTNER_CODE),
@@ -172,7 +207,7 @@ def circuit(inputs, codes, ranges):
     for name, clock, static in slots:
         bits = " ".join(f"c{bit}_{name}" for bit in range(6, -1, -1))
         lines += [f"xsa_{name} ctp ctn {clock} op_{name} on_{name} ip_{name} in_{name} vdd 0 rx_sa",
-                  f"xdac_{name} ip_{name} in_{name} {clock} cm ib_dac range {bits} vdd 0 rx_dac",
+                  f"xdac_{name} ip_{name} in_{name} {clock} cm ib_dac {bits} vdd 0 rx_dac",
                   f"xsr_{name} op_{name} on_{name} q_{name} vdd 0 rx_sr",
                   f"cw_op_{name} op_{name} 0 2f", f"cw_on_{name} on_{name} 0 2f"]
         if static is not None:
@@ -187,24 +222,28 @@ def circuit(inputs, codes, ranges):
     return lines
 
 
-def transfer(setup):
+def transfer(setup, shift):
     """DC transfer of rx_ctle, input difference to slicer input difference, with the clocks low."""
-    body = "\n".join(circuit([(0, 0)], {s: [(0, 0)] for s in SLICERS}, [(0, 0)]) + [
+    name = "transfer_shift" if shift else "transfer"
+    body = "\n".join(circuit([(0, 0)], {s: [(0, 0)] for s in SLICERS}, shift) + [
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         "dc vdif -0.9 0.9 0.01",
         "let out = v(ctp) - v(ctn)",
         "let level = (v(ctp) + v(ctn)) / 2",
-        "wrdata transfer.txt out level v(cm)", ".endc"])
-    data = setup.run("transfer", body, "transfer.txt")
-    for name in ("v-sweep", "out", "level", "v(cm)"):
-        if name not in data:
-            raise BenchError(f"vector {name} missing from the transfer")
+        f"wrdata {name}.txt out level v(cm)", ".endc"])
+    data = setup.run(name, body, f"{name}.txt")
+    for vector in ("v-sweep", "out", "level", "v(cm)"):
+        if vector not in data:
+            raise BenchError(f"vector {vector} missing from {name}")
     middle = int(np.argmin(abs(data["v-sweep"])))
-    return data["v-sweep"], data["out"], float(data["level"][middle]), float(data["v(cm)"][middle])
+    if abs(data["v-sweep"][middle]) > 1e-6:
+        raise BenchError(f"{name} has no point at zero input")
+    return {"table": (data["v-sweep"], data["out"]), "zero": float(data["out"][middle]),
+            "slicer_cm": float(data["level"][middle]), "cm_pin": float(data["v(cm)"][middle])}
 
 
-def ramps(setup, name, plan, table, cycles):
-    """One transient through a list of segments, each (codes, range, low, high) at the slicer input.
+def ramps(setup, name, plan, table, cycles, shift):
+    """One transient through a list of segments, each (codes, low, high) at the slicer input.
 
     codes is {slicer: code}. Returns {slicer: [trip of each segment]}.
     """
@@ -214,15 +253,14 @@ def ramps(setup, name, plan, table, cycles):
     start = WARM_CYCLES * cycle
     # segments begin half a period after an even edge, while cks180 is high and cks0 low
     offset = PERIOD / 4 + UI + UI / 2
-    inputs, ranges = [], []
+    inputs = []
     codes = {s: [] for s in SLICERS}
     spans = []
-    first_low = input_for(table_in, table_out, plan[0][2])
+    first_low = input_for(table_in, table_out, plan[0][1])
     inputs.append((0.0, first_low))
-    ranges.append((0.0, plan[0][1]))
     for slicer in SLICERS:
         codes[slicer].append((0.0, plan[0][0][slicer]))
-    for index, (segment_codes, coarse, low, high) in enumerate(plan):
+    for index, (segment_codes, low, high) in enumerate(plan):
         begin = start + index * length + offset
         ramp_start = begin + SETTLE_CYCLES * cycle
         end = begin + length
@@ -230,7 +268,6 @@ def ramps(setup, name, plan, table, cycles):
         high_in = input_for(table_in, table_out, high)
         inputs += [(begin, inputs[-1][1]), (begin + INPUT_EDGE, low_in), (ramp_start, low_in),
                    (end - CODE_EDGE, high_in)]
-        ranges += [(begin, ranges[-1][1]), (begin + CODE_EDGE, coarse)]
         for slicer in SLICERS:
             codes[slicer] += [(begin, codes[slicer][-1][1]), (begin + CODE_EDGE, segment_codes[slicer])]
         spans.append((ramp_start, end))
@@ -238,9 +275,9 @@ def ramps(setup, name, plan, table, cycles):
     saves = ["v(cks0)", "v(cks180)", "v(ctp)", "v(ctn)", "v(cm)"]
     for slicer in SLICERS:
         saves += [f"v(op_{slicer})", f"v(on_{slicer})"]
-    body = "\n".join(circuit(inputs, codes, ranges) + [
-        # gear integration (known trap): under the trapezoidal rule the ends run at ss stopped with
-        # a time step too small once the lift's switches followed range; klu, as in the model bench
+    body = "\n".join(circuit(inputs, codes, shift) + [
+        # gear integration, because under the trapezoidal rule a run of the end codes at ss once
+        # stopped on a time step too small; klu, as in the model bench
         ".options klu method=gear",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         f"save {' '.join(saves)}",
@@ -282,22 +319,22 @@ def split(items, parts):
     return runs
 
 
-def search(setup, name, targets, estimates, table, cycles, half, parts=1):
-    """Trip of each (code, coarse) target on both slicers, with ramps of 2 * half around the estimates.
+def search(setup, name, codes, estimates, table, cycles, half, parts=1, shift=False):
+    """Trip of each code on both slicers, with ramps of 2 * half(code) around the estimates.
 
-    estimates is {slicer: {target: trip}}. Segments run from the highest window down, so that the
+    estimates is {slicer: {code: trip}}. Segments run from the highest window down, so that the
     ctle input always steps down between them and settles from below into its ramp. With parts
     above 1 the segments are shared among that many transients, run side by side.
     """
     windows = []
-    for target in targets:
-        centres = [estimates[slicer][target] for slicer in SLICERS]
-        windows.append((min(centres) - half(target) - LOW_MARGIN, max(centres) + half(target)))
-    order = sorted(range(len(targets)), key=lambda n: -windows[n][1])
-    plan = [({slicer: targets[n][0] for slicer in SLICERS}, targets[n][1], *windows[n]) for n in order]
+    for code in codes:
+        centres = [estimates[slicer][code] for slicer in SLICERS]
+        windows.append((min(centres) - half(code) - LOW_MARGIN, max(centres) + half(code)))
+    order = sorted(range(len(codes)), key=lambda n: -windows[n][1])
+    plan = [({slicer: codes[n] for slicer in SLICERS}, *windows[n]) for n in order]
     runs = split(plan, parts)
     names = [name] if len(runs) == 1 else [f"{name}_{n}" for n in range(len(runs))]
-    found_runs = bench_io.side_by_side(*[(ramps, setup, deck, run, table, cycles)
+    found_runs = bench_io.side_by_side(*[(ramps, setup, deck, run, table, cycles, shift)
                                          for deck, run in zip(names, runs)])
     found = {slicer: [trip_ for run in found_runs for trip_ in run[slicer]] for slicer in SLICERS}
     result = {slicer: {} for slicer in SLICERS}
@@ -305,18 +342,15 @@ def search(setup, name, targets, estimates, table, cycles, half, parts=1):
         for slicer in SLICERS:
             value = found[slicer][position]
             if value is None:
-                code, coarse = targets[n]
-                raise BenchError(f"{name}: code {code} ({'coarse' if coarse else 'fine'}) of the {slicer} "
-                                 f"slicer did not trip between {windows[n][0] * 1e3:.1f} and "
-                                 f"{windows[n][1] * 1e3:.1f} mV")
-            result[slicer][targets[n]] = value
+                raise BenchError(f"{name}: code {codes[n]} of the {slicer} slicer did not trip between "
+                                 f"{windows[n][0] * 1e3:.1f} and {windows[n][1] * 1e3:.1f} mV")
+            result[slicer][codes[n]] = value
     return result
 
 
-def interpolate(known, target):
-    """Estimate of a trip from the measured ones of the same range, linear between neighbours."""
-    code, coarse = target
-    points = sorted((c, v) for (c, r), v in known.items() if r == coarse)
+def interpolate(known, code):
+    """Estimate of a trip from the measured ones, linear between neighbours."""
+    points = sorted(known.items())
     if len(points) < 2:
         raise BenchError("fewer than two measured codes to estimate from")
     codes = np.array([c for c, _ in points], dtype=float)
@@ -353,18 +387,18 @@ def every_code_range():
 def measure_every_code(setup, codes, known, table, slope):
     """Trip of every code from LOW to HIGH on both slicers, and the largest step among them."""
     low, high = codes
-    targets = [(code, 0) for code in range(low, high + 1)]
-    estimate = {s: {t: interpolate(known[s], t) for t in targets} for s in SLICERS}
+    targets = list(range(low, high + 1))
+    estimate = {s: {code: interpolate(known[s], code) for code in targets} for s in SLICERS}
     # codes far from the measured anchors may bow away from the straight line by a few mV
     found = search(setup, "every", targets, estimate, table, 20,
-                   lambda t: 0.0025 + 0.01 * abs(t[0] * slope))
+                   lambda code: 0.0025 + 0.01 * abs(code * slope))
     worst = []
     for slicer in SLICERS:
-        trips = {code: found[slicer][(code, 0)] for code in range(low, high + 1)}
+        trips = found[slicer]
         step, at = worst_step(trips, [(code, code + 1) for code in range(low, high)])
         worst.append(step)
         print(f"{slicer}: largest step {step * 1e3:.3f} mV from code {at}")
-        for code in range(low, high + 1):
+        for code in targets:
             print(f"{slicer} fine {code:4d} {trips[code] * 1e3:9.3f} mV")
     figure("every_low", low)
     figure("every_high", high)
@@ -373,53 +407,71 @@ def measure_every_code(setup, codes, known, table, slope):
 
 def main():
     setup = Setup()
-    table_in, table_out, slicer_cm, cm_pin = transfer(setup)
-    table = (table_in, table_out)
-    figure("slicer_cm_v", slicer_cm)
-    figure("cm_pin_v", cm_pin)
+    off, on = bench_io.side_by_side((transfer, setup, False), (transfer, setup, True))
+    figure("slicer_cm_v", off["slicer_cm"])
+    figure("cm_pin_v", off["cm_pin"])
+    figure("slicer_cm_shift_v", on["slicer_cm"])
+    figure("cm_pin_shift_v", on["cm_pin"])
+    figure("shift_lambda_mv", (off["zero"] - on["zero"]) * 1e3)
 
     # anchors at 0 and +-32 and the ends of the fine range, each code in its own transient, side by
-    # side; the ends' windows are wide enough for every corner (end trips of 94 to 120 mV in the
-    # runs so far), so they need nothing from the anchors
-    # the range (dac_range high) carries a fixed lift that cancels in training, so its table is
-    # measured by the model bench at each corner and not here
-    wide = {(0, 0): (0.0, 0.015), (32, 0): (0.085, 0.06), (-32, 0): (-0.085, 0.06)}
-    ends = {(-64, 0): -END_GUESS, (63, 0): END_GUESS}
+    # side; the ends' windows are wide enough for every corner, so they need nothing from the anchors
+    wide = {0: (0.0, 0.015), 32: (0.085, 0.06), -32: (-0.085, 0.06)}
+    ends = {-64: -END_GUESS, 63: END_GUESS}
     first, second = bench_io.side_by_side(
-        (search, setup, "anchors", list(wide), {s: {t: wide[t][0] for t in wide} for s in SLICERS},
-         table, 24, lambda t: wide[t][1], len(wide)),
-        (search, setup, "ends", list(ends), {s: dict(ends) for s in SLICERS}, table, 36,
-         lambda t: END_REACH, len(ends)))
-    slope = min((first[s][(32, 0)] - first[s][(-32, 0)]) / 64 for s in SLICERS)
+        (search, setup, "anchors", list(wide), {s: {c: wide[c][0] for c in wide} for s in SLICERS},
+         off["table"], 24, lambda c: wide[c][1], len(wide)),
+        (search, setup, "ends", list(ends), {s: dict(ends) for s in SLICERS}, off["table"], 36,
+         lambda c: END_REACH, len(ends)))
+    slope = min((first[s][32] - first[s][-32]) / 64 for s in SLICERS)
     if slope <= 0:
         raise BenchError("the fine range does not raise the threshold")
     known = {s: {**first[s], **second[s]} for s in SLICERS}
 
     every = every_code_range()
     if every is not None:
-        measure_every_code(setup, every, known, table, slope)
+        measure_every_code(setup, every, known, off["table"], slope)
         figure("cpu_s", cpu_seconds())
         return
 
     # final ramps, 0.2 to 0.3 mV a cycle; the margin of 1.8 mV covers the slicer input's shift
     # from the DC transfer with the clocks running (1.4 mV at ss), which a 1.2 mV margin did not
-    fine_targets = [(code, 0) for code in FINE_CODES]
-    estimate = {s: {t: interpolate(known[s], t) for t in fine_targets} for s in SLICERS}
-    final = search(setup, "final", fine_targets, estimate, table, 20,
-                   lambda t: 0.0018 + 0.01 * abs(t[0] * slope), FINAL_PARTS)
+    # the shift's ramps run beside them around the same estimates; with the shift on the trips
+    # may move by several mV together, which cancels in training, so their windows are 10 mV wider
+    # plus 4% of the trip for a step that moves with the shift
+    estimate = {s: {code: interpolate(known[s], code) for code in FINE_CODES} for s in SLICERS}
+    shift_estimate = {s: {code: interpolate(known[s], code) for code in SHIFT_CODES} for s in SLICERS}
+    final, shifted = bench_io.side_by_side(
+        (search, setup, "final", list(FINE_CODES), estimate, off["table"], 20,
+         lambda code: 0.0018 + 0.01 * abs(code * slope), FINAL_PARTS),
+        (search, setup, "shift", list(SHIFT_CODES), shift_estimate, on["table"], 40,
+         lambda code: 0.010 + 0.04 * abs(code * slope), 1, True))
 
     # figures of each slicer, the worse of the two printed
-    spans, steps = [], []
+    spans, steps, means_off, means_on, moves = [], [], {}, {}, {}
     for slicer in SLICERS:
-        fine = {code: final[slicer][(code, 0)] for code in FINE_CODES}
+        fine = final[slicer]
         spans.append(trip.span(fine))
         step, low = worst_step(fine, STEP_PAIRS)
         steps.append(step)
+        means_off[slicer] = mean_step(fine)
+        means_on[slicer] = mean_step(shifted[slicer])
+        moves[slicer] = shifted[slicer][0] - fine[0]
         print(f"{slicer}: largest step {step * 1e3:.3f} mV from code {low}")
         for code in FINE_CODES:
             print(f"{slicer} fine {code:4d} {fine[code] * 1e3:9.3f} mV")
+        for code in SHIFT_CODES:
+            print(f"{slicer} shift on {code:4d} {shifted[slicer][code] * 1e3:9.3f} mV")
+        print(f"{slicer}: mean step {means_off[slicer] * 1e3:.4f} mV off, {means_on[slicer] * 1e3:.4f} mV on; "
+              f"span {trip.span(shifted[slicer]) * 1e3:.2f} mV on")
     figure("span_mv", min(spans) * 1e3)
     figure("step_mv", max(steps) * 1e3)
+    slicer, step_off, step_on, change = shift_change(means_off, means_on)
+    print(f"largest change of the mean step with the shift on: {slicer} slicer, {change * 100:+.3f}%")
+    figure("step_shift_off_mv", step_off * 1e3)
+    figure("step_shift_on_mv", step_on * 1e3)
+    figure("step_shift_change_pct", abs(change) * 100)
+    figure("zero_shift_move_mv", moves[max(moves, key=lambda s: abs(moves[s]))] * 1e3)
     figure("cpu_s", cpu_seconds())
 
 

@@ -4,7 +4,7 @@ dac trip point against code, one slicer with its dac
 .include ../cir/rx_dac.sp
 .include ../cir/rx_bias.sp
 
-.param code=0 rng=0 cm=0.85 vcm=0.85
+.param code=0 cm=0.85 vcm=0.85
 .param vstart=-20m vstop=20m ncyc=24
 .param tper=1.25n twarm=5n
 .param tend={twarm+ncyc*tper}
@@ -42,8 +42,6 @@ xbias ibi ibc ib vdd 0 rx_bias
 rli ibi 0 8k
 rlc ibc 0 8k
 xother ib ib 0 0 sg13_lv_nmos w=0.15u l=0.5u m=9
-vrg rgs 0 {rng*vdd}
-rrg rgs range 1k
 v6 s6 0 {b6*vdd}
 v5 s5 0 {b5*vdd}
 v4 s4 0 {b4*vdd}
@@ -60,7 +58,7 @@ r1 s1 c1 1k
 r0 s0 c0 1k
 
 xsa inp inn clk outp outn intp intn vdd 0 rx_sa
-xdac intp intn clk cm ib range c6 c5 c4 c3 c2 c1 c0 vdd 0 rx_dac
+xdac intp intn clk cm ib c6 c5 c4 c3 c2 c1 c0 vdd 0 rx_dac
 cw_intp intp 0 3f
 cw_intn intn 0 3f
 
@@ -75,18 +73,14 @@ con outn 0 5f
 .tran 40p {tend}
 
 * Each code takes two runs. The first ramps 20 cycles around the expected trip. The second ramps
-* 56 cycles (110 in the coarse range) from two steps of the first plus 3 mV below its first 1 to
-* 6 mV above, which gives 0.25 to 0.5 mV a cycle. The margins cover a first 1 that comes a cycle
-* late and the band in which the decisions alternate near the trip. The second run is written to trip_r<range>_c<code>.txt for model/trip.py.
-* Options: -D range=1 for the coarse range, -D common=0.75 moves both the input and the replica
-* common mode, -D codelist=5 runs one other code.
+* 56 cycles from two steps of the first plus 3 mV below its first 1 to 6 mV above, which gives
+* 0.25 to 0.5 mV a cycle. The margins cover a first 1 that comes a cycle late and the band in
+* which the decisions alternate near the trip. The second run is written to trip_r0_c<code>.txt,
+* which model/trip.py reads as its table 0.
+* Options: -D common=0.75 moves both the input and the replica common mode, -D codelist=5 runs
+* one other code.
 .control
 set num_threads=1
-let rng = 0
-if $?range
-  let rng = $range
-end
-alterparam rng=$&rng
 if $?common
   alterparam vcm=$common
   alterparam cm=$common
@@ -96,13 +90,6 @@ let widen = 0.5
 let base = 20e-3
 let fine = 56
 set codes = ( -64 -63 -62 -56 -48 -40 -32 -24 -16 -8 -2 -1 0 1 2 8 16 24 32 40 48 56 61 62 63 )
-if rng > 0.5
-  let gain = 3.4e-3
-  let widen = 0.5
-  let base = 20e-3
-  let fine = 110
-  set codes = ( -64 -56 -48 -40 -32 -24 -16 -8 0 8 16 24 32 40 48 56 63 )
-end
 if $?codelist
   set codes = ( $codelist )
 end
@@ -129,7 +116,7 @@ foreach c $codes
   alterparam ncyc=$&fine
   reset
   run
-  set fn = trip_r{$&rng}_c{$c}.txt
+  set fn = trip_r0_c{$c}.txt
   wrdata $fn v(clk) v(outp) v(outn) v(inp)-v(inn) v(cm)
 end
 .endc

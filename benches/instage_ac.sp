@@ -23,7 +23,7 @@ xdut inp inn outp outn ib vdd 0 rx_instage
 
 * real ctle as load, on its own supply so that its current stays out of the figure
 vld vld 0 {vdd}
-xctle outp outn coutp coutn ccm ibc vld 0 rx_ctle
+xctle outp outn coutp coutn ccm ibc 0 0 0 vld 0 rx_ctle
 cwp outp 0 10f
 cwn outn 0 10f
 
@@ -36,7 +36,7 @@ rsm sm inm 50
 xbiaseq ibe ibce ibdace vbias 0 rx_bias
 xdacloadeq ibdace ibdace 0 0 sg13_lv_nmos w=1u l=1u m=4
 vcmeq cmeq 0 0.78
-xctleeq cmeq cmeq ceqp ceqn ceqcm ibce vld 0 rx_ctle
+xctleeq cmeq cmeq ceqp ceqn ceqcm ibce 0 0 0 vld 0 rx_ctle
 cw_ibe ibe 0 2f
 cw_ibce ibce 0 2f
 cw_ibdace ibdace 0 5f

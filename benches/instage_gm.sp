@@ -28,7 +28,7 @@ vocm ocm 0 {0.63*vdd}
 
 * ctle on the held outputs, as the load of ib_ctle
 vld vld 0 {vdd}
-xctle outp outn coutp coutn ccm ibc vld 0 rx_ctle
+xctle outp outn coutp coutn ccm ibc 0 0 0 vld 0 rx_ctle
 
 .control
 set num_threads=1

@@ -26,7 +26,7 @@ rsn sn inn 50
 xdut inp inn outp outn ib vdd 0 rx_instage
 
 vld vld 0 {vdd}
-xctle outp outn coutp coutn ccm ibc vld 0 rx_ctle
+xctle outp outn coutp coutn ccm ibc 0 0 0 vld 0 rx_ctle
 cwp outp 0 10f
 cwn outn 0 10f
 

@@ -31,6 +31,8 @@ CASES = [
     "timeout_lock",
     "timeout_adapt",
     "timeout_verify",
+    "negative_h1",
+    "opposite_signs",
 ]
 
 RESULT = re.compile(r"^case (\w+): (pass|fail)\b(.*)$")

@@ -44,7 +44,7 @@ PLOT_TRACE = ROOT / "model/plot_trace.py"
 
 # trip search, one decision a clock
 DECISIONS = 10
-FIRST_STEP = {False: 0.10, True: 0.25}
+FIRST_STEP = 0.10
 UPDATE_START = 0.66e-9
 UPDATE_STOP = 1.12e-9
 STATE_CAP = 1e-12
@@ -57,10 +57,19 @@ APERTURE_DELAYS = ([-60e-12, -30e-12, 0.0, 20e-12, 40e-12, 60e-12, 100e-12],
 APERTURE_EDGE = 30e-12
 STEP_END = 0.5e-9
 NOMINAL_DELAY = 80e-12
+# the latch regenerates through 40 mV within about 60 ps at ff, and the 10 to 18 ps steps that the
+# tables' deck takes there moved single shares by up to 0.1 (0.88 for a step 49 ps ahead at ff,
+# 100 C and 1.0 V), so the aperture slicers run in a deck of their own on a 10 ps step
+APERTURE_TIME_STEP = 10e-12
+APERTURE_RETRY_STEP = 7e-12
 
 # kickback, the slice held at a long run of ones
 KICK_SAMPLES = 8
 KICK_LEAD = 50e-12
+
+# training shift of the ctle
+SHIFT_SETTINGS = 4
+SHIFT_PORTS = ("shift_on", "shift1", "shift0")
 
 # solver settings
 # gear integration, because the trapezoidal rule stopped at ss with a time step too small in an
@@ -142,13 +151,19 @@ def code_bits(code):
     return [(value >> b) & 1 for b in range(6, -1, -1)]
 
 
-def static_lines(codes, rst_high=True):
+def static_lines(codes, rst_high=True, shift_select=None):
+    """Supplies and static inputs of the slice; the training shift is off unless shift_select
+    names a node whose value picks the setting (see shift_sources)."""
     lines = ["vsup vdd 0 {vdd}", "vlogic vhi 0 {vdd}"]
     for suffix in SLICERS:
         for bit, level in zip(range(6, -1, -1), code_bits(codes[suffix])):
             node = "vhi" if level else "0"
             lines.append(f"rcode_{suffix}_{bit} {node} dac_{suffix}_{bit} 1k")
-    lines += ["rrange 0 dac_range 1k", "rforce 0 sel_force 1k", "rvalue 0 sel_value 1k",
+    if shift_select is None:
+        lines += [f"r{port} 0 {port} 1k" for port in SHIFT_PORTS]
+    else:
+        lines += shift_sources(shift_select)
+    lines += ["rforce 0 sel_force 1k", "rvalue 0 sel_value 1k",
               "vcal calsrc 0 0", "rcal calsrc cal_short 1k"]
     if rst_high:
         lines.append("rrst vhi rst_n 1k")
@@ -158,10 +173,24 @@ def static_lines(codes, rst_high=True):
     return lines
 
 
+def shift_sources(select):
+    """Logic levels of shift_on, shift1 and shift0 from v(select): 0 is off, 1 + k is setting k on.
+
+    The levels are steps of v(select), so a dc sweep of it over whole numbers walks the settings.
+    """
+    on = f"v({select}) > 0.5"
+    high = f"v({select}) > 2.5"
+    low = f"(v({select}) > 1.5 && v({select}) < 2.5) || v({select}) > 3.5"
+    lines = []
+    for port, test in zip(SHIFT_PORTS, (on, high, low)):
+        lines += [f"b{port} {port}_src 0 v = ({test}) ? {{vdd}} : 0", f"r{port} {port}_src {port} 1k"]
+    return lines
+
+
 def slice_instance():
     codes = " ".join(f"dac_{s}_{b}" for s in SLICERS for b in range(6, -1, -1))
-    return ("xslice padp padn ck0 ck180 rst_n " + codes +
-            " dac_range sel_force sel_value cal_short d7 d6 d5 d4 d3 d2 d1 d0 clk200 vdd 0 rx_slice")
+    return ("xslice padp padn ck0 ck180 rst_n " + codes + " " + " ".join(SHIFT_PORTS) +
+            " sel_force sel_value cal_short d7 d6 d5 d4 d3 d2 d1 d0 clk200 vdd 0 rx_slice")
 
 
 def far_end_lines(cm):
@@ -177,27 +206,29 @@ def clock_source(name, node, first):
 # front end response, dc levels and the shorted termination
 
 def front_end(setup):
-    """Levels at the slicer input for a long 1 and a long 0, and the small-signal response.
+    """Levels at the slicer input for a long 1 and a long 0, the ctle's training shift, and the
+    small-signal response.
 
-    Every op of the whole slice takes several seconds of gmin stepping, so the 1 Hz point that
-    stands for DC rides at the head of the ac grid (the grid is shifted by 1 Hz, which no
-    pulse response can see), and the shorted termination takes an ac point, not two ops.
+    Every op of the whole slice takes several seconds of gmin stepping, so the levels and the
+    shift come from one dc sweep, which starts each point from the last: the shift setting
+    (off, then 0 .. 3 on) inside the far end's data input (-1, 0, +1). The 1 Hz point that stands
+    for DC rides at the head of the ac grid (the grid is shifted by 1 Hz, which no pulse response
+    can see), and the shorted termination takes an ac point, not two ops.
     """
     step = 1.0 / (SPAN_UI * UI)
     points = SPAN_UI * AC_SAMPLES_PER_UI // 2
     zero = {s: 0 for s in SLICERS}
-    probe = "v(xslice.ctp) v(xslice.ctn) v(xslice.cm)"
-    body = "\n".join(far_end_lines(setup.cm) + static_lines(zero) + [
+    probe = "v(select) v(dsrc) v(xslice.ctp) v(xslice.ctn)"
+    body = "\n".join(far_end_lines(setup.cm) + static_lines(zero, shift_select="select") + [
         "vdata dsrc 0 dc 1 ac 1",
+        "vselect select 0 0",
         "vck0 cks 0 0", "rck0 cks ck0 50",
         "vck180 ckh 0 {vdd}", "rck180 ckh ck180 50",
         slice_instance(),
         ".control",
         "set num_threads=1",
         "set wr_singlescale", "set wr_vecnames",
-        "op", f"wrdata op_high.txt {probe}",
-        "alter vdata dc=-1",
-        "op", f"wrdata op_low.txt {probe}",
+        f"dc vselect 0 {SHIFT_SETTINGS} 1 vdata -1 1 1", f"wrdata levels.txt {probe}",
         "alter vdata dc=0",
         f"ac lin {points + 1} 1 {step * points + 1:.9g}",
         "let hre = real(v(xslice.ctp) - v(xslice.ctn))",
@@ -208,14 +239,11 @@ def front_end(setup):
         "let sre = real(v(xslice.ctp) - v(xslice.ctn))",
         "wrdata short.txt sre",
         ".endc"])
-    high, low, ac, short = setup.run("front_end", setup.deck("front end response", body),
-                                     ["op_high.txt", "op_low.txt", "ac.txt", "short.txt"])
-
-    def level(data):
-        ctp, ctn, cm = columns(data, "v(xslice.ctp)", "v(xslice.ctn)", "v(xslice.cm)")
-        return float(ctp[0] - ctn[0]), float(0.5 * (ctp[0] + ctn[0]))
-
-    (high_level, high_cm), (low_level, low_cm) = level(high), level(low)
+    levels, ac, short = setup.run("front_end", setup.deck("front end response", body),
+                                  ["levels.txt", "ac.txt", "short.txt"])
+    found = sweep_levels(levels)
+    (high_level, high_cm), (low_level, low_cm) = found[(1, None)], found[(-1, None)]
+    shift = shift_steps(found)
     freq, hre, him = columns(ac, "frequency", "hre", "him")
     if freq.size != points + 1 or not np.allclose(freq, 1 + step * np.arange(points + 1), rtol=1e-6):
         raise BenchError("ac grid differs from the one asked for")
@@ -224,7 +252,39 @@ def front_end(setup):
     (shorted,) = columns(short, "sre")
     return dict(freq=freq[1:] - 1.0, response=hre[1:] + 1j * him[1:], dc=float(hre[0]), high=high_level,
                 low=low_level, offset=0.5 * (high_level + low_level), output_cm=0.5 * (high_cm + low_cm),
-                short_ratio=abs(float(shorted[0])) / float(hre[0]))
+                short_ratio=abs(float(shorted[0])) / float(hre[0]), **shift)
+
+
+def sweep_levels(data):
+    """Differential level and common mode at the ctle output for each point of the front end's dc
+    sweep, keyed (data input, shift setting), the setting None when the shift is off."""
+    select, drive, ctp, ctn = columns(data, "v(select)", "v(dsrc)", "v(xslice.ctp)", "v(xslice.ctn)")
+    found = {}
+    for s, d, p, n in zip(select, drive, ctp, ctn):
+        setting, level = round(float(s)), round(float(d))
+        if abs(s - setting) > 1e-6 or abs(d - level) > 1e-6:
+            raise BenchError(f"front end sweep holds a point off its grid ({s:g}, {d:g})")
+        key = (level, None if setting == 0 else setting - 1)
+        if key in found:
+            raise BenchError(f"front end sweep holds the point {key} twice")
+        found[key] = (float(p - n), float(0.5 * (p + n)))
+    wanted = [(level, setting) for level in (-1, 0, 1) for setting in (None,) + tuple(range(SHIFT_SETTINGS))]
+    missing = [key for key in wanted if key not in found]
+    if missing or len(found) != len(wanted):
+        raise BenchError(f"front end sweep lacks the points {missing}" if missing else
+                         "front end sweep holds points off its grid")
+    return found
+
+
+def shift_steps(found):
+    """Training shift of each setting from the sweep: Lambda, the fall of outp - outn when shift_on
+    rises, and the move of the output common mode, both at a zero input and at a long 1."""
+    result = {}
+    for name, level in (("shift", 0), ("shift_long", 1)):
+        off_level, off_cm = found[(level, None)]
+        result[f"{name}_lambda"] = np.array([off_level - found[(level, k)][0] for k in range(SHIFT_SETTINGS)])
+        result[f"{name}_cm"] = np.array([found[(level, k)][1] - off_cm for k in range(SHIFT_SETTINGS)])
+    return result
 
 
 # slicer runs: dac tables by trip search, aperture, clock buffer delay
@@ -265,7 +325,7 @@ def step_source(name, node, first, cycles, nominal):
     return f"{name} {node} 0 v = {APERTURE_STEP / 2:.6g} * ({' + '.join(terms)})"
 
 
-def slicer_deck(setup, name, cm, groups, clocks, odd_clock):
+def slicer_deck(setup, name, cm, groups, clocks, odd_clock, step=SLICER_STEP, retry_step=SLICER_RETRY_STEP):
     """Slicers with their dacs, each group on its own bias and clock buffer as in the slice.
 
     A table slot searches its trip with one decision a clock, its input driven from a state
@@ -301,8 +361,7 @@ def slicer_deck(setup, name, cm, groups, clocks, odd_clock):
             slot.update(name=s, clock=clock, first=first + (UI if odd else 0.0))
             bits = " ".join(f"c{b}_{s}" for b in range(6, -1, -1))
             if slot["kind"] == "table":
-                h0 = FIRST_STEP[slot["coarse"]]
-                gain = -STATE_CAP * h0 / (0.5 * (UPDATE_STOP - UPDATE_START))
+                gain = -STATE_CAP * FIRST_STEP / (0.5 * (UPDATE_STOP - UPDATE_START))
                 sched = "sched180" if odd else "sched0"
                 drive = f"v(st_{s})"
                 source = 300
@@ -323,9 +382,8 @@ def slicer_deck(setup, name, cm, groups, clocks, odd_clock):
                       f"bin_{s} rn_{s} 0 v = {cm:.6g} - 0.5 * {drive}",
                       f"rinp_{s} rp_{s} inp_{s} {source}", f"rinn_{s} rn_{s} inn_{s} {source}",
                       f"xsa_{s} inp_{s} inn_{s} {clock} op_{s} on_{s} ip_{s} in_{s} vdd 0 rx_sa",
-                      f"xdac_{s} ip_{s} in_{s} {clock} cm_{g} ibd_{g} range_{s} {bits} vdd 0 rx_dac",
-                      f"xsr_{s} op_{s} on_{s} q_{s} vdd 0 rx_sr",
-                      f"rrange_{s} {'vhi' if slot['coarse'] else '0'} range_{s} 1k"]
+                      f"xdac_{s} ip_{s} in_{s} {clock} cm_{g} ibd_{g} {bits} vdd 0 rx_dac",
+                      f"xsr_{s} op_{s} on_{s} q_{s} vdd 0 rx_sr"]
             for bit, level in zip(range(6, -1, -1), code_bits(slot["code"])):
                 lines.append(f"rc{bit}_{s} {'vhi' if level else '0'} c{bit}_{s} 1k")
     def run(deck, step):
@@ -337,30 +395,39 @@ def slicer_deck(setup, name, cm, groups, clocks, odd_clock):
         return data
 
     try:
-        return run(name, SLICER_STEP)
+        return run(name, step)
     except BenchError as failure:
         if "timestep too small" not in str(failure).lower():
             raise
     # a slicer left at its trip by the search can hold the solver on one point; the same deck on
     # another time grid gets past it (at ss and 0 C one of two decks did), once, and is counted
     setup.count_retry()
-    return run(f"{name}_retry", SLICER_RETRY_STEP)
+    return run(f"{name}_retry", retry_step)
+
+
+def slicer_decks():
+    """Name, groups and time steps of each slicer deck: the table in two halves, the aperture alone."""
+    table = [dict(code=c, kind="table", phase="even") for c in TABLE_CODES]
+    groups = [table[n:n + 2] for n in range(0, len(table), 2)]
+    aperture = [dict(code=0, kind="aperture", phase="even", delays=d) for d in APERTURE_DELAYS]
+    return [("slicers_0", groups[:len(groups) // 2], SLICER_STEP, SLICER_RETRY_STEP),
+            ("slicers_1", groups[len(groups) // 2:], SLICER_STEP, SLICER_RETRY_STEP),
+            ("aperture", [aperture], APERTURE_TIME_STEP, APERTURE_RETRY_STEP)]
 
 
 def slicer_run(setup, cm):
-    """DAC tables of both ranges and the aperture, every slicer on the even phase, two a group."""
-    slots = [dict(code=c, coarse=r, kind="table", phase="even") for r in (False, True) for c in TABLE_CODES]
-    slots += [dict(code=0, coarse=False, kind="aperture", phase="even", delays=d) for d in APERTURE_DELAYS]
-    groups = [slots[n:n + 2] for n in range(0, len(slots), 2)]
-    # two decks side by side, each with half the groups, so that the block runs take about half
-    # the wall time where cores are free (the faults, the tail of a sign-off run)
-    parts = (groups[:len(groups) // 2], groups[len(groups) // 2:])
-    found = bench_io.side_by_side(*[(slicer_deck, setup, f"slicers_{n}", cm, part, DECISIONS, False)
-                                    for n, part in enumerate(parts)])
-    for part, data in zip(parts, found):
-        for group in part:
+    """DAC table and aperture, every slicer on the even phase, two a group."""
+    # decks side by side, so that the block runs take less wall time where cores are free (the
+    # faults, the tail of a sign-off run)
+    decks = slicer_decks()
+    found = bench_io.side_by_side(*[(slicer_deck, setup, name, cm, groups, DECISIONS, False, step, retry)
+                                    for name, groups, step, retry in decks])
+    slots = []
+    for (_, groups, _, _), data in zip(decks, found):
+        for group in groups:
             for slot in group:
                 slot["data"] = data
+                slots.append(slot)
     half = setup.vdd / 2
 
     # trip points
@@ -375,16 +442,14 @@ def slicer_run(setup, cm):
         edges, inputs, bits = trip.sampled_decisions(time, clk, outp, outn, inp - inn)
         if edges.size != DECISIONS:
             raise BenchError(f"slot {s} made {edges.size} decisions, {DECISIONS} expected")
-        resolution = 4 * FIRST_STEP[slot["coarse"]] * 2.0 ** -(DECISIONS - 2)
+        resolution = 4 * FIRST_STEP * 2.0 ** -(DECISIONS - 2)
         try:
-            trips[(slot["code"], slot["coarse"])] = trip.search_trip(inputs, bits, resolution)[0]
+            trips[slot["code"]] = trip.search_trip(inputs, bits, resolution)[0]
         except trip.TripError as error:
-            raise BenchError(f"code {slot['code']} {'coarse' if slot['coarse'] else 'fine'}: {error}")
-    fine = np.array([trips[(c, False)] for c in TABLE_CODES])
-    coarse = np.array([trips[(c, True)] for c in TABLE_CODES])
-    for name, table in (("fine", fine), ("coarse", coarse)):
-        if np.any(np.diff(table) <= 0):
-            raise BenchError(f"the {name} dac table is not monotonic")
+            raise BenchError(f"code {slot['code']}: {error}")
+    fine = np.array([trips[c] for c in TABLE_CODES])
+    if np.any(np.diff(fine) <= 0):
+        raise BenchError("the dac table is not monotonic")
 
     # aperture against the clock crossing at the slicer
     delays, weights = [], []
@@ -404,13 +469,13 @@ def slicer_run(setup, cm):
                 delays.append(placed - crossings[n])
                 weights.append(share[n])
     start, stop = trip.aperture(delays, weights)
-    return dict(codes=np.array(TABLE_CODES), fine=fine, coarse=coarse, aperture=(start, stop),
+    return dict(codes=np.array(TABLE_CODES), fine=fine, aperture=(start, stop),
                 aperture_points=(np.array(delays), np.array(weights)))
 
 
 def clock_run(setup, cm):
     """Clock buffer delay of both phases, from the source to the slicer pins, four slicers as load."""
-    groups = [[dict(code=0, coarse=False, kind="load", phase=p) for p in ("even", "even", "odd", "odd")]]
+    groups = [[dict(code=0, kind="load", phase=p) for p in ("even", "even", "odd", "odd")]]
     data = slicer_deck(setup, "clock", cm, groups, 3, odd_clock=True)
     half = setup.vdd / 2
     delay = []
@@ -518,6 +583,19 @@ def run_harness(setup, values):
     return found, measure.read_eye_file(eye)
 
 
+def model_h1(found):
+    """h1 of each phase from the model's own median samples on the levels (1, 1) and (1, 0), in
+    volts and signed; a missing or garbled median stops the bench."""
+    h1 = {}
+    for phase in ("even", "odd"):
+        try:
+            levels = [measure.number(found, f"median_{phase}_{p}_mv") * 1e-3 for p in ("11", "10")]
+        except measure.MeasureError as error:
+            raise BenchError(f"training harness: {error}") from error
+        h1[phase] = link_budget.h1_from_levels(*levels)
+    return h1
+
+
 def run_model(setup, offsets):
     channel = channel_module()
     figure("channel_loss_db", float(channel.loss_db(800e6)))
@@ -527,7 +605,6 @@ def run_model(setup, offsets):
     figure("slicer_retries", setup.retries)
     table_codes = slicers["codes"]
     tables = {s: slicers["fine"] for s in SLICERS}
-    ranges = {s: slicers["coarse"] for s in SLICERS}
     start, stop = slicers["aperture"]
 
     # rx_instage compresses the lane's swing, which the ac response can't see, so the pulse is
@@ -552,18 +629,18 @@ def run_model(setup, offsets):
                   sample_even=sample_even, sample_odd=sample_odd, aperture_start=start,
                   aperture_stop=stop, kickback=kickback, front_offset=front["offset"], noise_rms=NOISE,
                   short_ratio=front["short_ratio"], idle_delay=idle_delay, cm=front["output_cm"],
-                  table_codes=table_codes, seed=SEED, eye_bits=(first, COUNTED))
+                  table_codes=table_codes, shift_lambda=front["shift_lambda"], shift_cm=front["shift_cm"],
+                  seed=SEED, eye_bits=(first, COUNTED))
     for s in SLICERS:
         values[f"fine_{s}"] = tables[s]
-        values[f"range_{s}"] = ranges[s]
         values[f"extra_offset_{s}"] = offsets[s]
     found, rows = run_harness(setup, values)
 
     codes = {s: int(measure.number(found, f"code_{s}")) for s in SLICERS}
     trims = {s: int(measure.number(found, f"trim_{s}")) for s in SLICERS}
     samples = {"even": sample_even, "odd": sample_odd}
-    h1 = {p: link_budget.cursors(time, pulse, samples[p], UI)[1] for p in samples}
-    error, _ = link_budget.h1_error(codes, trims, h1, table_codes, tables)
+    h1_model = model_h1(found)
+    error, _ = link_budget.h1_error(codes, trims, h1_model, table_codes, tables)
     thresholds = {}
     for phase, prefix in (("even", "e"), ("odd", "o")):
         thresholds[phase] = tuple(link_budget.trip_at(table_codes, tables[prefix + b], codes[prefix + b])
@@ -588,6 +665,8 @@ def run_model(setup, offsets):
 
     figure("main_mv", cursor[0] * 1e3)
     figure("h1_mv", cursor[1] * 1e3)
+    for phase in ("even", "odd"):
+        figure(f"h1_model_mv_{phase}", h1_model[phase] * 1e3)
     figure("residual_isi_mv", residual * 1e3)
     figure("front_offset_mv", front["offset"] * 1e3)
     figure("long_run_mv", 0.5 * (front["high"] - front["low"]) * 1e3)
@@ -607,7 +686,11 @@ def run_model(setup, offsets):
     figure("kick_level_mv", kick_level * 1e3)
     figure("slicer_offset_mv", float(np.interp(0, table_codes, slicers["fine"])) * 1e3)
     figure("dac_fine_step_mv", (slicers["fine"][-1] - slicers["fine"][0]) / 127 * 1e3)
-    figure("dac_coarse_step_mv", (slicers["coarse"][-1] - slicers["coarse"][0]) / 127 * 1e3)
+    for k in range(SHIFT_SETTINGS):
+        figure(f"shift_lambda_mv_{k}", front["shift_lambda"][k] * 1e3)
+        figure(f"shift_cm_mv_{k}", front["shift_cm"][k] * 1e3)
+        figure(f"shift_lambda_long_mv_{k}", front["shift_long_lambda"][k] * 1e3)
+        figure(f"shift_cm_long_mv_{k}", front["shift_long_cm"][k] * 1e3)
     reserved = {"eye_mv", "errors", "bits", "cpu_s", "agreement_pct", "train_us", "trained"}
     for name, text in found.items():
         try:

@@ -4,7 +4,7 @@ slicer decision time against input, with its dac at code 0
 .include ../cir/rx_dac.sp
 .include ../cir/rx_bias.sp
 
-.param vid=10m cm=0.85 rng=0 mag=0
+.param vid=10m cm=0.85 mag=0
 
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
@@ -35,11 +35,9 @@ xbias ibi ibc ib vdd 0 rx_bias
 rli ibi 0 8k
 rlc ibc 0 8k
 xother ib ib 0 0 sg13_lv_nmos w=0.15u l=0.5u m=9
-vrg rgs 0 {rng*vdd}
-rrg rgs range 1k
 vmag cs 0 {mag*vdd}
 rmag cs code 1k
-xdac intp intn clk cm ib range 0 code code code code code code vdda 0 rx_dac
+xdac intp intn clk cm ib 0 code code code code code code vdda 0 rx_dac
 cw_intp intp 0 3f
 cw_intn intn 0 3f
 
@@ -75,16 +73,13 @@ foreach v 1m 2m 5m 10m 20m 50m 100m 200m
   echo "vid $v decision $&worst edge $&edge current $&isa"
 end
 
-* supply current at code +63 in both ranges, 10 mV in
+* supply current at code +63, 10 mV in
 alterparam vid=10m
-foreach r 0 1
-  alterparam mag=1
-  alterparam rng=$r
-  reset
-  run
-  meas tran isa avg i(vsa) from=2.7n to=5.2n
-  meas tran idac avg i(vdda) from=2.7n to=5.2n
-  echo "code 63 range $r current $&isa dac supply $&idac"
-end
+alterparam mag=1
+reset
+run
+meas tran isa avg i(vsa) from=2.7n to=5.2n
+meas tran idac avg i(vdda) from=2.7n to=5.2n
+echo "code 63 current $&isa dac supply $&idac"
 .endc
 .end

@@ -399,20 +399,20 @@ def code_changes(slicer, code, vdd):
 
 
 def slicer_bank_lines(codes):
-    """rx_bias, rx_ctle on isp and isn, rx_clkbuf and four rx_sa with rx_sr, each slicer in codes
-    with its rx_dac."""
+    """rx_bias, rx_ctle on isp and isn with its training shift off, rx_clkbuf and four rx_sa with
+    rx_sr, each slicer in codes with its rx_dac."""
     lines = ["vsup vdd 0 {vdd}",
              "xbias ib_instage ib_ctle ib_dac vdd 0 rx_bias",
-             "xctle isp isn ctp ctn cm ib_ctle vdd 0 rx_ctle",
+             "xctle isp isn ctp ctn cm ib_ctle shift_on shift1 shift0 vdd 0 rx_ctle",
              "xclkbuf ck0 ck180 cks0 cks180 ckd0 ckd180 vdd 0 rx_clkbuf",
-             "rrange 0 dac_range 1k"]
+             "rshift_on 0 shift_on 1k", "rshift1 0 shift1 1k", "rshift0 0 shift0 1k"]
     lines += code_source_lines(codes)
     for slicer in SLICERS:
         clock = "cks0" if PHASE_OF[slicer] == "even" else "cks180"
         bits = " ".join(f"dac_{slicer}_{bit}" for bit in range(CODE_BITS - 1, -1, -1))
         lines.append(f"xsa_{slicer} ctp ctn {clock} sp_{slicer} sn_{slicer} intp_{slicer} intn_{slicer} vdd 0 rx_sa")
         if slicer in codes:
-            lines.append(f"xdac_{slicer} intp_{slicer} intn_{slicer} {clock} cm ib_dac dac_range {bits} vdd 0 rx_dac")
+            lines.append(f"xdac_{slicer} intp_{slicer} intn_{slicer} {clock} cm ib_dac {bits} vdd 0 rx_dac")
         lines += [f"xsr_{slicer} sp_{slicer} sn_{slicer} q_{slicer} vdd 0 rx_sr",
                   f"cmux_{slicer} q_{slicer} 0 3f",
                   f"cw_sp_{slicer} sp_{slicer} 0 2f", f"cw_sn_{slicer} sn_{slicer} 0 2f",

@@ -1,4 +1,4 @@
-.subckt rx_dac intp intn clk cm ib range c6 c5 c4 c3 c2 c1 c0 vdd vss
+.subckt rx_dac intp intn clk cm ib c6 c5 c4 c3 c2 c1 c0 vdd vss
 
 * bias of the mirror devices
 * ib from rx_bias is shared by the four dacs, so each diode carries about 12 ua at tt and the
@@ -95,8 +95,6 @@ xrdp dp clkb vss vss sg13_lv_nmos w=0.3u l=0.13u
 * the replica device (gate cm, about 16 ua at tt) gives a current that rises with the slicer's
 * overdrive, the mirror device (gate ib, about 4 ua) one that does not, so the mirror's share of
 * the step grows where the slicer is weak
-* range closes a switch on every unit to ten more replica and mirror devices; the unit's own
-* switches limit them, so the coarse step is well short of eleven times the fine one
 * every weight is m copies of one unit so that its parasitics scale with it
 
 * weight 1
@@ -106,9 +104,6 @@ xsfn0 bnf0 gn0 mf0 vss sg13_lv_nmos w=0.15u l=0.16u m=1
 xsfp0 bpf0 gp0 mf0 vss sg13_lv_nmos w=0.15u l=0.16u m=1
 xrf0 mf0 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=1
 xbf0 mf0 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=1
-xrc0 mc0 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=10
-xg0 mf0 range mc0 vss sg13_lv_nmos w=0.6u l=0.13u m=1
-xbc0 mc0 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=10
 
 * weight 2
 xefn1 dn vdd bnf1 vss sg13_lv_nmos w=0.15u l=0.16u m=2
@@ -117,9 +112,6 @@ xsfn1 bnf1 gn1 mf1 vss sg13_lv_nmos w=0.15u l=0.16u m=2
 xsfp1 bpf1 gp1 mf1 vss sg13_lv_nmos w=0.15u l=0.16u m=2
 xrf1 mf1 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=2
 xbf1 mf1 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=2
-xrc1 mc1 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=20
-xg1 mf1 range mc1 vss sg13_lv_nmos w=0.6u l=0.13u m=2
-xbc1 mc1 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=20
 
 * weight 4
 xefn2 dn vdd bnf2 vss sg13_lv_nmos w=0.15u l=0.16u m=4
@@ -128,9 +120,6 @@ xsfn2 bnf2 gn2 mf2 vss sg13_lv_nmos w=0.15u l=0.16u m=4
 xsfp2 bpf2 gp2 mf2 vss sg13_lv_nmos w=0.15u l=0.16u m=4
 xrf2 mf2 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=4
 xbf2 mf2 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=4
-xrc2 mc2 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=40
-xg2 mf2 range mc2 vss sg13_lv_nmos w=0.6u l=0.13u m=4
-xbc2 mc2 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=40
 
 * weight 8
 xefn3 dn vdd bnf3 vss sg13_lv_nmos w=0.15u l=0.16u m=8
@@ -139,9 +128,6 @@ xsfn3 bnf3 gn3 mf3 vss sg13_lv_nmos w=0.15u l=0.16u m=8
 xsfp3 bpf3 gp3 mf3 vss sg13_lv_nmos w=0.15u l=0.16u m=8
 xrf3 mf3 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=8
 xbf3 mf3 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=8
-xrc3 mc3 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=80
-xg3 mf3 range mc3 vss sg13_lv_nmos w=0.6u l=0.13u m=8
-xbc3 mc3 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=80
 
 * weight 16
 xefn4 dn vdd bnf4 vss sg13_lv_nmos w=0.15u l=0.16u m=16
@@ -150,9 +136,6 @@ xsfn4 bnf4 gn4 mf4 vss sg13_lv_nmos w=0.15u l=0.16u m=16
 xsfp4 bpf4 gp4 mf4 vss sg13_lv_nmos w=0.15u l=0.16u m=16
 xrf4 mf4 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=16
 xbf4 mf4 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=16
-xrc4 mc4 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=160
-xg4 mf4 range mc4 vss sg13_lv_nmos w=0.6u l=0.13u m=16
-xbc4 mc4 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=160
 
 * weight 32
 xefn5 dn vdd bnf5 vss sg13_lv_nmos w=0.15u l=0.16u m=32
@@ -161,9 +144,6 @@ xsfn5 bnf5 gn5 mf5 vss sg13_lv_nmos w=0.15u l=0.16u m=32
 xsfp5 bpf5 gp5 mf5 vss sg13_lv_nmos w=0.15u l=0.16u m=32
 xrf5 mf5 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=32
 xbf5 mf5 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=32
-xrc5 mc5 cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=320
-xg5 mf5 range mc5 vss sg13_lv_nmos w=0.6u l=0.13u m=32
-xbc5 mc5 ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=320
 
 * weight 1, extra unit of a negative code
 xefnx dn vdd bnfx vss sg13_lv_nmos w=0.15u l=0.16u m=1
@@ -172,25 +152,6 @@ xsfnx bnfx vss mfx vss sg13_lv_nmos w=0.15u l=0.16u m=1
 xsfpx bpfx c6 mfx vss sg13_lv_nmos w=0.15u l=0.16u m=1
 xrfx mfx cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=1
 xbfx mfx ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=1
-xrcx mcx cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=10
-xgx mfx range mcx vss sg13_lv_nmos w=0.6u l=0.13u m=1
-xbcx mcx ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=10
-
-* range offset, 48 units on intn while range is high
-* the tracked levels (main cursor plus or minus h1, 130 to 220 mV) lie beyond the coarse reach
-* of about 160 mV, so range also lifts the threshold by about 120 mV; both levels of a tracking
-* pass carry the same lift in the same slicer, so its value cancels in h1
-* the upper switches follow range, not vdd: held on, their channels and the 48 unit nodes
-* loaded dn and dp in the fine range and took its span at ss from 105.4 to 84.8 mv
-xefnk dn range bnfk vss sg13_lv_nmos w=0.15u l=0.16u m=48
-xefpk dp range bpfk vss sg13_lv_nmos w=0.15u l=0.16u m=48
-xsfnk bnfk range mfk vss sg13_lv_nmos w=0.15u l=0.16u m=48
-xsfpk bpfk vss mfk vss sg13_lv_nmos w=0.15u l=0.16u m=48
-xrfk mfk cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=48
-xbfk mfk ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=48
-xrck mck cm vss vss sg13_lv_nmos w=0.15u l=0.5u m=480
-xgk mfk range mck vss sg13_lv_nmos w=0.6u l=0.13u m=48
-xbck mck ib vss vss sg13_lv_nmos w=0.15u l=0.5u m=480
 
 * wire, the unit nodes are abutted diffusion with almost no route
 cw_clkb clkb vss 1f
@@ -230,29 +191,22 @@ cw_gp5a gp5a vss 0.1f
 cw_bnf0 bnf0 vss 0.05f
 cw_bpf0 bpf0 vss 0.05f
 cw_mf0 mf0 vss 0.05f
-cw_mc0 mc0 vss 0.30f
 cw_bnf1 bnf1 vss 0.10f
 cw_bpf1 bpf1 vss 0.10f
 cw_mf1 mf1 vss 0.10f
-cw_mc1 mc1 vss 0.60f
 cw_bnf2 bnf2 vss 0.20f
 cw_bpf2 bpf2 vss 0.20f
 cw_mf2 mf2 vss 0.20f
-cw_mc2 mc2 vss 1.20f
 cw_bnf3 bnf3 vss 0.40f
 cw_bpf3 bpf3 vss 0.40f
 cw_mf3 mf3 vss 0.40f
-cw_mc3 mc3 vss 2.40f
 cw_bnf4 bnf4 vss 0.80f
 cw_bpf4 bpf4 vss 0.80f
 cw_mf4 mf4 vss 0.80f
-cw_mc4 mc4 vss 4.80f
 cw_bnf5 bnf5 vss 1.60f
 cw_bpf5 bpf5 vss 1.60f
 cw_mf5 mf5 vss 1.60f
-cw_mc5 mc5 vss 9.60f
 cw_bnfx bnfx vss 0.05f
 cw_bpfx bpfx vss 0.05f
 cw_mfx mfx vss 0.05f
-cw_mcx mcx vss 0.30f
 .ends rx_dac

@@ -1,7 +1,7 @@
 .subckt rx_slice padp padn ck0 ck180 rst_n dac_e0_6 dac_e0_5 dac_e0_4 dac_e0_3 dac_e0_2 dac_e0_1
 + dac_e0_0 dac_e1_6 dac_e1_5 dac_e1_4 dac_e1_3 dac_e1_2 dac_e1_1 dac_e1_0 dac_o0_6 dac_o0_5 dac_o0_4
 + dac_o0_3 dac_o0_2 dac_o0_1 dac_o0_0 dac_o1_6 dac_o1_5 dac_o1_4 dac_o1_3 dac_o1_2 dac_o1_1 dac_o1_0
-+ dac_range sel_force sel_value cal_short d7 d6 d5 d4 d3 d2 d1 d0 clk200 vdd vss
++ shift_on shift1 shift0 sel_force sel_value cal_short d7 d6 d5 d4 d3 d2 d1 d0 clk200 vdd vss
 
 * pads and termination
 xpadp padp vdd vss rx_pad
@@ -13,7 +13,7 @@ xbias ib_instage ib_ctle ib_dac vdd vss rx_bias
 
 * front end
 xinstage padp padn isp isn ib_instage vdd vss rx_instage
-xctle isp isn ctp ctn cm ib_ctle vdd vss rx_ctle
+xctle isp isn ctp ctn cm ib_ctle shift_on shift1 shift0 vdd vss rx_ctle
 
 * clocks
 xclkbuf ck0 ck180 cks0 cks180 ckd0 ckd180 vdd vss rx_clkbuf
@@ -23,10 +23,10 @@ xsa_e0 ctp ctn cks0 sp_e0 sn_e0 intp_e0 intn_e0 vdd vss rx_sa
 xsa_e1 ctp ctn cks0 sp_e1 sn_e1 intp_e1 intn_e1 vdd vss rx_sa
 xsa_o0 ctp ctn cks180 sp_o0 sn_o0 intp_o0 intn_o0 vdd vss rx_sa
 xsa_o1 ctp ctn cks180 sp_o1 sn_o1 intp_o1 intn_o1 vdd vss rx_sa
-xdac_e0 intp_e0 intn_e0 cks0 cm ib_dac dac_range dac_e0_6 dac_e0_5 dac_e0_4 dac_e0_3 dac_e0_2 dac_e0_1 dac_e0_0 vdd vss rx_dac
-xdac_e1 intp_e1 intn_e1 cks0 cm ib_dac dac_range dac_e1_6 dac_e1_5 dac_e1_4 dac_e1_3 dac_e1_2 dac_e1_1 dac_e1_0 vdd vss rx_dac
-xdac_o0 intp_o0 intn_o0 cks180 cm ib_dac dac_range dac_o0_6 dac_o0_5 dac_o0_4 dac_o0_3 dac_o0_2 dac_o0_1 dac_o0_0 vdd vss rx_dac
-xdac_o1 intp_o1 intn_o1 cks180 cm ib_dac dac_range dac_o1_6 dac_o1_5 dac_o1_4 dac_o1_3 dac_o1_2 dac_o1_1 dac_o1_0 vdd vss rx_dac
+xdac_e0 intp_e0 intn_e0 cks0 cm ib_dac dac_e0_6 dac_e0_5 dac_e0_4 dac_e0_3 dac_e0_2 dac_e0_1 dac_e0_0 vdd vss rx_dac
+xdac_e1 intp_e1 intn_e1 cks0 cm ib_dac dac_e1_6 dac_e1_5 dac_e1_4 dac_e1_3 dac_e1_2 dac_e1_1 dac_e1_0 vdd vss rx_dac
+xdac_o0 intp_o0 intn_o0 cks180 cm ib_dac dac_o0_6 dac_o0_5 dac_o0_4 dac_o0_3 dac_o0_2 dac_o0_1 dac_o0_0 vdd vss rx_dac
+xdac_o1 intp_o1 intn_o1 cks180 cm ib_dac dac_o1_6 dac_o1_5 dac_o1_4 dac_o1_3 dac_o1_2 dac_o1_1 dac_o1_0 vdd vss rx_dac
 
 * decision latches
 xsr_e0 sp_e0 sn_e0 q_e0 vdd vss rx_sr

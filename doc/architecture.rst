@@ -39,7 +39,7 @@ ck0, ck180                                in         800 MHz phases, ck180 is ck
 rst_n                                     in         asynchronous reset of the divide-by-four, active low
 dac_e0[6:0], dac_e1[6:0]                  in         even phase codes, branch 0 and branch 1, two's complement
 dac_o0[6:0], dac_o1[6:0]                  in         odd phase codes, branch 0 and branch 1
-dac_range                                 in         coarse range of every DAC (wider steps for level tracking)
+shift_on, shift[1:0]                      in         training shift of rx_ctle's output and its setting, low in data mode
 sel_force, sel_value                      in         force the unrolled select of both phases to sel_value
 cal_short                                 in         close the short switch of the termination
 d[7:0]                                    out        eight bits, oldest in d[0], even bits in d[0], d[2], d[4], d[6]
@@ -61,15 +61,16 @@ rx_term       inp inn cal_short vdd vss                                   two 50
                                                                           transmission gate across inp and inn closed while cal_short is high
 rx_instage    inp inn outp outn ib vdd vss                                dual input stage with latch load, gain 0 to 4 dB, output common
                                                                           mode 0.70 to 0.85 V
-rx_ctle       inp inn outp outn cm ib vdd vss                             source-degenerated CTLE at 2 mA; cm is a replica of its output
-                                                                          common mode for the DACs, not a tap on outp and outn
+rx_ctle       inp inn outp outn cm ib shift_on shift1 shift0 vdd vss      source-degenerated CTLE at 2 mA; cm is a replica of its output
+                                                                          common mode for the DACs, not a tap on outp and outn; while
+                                                                          shift_on is high, outp - outn moves down by the training shift
+                                                                          of setting shift1..shift0 (doc/blocks/rx_ctle.rst)
 rx_sa         inp inn clk outp outn intp intn vdd vss                     StrongARM slicer; resets while clk is low, decides on the rising
                                                                           edge; outp and outn are both low in reset and outp rises when
                                                                           v(inp) - v(inn) exceeds the threshold; intp and intn are its
                                                                           integrating nodes, where the DAC injects
-rx_dac        intp intn clk cm ib range c6 c5 c4 c3 c2 c1 c0 vdd vss      7-bit current-injection DAC, code c6..c0 in two's complement;
-                                                                          a positive code raises the slicer's threshold; range high
-                                                                          widens every step (1.8 to 2.5 times, doc/blocks/rx_dac.rst)
+rx_dac        intp intn clk cm ib c6 c5 c4 c3 c2 c1 c0 vdd vss            7-bit current-injection DAC, code c6..c0 in two's complement;
+                                                                          a positive code raises the slicer's threshold
 rx_sr         s r q vdd vss                                               SR latch; s high sets q, r high clears it, both low hold
 rx_mux        d0 d1 sel force value q vdd vss                             q = d1 when (force ? value : sel) is high, else d0
 rx_dff        d clk q vdd vss                                             positive-edge flip-flop

@@ -35,7 +35,7 @@ Block diagram
   rx_bias -> rx_instage, rx_ctle, rx_dac                                                               |
                                                                                                        v
                       rx_logic: gearbox 8 to 16, PRBS7 checker, offset calibration, SS-LMS,   word[15:0], word_clk
-                      sequencer, APB registers --> DAC codes, dac_range, select, cal_short, sender_idle
+                      sequencer, APB registers --> DAC codes, shift, select, cal_short, sender_idle
 
 The analog slice (cir/rx_slice.sp) and rx_logic (rtl/) are delivered as separate blocks. The user connects d[7:0] and clk200 of the slice to d and clk of rx_logic, and rx_logic's code and control outputs back to the slice. sender_idle goes to the far end over a sideband.
 
@@ -53,7 +53,7 @@ ck0, ck180                                in         800 MHz phases, ck180 is ck
 rst_n                                     in         asynchronous reset of the divide-by-four, active low
 dac_e0[6:0], dac_e1[6:0]                  in         even phase slicer codes, branch 0 and branch 1, two's complement
 dac_o0[6:0], dac_o1[6:0]                  in         odd phase slicer codes
-dac_range                                 in         coarse range of every DAC, for level tracking only
+shift_on, shift[1:0]                      in         training shift of the CTLE output and its setting, low in data mode
 sel_force, sel_value                      in         force the unrolled select of both phases to sel_value
 cal_short                                 in         close the short switch of the termination
 d[7:0]                                    out        eight bits, oldest in d[0], even bits in d[0], d[2], d[4], d[6]
@@ -74,7 +74,7 @@ paddr[7:0], pwdata[31:0]     in         APB byte address and write data
 prdata[31:0]                 out        APB read data, 0 while psel is low
 pready, pslverr              out        pready always high, pslverr high on an unmapped address
 dac_e0 ... dac_o1[6:0]       out        slicer codes to the slice
-dac_range                    out        coarse DAC range to the slice
+shift_on, shift[1:0]         out        training shift and its setting to the slice
 sel_force, sel_value         out        select override to the slice
 cal_short                    out        termination short to the slice
 sender_idle                  out        request to the far end for its idle common mode
@@ -93,26 +93,26 @@ Address  Register        Type  Reset   Fields
 =======  ==============  ====  ======  ==================================================================
 0x00     CTRL            RW    0x1     [0] auto_train, [1] start (self-clearing), [2] manual
 0x04     STATUS          RO    0x101   [0] busy, [1] done, [2] fail, [7:4] status code, [11:8] state,
-                                       [16] checker locked
+                                       [13:12] training shift setting, [16] checker locked
 0x08     TRIM            RO    0       offset trims of the four slicers
 0x0C     CODES           RO    0       codes driven to the slice
 0x10     MANUAL_CODES    RW    0       codes driven in manual mode
-0x14     MANUAL_CTRL     RW    0       manual mode: [0] dac_range, [1] sel_force, [2] sel_value,
-                                       [3] cal_short, [4] sender_idle
-0x18     LEVEL_EVEN      RO    0       [15:0] level sum of pass A, [31:16] of pass B, 1/32 coarse code
+0x14     MANUAL_CTRL     RW    0       manual mode: [0] shift_on, [1] sel_force, [2] sel_value,
+                                       [3] cal_short, [4] sender_idle, [6:5] shift
+0x18     LEVEL_EVEN      RO    0       [15:0] level sum of pass A, [31:16] of pass B, 1/32 fine code
 0x1C     LEVEL_ODD       RO    0       the same for the odd phase
-0x20     H1              RO    0       [15:0] h1 even, [31:16] h1 odd, 1/16 fine code
+0x20     H1              RO    0       [15:0] h1 even, [31:16] h1 odd, signed, 1/16 fine code
 0x24     CHECK_CTRL      RW    0       [0] checker enable, [1] clear the error count (self-clearing)
 0x28     CHECK_ERRORS    RO    0       [23:0] checker errors, saturating
 0x2C     TRAIN_CYCLES    RO    0       [19:0] clk cycles from the start of training to done or fail
 0x30     SETTLE          RW    200     [15:0] cycles of each settle step
 0x34     IDLE_WAIT       RW    256     [15:0] cycles from sender_idle to the first vote, at least 200
 0x38     H1_INIT         RW    8       [5:0] partner code during trim and ±offset during lock
-0x3C     RANGE_RATIO     RW    20      [7:0] coarse step over fine step, Q4.4
+0x3C     (reserved)      -     -       unmapped, pslverr
 0x40     ITERATIONS      RW    64      [7:0] tracking iterations a pass, at least 32
 0x44     CAL_TIMEOUT     RW    1000    [15:0] time-out of each calibration branch, cycles
 0x48     LOCK_TIMEOUT    RW    2000    [15:0] time-out of the checker lock
-0x4C     ADAPT_TIMEOUT   RW    8000    [15:0] time-out of both adaptation passes
+0x4C     ADAPT_TIMEOUT   RW    8000    [15:0] time-out of shift selection and both adaptation passes
 0x50     VERIFY_TIMEOUT  RW    2064    [15:0] time-out of flush and verification
 =======  ==============  ====  ======  ==================================================================
 
@@ -132,12 +132,13 @@ Step   Action                                              Cycles at 200 MHz  Ti
        successive approximation with a quiet check
 4      release, codes at trim ± H1_INIT                    200
 5      PRBS7 checker lock                                  about 26           2,000
-6      level tracking of both passes in the coarse range   2 × 1,775          8,000
-7      h1 and the final codes                              15
-8      verification over 16,384 bits                       2,064              2,064
+6      training shift setting, one window a setting        49 to 196          8,000 for 6
+7      level tracking of both passes, shift on, fine range 2 × 1,775          and 7 together
+8      signed h1 and the final codes, shift off            8
+9      verification over 16,384 bits                       2,064              2,064
 =====  ==================================================  =================  ==============
 
-A successful training took 6,772 cycles (33.9 µs) on the model at tt, ss and ff through the C library (bench model of the CI run of commit 57a3ab5), of which the library's open and restart take 9. If every step with a time-out ran to it, training would end after at most 14,739 cycles (73.7 µs), inside the specification's 100 µs. A failure sets train_fail and the status code. The C training library (doc/library.rst) runs this sequence over the register interface and returns an error code for every failure.
+A successful training takes at most 8,924 cycles (44.6 µs) with the default registers, all four shift settings tried and the lock at its longest (the training logic manual gives the count). If every step with a time-out ran to it, training would end after at most 14,732 cycles (73.7 µs), inside the specification's 100 µs. The training time measured on the model at each corner is in the table of characteristics below. A failure sets train_fail and the status code. The C training library (doc/library.rst) runs this sequence over the register interface and returns an error code for every failure.
 
 Characteristics
 ---------------

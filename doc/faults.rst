@@ -14,10 +14,10 @@ Each fault is a slip that a designer could make, kept as a patch under tests/fau
      - signoff/rx.toml, termination
      - the clamp to vss of rx_pad instantiated with its PAD and VSS pins swapped
      - the clamp is forward biased by the sender's common mode and shunts the termination that the pads present
-   * - dac_range_side
+   * - ctle_shift_polarity
      - signoff/rx.toml, training_done
-     - the range offset block of rx_dac switched onto intp instead of intn
-     - the levels lie beyond the coarse range, so training on the model cannot end with done
+     - the sink and source of rx_ctle's training shift connected to the opposite outputs
+     - the shift moves the output up instead of down, so no setting brings the levels into the fine range and training on the model ends with ADAPT_RANGE
    * - logic_h1_sign
      - signoff/rx.toml, logic_failures
      - the branch thresholds of rx_thresholds formed with the sign of h1 swapped
@@ -29,4 +29,4 @@ Each fault is a slip that a designer could make, kept as a patch under tests/fau
 
 The termination bench of signoff/rx.toml (benches/term_pads.sp) measures the differential resistance at the pads, with both rx_pad instances beside the extracted rx_term, because that is the load that the sender sees. With pad_esd_swapped applied to a copy, ``signoff sim signoff/rx.toml term`` gave 28.8 Ω (tt), 26.9 Ω (ss) and 29.6 Ω (ff) at 1.0 V common mode against 99.7, 108.7 and 91.2 Ω on the project, and 99.66, 105.06 and 91.15 Ω at 0.6 V. At 0.2 V the forward bias is too small to move the figure.
 
-logic_h1_sign can't yet be judged: the unpatched logic testbench already misses logic_failures on the case compressive_range, so the fault has no passing row to turn into a failing one, and it stays in signoff/pending.
+With logic_h1_sign applied to a copy, the logic testbench fails 7 of its 16 cases (normal, first_bit, opposite_trims, idle_round_trip, word_order, compressive_range and negative_h1), against none on the project.

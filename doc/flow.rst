@@ -68,7 +68,7 @@ word_clk   port word_clk, clk200 divided by 2     10 ns   generated at the port,
                                                           is loaded
 =========  =====================================  ======  ===============================================================
 
-The APB inputs are psel, penable, pwrite, paddr and pwdata, and the APB outputs prdata, pready and pslverr. The slice outputs are the codes dac_e0, dac_e1, dac_o0 and dac_o1 with dac_range, sel_force, sel_value, cal_short and sender_idle, and the status outputs train_done and train_fail go with them.
+The APB inputs are psel, penable, pwrite, paddr and pwdata, and the APB outputs prdata, pready and pslverr. The slice outputs are the codes dac_e0, dac_e1, dac_o0 and dac_o1 with shift_on, shift, sel_force, sel_value, cal_short and sender_idle, and the status outputs train_done and train_fail go with them.
 
 ==============  ===========================  ==========  ========  =================================================
 Ports           Clock and reference          Max         Min       Reason

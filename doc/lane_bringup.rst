@@ -6,18 +6,21 @@ benches/rx_bench.py serves two command benches. As bench ``model`` it measures t
 Block runs
 ----------
 
-Each run is one ngspice process with one thread in the bench's own folder, and its CPU time is appended to cpu.txt there. Transients use KLU (``.options klu``). The front-end run, which holds only operating points and AC sweeps, stays on the default solver, and so does the kickback run, because under KLU its operating point of the whole slice took 25 s at ss against 5 s on the default solver. Both solvers gave the same kickback to four decimals at tt and ss.
+Each run is one ngspice process with one thread in the bench's own folder, and its CPU time is appended to cpu.txt there. Transients use KLU (``.options klu``). The front-end run, which holds only a DC sweep and AC sweeps, stays on the default solver, and so does the kickback run, because under KLU its operating point of the whole slice took 25 s at ss against 5 s on the default solver. Both solvers gave the same kickback to four decimals at tt and ss.
 
 ==============  ============================================================================================
 Run             What it measures
 ==============  ============================================================================================
-front_end       operating points with the far end's data input at +1 and -1, and an AC sweep from that input
-                to v(ctp, ctn) through channel, pads, termination, rx_instage and rx_ctle, with rx_slice as
-                the load. The grid runs from 1 Hz (the DC point) in steps of 1.5625 MHz (1,024 UI) to
-                6.4 GHz, where the response is 73 dB below DC at tt. A second AC point at 1 Hz with
-                cal_short high gives the short ratio.
-slicers         trip point of every table code in both ranges (34 slicers with their DACs and latches) and
-                the slicer's aperture (two more slicers), in one transient of ten clocks
+front_end       a DC sweep of the far end's data input (-1, 0 and +1) with the CTLE's training shift stepped
+                inside it (off, then settings 0 to 3), and an AC sweep from that input to v(ctp, ctn)
+                through channel, pads, termination, rx_instage and rx_ctle, with rx_slice as the load.
+                The AC grid runs from 1 Hz (the DC point) in steps of 1.5625 MHz (1,024 UI) to 6.4 GHz,
+                where the response is 73 dB below DC at tt. A second AC point at 1 Hz with cal_short
+                high gives the short ratio.
+slicers         trip point of every table code (17 slicers with their DACs and latches), in two transients of
+                ten clocks with 8 and 9 slicers
+aperture        the slicer's aperture (two more slicers), in a transient of its own over the same ten clocks
+                with a largest step of 10 ps
 clock           ck0 to cks0 and ck180 to cks180 at vdd/2, from the source to the slicer pins, with two
                 slicers and their DACs on each phase as in the slice, three clocks
 kickback        the slicer input over each clock crossing as a ratio to its value 50 ps ahead of the edge,
@@ -25,11 +28,13 @@ kickback        the slicer input over each clock crossing as a ratio to its valu
                 the data input held at +1, clocked as the lane and with its time step, two clocks
 ==============  ============================================================================================
 
-The trip search takes one decision a clock. Each table slicer is driven through 300 Ω a side from a state capacitor, which a behavioural current source of the bench steps after each decision: down when the slicer's SR latch holds a 1, up when it holds a 0, by 100 mV after the first decision (250 mV in the coarse range) and by half as much after each one that follows. Ten decisions reach ±200 mV (±500 mV) around zero and leave a bracket of 0.39 mV (0.98 mV). The trip point is the middle between the highest input decided 0 and the lowest input decided 1, read at the slicer pins 50 ps ahead of each clock edge, and the run fails when the bracket is wider than four last steps or when the decisions never change. All table slicers sit on the even phase, two a group on their own rx_bias and rx_clkbuf, so that each clock buffer carries the load it has in the slice. ck180 is held low in this run, because every odd edge would cut the time step of all 36 slicers. The step schedule is written as a function of time rather than as a PWL source, because each PWL corner restarts the time step, and the PWL version spent 974 time points where this one spends 528.
+The trip search takes one decision a clock. Each table slicer is driven through 300 Ω a side from a state capacitor, which a behavioural current source of the bench steps after each decision: down when the slicer's SR latch holds a 1, up when it holds a 0, by 100 mV after the first decision and by half as much after each one that follows. Ten decisions reach ±200 mV around zero and leave a bracket of 0.39 mV. The trip point is the middle between the highest input decided 0 and the lowest input decided 1, read at the slicer pins 50 ps ahead of each clock edge, and the run fails when the bracket is wider than four last steps or when the decisions never change. All table slicers sit on the even phase, two a group on their own rx_bias and rx_clkbuf, so that each clock buffer carries the load it has in the slice. ck180 is held low in this run, because every odd edge would cut the time step of every slicer in the deck. The step schedule is written as a function of time rather than as a PWL source, because each PWL corner restarts the time step, and the PWL version spent 974 time points where this one spends 528.
 
-The schematic has no mismatch, so the four slicers of the slice share one measured table per range, and the parameter file gives it to each of them. Because the table holds the slicer's measured offset, the trim that the logic finds in the model is the one that the same table implies for the transistors.
+The schematic has no mismatch, so the four slicers of the slice share one measured table, and the parameter file gives it to each of them. Because the table holds the slicer's measured offset, the trim that the logic finds in the model is the one that the same table implies for the transistors.
 
 The aperture is measured on two further slicers at code 0, driven through 50 Ω so that a 4 mV differential step reaches their pins within a few picoseconds. The step has a 30 ps edge and rises at a different delay from the clock crossing in each clock (no step in the first two clocks, of which the second is the reference, 150 ps before the crossing in the third, then 14 delays from -60 to +130 ps over the two slicers). The imbalance of the latch nodes (latn - latp) is read at the instant after the crossing at which the full step has moved it by 40 mV, which keeps the latch linear, and each delay's imbalance less that of the clock without a step, divided by that of the full step, is the share of the decision that still saw the step. The aperture runs from the delay at which this share falls below 0.9 to the last delay at which it is above 0.1. The eye of the lane and of the model is read over this window.
+
+The share is read at one instant of a latch that regenerates through 40 mV within about 60 ps at ff, so it needs time points a few picoseconds apart there. On the tables' largest step of 100 ps the solver took 10 to 18 ps steps through the regeneration, each clock on a different grid, and single shares came out up to 0.1 low. The aperture slicers therefore run alone with a largest step of 10 ps, which keeps every share within 0.01 of a run with a largest step of 0.5 ps and a reltol of 1e-5 at ff, 1.26 V, 100 °C and 1.0 V. The deck costs about 21 to 25 CPU s.
 
 The kickback run holds a long run of ones, so that the differential input ahead of each edge is known and steady. The first clock after the operating point is warm-up, and the ratios of its two crossings differ from the later ones by up to 0.05. The even and odd crossings of the second clock are read at ui/32 steps from the crossing, from 0 to 137 ps, and their mean is written to the parameter file. Most of its CPU time goes to the operating point of the whole slice (see CPU). It has no pattern in which the two slicers of a phase disagree, because in data mode they never do (Real-number model and logic testbench, section Kickback).
 
@@ -42,26 +47,30 @@ The bench writes params.txt in its folder through model/params.py.
 Key                                 Source
 ==================================  =====================================================================================
 pulse                               the AC response times the spectrum of one bit with the lane's 50 ps data edges, at
-                                    32 samples a UI, taken as zero above 6.4 GHz, the first 160 UI
+                                    32 samples a UI, taken as zero above 6.4 GHz, the first 160 UI, scaled by
+                                    large_signal_ratio
 sample_even                         the link budget's best phase (widest peak-distortion eye with h1 cancelled) less the
                                     middle of the aperture, so that the aperture is centred on the best phase
 sample_odd                          sample_even plus the difference of the two measured clock buffer delays
 aperture_start, aperture_stop       the measured aperture, from the clock crossing at the slicer pins
 kickback                            the kickback run, 8 samples from the clock crossing
-front_offset, cm                    mean of the two operating points at the slicer input (differential and common mode)
+front_offset, cm                    mean of the sweep's points at +1 and -1 with the shift off, at the slicer input
+                                    (differential and common mode)
 noise_rms                           1.0 mV, assumed
 short_ratio                         differential gain at 1 Hz with cal_short high over the gain with it low, from the
                                     project's own termination and switch behind the channel
 idle_delay                          twice the channel's bulk delay (model/channel.py, bulk_delay()), for the idle request
                                     to reach the far end and the idle level to come back, plus the time of the pulse
                                     peak through the delay-free channel and the front end
-fine_*, range_*                     the measured trip tables, dac_range low and high
+fine_*                              the measured trip table
+shift_lambda, shift_cm              the sweep's points at a zero data input, each setting on against off (Real-number
+                                    model and logic testbench, section Training shift)
 extra_offset_*                      0, except in the recorded run below
 seed                                1
 eye_bits                            the lane's preamble and its 254 counted bits
 ==================================  =====================================================================================
 
-The pulse is linear. Over a long run of ones the front end compresses, so the long-run level from the operating points (long_run_mv) is lower than the sum of the pulse (the 1 Hz gain), and the bench prints both.
+The AC response is linear. Over a long run of ones the front end compresses, so the long-run level from the sweep (long_run_mv) is lower than the 1 Hz gain, and the pulse is scaled by their ratio, large_signal_ratio (Real-number model and logic testbench, section Large-signal ratio). The bench prints all three.
 
 Training and the model's eye
 ----------------------------
@@ -71,16 +80,22 @@ The bench runs build/model/rx_train on the parameter file, fails when the harnes
 ==================  ======================================================================================
 Figure              Definition
 ==================  ======================================================================================
-train_us, trained   from the harness, with its other numeric figures (codes, trims, h1 and levels)
+train_us, trained   from the harness, with its other numeric figures (codes, trims, h1, levels, shift_setting
+                    and the four medians)
 eye_mv              the model's inner eye on the lane's counted bits, read from the harness's eye file by
                     the same code as the lane's eye (in bench ``lane`` it is printed as eye_model_mv)
 h1_error_mv         largest distance, over the four slicers, of the trip of the trained code from the trip
-                    of the trimmed code plus or minus h1, both through the measured table, with h1 the
-                    pulse response one UI after that phase's sampling instant
+                    of the trimmed code plus or minus h1, both through the measured table, with h1 half the
+                    difference of the harness's median samples on (1, 1) and (1, 0) of that phase
+                    (median_even_11_mv and so on), signed and printed as h1_model_mv_even and
+                    h1_model_mv_odd (Real-number model and logic testbench, section h1 error)
+h1_mv               the pulse's h1 at the eye centre, for comparison
 log10_ber           estimate from the numpy link budget at 0.25 UI either side of the aperture's middle,
                     worse phase and side, with the trained thresholds, 1.0 mV rms Gaussian noise at the
                     slicer input (noise_mv_rms) and 0.02 UI rms random clock jitter (jitter_ui_rms)
 channel_loss_db     model/channel.py at 800 MHz, package to package
+shift_*_mv_K        Λ and common-mode move of shift setting K from the front-end run, at a zero input and
+                    at a long 1 (Real-number model and logic testbench, section Training shift)
 kick_ratio_least    least kickback ratio over the aperture, and kick_least_ps its delay from the crossing
 kick_spread         largest difference of one crossing's ratio from the mean, over the samples
 kick_level_mv       differential slicer input ahead of the edges of the kickback run
@@ -89,7 +104,7 @@ kick_level_mv       differential slicer input ahead of the edges of the kickback
 Transistor lane
 ---------------
 
-The far end sends PRBS7 (x^7 + x^6 + 1, seed 0x7F) as ±1 V at its data input, with linear edges of 50 ps from 20 to 80%, at a common mode of 0.6 V. The data input rests at its mid level until the first bit, as the model's line does. ck0 and ck180 are 800 MHz square waves through 50 Ω with 50 ps edges, placed so that cks0 crosses vdd/2 at sample_even after each even bit's launch. rst_n is released 1 ns before the first bit. The four trained codes, dac_range, sel_force, sel_value and cal_short are DC levels through 1 kΩ. The transient runs with KLU and a largest step of 20 ps.
+The far end sends PRBS7 (x^7 + x^6 + 1, seed 0x7F) as ±1 V at its data input, with linear edges of 50 ps from 20 to 80%, at a common mode of 0.6 V. The data input rests at its mid level until the first bit, as the model's line does. ck0 and ck180 are 800 MHz square waves through 50 Ω with 50 ps edges, placed so that cks0 crosses vdd/2 at sample_even after each even bit's launch. rst_n is released 1 ns before the first bit. The four trained codes, sel_force, sel_value and cal_short are DC levels through 1 kΩ, and shift_on, shift1 and shift0 are tied low through 1 kΩ, so the training shift is off as in data mode. The transient runs with KLU and a largest step of 20 ps.
 
 =======================  ============================================================================================
 Figure                   Definition
@@ -156,7 +171,7 @@ The kickback run came later and adds to the block runs. It took 13.7 s of CPU in
 
 The block runs miss the 3 CPU minutes planned for them. The three attempts are recorded in the pages Block runs of the lane benches, attempts 1 to 3.
 
-Since then the block runs run side by side: the DAC table and aperture as two slicer decks of half the groups each, and the clock buffer delay followed by the kickback beside them, all after the front end, whose common mode they need. This saves wall time, not CPU: it matters where cores are free, at the tail of a sign-off run and in the faults, which rerun the model bench at every corner on a quarter of the cores. With rx_dac's lift switches following range, ``signoff sim signoff/rx.toml model --corner tt`` took 283 CPU s for its block runs (front end 26.8 s, slicer decks 110.2 and 108.2 s, clock 10.7 s, kickback 15.1 s, harness 12.4 s) in about 250 s of wall time with about 12 processes on the 8 cores, and ``signoff sim signoff/rx.toml lane --corner tt`` took 528 CPU s for its transient of 314 bits (1.68 s a bit), with 0 errors, an eye of 198.9 mV, an agreement of 10.1% and 4.98 pJ a bit (schematic, 254 counted bits). The time-outs in the configuration are 20 minutes for ``model`` and 60 for ``lane``, more than three times the wall time of these runs on an idle core.
+Since then the block runs run side by side: the DAC table as two slicer decks of half the groups each, the aperture as a third deck, and the clock buffer delay followed by the kickback beside them, all after the front end, whose common mode they need. This saves wall time, not CPU: it matters where cores are free, at the tail of a sign-off run and in the faults, which rerun the model bench at every corner on a quarter of the cores. With rx_dac's lift switches following range, both ranges in the tables and the aperture still inside the two slicer decks, ``signoff sim signoff/rx.toml model --corner tt`` took 283 CPU s for its block runs (front end 26.8 s, slicer decks 110.2 and 108.2 s, clock 10.7 s, kickback 15.1 s, harness 12.4 s) in about 250 s of wall time with about 12 processes on the 8 cores, and ``signoff sim signoff/rx.toml lane --corner tt`` took 528 CPU s for its transient of 314 bits (1.68 s a bit), with 0 errors, an eye of 198.9 mV, an agreement of 10.1% and 4.98 pJ a bit (schematic, 254 counted bits). The time-outs in the configuration are 20 minutes for ``model`` and 60 for ``lane``, more than three times the wall time of these runs on an idle core.
 
 Results at tt
 -------------
@@ -200,7 +215,7 @@ retime margin, hold      319 ps, 903 ps        lane
 lane_cpu_s_per_bit       2.38                  lane, on a machine loaded with 4 to 5 other runs
 =======================  ====================  ===================================================
 
-h1_error_mv is large because RANGE_RATIO still holds its stand-in value of 16 (1.0). The logic's levels (39.97 and 25.50 coarse codes) lie 34.8 mV apart through the measured coarse table, so the logic sees h1 well, but it converts the difference into fine codes at a ratio of 1.0, while the coarse step near the levels is 1.88 times the fine step near the trims in these tables. Its h1 of 7.25 fine codes is about 16 mV, half of the pulse's 31.2 mV.
+h1_error_mv is large because RANGE_RATIO still holds its stand-in value of 16 (1.0). The logic's levels (39.97 and 25.50 coarse codes) lie 34.8 mV apart through the measured coarse table, so the logic sees h1 well, but it converts the difference into fine codes at a ratio of 1.0, while the coarse step near the levels is 1.88 times the fine step near the trims in these tables. Its h1 of 7.25 fine codes is about 16 mV, half of the pulse's 31.2 mV. The coarse range and RANGE_RATIO were removed later in favour of the CTLE's training shift (Training logic, section Shift selection), and h1_error_mv is now measured against the model's own h1 rather than the pulse's.
 
 The lane meets every row that it prints at tt. Before the kickback was modelled, the same lane gave an eye of 212.2 mV against the model's 298.0 mV, an agreement of 40.4%, because at each sampling edge the slicers pull v(ctp, ctn) down inside the aperture. With the kickback the model's eye is 231.2 mV and the agreement 8.9%. The same parameter file with a kickback of 1 at every sample gives 295.8 mV, which differs from the earlier 298.0 mV only because the window is now placed on the clock crossing rather than on the nearest step. The lane and its eye are unchanged, and the eye at the slicer input is in the image below, which the lane run wrote as lane_eye_tt.png in its folder.
 
@@ -234,8 +249,8 @@ energy_pj                4.38                  6.03                  lane
 
 At ss the kick comes about 20 ps later than at tt, as does the aperture, so the deepest ratio again falls inside the aperture. At ff the aperture ends at 38.8 ps, before the deepest sample, and the model's eye is read down to a ratio of 0.743 there. The agreement at ff, 17.9%, is the closest to the limit. Its remaining causes were not investigated.
 
-Sign-off run with the present rx_dac and RANGE_RATIO
-----------------------------------------------------
+Sign-off run with the range lift and RANGE_RATIO
+------------------------------------------------
 
 The sections above give the runs of the bring-up, each with the revision it used. With the lift's switches of rx_dac following range and RANGE_RATIO reset to 20 (1.25), one ``bash .ci/run`` on a clean clone of commit 5d6b971 with an empty HOME exited 0 after 1,661 s (SIGNOFF OPEN, every failure listed). Its benches ``model`` and ``lane`` gave, at tt, ss and ff with the sender's common mode at 0.6 V (block runs from the schematic, training and eye_model_mv from the model, the lane from the schematic over 254 counted bits of 314 simulated, log10_ber an estimate with 1.0 mV rms noise and 0.02 UI rms jitter):
 
@@ -258,7 +273,7 @@ lane transient CPU       512 s (1.63 a bit)    482 s (1.53 a bit)    570 s (1.82
 slicer_retries           0                     0                     0
 =======================  ====================  ====================  ====================
 
-The trims are 0 because the model bench measures one slicer's tables and gives them to all four, without mismatch. The slowest bench runs were the three lanes (755 to 938 s of wall time on the loaded machine), then the dac bench (488 to 521 s), and the faults took 140 s.
+The trims are 0 because the model bench measures one slicer's tables and gives them to all four, without mismatch. The slowest bench runs were the three lanes (755 to 938 s of wall time on the loaded machine), then the dac bench (488 to 521 s), and the faults took 140 s. The coarse range, its lift and RANGE_RATIO were removed later in favour of the CTLE's training shift (Training logic, section Shift selection).
 
 Recorded run at ss and 0 °C with slicer offsets
 -----------------------------------------------
@@ -273,7 +288,7 @@ RX_EXTRA_OFFSET_MV (four values in mV, e0, e1, o0, o1) is an option of the bench
 
 The run was first made with the rx_dac of the first lane, before the range lift. Its coarse range ended at 232.5 mV, the branch-1 slicer of the even phase, carrying -30 mV, pinned its code at 63 in the first pass of level tracking, and the logic reported ADAPT_RANGE (status 5), as it must: the coarse end fell short of level tracking at this crossing (R4.2).
 
-It was made again with the redesigned rx_dac, its range lift and the lift's switches following range. The first try of that stopped in the bench's DAC table: the trip search of one code left a resolved bracket of 3.5 mV, because the decision closest to the trip did not resolve. An unresolved decision inside the bracket now counts as the trip (the section Trip search at the slow cold corner of the lane failure notes), and the run then went through with RANGE_RATIO at 24 (1.5): training done, h1_error_mv 4.53. It was made once more with RANGE_RATIO at its present reset value, 20 (1.25), and with the block runs split into two slicer decks side by side. One of the two decks stopped with a time step too small near its end and ran again on a 70 ps grid (model.slicer_retries = 1, the section Time step too small in one slicer deck of the lane failure notes). Its block runs are from the schematic (CPU: front end 28.0 s, slicer decks 118.9, 126.3 and 98.8 s for the rerun, clock 9.7 s, kickback 14.0 s) and its training figures from the model.
+It was made again with the redesigned rx_dac, its range lift and the lift's switches following range. The first try of that stopped in the bench's DAC table: the trip search of one code left a resolved bracket of 3.5 mV, because the decision closest to the trip did not resolve. An unresolved decision inside the bracket now counts as the trip (the section Trip search at the slow cold corner of the lane failure notes), and the run then went through with RANGE_RATIO at 24 (1.5): training done, h1_error_mv 4.53. It was made once more with RANGE_RATIO at the reset value it then had, 20 (1.25), and with the block runs split into two slicer decks side by side. One of the two decks stopped with a time step too small near its end and ran again on a 70 ps grid (model.slicer_retries = 1, the section Time step too small in one slicer deck of the lane failure notes). Its block runs are from the schematic (CPU: front end 28.0 s, slicer decks 118.9, 126.3 and 98.8 s for the rerun, clock 9.7 s, kickback 14.0 s) and its training figures from the model.
 
 =======================  ======================  ===================================================
 Figure                   Value                   Note
@@ -290,7 +305,7 @@ h1_error_mv              3.68                    two fine steps are 3.48 mV here
 model eye                202.8 mV
 =======================  ======================  ===================================================
 
-Training succeeds at this crossing: the even phase's branch-1 slicer reaches its levels (coarse codes 57.0 and 20.8) inside the lifted range. The trained thresholds are up to 3.68 mV from the trim plus or minus the pulse's h1, 0.2 mV more than the two fine steps that R3.8 allows: one constant RANGE_RATIO converts the level difference, and the conversion that h1 needs here (1.290 to 1.450) barely overlaps the one at ss and 100 °C (listed as h1-error; the logic manual's register section).
+Training succeeds at this crossing: the even phase's branch-1 slicer reaches its levels (coarse codes 57.0 and 20.8) inside the lifted range. The trained thresholds are up to 3.68 mV from the trim plus or minus the pulse's h1, 0.2 mV more than the two fine steps that R3.8 allows: one constant RANGE_RATIO converts the level difference, and the conversion that h1 needs here (1.290 to 1.450) barely overlaps the one at ss and 100 °C (listed as h1-error; the logic manual's register section). The coarse range, its lift and RANGE_RATIO were removed later in favour of the CTLE's training shift (Training logic, section Shift selection).
 
 Earlier lane
 ------------

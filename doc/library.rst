@@ -22,14 +22,15 @@ rx_read_status   device, status                         0, with the fields of ST
 rx_read_trims    device, trims[4]                       0, with the trims in fine codes              BAD_ARGUMENT, BUS_ERROR
 rx_read_codes    device, codes[4]                       0, with the codes driven to the slice        BAD_ARGUMENT, BUS_ERROR
 rx_read_levels   device, levels[4]                      0, with the level sums of passes A and B,    BAD_ARGUMENT, BUS_ERROR
-                                                        even then odd, in 1/32 coarse code
-rx_read_h1       device, h1[2]                          0, with h1 even and odd in 1/16 fine code    BAD_ARGUMENT, BUS_ERROR
+                                                        even then odd, in 1/32 fine code
+rx_read_h1       device, h1[2]                          0, with h1 even and odd, signed, in 1/16     BAD_ARGUMENT, BUS_ERROR
+                                                        fine code
 rx_check_prbs    device, polls                          the checker's error count, 0 or more         BAD_ARGUMENT, BUS_ERROR, BUSY, TIMEOUT
 rx_error_name    code                                   the name of the code, UNDEFINED for a
                                                         number that is not one
 ===============  =====================================  ===========================================  ==========================================
 
-A null device, callback or result pointer, or a poll count of 0, returns BAD_ARGUMENT before any bus access. The status pointer of rx_train and rx_wait may be null. rx_open reads STATUS and CTRL and returns NO_DEVICE when either has a bit set that rx_logic never drives (start reads 0), which catches a bus that floats high. After a failed rx_open every call on that device returns BAD_ARGUMENT. Codes and trims are 7-bit two's complement and the level sums 16-bit two's complement, so the library sign-extends them. h1 is unsigned.
+A null device, callback or result pointer, or a poll count of 0, returns BAD_ARGUMENT before any bus access. The status pointer of rx_train and rx_wait may be null. rx_open reads STATUS and CTRL and returns NO_DEVICE when either has a bit set that rx_logic never drives (start reads 0), which catches a bus that floats high. After a failed rx_open every call on that device returns BAD_ARGUMENT. Codes and trims are 7-bit two's complement and the level sums and h1 16-bit two's complement, so the library sign-extends them. h1 is negative on an over-equalised channel, and zero in both phases when the two phases' h1 differed in sign.
 
 struct rx_status holds the fields of STATUS:
 
@@ -41,6 +42,7 @@ done    [1]         training ended with success
 fail    [2]         training ended with the status code set
 code    [7:4]       status code
 state   [11:8]      sequencer state, numbered as in the training logic
+shift   [13:12]     training shift setting, the trained one after done
 locked  [16]        PRBS7 checker locked
 ======  ==========  ==================================================
 
@@ -76,7 +78,7 @@ Training sequence
 
 rx_open checks that the device answers. rx_train then writes CTRL with 0x3, which keeps automatic training on and restarts the sequencer from its first settle step, whether it was idle, running or ended. It polls STATUS, one read a poll, and returns on the first read that shows fail (with the code of its status code) or done (with 0). If max_polls reads show neither, it returns TIMEOUT after exactly max_polls reads. The trims, codes, level sums and h1 stay readable after a failure, and rx_read_trims, rx_read_codes, rx_read_levels and rx_read_h1 read them.
 
-The poll limit must cover the longest training at the caller's own poll period. With the default registers a successful training takes at most 8,735 cycles of clk200 and a failed one ends within 14,739 (the training logic's section Cycle budget). In the testbench a poll is one APB read of three cycles, so these are 2,912 and 4,913 polls. The testbench allows 13,333 polls, the 40,000 cycles that its own wait allows.
+The poll limit must cover the longest training at the caller's own poll period. With the default registers a successful training takes at most 8,924 cycles of clk200 and a failed one ends within 14,732 (the training logic's section Cycle budget). In the testbench a poll is one APB read of three cycles, so these are 2,975 and 4,911 polls. The testbench allows 13,333 polls, the 40,000 cycles that its own wait allows.
 
 rx_check_prbs runs the PRBS7 checker outside training. It returns BUSY while STATUS shows busy, because the sequencer owns the checker then. It writes CHECK_CTRL with enable and clear, waits for STATUS to show the lock for at most polls reads, then reads CHECK_ERRORS polls times and returns the last count (24 bits, saturating). The checker counts only after the lock, so the count covers the bits after it. The checker is disabled again on every path, and a lock that does not come within polls reads returns TIMEOUT.
 
@@ -92,22 +94,22 @@ rx_dpi_train     max_polls                                         starts rx_ope
 rx_dpi_next      write, address, data (outputs)                    waits for the next bus access of the library,
                                                                    returns 0 when the library has ended
 rx_dpi_reply     data, bus_error                                   hands the result of that access to the library
-rx_dpi_results   status[6], trims[4], codes[4], levels[4], h1[2]   returns the library's result and what it read
+rx_dpi_results   status[7], trims[4], codes[4], levels[4], h1[2]   returns the library's result and what it read
 rx_error_name    code                                              the library's own function
 ===============  ================================================  ================================================
 
 The library's APB accesses cannot be exported tasks. Verilator 5.046 with --timing rejects a timing control inside a DPI-exported task ("Unsupported: Timing controls inside DPI-exported tasks", found with a two-file example before the build was written), so an imported context task cannot call an APB task that waits for clk200. sw/rx_dpi.c therefore runs the library in a POSIX thread of its own. Each read32 or write32 of the library posts one access and waits. The testbench takes it with rx_dpi_next, performs it with its APB tasks in simulated time (setup, access and one idle cycle on the falling edges of clk200, pslverr returned as the bus error) and answers with rx_dpi_reply. Only one of the two sides runs at a time, so a run is as deterministic as before. An address outside 0 to 255 is answered with a bus error without a bus access.
 
-The harness releases reset, which starts training automatically, and then trains through the library with a poll limit of 13,333. The library's open and restart take 9 cycles, so the sequence starts again 9 cycles after reset release. train_us and train_cycles still count from reset release. The trace takes the state from every STATUS read that the library makes, so its rows are formed as before. The harness then prints the same figures from the values that the library read. It stops with an error when the library returns BUS_ERROR, NO_DEVICE, BAD_ARGUMENT or BUSY, and when training does not end within the poll limit.
+The harness releases reset, which starts training automatically, and then trains through the library with a poll limit of 13,333. The library's open and restart take 9 cycles, so the sequence starts again 9 cycles after reset release. train_us and train_cycles still count from reset release. The trace takes the state from every STATUS read that the library makes, so its rows are formed as before. The harness then prints the same figures from the values that the library read, and the shift setting from status[6] (busy, done, fail, code, state, locked and shift, in this order). It stops with an error when the library returns BUS_ERROR, NO_DEVICE, BAD_ARGUMENT or BUSY, and when training does not end within the poll limit.
 
 The logic testbench case library_cal_range sets the offset of slicer e0 to 150 mV, beyond the DAC span as in cal_range, trains through the library and passes when the library returns CAL_RANGE, STATUS shows status code 1 (STATUS_CAL_RANGE of rx_pkg) and train_fail is high.
 
 Tests
 -----
 
-tests/test_sw.py builds sw/rx_train.c with gcc and tests/cases/sw/fake_device.c, a fake register file with its own copy of the addresses, and fails when gcc is missing. It checks that a training that ends done returns 0 and reads back trims of −5, 12, −64 and 63, codes of −17, 9, −1 and 30, level sums of 460, −12, −300 and 5 and h1 of 140 and 146, that every status code of rx_pkg gives its own error code with its own name, that a STATUS that stays busy returns TIMEOUT after exactly 1, 7 and 250 polls, that a bus error at each step returns BUS_ERROR, that every null argument returns BAD_ARGUMENT without a bus access, the open check, the checker's lock, count and time-out, and that the addresses and status codes of sw/rx_train_regs.h agree with rx_pkg.
+tests/test_sw.py builds sw/rx_train.c with gcc and tests/cases/sw/fake_device.c, a fake register file with its own copy of the addresses, and fails when gcc is missing. It checks that a training that ends done returns 0 and reads back trims of −5, 12, −64 and 63, codes of −17, 9, −1 and 30, level sums of 460, −12, −300 and 5, h1 of 140 and −146 and shift setting 2, that each shift setting is read from STATUS[13:12] alone, that every status code of rx_pkg gives its own error code with its own name, that a STATUS that stays busy returns TIMEOUT after exactly 1, 7 and 250 polls, that a bus error at each step returns BUS_ERROR, that every null argument returns BAD_ARGUMENT without a bus access, the open check, the checker's lock, count and time-out, and that the addresses and status codes of sw/rx_train_regs.h agree with rx_pkg.
 
-It also builds sw/rx_dpi.c with tests/cases/sw/dpi_driver.c, which plays the testbench's side of the handshake, and checks that a training ending in CAL_RANGE hands over exactly 13 reads and one write and returns what the library read, that a second start while one runs returns BUSY, and that a time-out comes after exactly 7 polls.
+It also builds sw/rx_dpi.c with tests/cases/sw/dpi_driver.c, which plays the testbench's side of the handshake, and checks that a training ending in CAL_RANGE hands over exactly 13 reads and one write and returns what the library read, shift setting 3 included, that a second start while one runs returns BUSY, and that a time-out comes after exactly 7 polls.
 
 Results
 -------
@@ -117,12 +119,12 @@ Every figure here comes from the model or from the library against the fake regi
 ==================================================  ================================================================
 Run                                                 Result
 ==================================================  ================================================================
-``python3 -m pytest tests/test_sw.py`` (gcc 12.4)   10 passed
-``signoff sim signoff/rx.toml logic``               14 cases, 1 failure (compressive_range, a listed miss).
-                                                    library_cal_range passed with the library's −11 (CAL_RANGE),
-                                                    status code 1, trims −64, 0, −1, 0, after 642 cycles
-``signoff sim signoff/rx.toml model --corner tt``   trained 1, status 0, 33.858 µs (6,772 cycles), codes −12, 12,
-                                                    −12, 12, trims 0, h1 12.06 and 12.13 fine codes
+``python3 -m pytest tests/test_sw.py`` (gcc 12.4)   11 passed
+``signoff sim signoff/rx.toml logic``               16 cases, 0 failures. library_cal_range passed with the
+                                                    library's −11 (CAL_RANGE), status code 1, trims −64, 0, −1, 0,
+                                                    after 642 cycles
+harness on tests/cases/model_params_tt.txt          trained 1, status 0, 34.314 µs (6,863 cycles), codes −9, 9, −10,
+(``python3 -m pytest tests/test_rx_train.py``)      9, trims 0, 0, −1, 0, h1 9.19 and 9.25 fine codes, shift setting 1
 ==================================================  ================================================================
 
-The harness built before the library, on the parameter file of the same model run, trained in 33.813 µs (6,763 cycles) to the same codes and trims, with h1 of 12.13 fine codes on both phases. The 9 cycles are those of the open and the restart, and the small change of h1 follows from the noise samples, which fall 9 cycles later in the sequence. The model bench was not run at ss or ff with the library.
+The model bench (``signoff sim signoff/rx.toml model``) was not run with the library and the training shift, so no figure here comes from the block runs of a corner.

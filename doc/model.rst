@@ -22,9 +22,9 @@ rx_channel_model          y(n) = front_offset + s g Σ a_k p(n − 32k), with p 
                           g = short_ratio while cal_short is high and 1 otherwise, and s a case scale (1 unless
                           a case sets it)
 rx_noise_model            a fresh Gaussian sample of noise_rms every step, added to y at the slicer inputs
-rx_slicer_model           on the rising edge of its clock, decides y + noise > T, where T is the trip point of its
-                          DAC table in the range that dac_range selects, linear between the 17 table codes, plus
-                          its extra_offset. Both outputs are low while the clock is low.
+rx_slicer_model           on the rising edge of its clock, decides y − shift_on Λ[shift] + noise > T, where Λ is
+                          shift_lambda, T is the trip point of its fine DAC table, linear between the 17 table
+                          codes, plus its extra_offset. Both outputs are low while the clock is low.
 rx_sr_model               set by outp, cleared by outn, one step late
 rx_mux_model              q = d1 when (sel_force ? sel_value : sel) is high, else d0, one step late. The even mux
                           selects with the odd mux output and the odd mux with the even one.
@@ -35,7 +35,7 @@ rx_demux4_model           shifts on ck180 and loads on the falling edge of clk20
 rx_slice_model            wires the blocks together, with the ports of the slice
 ========================  ======================================================================================
 
-The one-step delays of the latch and the mux keep the cross-fed muxes from forming a zero-delay loop in simulation. Each decision carries a tag through latch, mux, flop and demux: the step at which it was made, the selected branch and a version number of the settings (codes, dac_range, sel_force, sel_value, cal_short) in force at that step. The harness uses the step and branch to tie each bit of d to the lane's bit index. The testbench uses the version to find stale bits. With the poison input set, every bit that reaches d after a change of settings made since its decision is inverted.
+The one-step delays of the latch and the mux keep the cross-fed muxes from forming a zero-delay loop in simulation. Each decision carries a tag through latch, mux, flop and demux: the step at which it was made, the selected branch and a version number of the settings (codes, shift_on, shift, sel_force, sel_value, cal_short) in force at that step. The harness uses the step and branch to tie each bit of d to the lane's bit index. The testbench uses the version to find stale bits. With the poison input set, every bit that reaches d after a change of settings made since its decision is inverted.
 
 Noise
 -----
@@ -60,6 +60,31 @@ The model bench takes the pulse from the small-signal response of the front end,
 
 Without the ratio, the lane with the drawn rx_term and rx_instage gave a model agreement of 15.6, 6.7 and 25.3% at tt, ss and ff (CI run on commit 7d54494), while the ratios of that run were 0.83, 0.91 and 0.82 and the lane's eye over the model's 0.87, 0.94 and 0.80.
 
+Training shift
+--------------
+
+During level tracking the CTLE lowers its differential output by Λ (shift_on high, setting shift[1:0]), so that a slicer reads the data levels inside its fine range. The model carries the measured Λ of each setting and subtracts it from y at the slicer inputs while shift_on is high. It leaves the pulse, the noise and the eye file untouched, since in data mode the shift is off. The common-mode move that goes with each setting is written to the parameter file as shift_cm. The model does not move its thresholds with it, but it refuses a file in which any setting moves the common mode by 5 mV or more, because the DAC's replica follows the CTLE's common mode and not the shifted output (Design review, R6.2).
+
+The model bench measures the shift in its front end run, on the whole slice behind the far end and the channel at the corner and input common mode. One DC sweep steps the shift (off, then settings 0 to 3 on, through the slice's shift_on, shift1 and shift0 pins) inside the far end's data input (−1, 0 and +1), and v(ctp), v(ctn) are read at each of its 15 points. Λ of a setting is the fall of v(ctp, ctn) when shift_on rises, and its common-mode move the change of (v(ctp) + v(ctn))/2, both at a zero data input. The same two figures at a long 1 show how far Λ moves with the signal, since the levels that training reads lie between the two. The points with the shift off at +1 and −1 give the long-run levels, the front end's offset and the output common mode. Each point of a DC sweep starts from the previous one, so the sweep costs about what the two full operating points that it replaces did.
+
+=========================  =================================================================================
+Figure                     Definition
+=========================  =================================================================================
+shift_lambda_mv_K          Λ of setting K = 0 .. 3 at a zero data input, positive when v(ctp, ctn) falls
+shift_cm_mv_K              common-mode move of the CTLE output with setting K on, against off, zero input
+shift_lambda_long_mv_K     Λ of setting K with the data input held at +1 (a long 1)
+shift_cm_long_mv_K         common-mode move with setting K on at a long 1
+=========================  =================================================================================
+
+h1 error
+--------
+
+model.h1_error_mv judges the trained thresholds on the model. rx_logic sets the threshold of branch 1 to its trim plus h1 and that of branch 0 to its trim minus h1, in fine codes. The bench reads each threshold through the measured fine table, at the trained code and at the trim, and h1_error_mv is the largest, over the four slicers, of
+
+    | T(code) − (T(trim) ± h1_ref) |
+
+with + for branch 1 and − for branch 0. h1_ref is the model's own h1 for that phase and is signed: half the difference of the median noise-free samples y on the bits whose reference pair (b(k), b(k−1)) is (1, 1) and (1, 0), which the harness prints as median_even_11_mv, median_even_10_mv, median_odd_11_mv and median_odd_10_mv. Because the reference is read from the model's own levels, it stays right whatever the model does to them, compression included, where a cursor of the linear pulse would not (Design review, R6.4). Its sign is kept, so a negative h1 of an over-equalised channel is judged as one. The bench stops when any of the four medians is missing or is not a number. It prints the reference as h1_model_mv_even and h1_model_mv_odd, and the linear pulse's h1 at the eye centre as h1_mv, for comparison.
+
 Parameter file
 --------------
 
@@ -83,8 +108,9 @@ short_ratio X                       part of the sender's differential signal lef
 idle_delay T                        from sender_idle to the idle level at the slicer
 cm V                                slicer input common mode
 table_codes 17 c0 ... c16           codes of the DAC tables (−64, −56, ..., 56, 63)
-fine_S 17 t0 ... t16                trip point against code with dac_range low, for S = e0, e1, o0, o1 (V)
-range_S 17 t0 ... t16               the same with dac_range high (V)
+fine_S 17 t0 ... t16                trip point against code, for S = e0, e1, o0, o1 (V)
+shift_lambda 4 L0 ... L3            fall of the differential slicer input with shift_on high, setting 0 to 3 (V)
+shift_cm 4 c0 ... c3                move of the CTLE output common mode with setting 0 to 3 on, against off (V)
 extra_offset_S V                    offset added to slicer S (0 unless a testbench case sets it)
 seed N                              seed of the noise
 eye_bits FIRST COUNT                bits of the eye run, read on bits FIRST to FIRST + COUNT − 1
@@ -108,6 +134,8 @@ short_ratio in 0 to 1, table codes rising within
 −64 to 63, aperture_start not after aperture_stop
 kickback of 1 to 32 samples, each within 0.25       when the file is read
 to 1.5
+shift_lambda and shift_cm of 4 values each,         when the file is read
+every shift_cm under 5 mV in magnitude
 time step within 1 fs of ui/32                      every step
 magnitude of y under 0.6 V                          every step
 code known and inside the table's codes             every decision
@@ -116,7 +144,7 @@ code known and inside the table's codes             every decision
 Test parameter set
 ------------------
 
-tests/cases/model_params_tt.txt is written by tests/cases/make_model_params.py, and says so in its first line. The pulse is the channel of model/channel.py without its bulk delay but with the 3-UI T line of channel.sp, behind a far end taken as 0.7 V behind 100 Ω (its 350 mV into the termination at DC), through pole-zero fits of the front end at tt: rx_instage with 1.9 dB and a pole at 0.88 GHz, rx_ctle with −4.13 dB, a zero at 198 MHz and a double pole at 1.06 GHz that gives its 8.5 dB of peaking at 800 MHz. At the best sampling instant (2.773 ns after launch) the main cursor is 158.9 mV, h1 20.5 mV and the residual ISI 78.0 mV. short_ratio (0.278) follows from the 99.7 Ω termination and the 19.2 Ω switch against the 100 Ω of the line, and idle_delay (3.75 ns) is the T line crossed both ways. The DAC tables are those of rx_dac at tt, the same for all four slicers, and the file has no offsets of its own. Its kickback is 1 at each of 8 samples, because the pole-zero fits carry no slicer load. When the model bench writes a parameter file at tt, it can replace this one.
+tests/cases/model_params_tt.txt is written by tests/cases/make_model_params.py, and says so in its first line. The pulse is the channel of model/channel.py without its bulk delay but with the 3-UI T line of channel.sp, behind a far end taken as 0.7 V behind 100 Ω (its 350 mV into the termination at DC), through pole-zero fits of the front end at tt: rx_instage with 1.9 dB and a pole at 0.88 GHz, rx_ctle with −4.13 dB, a zero at 198 MHz and a double pole at 1.06 GHz that gives its 8.5 dB of peaking at 800 MHz. At the best sampling instant (2.773 ns after launch) the main cursor is 158.9 mV, h1 20.5 mV and the residual ISI 78.0 mV. short_ratio (0.278) follows from the 99.7 Ω termination and the 19.2 Ω switch against the 100 Ω of the line, and idle_delay (3.75 ns) is the T line crossed both ways. The DAC tables are those of rx_dac at tt, the same for all four slicers, and the file has no offsets of its own. Its training shift is the plan's, not a measurement: Λ of 120, 150, 180 and 210 mV with a common-mode move of 2 mV at every setting. Its kickback is 1 at each of 8 samples, because the pole-zero fits carry no slicer load. When the model bench writes a parameter file at tt, it can replace this one.
 
 Training harness
 ----------------
@@ -125,7 +153,7 @@ Training harness
 
   build/model/rx_train +params=PATH +trace=PATH +eye=PATH
 
-It trains rx_logic through the training library (doc/library.rst), which runs in its own thread and reaches the register block over DPI-C one APB access at a time: rx_open, rx_train with a limit of 13,333 status polls (the 40,000 cycles that the harness allowed before), and the reads of trims, codes, levels and h1. It prints one figure a line as ``name = value``. It then holds the line at its mid level until the channel has forgotten the training data, sends PRBS7 from seed 0x7F with the trained codes and the select free, and writes one row for each bit of eye_bits. It exits non-zero if an assertion fires, the parameter file is missing or garbled, or the library returns an error code. An optional +range_ratio=N writes the RANGE_RATIO register before training, to try values of its reset value. No case uses it.
+It trains rx_logic through the training library (doc/library.rst), which runs in its own thread and reaches the register block over DPI-C one APB access at a time: rx_open, rx_train with a limit of 13,333 status polls (the 40,000 cycles that the harness allowed before), and the reads of trims, codes, levels and h1. It prints one figure a line as ``name = value``. It then holds the line at its mid level until the channel has forgotten the training data, sends PRBS7 from seed 0x7F with the trained codes and the select free, and writes one row for each bit of eye_bits. It exits non-zero if an assertion fires, the parameter file is missing or garbled, the library returns an error code, or the training shift is still on in data mode.
 
 ========================================  ==================================================================
 Figure                                    Meaning
@@ -136,14 +164,19 @@ status                                    status code of rx_logic
 train_cycles                              clk200 cycles from reset release to the end of training
 code_e0, code_e1, code_o0, code_o1        final codes
 trim_e0, trim_e1, trim_o0, trim_o1        trims found by calibration
-h1_even, h1_odd                           h1 in fine codes, as rx_logic computed it
-level_11_even ... level_10_odd            averaged level codes (coarse codes) of passes A and B
+h1_even, h1_odd                           h1 in fine codes, as rx_logic computed it, signed
+level_11_even ... level_10_odd            averaged level codes of passes A and B, read in the fine range
+                                          with the shift on
+shift_setting                             the training shift setting that rx_logic chose (0 to 3)
 eye_bits                                  rows written to the eye file
+median_even_11_mv ... median_odd_10_mv    median noise-free y at each phase's sampling step over the counted
+                                          bits of the eye run with (b(k), b(k−1)) = (1, 1) and (1, 0), shift
+                                          off (mV)
 ========================================  ==================================================================
 
-The trace has one row on each change: ``cycle state e0 e1 o0 o1 dac_range sel_force sel_value``, with the state read from the status register. model/plot_trace.py turns it into a PNG of 4 × 3 inches at 72 dpi (``python3 model/plot_trace.py TRACE PNG``). The eye file has one row a counted bit: ``bit phase sent previous_sent selected_branch threshold_v y_min_v y_max_v``, phase 0 for even. threshold_v is the trip of the slicer that the mux selected, and y_min_v and y_max_v bound the noise-free slicer input over the aperture window, with the kickback applied (see Kickback).
+The trace has one row on each change: ``cycle state e0 e1 o0 o1 shift sel_force sel_value``, with the state read from the status register and shift 0 while the shift is off and 1 + shift[1:0] while it is on. model/plot_trace.py turns it into a PNG of 4 × 3 inches at 72 dpi (``python3 model/plot_trace.py TRACE PNG``). The eye file has one row a counted bit: ``bit phase sent previous_sent selected_branch threshold_v y_min_v y_max_v``, phase 0 for even. threshold_v is the trip of the slicer that the mux selected, and y_min_v and y_max_v bound the noise-free slicer input over the aperture window, with the kickback applied (see Kickback).
 
-On tests/cases/model_params_tt.txt the harness trained in 33.8 µs (6,763 cycles) with codes −6, 4, −5, 4 and h1 of 5.0 and 5.25 fine codes, and the eye over its 254 bits was 244.1 mV with every selected branch equal to the previous bit sent. The run takes about 6 s of CPU.
+On tests/cases/model_params_tt.txt the harness, run by hand on the RTL and model with the training shift, trained in 34.3 µs (6,863 cycles) with shift setting 1, codes −9, 9, −10, 9 and h1 of 9.19 and 9.25 fine codes. Its median levels were 180.6 mV on (1, 1) and 138.9 mV on (1, 0) in both phases, an h1 of 20.8 mV, and the eye over its 254 bits was 256.1 mV with every selected branch equal to the previous bit sent. The run took 11 s of CPU.
 
 Logic testbench
 ---------------
@@ -173,7 +206,7 @@ Three checks recur. A trim passes when it lies within two codes of the code whos
      - status
      - CAL_NOT_QUIET
    * - adapt_range
-     - pulse scaled by 1.8, so that the levels pass the end of the coarse range
+     - pulse scaled so that the main cursor lies 40 mV beyond the largest shift plus the selection's margin, so that no shift setting fits
      - status
      - ADAPT_RANGE
    * - first_bit
@@ -193,8 +226,16 @@ Three checks recur. A trim passes when it lies within two codes of the code whos
      - codes formed, word changes only on the falling edge of word_clk, the bits (word[0] first) follow the PRBS7 recursion
      - done
    * - compressive_range
-     - coarse tables bent so that each trip lies up to 40% below the line of the centre slope, with the same reach at both ends (R3.8)
+     - fine tables bent so that each trip lies up to 40% below the line of the centre slope, with the same reach at both ends (R3.8)
      - trims, codes formed, codes accurate
+     - done
+   * - negative_h1
+     - an over-equalised channel: a raised-cosine dip of one UI each side of the first post-cursor takes h1 to −27 mV (R5.1)
+     - trims, codes formed, codes accurate
+     - done
+   * - opposite_signs
+     - the odd phase samples 4 steps later, where a notch turns its h1 to minus the even phase's (R6.5)
+     - trims, h1 of both phases 0, codes formed
      - done
    * - library_cal_range
      - as cal_range, trained through the training library
@@ -220,36 +261,39 @@ Three checks recur. A trim passes when it lies within two codes of the code whos
 Results
 -------
 
-One run of the bench ``logic`` (``signoff sim signoff/rx.toml logic``) on the RTL with RANGE_RATIO reset to 20 (1.25) and the parameter set of tests/cases with the DAC tables of the current rx_dac gave 13 cases and 1 failure. The case library_cal_range was added with the training library, and the run that added it gave 14 cases and the same failure, with every other case's line unchanged. Codes and trims are e0, e1, o0, o1, and h1 is in fine codes, even then odd.
+One run of the bench ``logic`` (``signoff sim signoff/rx.toml logic``) on the RTL and model with the training shift and the parameter set of tests/cases gave 16 cases and no failure. Codes and trims are e0, e1, o0, o1, h1 is in fine codes, even then odd, and shift is the setting that rx_logic chose.
 
-===================  ======  ==============  ==============  ===========  ======  ===================================
-Case                 Result  Codes           Trims           h1           Cycles  Note
-===================  ======  ==============  ==============  ===========  ======  ===================================
-normal               pass    −13, 11, −11,   −4, 2, −2, 4    8.94, 8.69   6,763
-                             13
-cal_range            pass                    −64, 0, 0, 0                 633     CAL_RANGE
-not_quiet            pass                    −7, 0, 12, 0                 683     CAL_NOT_QUIET
-adapt_range          pass                                                 1,334   ADAPT_RANGE
-first_bit            pass    −13, 11, −11,   −4, 2, −2, 4    8.94, 8.69   6,763   1,141 stale bits inverted
-                             13
-opposite_trims       pass    −23, 23, −9, 9  −14, 14, 0, 0   8.56, 9.00   6,763
-idle_round_trip      pass    −9, 9, −9, 9    0, 0, 0, 0      9.12, 8.50   6,707
-word_order           pass    −13, 11, −11,   −4, 2, −2, 4    8.94, 8.69   6,763   64 words, no PRBS7 mismatch
-                             13
-compressive_range    fail    −5, 5, −5, 5    0, 0, 0, 0      5.19, 4.94   6,763   codes wanted −9.3, 9.6, −9.3, 9.6
-library_cal_range    pass                    −64, 0, −1, 0                642     CAL_RANGE, library returned −11
-timeout_cal          pass                                                 479     CAL_TIMEOUT
-timeout_lock         pass                                                 1,129   LOCK_TIMEOUT
-timeout_adapt        pass                                                 1,155   ADAPT_TIMEOUT
-timeout_verify       pass                                                 4,720   VERIFY_TIMEOUT
-===================  ======  ==============  ==============  ===========  ======  ===================================
+===================  ======  ==============  ==============  =============  =====  ======  ===================================
+Case                 Result  Codes           Trims           h1             Shift  Cycles  Note
+===================  ======  ==============  ==============  =============  =====  ======  ===================================
+normal               pass    −13, 11, −10,   −4, 2, −2, 4    9.19, 8.38     1      6,854
+                             12
+cal_range            pass                    −64, 0, 0, 0                          633     CAL_RANGE
+library_cal_range    pass                    −64, 0, −1, 0                         642     CAL_RANGE, library returned −11
+not_quiet            pass                    −7, 0, 12, 0                          683     CAL_NOT_QUIET
+adapt_range          pass                                                   3      1,330   ADAPT_RANGE
+first_bit            pass    −13, 11, −10,   −4, 2, −2, 4    9.19, 8.38     1      6,854   1,155 stale bits inverted
+                             12
+opposite_trims       pass    −23, 23, −9, 9  −14, 14, 0, 0   9.31, 8.75     1      6,854
+idle_round_trip      pass    −9, 9, −9, 9    0, 0, 0, 0      9.12, 8.81     1      6,798
+word_order           pass    −13, 11, −10,   −4, 2, −2, 4    9.19, 8.38     1      6,854   64 words, no PRBS7 mismatch
+                             12
+compressive_range    pass    −6, 6, −6, 6    0, 0, 0, 0      6.31, 5.56     1      6,854
+timeout_cal          pass                                                          479     CAL_TIMEOUT
+timeout_lock         pass                                                          1,129   LOCK_TIMEOUT
+timeout_adapt        pass                                                          1,155   ADAPT_TIMEOUT
+timeout_verify       pass    −9, 9, −9, 9    0, 0, 0, 0      9.00, 8.75     1      4,811   VERIFY_TIMEOUT
+negative_h1          pass    12, −12, 13,    0, 0, 0, 0      −12.31,        1      6,854   pulse h1 −27.0 mV in both phases
+                             −13                             −13.25
+opposite_signs       pass    0, 0, 0, 0      0, 0, 0, 0      0, 0           1      6,854   pulse h1 20.5 and −20.5 mV
+===================  ======  ==============  ==============  =============  =====  ======  ===================================
 
-compressive_range is a miss. Its coarse table is bent by 40% toward its ends, so near the levels a coarse code is worth about twice what RANGE_RATIO assumes and h1 comes out at about half the pulse's. One constant cannot follow a table whose step changes along the range; the three recorded attempts (the pages Level conversion in rx_logic, attempts 1 to 3) and the choice of the reset value in the logic manual's register section say why it stays. adapt_range scales the channel so that main cursor plus h1 lies a quarter beyond the coarse table's code 63, since a fixed scale of 1.8 stopped reaching past the range once the lift's switches followed range (the rx_logic failure notes).
+compressive_range passes now. The slicer reads both levels in its fine range near the codes at which its thresholds will sit, so the bend of its table enters the reading and the setting alike, and no conversion constant is left to miss it. In negative_h1 both phases find a negative h1 and branch 1 sits below branch 0. In opposite_signs the two phases' h1 differ in sign, and both are set to zero.
 
 Logic fault
 -----------
 
-tests/faults/logic_h1_sign.patch is a deliberate test bug for the fault check of signoff/rx.toml. It swaps the sign of h1 between the branches in rx_thresholds, so that branch 1 gets trim − h1 and branch 0 gets trim + h1, and it must make the row logic_failures fail. Verification on the model still passes with the swapped thresholds, because the eye at tt is far wider than 2 h1, so the fault is caught by the check that the codes are formed as trim ± h1 and by the accuracy check. The patch was applied by hand to copies of the project under build/ while RANGE_RATIO reset to 16: the bench gave 6 failures with the patch against 2 without it. The check of signoff passes only once the unpatched bench has no failure, and compressive_range still misses, so the fault is listed as pending.
+tests/faults/logic_h1_sign.patch is a deliberate test bug for the fault check of signoff/rx.toml. It swaps the sign of h1 between the branches in rx_thresholds, so that branch 1 gets trim − h1 and branch 0 gets trim + h1, and it must make the row logic_failures fail. Verification on the model still passes with the swapped thresholds, because the eye at tt is far wider than 2 h1, so the fault is caught by the check that the codes are formed as trim ± h1 and by the accuracy check. The patch was applied by hand to copies of the project under build/ while RANGE_RATIO reset to 16: the bench gave 6 failures with the patch against 2 without it. The unpatched bench now has no failure (Results). The patch still applies to the RTL with the training shift, but the bench has not been run with it since.
 
 Building and running
 --------------------

@@ -20,8 +20,8 @@ set_load 0.01 [all_outputs]
 
 set apb_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set apb_outputs [get_ports {prdata[*] pready pslverr}]
-set slice_outputs [get_ports {dac_e0[*] dac_e1[*] dac_o0[*] dac_o1[*] dac_range sel_force sel_value cal_short
-                              sender_idle train_done train_fail}]
+set slice_outputs [get_ports {dac_e0[*] dac_e1[*] dac_o0[*] dac_o1[*] shift_on shift[*] sel_force sel_value
+                              cal_short sender_idle train_done train_fail}]
 
 # d leaves the slice's demux 0.14 to 0.35 ns after the fall of clk200 at the port (its flip-flop's clock
 # to q at ff and ss), plus an inverter and the wire, and is taken on the next rise

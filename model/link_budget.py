@@ -106,18 +106,31 @@ def trip_at(codes, trips, code):
     return float(np.interp(code, codes, trips))
 
 
+def h1_from_levels(level_11, level_10):
+    """Signed h1 as half the difference of the median levels on (b(k), b(k-1)) = (1, 1) and (1, 0)."""
+    try:
+        high, low = float(level_11), float(level_10)
+    except (TypeError, ValueError) as error:
+        raise BudgetError(f"levels {level_11!r} and {level_10!r} are not numbers") from error
+    if not np.isfinite(high) or not np.isfinite(low):
+        raise BudgetError("a level is not finite")
+    return 0.5 * (high - low)
+
+
 def h1_error(codes, trims, h1, table_codes, tables):
     """Largest distance of a trained threshold from the trim plus or minus h1, through the table.
 
     codes and trims are keyed by slicer (e0, e1, o0, o1, branch 1 taking +h1), h1 by phase
-    (even, odd), tables by slicer. Returns the distance in volts and the slicer that has it.
+    (even, odd) and signed, tables by slicer. Returns the distance in volts and the slicer that
+    has it.
     """
     worst = None
     for slicer in ("e0", "e1", "o0", "o1"):
         phase = "even" if slicer[0] == "e" else "odd"
         sign = 1.0 if slicer[1] == "1" else -1.0
+        reference = float(_finite(f"h1 of the {phase} phase", h1[phase]))
         trained = trip_at(table_codes, tables[slicer], codes[slicer])
-        wanted = trip_at(table_codes, tables[slicer], trims[slicer]) + sign * h1[phase]
+        wanted = trip_at(table_codes, tables[slicer], trims[slicer]) + sign * reference
         distance = abs(trained - wanted)
         if worst is None or distance > worst[0]:
             worst = (distance, slicer)

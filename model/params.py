@@ -1,7 +1,8 @@
 """Parameter file of the real-number model of the receive slice.
 
 The file is text with one key a line followed by its values, whitespace-separated, in SI units.
-Vectors whose length varies carry their count first (pulse, kickback, table_codes, fine_*, range_*).
+Every vector but eye_bits carries its count first (pulse, kickback, table_codes, fine_*, shift_lambda,
+shift_cm).
 """
 
 import math
@@ -14,15 +15,17 @@ TABLE_LENGTH = 17
 TABLE_CODES = (-64, -56, -48, -40, -32, -24, -16, -8, 0, 8, 16, 24, 32, 40, 48, 56, 63)
 KICK_SAMPLES_MAX = 32
 KICK_RANGE = (0.25, 1.5)
+SHIFT_SETTINGS = 4
 
 SCALARS = ("ui", "sample_even", "sample_odd", "aperture_start", "aperture_stop",
            "front_offset", "noise_rms", "short_ratio", "idle_delay", "cm")
-TABLES = tuple(f"fine_{s}" for s in SLICERS) + tuple(f"range_{s}" for s in SLICERS)
+TABLES = tuple(f"fine_{s}" for s in SLICERS)
+SHIFTS = ("shift_lambda", "shift_cm")
 OFFSETS = tuple(f"extra_offset_{s}" for s in SLICERS)
 
 ORDER = ("corner", "ui", "samples_per_ui", "pulse", "sample_even", "sample_odd",
          "aperture_start", "aperture_stop", "kickback", "front_offset", "noise_rms", "short_ratio",
-         "idle_delay", "cm", "table_codes") + TABLES + OFFSETS + ("seed", "eye_bits")
+         "idle_delay", "cm", "table_codes") + TABLES + SHIFTS + OFFSETS + ("seed", "eye_bits")
 
 
 class ParamsError(ValueError):
@@ -80,6 +83,8 @@ def _check(values):
     checked["table_codes"] = _vector("table_codes", values["table_codes"], TABLE_LENGTH)
     for key in TABLES:
         checked[key] = _vector(key, values[key], TABLE_LENGTH)
+    for key in SHIFTS:
+        checked[key] = _vector(key, values[key], SHIFT_SETTINGS)
     for key in OFFSETS:
         checked[key] = _real(key, values[key])
     checked["seed"] = _integer("seed", values["seed"])
@@ -141,7 +146,7 @@ def write(path, values):
             lines.append(f"eye_bits {value[0]} {value[1]}")
         elif key == "table_codes":
             lines.append(f"table_codes {value.size} " + " ".join(str(int(c)) for c in value))
-        elif key in ("pulse", "kickback") or key in TABLES:
+        elif key in ("pulse", "kickback") or key in TABLES or key in SHIFTS:
             lines.append(f"{key} {value.size} " + " ".join(_text(v) for v in value))
         else:
             lines.append(f"{key} {_text(value)}")
@@ -173,7 +178,7 @@ def read(path):
             if len(rest) != 1:
                 raise ParamsError(f"{where}: corner takes one word")
             values[key] = rest[0]
-        elif key in ("pulse", "kickback", "table_codes") or key in TABLES:
+        elif key in ("pulse", "kickback", "table_codes") or key in TABLES or key in SHIFTS:
             count = _integer(f"{where} {key} count", rest[0])
             if count != len(rest) - 1:
                 raise ParamsError(f"{where}: {key} counts {count}, holds {len(rest) - 1}")

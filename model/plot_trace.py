@@ -10,7 +10,9 @@ from pathlib import Path
 import numpy as np
 
 CYCLE_US = 0.005
-COLUMNS = ("cycle", "state", "e0", "e1", "o0", "o1", "dac_range", "sel_force", "sel_value")
+COLUMNS = ("cycle", "state", "e0", "e1", "o0", "o1", "shift", "sel_force", "sel_value")
+# shift column: 0 with the training shift off, 1 + shift[1:0] with it on
+SHIFT_STATES = 5
 SIZE_INCHES = (4, 3)
 DPI = 72
 
@@ -40,7 +42,9 @@ def read_trace(path):
     for name in ("e0", "e1", "o0", "o1"):
         if np.any(trace[name] < -64) or np.any(trace[name] > 63):
             raise TraceError(f"{path} has a code of {name} outside -64 .. 63")
-    for name in ("dac_range", "sel_force", "sel_value"):
+    if np.any(trace["shift"] < 0) or np.any(trace["shift"] >= SHIFT_STATES):
+        raise TraceError(f"{path} has a shift state outside 0 .. {SHIFT_STATES - 1}")
+    for name in ("sel_force", "sel_value"):
         if not np.all((trace[name] == 0) | (trace[name] == 1)):
             raise TraceError(f"{path} has {name} other than 0 and 1")
     trace["time_us"] = trace["cycle"] * CYCLE_US
@@ -56,16 +60,16 @@ def plot(trace_path, png_path, title=None):
     time = trace["time_us"]
     figure, axes = plt.subplots(figsize=SIZE_INCHES, dpi=DPI)
 
-    # coarse range marks the level codes of adaptation
-    coarse = trace["dac_range"] == 1
-    for start, stop in zip(*_spans(coarse)):
+    # the training shift marks the shift selection and the level codes of adaptation
+    shifted = trace["shift"] > 0
+    for start, stop in zip(*_spans(shifted)):
         end = time[stop] if stop < time.size else time[-1]
         axes.axvspan(time[start], end, color="0.9", linewidth=0)
     for name, colour in zip(("e0", "e1", "o0", "o1"), ("C0", "C1", "C2", "C3")):
         axes.step(time, trace[name], where="post", color=colour, linewidth=1, label=name)
 
     axes.set_xlabel("time from reset release (µs)", fontsize=7)
-    axes.set_ylabel("code (shaded: coarse range)", fontsize=7)
+    axes.set_ylabel("code (shaded: training shift on)", fontsize=7)
     axes.set_ylim(-66, 65)
     axes.tick_params(labelsize=6)
     axes.legend(fontsize=6, ncol=4, loc="lower right")

@@ -18,7 +18,8 @@ module rx_logic
   output logic [6:0]  dac_e1,
   output logic [6:0]  dac_o0,
   output logic [6:0]  dac_o1,
-  output logic        dac_range,
+  output logic        shift_on,
+  output logic [1:0]  shift,
   output logic        sel_force,
   output logic        sel_value,
   output logic        cal_short,
@@ -68,13 +69,12 @@ module rx_logic
   logic        start;
   logic        manual;
   logic [27:0] manual_codes;
-  logic [4:0]  manual_controls;
+  logic [6:0]  manual_controls;
   logic        check_enable;
   logic        check_clear_user;
   logic [15:0] settle_cycles;
   logic [15:0] idle_wait_cycles;
   logic [5:0]  h1_init;
-  logic [7:0]  range_ratio;
   logic [7:0]  iterations;
   logic [15:0] cal_timeout;
   logic [15:0] lock_timeout;
@@ -89,7 +89,8 @@ module rx_logic
   logic [6:0]  code_e1;
   logic [6:0]  code_o0;
   logic [6:0]  code_o1;
-  logic        seq_range;
+  logic        seq_shift_on;
+  logic [1:0]  seq_shift;
   logic        seq_force;
   logic        seq_value;
   logic        seq_short;
@@ -137,7 +138,6 @@ module rx_logic
     .settle_cycles    (settle_cycles),
     .idle_wait_cycles (idle_wait_cycles),
     .h1_init          (h1_init),
-    .range_ratio      (range_ratio),
     .iterations       (iterations),
     .cal_timeout      (cal_timeout),
     .lock_timeout     (lock_timeout),
@@ -148,6 +148,7 @@ module rx_logic
     .fail             (train_fail),
     .status           (status),
     .state            (state_code),
+    .shift            (seq_shift),
     .locked           (locked),
     .trims            ({trim_o1, trim_o0, trim_e1, trim_e0}),
     .codes            ({dac_o1, dac_o0, dac_e1, dac_e0}),
@@ -184,7 +185,6 @@ module rx_logic
     .settle_cycles    (settle_cycles),
     .idle_wait_cycles (idle_wait_cycles),
     .h1_init          (h1_init),
-    .range_ratio      (range_ratio),
     .iterations       (iterations),
     .cal_timeout      (cal_timeout),
     .lock_timeout     (lock_timeout),
@@ -203,7 +203,8 @@ module rx_logic
     .code_e1          (code_e1),
     .code_o0          (code_o0),
     .code_o1          (code_o1),
-    .dac_range        (seq_range),
+    .shift_on         (seq_shift_on),
+    .shift            (seq_shift),
     .sel_force        (seq_force),
     .sel_value        (seq_value),
     .cal_short        (seq_short),
@@ -227,14 +228,15 @@ module rx_logic
   );
 
   // manual mode hands the slice controls to the registers
-  assign dac_e0      = manual ? manual_codes[6:0]   : code_e0;
-  assign dac_e1      = manual ? manual_codes[13:7]  : code_e1;
-  assign dac_o0      = manual ? manual_codes[20:14] : code_o0;
-  assign dac_o1      = manual ? manual_codes[27:21] : code_o1;
-  assign dac_range   = manual ? manual_controls[0]  : seq_range;
-  assign sel_force   = manual ? manual_controls[1]  : seq_force;
-  assign sel_value   = manual ? manual_controls[2]  : seq_value;
-  assign cal_short   = manual ? manual_controls[3]  : seq_short;
-  assign sender_idle = manual ? manual_controls[4]  : seq_idle;
+  assign dac_e0      = manual ? manual_codes[6:0]    : code_e0;
+  assign dac_e1      = manual ? manual_codes[13:7]   : code_e1;
+  assign dac_o0      = manual ? manual_codes[20:14]  : code_o0;
+  assign dac_o1      = manual ? manual_codes[27:21]  : code_o1;
+  assign shift_on    = manual ? manual_controls[0]   : seq_shift_on;
+  assign sel_force   = manual ? manual_controls[1]   : seq_force;
+  assign sel_value   = manual ? manual_controls[2]   : seq_value;
+  assign cal_short   = manual ? manual_controls[3]   : seq_short;
+  assign sender_idle = manual ? manual_controls[4]   : seq_idle;
+  assign shift       = manual ? manual_controls[6:5] : seq_shift;
 
 endmodule

@@ -5,7 +5,6 @@ package rx_pkg;
   localparam int unsigned IDLE_WAIT_DEFAULT      = 256;
   localparam int unsigned IDLE_WAIT_MIN          = 200;
   localparam int unsigned H1_INIT_DEFAULT        = 8;
-  localparam int unsigned RANGE_RATIO_DEFAULT    = 20;
   localparam int unsigned ITERATIONS_DEFAULT     = 64;
   localparam int unsigned ITERATIONS_MIN         = 32;
   localparam int unsigned CAL_TIMEOUT_DEFAULT    = 1000;
@@ -14,13 +13,15 @@ package rx_pkg;
   localparam int unsigned VERIFY_TIMEOUT_DEFAULT = 2064;
 
   // fixed windows, in clk200 cycles
-  localparam int unsigned FLUSH_CYCLES   = 16;
-  localparam int unsigned OBSERVE_CYCLES = 8;
-  localparam int unsigned VERIFY_CYCLES  = 2048;
-  localparam int unsigned AVERAGE_COUNT  = 32;
-  localparam int unsigned LOCK_BITS      = 64;
-  localparam int unsigned QUIET_OFFSET   = 8;
-  localparam int unsigned QUIET_AGREE    = 31;
+  localparam int unsigned FLUSH_CYCLES         = 16;
+  localparam int unsigned OBSERVE_CYCLES       = 8;
+  localparam int unsigned SHIFT_OBSERVE_CYCLES = 32;
+  localparam int unsigned VERIFY_CYCLES        = 2048;
+  localparam int unsigned AVERAGE_COUNT        = 32;
+  localparam int unsigned LOCK_BITS            = 64;
+  localparam int unsigned QUIET_OFFSET         = 8;
+  localparam int unsigned QUIET_AGREE          = 31;
+  localparam int unsigned SHIFT_MARGIN         = 8;
 
   // register addresses
   localparam logic [7:0] ADDR_CTRL           = 8'h00;
@@ -38,7 +39,6 @@ package rx_pkg;
   localparam logic [7:0] ADDR_SETTLE         = 8'h30;
   localparam logic [7:0] ADDR_IDLE_WAIT      = 8'h34;
   localparam logic [7:0] ADDR_H1_INIT        = 8'h38;
-  localparam logic [7:0] ADDR_RANGE_RATIO    = 8'h3C;
   localparam logic [7:0] ADDR_ITERATIONS     = 8'h40;
   localparam logic [7:0] ADDR_CAL_TIMEOUT    = 8'h44;
   localparam logic [7:0] ADDR_LOCK_TIMEOUT   = 8'h48;
@@ -72,7 +72,8 @@ package rx_pkg;
     STATE_THRESHOLDS   = 4'd11,
     STATE_VERIFY       = 4'd12,
     STATE_DONE         = 4'd13,
-    STATE_FAIL         = 4'd14
+    STATE_FAIL         = 4'd14,
+    STATE_SHIFT        = 4'd15
   } state_t;
 
 endpackage

@@ -17,13 +17,12 @@ module rx_regs
   output logic        start,
   output logic        manual,
   output logic [27:0] manual_codes,
-  output logic [4:0]  manual_controls,
+  output logic [6:0]  manual_controls,
   output logic        check_enable,
   output logic        check_clear,
   output logic [15:0] settle_cycles,
   output logic [15:0] idle_wait_cycles,
   output logic [5:0]  h1_init,
-  output logic [7:0]  range_ratio,
   output logic [7:0]  iterations,
   output logic [15:0] cal_timeout,
   output logic [15:0] lock_timeout,
@@ -35,6 +34,7 @@ module rx_regs
   input  logic        fail,
   input  logic [3:0]  status,
   input  logic [3:0]  state,
+  input  logic [1:0]  shift,
   input  logic        locked,
   input  logic [27:0] trims,
   input  logic [27:0] codes,
@@ -81,11 +81,11 @@ module rx_regs
     prdata = '0;
     case (paddr)
       ADDR_CTRL:           prdata = {29'd0, manual, 1'b0, auto_train};
-      ADDR_STATUS:         prdata = {15'd0, locked, 4'd0, state, status, 1'b0, fail, done, busy};
+      ADDR_STATUS:         prdata = {15'd0, locked, 2'd0, shift, state, status, 1'b0, fail, done, busy};
       ADDR_TRIM:           prdata = trim_word;
       ADDR_CODES:          prdata = code_word;
       ADDR_MANUAL_CODES:   prdata = manual_word;
-      ADDR_MANUAL_CTRL:    prdata = {27'd0, manual_controls};
+      ADDR_MANUAL_CTRL:    prdata = {25'd0, manual_controls};
       ADDR_LEVEL_EVEN:     prdata = level_even_word;
       ADDR_LEVEL_ODD:      prdata = level_odd_word;
       ADDR_H1:             prdata = {h1_odd, h1_even};
@@ -95,7 +95,6 @@ module rx_regs
       ADDR_SETTLE:         prdata = {16'd0, settle_cycles};
       ADDR_IDLE_WAIT:      prdata = {16'd0, idle_wait_cycles};
       ADDR_H1_INIT:        prdata = {26'd0, h1_init};
-      ADDR_RANGE_RATIO:    prdata = {24'd0, range_ratio};
       ADDR_ITERATIONS:     prdata = {24'd0, iterations};
       ADDR_CAL_TIMEOUT:    prdata = {16'd0, cal_timeout};
       ADDR_LOCK_TIMEOUT:   prdata = {16'd0, lock_timeout};
@@ -136,7 +135,6 @@ module rx_regs
       settle_cycles    <= 16'(SETTLE_DEFAULT);
       idle_wait_cycles <= 16'(IDLE_WAIT_DEFAULT);
       h1_init          <= 6'(H1_INIT_DEFAULT);
-      range_ratio      <= 8'(RANGE_RATIO_DEFAULT);
       iterations       <= 8'(ITERATIONS_DEFAULT);
       cal_timeout      <= 16'(CAL_TIMEOUT_DEFAULT);
       lock_timeout     <= 16'(LOCK_TIMEOUT_DEFAULT);
@@ -153,7 +151,7 @@ module rx_regs
             manual     <= write_data[2];
           end
           ADDR_MANUAL_CODES: manual_codes <= {write_data[30:24], write_data[22:16], write_data[14:8], write_data[6:0]};
-          ADDR_MANUAL_CTRL:  manual_controls <= write_data[4:0];
+          ADDR_MANUAL_CTRL:  manual_controls <= write_data[6:0];
           ADDR_CHECK_CTRL: begin
             check_enable <= write_data[0];
             check_clear  <= write_data[1];
@@ -162,7 +160,6 @@ module rx_regs
           // the idle request and the idle level both cross the channel, so the wait never drops below its floor
           ADDR_IDLE_WAIT: idle_wait_cycles <= (write_data[15:0] < 16'(IDLE_WAIT_MIN)) ? 16'(IDLE_WAIT_MIN) : write_data[15:0];
           ADDR_H1_INIT: h1_init <= write_data[5:0];
-          ADDR_RANGE_RATIO: range_ratio <= write_data[7:0];
           // the level average always spans the last AVERAGE_COUNT iterations
           ADDR_ITERATIONS: iterations <= (write_data[7:0] < 8'(ITERATIONS_MIN)) ? 8'(ITERATIONS_MIN) : write_data[7:0];
           ADDR_CAL_TIMEOUT: cal_timeout <= write_data[15:0];

@@ -10,7 +10,6 @@ module rx_sequencer
   input  logic [15:0] settle_cycles,
   input  logic [15:0] idle_wait_cycles,
   input  logic [5:0]  h1_init,
-  input  logic [7:0]  range_ratio,
   input  logic [7:0]  iterations,
   input  logic [15:0] cal_timeout,
   input  logic [15:0] lock_timeout,
@@ -31,7 +30,8 @@ module rx_sequencer
   output logic [6:0]  code_e1,
   output logic [6:0]  code_o0,
   output logic [6:0]  code_o1,
-  output logic        dac_range,
+  output logic        shift_on,
+  output logic [1:0]  shift,
   output logic        sel_force,
   output logic        sel_value,
   output logic        cal_short,
@@ -55,13 +55,14 @@ module rx_sequencer
   output logic [19:0] train_cycles
 );
 
-  localparam logic [4:0] WINDOW_LAST = 5'(FLUSH_CYCLES + OBSERVE_CYCLES);
+  localparam logic [5:0] WINDOW_LAST       = 6'(FLUSH_CYCLES + OBSERVE_CYCLES);
+  localparam logic [5:0] SHIFT_WINDOW_LAST = 6'(FLUSH_CYCLES + SHIFT_OBSERVE_CYCLES);
   localparam int         QUIET_SCORE = 2 * QUIET_AGREE - OBSERVE_CYCLES * 4;
 
   state_t      state;
   logic        auto_run;
   logic [15:0] timer;
-  logic [4:0]  slot;
+  logic [5:0]  slot;
   logic        branch;
   logic        pass_b;
   logic [2:0]  sar_bit;
@@ -108,27 +109,32 @@ module rx_sequencer
 
   // window and vote counts
   logic       window_state;
+  logic [5:0] window_last;
   logic       window_end;
   logic       observing;
   logic       tracking;
+  logic       selecting;
   logic [7:0] mask;
   logic signed [3:0] score_even_now;
   logic signed [3:0] score_odd_now;
-  logic signed [6:0] score_even;
-  logic signed [6:0] score_odd;
+  logic signed [7:0] score_even;
+  logic signed [7:0] score_odd;
   logic [3:0] verdict_even;
   logic [3:0] verdict_odd;
 
+  // the shift window observes 32 cycles, so that each phase sees every bit of the PRBS7 period
   assign window_state = (state == STATE_CAL_SEARCH) || (state == STATE_CAL_QUIET_HI) || (state == STATE_CAL_QUIET_LO)
-                        || (state == STATE_ACQUIRE) || (state == STATE_TRACK);
-  assign window_end   = window_state && (slot == WINDOW_LAST);
-  assign observing    = window_state && (slot >= 5'(FLUSH_CYCLES)) && (slot < WINDOW_LAST);
+                        || (state == STATE_SHIFT) || (state == STATE_ACQUIRE) || (state == STATE_TRACK);
+  assign window_last  = (state == STATE_SHIFT) ? SHIFT_WINDOW_LAST : WINDOW_LAST;
+  assign window_end   = window_state && (slot == window_last);
+  assign observing    = window_state && (slot >= 6'(FLUSH_CYCLES)) && (slot < window_last);
   assign tracking     = (state == STATE_ACQUIRE) || (state == STATE_TRACK);
+  assign selecting    = (state == STATE_SHIFT);
 
-  // pass A counts the samples with reference bits (1, 1), pass B those with (1, 0)
+  // the shift selection counts every sample with b(k) = 1, pass A those with (1, 1), pass B those with (1, 0)
   always_comb begin
     for (int i = 0; i < 8; i++) begin
-      mask[i] = reference[i] & (((i == 0) ? reference_prev : reference[(i + 7) % 8]) ^ pass_b);
+      mask[i] = reference[i] & (selecting | (((i == 0) ? reference_prev : reference[(i + 7) % 8]) ^ pass_b));
     end
   end
 
@@ -145,17 +151,17 @@ module rx_sequencer
   endfunction
 
   assign score_even_now = word_score({bits[6], bits[4], bits[2], bits[0]},
-                                     tracking ? {mask[6], mask[4], mask[2], mask[0]} : 4'hF);
+                                     (tracking || selecting) ? {mask[6], mask[4], mask[2], mask[0]} : 4'hF);
   assign score_odd_now  = word_score({bits[7], bits[5], bits[3], bits[1]},
-                                     tracking ? {mask[7], mask[5], mask[3], mask[1]} : 4'hF);
+                                     (tracking || selecting) ? {mask[7], mask[5], mask[3], mask[1]} : 4'hF);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       score_even <= '0;
       score_odd  <= '0;
     end else if (observing) begin
-      score_even <= score_even + 7'(score_even_now);
-      score_odd  <= score_odd + 7'(score_odd_now);
+      score_even <= score_even + 8'(score_even_now);
+      score_odd  <= score_odd + 8'(score_odd_now);
     end else begin
       score_even <= '0;
       score_odd  <= '0;
@@ -163,8 +169,8 @@ module rx_sequencer
   end
 
   // the vote is taken from the registered score in the cycle after the last observed one
-  function automatic logic [3:0] judge(input logic signed [6:0] total);
-    return {total > 7'sd0, total < 7'sd0, total >= 7'(QUIET_SCORE), total <= -7'(QUIET_SCORE)};
+  function automatic logic [3:0] judge(input logic signed [7:0] total);
+    return {total > 8'sd0, total < 8'sd0, total >= 8'(QUIET_SCORE), total <= -8'(QUIET_SCORE)};
   endfunction
 
   assign verdict_even = judge(score_even);
@@ -177,6 +183,7 @@ module rx_sequencer
   logic       level_down_odd;
   logic       quiet_hi;
   logic       quiet_lo;
+  logic       shift_fits;
   logic [6:0] sar_even_next;
   logic [6:0] sar_odd_next;
 
@@ -186,6 +193,7 @@ module rx_sequencer
   assign level_down_odd  = verdict_odd[2];
   assign quiet_lo        = verdict_even[1] && verdict_odd[1];
   assign quiet_hi        = verdict_even[0] && verdict_odd[0];
+  assign shift_fits      = !level_up_even && !level_up_odd;
 
   // every outcome is prepared from registers, so that the vote only selects one
   logic [6:0] sar_even_keep;
@@ -245,7 +253,6 @@ module rx_sequencer
     .trim_e1      (trim_e1),
     .trim_o0      (trim_o0),
     .trim_o1      (trim_o1),
-    .range_ratio  (range_ratio),
     .h1_even      (h1_even),
     .h1_odd       (h1_odd),
     .code_e0      (final_e0),
@@ -263,7 +270,7 @@ module rx_sequencer
     case (state)
       STATE_CAL_SEARCH, STATE_CAL_QUIET_HI, STATE_CAL_QUIET_LO: timed_out = timer > cal_timeout;
       STATE_LOCK:                                               timed_out = timer > lock_timeout;
-      STATE_ACQUIRE, STATE_TRACK:                               timed_out = timer > adapt_timeout;
+      STATE_SHIFT, STATE_ACQUIRE, STATE_TRACK:                  timed_out = timer > adapt_timeout;
       STATE_VERIFY:                                             timed_out = timer > verify_timeout;
       default:                                                  timed_out = 1'b0;
     endcase
@@ -271,7 +278,7 @@ module rx_sequencer
 
   assign busy        = (state != STATE_IDLE) && (state != STATE_DONE) && (state != STATE_FAIL);
   assign state_code  = state;
-  assign check_run   = ((state == STATE_LOCK) && (timer > 16'(FLUSH_CYCLES))) || tracking
+  assign check_run   = ((state == STATE_LOCK) && (timer > 16'(FLUSH_CYCLES))) || selecting || tracking
                        || (state == STATE_H1) || (state == STATE_THRESHOLDS) || (state == STATE_VERIFY);
   assign check_clear = (state == STATE_THRESHOLDS);
   assign check_count = (state == STATE_VERIFY) && (timer > 16'(FLUSH_CYCLES))
@@ -296,7 +303,8 @@ module rx_sequencer
       code_e1      <= '0;
       code_o0      <= '0;
       code_o1      <= '0;
-      dac_range    <= 1'b0;
+      shift_on     <= 1'b0;
+      shift        <= '0;
       sel_force    <= 1'b0;
       sel_value    <= 1'b0;
       cal_short    <= 1'b0;
@@ -318,7 +326,7 @@ module rx_sequencer
         timer <= timer + 16'd1;
       end
       if (window_state) begin
-        slot <= window_end ? 5'd0 : slot + 5'd1;
+        slot <= window_end ? 6'd0 : slot + 6'd1;
       end
       if (busy && train_cycles != 20'hFFFFF) begin
         train_cycles <= train_cycles + 20'd1;
@@ -330,7 +338,7 @@ module rx_sequencer
           status <= STATUS_ABORTED;
         end
         state       <= STATE_IDLE;
-        dac_range   <= 1'b0;
+        shift_on    <= 1'b0;
         sel_force   <= 1'b0;
         sel_value   <= 1'b0;
         cal_short   <= 1'b0;
@@ -348,7 +356,8 @@ module rx_sequencer
         code_e1      <= '0;
         code_o0      <= '0;
         code_o1      <= '0;
-        dac_range    <= 1'b0;
+        shift_on     <= 1'b0;
+        shift        <= '0;
         sel_force    <= 1'b0;
         sel_value    <= 1'b0;
         cal_short    <= 1'b0;
@@ -493,22 +502,43 @@ module rx_sequencer
           // the checker is held off for the flush, then seeds itself
           STATE_LOCK: begin
             if (locked) begin
-              state     <= STATE_ACQUIRE;
+              state     <= STATE_SHIFT;
               timer     <= 16'd1;
               slot      <= '0;
-              pass_b    <= 1'b0;
-              dac_range <= 1'b1;
+              shift_on  <= 1'b1;
+              shift     <= 2'd0;
               sel_force <= 1'b1;
               sel_value <= 1'b1;
-              sar_bit   <= 3'd6;
-              sar_even  <= 7'h40;
-              sar_odd   <= 7'h40;
-              code_e1   <= sar_code(7'h40);
-              code_o1   <= sar_code(7'h40);
+              code_e1   <= clamp_code(widen(trim_e1) + 12'(SHIFT_MARGIN));
+              code_o1   <= clamp_code(widen(trim_o1) + 12'(SHIFT_MARGIN));
             end
           end
 
-          // coarse search of the level, so that tracking starts close to it
+          // smallest setting at which at most half of each phase's samples with b(k) = 1 decide 1
+          STATE_SHIFT: begin
+            if (window_end) begin
+              if (shift_fits) begin
+                state    <= STATE_ACQUIRE;
+                pass_b   <= 1'b0;
+                sar_bit  <= 3'd6;
+                sar_even <= 7'h40;
+                sar_odd  <= 7'h40;
+                code_e1  <= sar_code(7'h40);
+                code_o1  <= sar_code(7'h40);
+              end else if (shift == 2'd3) begin
+                state     <= STATE_FAIL;
+                fail      <= 1'b1;
+                status    <= STATUS_ADAPT_RANGE;
+                shift_on  <= 1'b0;
+                sel_force <= 1'b0;
+                sel_value <= 1'b0;
+              end else begin
+                shift <= shift + 2'd1;
+              end
+            end
+          end
+
+          // successive approximation of the level, so that tracking starts close to it
           STATE_ACQUIRE: begin
             if (window_end) begin
               sar_even <= sar_even_next;
@@ -540,7 +570,7 @@ module rx_sequencer
                 state     <= STATE_FAIL;
                 fail      <= 1'b1;
                 status    <= STATUS_ADAPT_RANGE;
-                dac_range <= 1'b0;
+                shift_on  <= 1'b0;
                 sel_force <= 1'b0;
                 sel_value <= 1'b0;
               end else begin
@@ -582,7 +612,7 @@ module rx_sequencer
           end
 
           STATE_THRESHOLDS: begin
-            dac_range <= 1'b0;
+            shift_on  <= 1'b0;
             sel_force <= 1'b0;
             sel_value <= 1'b0;
             if (thresholds_at_end) begin
@@ -620,14 +650,15 @@ module rx_sequencer
           state       <= STATE_FAIL;
           done        <= 1'b0;
           fail        <= 1'b1;
-          dac_range   <= 1'b0;
+          shift_on    <= 1'b0;
           sel_force   <= 1'b0;
           sel_value   <= 1'b0;
           cal_short   <= 1'b0;
           sender_idle <= 1'b0;
           case (state)
             STATE_LOCK:                 status <= STATUS_LOCK_TIMEOUT;
-            STATE_ACQUIRE, STATE_TRACK: status <= STATUS_ADAPT_TIMEOUT;
+            STATE_SHIFT, STATE_ACQUIRE,
+            STATE_TRACK:                status <= STATUS_ADAPT_TIMEOUT;
             STATE_VERIFY:               status <= STATUS_VERIFY_TIMEOUT;
             default:                    status <= STATUS_CAL_TIMEOUT;
           endcase

@@ -10,7 +10,6 @@ module rx_thresholds (
   input  logic [6:0]  trim_e1,
   input  logic [6:0]  trim_o0,
   input  logic [6:0]  trim_o1,
-  input  logic [7:0]  range_ratio,
   output logic [15:0] h1_even,
   output logic [15:0] h1_odd,
   output logic [6:0]  code_e0,
@@ -21,28 +20,38 @@ module rx_thresholds (
   output logic        ready
 );
 
-  localparam logic [3:0] STEP_H1       = 4'd9;
-  localparam logic [3:0] STEP_ROUND    = 4'd10;
-  localparam logic [3:0] STEP_CODES    = 4'd11;
-  localparam logic [3:0] STEP_CHECK    = 4'd12;
+  localparam logic [2:0] STEP_H1    = 3'd1;
+  localparam logic [2:0] STEP_ROUND = 3'd2;
+  localparam logic [2:0] STEP_SIGN  = 3'd3;
+  localparam logic [2:0] STEP_CODES = 3'd4;
+  localparam logic [2:0] STEP_CHECK = 3'd5;
 
-  logic [3:0]         step;
-  logic [7:0]         multiplier;
-  logic signed [21:0] multiplicand_even;
-  logic signed [21:0] multiplicand_odd;
-  logic signed [21:0] product_even;
-  logic signed [21:0] product_odd;
-  logic signed [15:0] h1_raw_even;
-  logic signed [15:0] h1_raw_odd;
+  logic [2:0]         step;
+  logic signed [12:0] difference_even;
+  logic signed [12:0] difference_odd;
   logic signed [11:0] h1_code_even;
   logic signed [11:0] h1_code_odd;
   logic signed [11:0] final_e0;
   logic signed [11:0] final_e1;
   logic signed [11:0] final_o0;
   logic signed [11:0] final_o1;
+  logic               opposite;
 
-  function automatic logic signed [21:0] difference(input logic [11:0] minuend, input logic [11:0] subtrahend);
-    return 22'($signed(minuend)) - 22'($signed(subtrahend));
+  function automatic logic signed [12:0] difference(input logic [11:0] minuend, input logic [11:0] subtrahend);
+    return 13'($signed(minuend)) - 13'($signed(subtrahend));
+  endfunction
+
+  // level sums in 1/32 code, so half their difference is a quarter of it in 1/16 code
+  function automatic logic [15:0] half_difference(input logic signed [12:0] value);
+    logic signed [15:0] wide;
+    wide = 16'(value) + 16'sd2;
+    return 16'(wide >>> 2);
+  endfunction
+
+  function automatic logic signed [11:0] round_code(input logic [15:0] value);
+    logic signed [15:0] wide;
+    wide = $signed(value) + 16'sd8;
+    return 12'(wide >>> 4);
   endfunction
 
   function automatic logic signed [11:0] widen(input logic [6:0] code);
@@ -53,69 +62,57 @@ module rx_thresholds (
     return (value >= 12'sd63) || (value <= -12'sd64);
   endfunction
 
-  function automatic logic signed [11:0] round_code(input logic [15:0] value);
-    return $signed({1'b0, 11'((value + 16'd8) >> 4)});
-  endfunction
+  assign opposite = ((h1_code_even > 12'sd0) && (h1_code_odd < 12'sd0))
+                    || ((h1_code_even < 12'sd0) && (h1_code_odd > 12'sd0));
+  assign code_e0  = final_e0[6:0];
+  assign code_e1  = final_e1[6:0];
+  assign code_o0  = final_o0[6:0];
+  assign code_o1  = final_o1[6:0];
 
-  assign h1_raw_even = 16'(product_even >>> 6);
-  assign h1_raw_odd  = 16'(product_odd >>> 6);
-  assign code_e0     = final_e0[6:0];
-  assign code_e1     = final_e1[6:0];
-  assign code_o0     = final_o0[6:0];
-  assign code_o1     = final_o1[6:0];
-
-  // shift-and-add multiply by range_ratio, one bit a cycle, to keep the adders short
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      step              <= '0;
-      multiplier        <= '0;
-      multiplicand_even <= '0;
-      multiplicand_odd  <= '0;
-      product_even      <= '0;
-      product_odd       <= '0;
-      h1_even           <= '0;
-      h1_odd            <= '0;
-      h1_code_even      <= '0;
-      h1_code_odd       <= '0;
-      final_e0          <= '0;
-      final_e1          <= '0;
-      final_o0          <= '0;
-      final_o1          <= '0;
-      at_end            <= 1'b0;
-      ready             <= 1'b0;
+      step            <= '0;
+      difference_even <= '0;
+      difference_odd  <= '0;
+      h1_even         <= '0;
+      h1_odd          <= '0;
+      h1_code_even    <= '0;
+      h1_code_odd     <= '0;
+      final_e0        <= '0;
+      final_e1        <= '0;
+      final_o0        <= '0;
+      final_o1        <= '0;
+      at_end          <= 1'b0;
+      ready           <= 1'b0;
     end else if (!run) begin
       step  <= '0;
       ready <= 1'b0;
     end else begin
-      if (step != STEP_CHECK + 4'd1) begin
-        step <= step + 4'd1;
+      if (step != STEP_CHECK + 3'd1) begin
+        step <= step + 3'd1;
       end
 
-      if (step == 4'd0) begin
-        multiplier        <= range_ratio;
-        multiplicand_even <= difference(level_a_even, level_b_even);
-        multiplicand_odd  <= difference(level_a_odd, level_b_odd);
-        product_even      <= 22'sd32;
-        product_odd       <= 22'sd32;
-      end else if (step < STEP_H1) begin
-        if (multiplier[0]) begin
-          product_even <= product_even + multiplicand_even;
-          product_odd  <= product_odd + multiplicand_odd;
-        end
-        multiplier        <= multiplier >> 1;
-        multiplicand_even <= multiplicand_even <<< 1;
-        multiplicand_odd  <= multiplicand_odd <<< 1;
+      if (step == 3'd0) begin
+        difference_even <= difference(level_a_even, level_b_even);
+        difference_odd  <= difference(level_a_odd, level_b_odd);
       end
 
-      // h1 is clamped at zero so that branch 1 never sits below branch 0
       if (step == STEP_H1) begin
-        h1_even <= h1_raw_even[15] ? 16'd0 : h1_raw_even;
-        h1_odd  <= h1_raw_odd[15] ? 16'd0 : h1_raw_odd;
+        h1_even <= half_difference(difference_even);
+        h1_odd  <= half_difference(difference_odd);
       end
 
       if (step == STEP_ROUND) begin
         h1_code_even <= round_code(h1_even);
         h1_code_odd  <= round_code(h1_odd);
+      end
+
+      // phases with opposite signs would make the cross-fed muxes an inverting loop, so both taps go
+      if (step == STEP_SIGN && opposite) begin
+        h1_even      <= '0;
+        h1_odd       <= '0;
+        h1_code_even <= '0;
+        h1_code_odd  <= '0;
       end
 
       if (step == STEP_CODES) begin

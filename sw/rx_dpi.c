@@ -34,7 +34,7 @@ static struct {
   int trims[RX_SLICERS];
   int codes[RX_SLICERS];
   int levels[4];
-  unsigned h1[2];
+  int h1[2];
 } job = {.lock = PTHREAD_MUTEX_INITIALIZER, .changed = PTHREAD_COND_INITIALIZER};
 
 static int to_int(uint32_t value)
@@ -156,12 +156,13 @@ int rx_dpi_results(int *status, int *trims, int *codes, int *levels, int *h1)
   status[3] = job.status.code;
   status[4] = job.status.state;
   status[5] = job.status.locked;
+  status[6] = job.status.shift;
   for (i = 0; i < RX_SLICERS; i++) {
     trims[i] = job.trims[i];
     codes[i] = job.codes[i];
   }
   for (i = 0; i < 4; i++) levels[i] = job.levels[i];
-  h1[0] = (int)job.h1[0];
-  h1[1] = (int)job.h1[1];
+  h1[0] = job.h1[0];
+  h1[1] = job.h1[1];
   return job.result;
 }

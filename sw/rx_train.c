@@ -56,6 +56,7 @@ static void unpack_status(uint32_t word, struct rx_status *status)
   status->fail = (word & RX_STATUS_FAIL) != 0;
   status->code = (int)((word >> RX_STATUS_CODE_SHIFT) & RX_STATUS_CODE_MASK);
   status->state = (int)((word >> RX_STATUS_STATE_SHIFT) & RX_STATUS_STATE_MASK);
+  status->shift = (int)((word >> RX_STATUS_SHIFT_SHIFT) & RX_STATUS_SHIFT_MASK);
   status->locked = (word & RX_STATUS_LOCKED) != 0;
 }
 
@@ -167,15 +168,15 @@ int rx_read_levels(const struct rx_device *device, int levels[4])
   return RX_OK;
 }
 
-int rx_read_h1(const struct rx_device *device, unsigned h1[2])
+int rx_read_h1(const struct rx_device *device, int h1[2])
 {
   uint32_t word;
   int result;
   if (!usable(device) || h1 == NULL) return RX_ERR_BAD_ARGUMENT;
   result = read_register(device, RX_REG_H1, &word);
   if (result != RX_OK) return result;
-  h1[0] = (unsigned)field(word, RX_H1_EVEN_SHIFT, RX_H1_WIDTH);
-  h1[1] = (unsigned)field(word, RX_H1_ODD_SHIFT, RX_H1_WIDTH);
+  h1[0] = signed_field(word, RX_H1_EVEN_SHIFT, RX_H1_WIDTH);
+  h1[1] = signed_field(word, RX_H1_ODD_SHIFT, RX_H1_WIDTH);
   return RX_OK;
 }
 

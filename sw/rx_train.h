@@ -44,6 +44,7 @@ struct rx_status {
   int fail;
   int code;
   int state;
+  int shift;
   int locked;
 };
 
@@ -55,7 +56,7 @@ int rx_read_status(const struct rx_device *device, struct rx_status *status);
 int rx_read_trims(const struct rx_device *device, int trims[RX_SLICERS]);
 int rx_read_codes(const struct rx_device *device, int codes[RX_SLICERS]);
 int rx_read_levels(const struct rx_device *device, int levels[4]);
-int rx_read_h1(const struct rx_device *device, unsigned h1[2]);
+int rx_read_h1(const struct rx_device *device, int h1[2]);
 int rx_check_prbs(const struct rx_device *device, unsigned long polls);
 const char *rx_error_name(int code);
 

@@ -26,10 +26,13 @@
 #define RX_STATUS_CODE_MASK  0xFu
 #define RX_STATUS_STATE_SHIFT 8
 #define RX_STATUS_STATE_MASK 0xFu
+#define RX_STATUS_SHIFT_SHIFT 12
+#define RX_STATUS_SHIFT_MASK 0x3u
 #define RX_STATUS_LOCKED     (1u << 16)
 #define RX_STATUS_READ_MASK  (RX_STATUS_BUSY | RX_STATUS_DONE | RX_STATUS_FAIL \
                               | (RX_STATUS_CODE_MASK << RX_STATUS_CODE_SHIFT) \
-                              | (RX_STATUS_STATE_MASK << RX_STATUS_STATE_SHIFT) | RX_STATUS_LOCKED)
+                              | (RX_STATUS_STATE_MASK << RX_STATUS_STATE_SHIFT) \
+                              | (RX_STATUS_SHIFT_MASK << RX_STATUS_SHIFT_SHIFT) | RX_STATUS_LOCKED)
 
 /* status codes, as rx_pkg numbers them */
 #define RX_CODE_NONE           0u
@@ -47,12 +50,12 @@
 #define RX_SLICER_SHIFT(slicer) (8u * (unsigned)(slicer))
 #define RX_SLICER_WIDTH      7u
 
-/* LEVEL_EVEN and LEVEL_ODD: signed sums of pass A and pass B in 1/32 coarse code */
+/* LEVEL_EVEN and LEVEL_ODD: signed sums of pass A and pass B in 1/32 fine code, shift on */
 #define RX_LEVEL_A_SHIFT     0u
 #define RX_LEVEL_B_SHIFT     16u
 #define RX_LEVEL_WIDTH       16u
 
-/* H1: unsigned, 1/16 fine code */
+/* H1: signed, 1/16 fine code */
 #define RX_H1_EVEN_SHIFT     0u
 #define RX_H1_ODD_SHIFT      16u
 #define RX_H1_WIDTH          16u

@@ -15,7 +15,8 @@
   logic [6:0]  dac_e1;
   logic [6:0]  dac_o0;
   logic [6:0]  dac_o1;
-  logic        dac_range;
+  logic        shift_on;
+  logic [1:0]  shift;
   logic        sel_force;
   logic        sel_value;
   logic        cal_short;

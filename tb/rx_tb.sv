@@ -3,7 +3,9 @@ module rx_tb;
   timeprecision 1fs;
   import rx_pkg::*;
   import rx_model_pkg::set_extra_offset;
-  import rx_model_pkg::set_coarse;
+  import rx_model_pkg::set_fine;
+  import rx_model_pkg::set_pulse;
+  import rx_model_pkg::set_sample;
 
   localparam int CYCLE_LIMIT = 40000;
   localparam real CYCLE_US = 0.005;
@@ -15,7 +17,7 @@ module rx_tb;
   import "DPI-C" function int rx_dpi_train(input int max_polls);
   import "DPI-C" function int rx_dpi_next(output int write, output int address, output int data);
   import "DPI-C" function void rx_dpi_reply(input int data, input int bus_error);
-  import "DPI-C" function int rx_dpi_results(output int status[6], output int trims[4], output int codes[4],
+  import "DPI-C" function int rx_dpi_results(output int status[7], output int trims[4], output int codes[4],
                                              output int levels[4], output int h1[2]);
   import "DPI-C" function string rx_error_name(input int code);
 
@@ -43,13 +45,13 @@ module rx_tb;
   `include "rx_logic_ports.svh"
 
   rx_slice_model slice (
-    .run, .ignore_idle, .round_trip, .scale, .rst_n, .dac_e0, .dac_e1, .dac_o0, .dac_o1, .dac_range,
+    .run, .ignore_idle, .round_trip, .scale, .rst_n, .dac_e0, .dac_e1, .dac_o0, .dac_o1, .shift_on, .shift,
     .sel_force, .sel_value, .cal_short, .sender_idle, .hold_mid, .restart, .poison, .d, .clk200, .tick,
     .count, .y, .ck0, .ck180, .origin, .d_tag, .version);
 
   rx_logic dut (
     .clk(clk200), .rst_n, .d, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-    .dac_e0, .dac_e1, .dac_o0, .dac_o1, .dac_range, .sel_force, .sel_value, .cal_short, .sender_idle,
+    .dac_e0, .dac_e1, .dac_o0, .dac_o1, .shift_on, .shift, .sel_force, .sel_value, .cal_short, .sender_idle,
     .word, .word_clk, .train_done, .train_fail);
 
   string case_name;
@@ -71,11 +73,13 @@ module rx_tb;
   logic [31:0] status_word;
   bit          library_path = 1'b0;
   int          library_result;
-  int          library_status[6];
+  int          library_status[7];
   int          trims[4];
   int          codes[4];
   int          levels[4];
   real         h1_fine[2];
+  int          shift_setting;
+  real         median_mv[2][2];
 
   // apb, driven on the falling edge of clk200
   task automatic bus_write(input logic [7:0] address, input logic [31:0] data, output logic error);
@@ -141,22 +145,22 @@ module rx_tb;
   endfunction
 
   function automatic real expected_trim(int slicer);
-    return rx_model_pkg::code_for(slicer, 1'b0, rx_model_pkg::front_offset);
+    return rx_model_pkg::code_for(slicer, rx_model_pkg::front_offset);
   endfunction
 
   function automatic real expected_code(int slicer);
     real h1;
     h1 = h1_true(slicer / 2);
-    return rx_model_pkg::code_for(slicer, 1'b0, rx_model_pkg::front_offset + (slicer % 2 == 1 ? h1 : -h1));
+    return rx_model_pkg::code_for(slicer, rx_model_pkg::front_offset + (slicer % 2 == 1 ? h1 : -h1));
   endfunction
 
-  // trace rows on every change of state, codes, range or select
+  // trace rows on every change of state, codes, shift or select; the shift column is 0 when off, 1 + shift when on
   always @(negedge clk200) begin
     string row;
     static string last = "";
     if (training && trace_file != 0) begin
       row = $sformatf("%0d %0d %0d %0d %0d %0d %0d %0d", state_now, code7(dac_e0), code7(dac_e1),
-                      code7(dac_o0), code7(dac_o1), dac_range, sel_force, sel_value);
+                      code7(dac_o0), code7(dac_o1), shift_on ? 1 + int'(shift) : 0, sel_force, sel_value);
       if (row != last) $fdisplay(trace_file, "%0d %s", cycles, row);
       last = row;
     end
@@ -232,8 +236,9 @@ module rx_tb;
     levels[2] = field12(value[11:0]);
     levels[3] = field12(value[27:16]);
     apb_read(ADDR_H1, value);
-    h1_fine[0] = real'(value[15:0]) / 16.0;
-    h1_fine[1] = real'(value[31:16]) / 16.0;
+    h1_fine[0] = real'($signed(value[15:0])) / 16.0;
+    h1_fine[1] = real'($signed(value[31:16])) / 16.0;
+    shift_setting = int'(status_word[13:12]);
   endtask
 
   // training through the C library, which starts it, waits with its poll limit and reads the results
@@ -264,6 +269,7 @@ module rx_tb;
     library_result = rx_dpi_results(library_status, trims, codes, levels, h1_read);
     h1_fine[0] = real'(h1_read[0]) / 16.0;
     h1_fine[1] = real'(h1_read[1]) / 16.0;
+    shift_setting = library_status[6];
     ended = library_status[1] != 0 || library_status[2] != 0;
     if (!ended && rx_error_name(library_result) != "TIMEOUT")
       $fatal(1, "tb: the library failed with %s", rx_error_name(library_result));
@@ -394,6 +400,8 @@ module rx_tb;
     window_start = rx_model_pkg::aperture_start / rx_model_pkg::ui * 32.0;
     window_stop = rx_model_pkg::aperture_stop / rx_model_pkg::ui * 32.0;
 
+    if (shift_on !== 1'b0) $fatal(1, "tb: the training shift is still on in data mode");
+
     // mid level until the channel has forgotten the training data, then prbs7 from 0x7f
     hold_mid = 1'b1;
     repeat (rx_model_pkg::pulse.size() + 64) @(posedge tick);
@@ -447,12 +455,31 @@ module rx_tb;
         if (value > y_max) y_max = value;
       end
       $fdisplay(file, "%0d %0d %0d %0d %0d %.6e %.6e %.6e", k, phase, bits[k], bits[k - 1], branch_of[k],
-                rx_model_pkg::trip(slicer, 1'b0, code7(slicer == 0 ? dac_e0 : slicer == 1 ? dac_e1
+                rx_model_pkg::trip(slicer, code7(slicer == 0 ? dac_e0 : slicer == 1 ? dac_e1
                                                        : slicer == 2 ? dac_o0 : dac_o1)),
                 y_min, y_max);
     end
     $fclose(file);
+    median_levels(trace, bits, first, last);
   endtask
+
+  function automatic real median(real values[$]);
+    int size;
+    values.sort();
+    size = values.size();
+    if (size == 0) $fatal(1, "tb: no counted bit for a median level");
+    return size % 2 == 1 ? values[size / 2] : 0.5 * (values[size / 2 - 1] + values[size / 2]);
+  endfunction
+
+  // median noise-free y at the tick each phase samples, over the counted bits with b(k) = 1, split by b(k-1)
+  function automatic void median_levels(ref real trace[$], ref bit bits[$], input int first, input int last);
+    real samples[2][2][$];
+    for (int k = first; k <= last; k++)
+      if (bits[k]) samples[k % 2][bits[k - 1]].push_back(trace[32 * k + sample_tick(k % 2)]);
+    for (int phase = 0; phase < 2; phase++)
+      for (int previous = 0; previous < 2; previous++)
+        median_mv[phase][previous] = 1.0e3 * median(samples[phase][previous]);
+  endfunction
 
   task automatic print_figures();
     $display("train_us = %.3f", (done_time - release_time) * 1.0e-6);
@@ -467,6 +494,7 @@ module rx_tb;
     $display("level_10_even = %.4f", levels[1] / 32.0);
     $display("level_11_odd = %.4f", levels[2] / 32.0);
     $display("level_10_odd = %.4f", levels[3] / 32.0);
+    $display("shift_setting = %0d", shift_setting);
   endtask
 
   // same reach at both ends, with each trip up to 40% below the line of the centre slope
@@ -493,10 +521,11 @@ module rx_tb;
         library_path = 1'b1;
       end
       "not_quiet": ignore_idle = 1'b1;
-      // the level main + h1 is put a quarter beyond the coarse reach at code 63, whatever the
-      // tables, so that tracking pins there (a fixed scale of 1.8 stopped doing so once the range grew)
-      "adapt_range": scale = 1.25 * rx_model_pkg::coarse[0][rx_model_pkg::TABLE_LENGTH - 1]
-                             / (rx_model_pkg::pulse[sample_tick(0)] + rx_model_pkg::pulse[sample_tick(0) + 32]);
+      // the main cursor, near the median of the samples with b(k) = 1, is put 40 mV beyond the largest
+      // shift plus the selection's margin, whatever the tables, so that no setting fits
+      "adapt_range": scale = (rx_model_pkg::shift_lambda[rx_model_pkg::SHIFT_SETTINGS - 1] + 0.040
+                              + rx_model_pkg::trip(rx_model_pkg::E1, SHIFT_MARGIN) - rx_model_pkg::trip(rx_model_pkg::E1, 0))
+                             / rx_model_pkg::pulse[sample_tick(0)];
       "opposite_trims": begin
         set_extra_offset(rx_model_pkg::E0, 30.0e-3);
         set_extra_offset(rx_model_pkg::E1, -30.0e-3);
@@ -508,12 +537,33 @@ module rx_tb;
           real centre;
           real low_end;
           real high_end;
-          centre = rx_model_pkg::coarse[s][8];
-          low_end = rx_model_pkg::coarse[s][0] - centre;
-          high_end = rx_model_pkg::coarse[s][rx_model_pkg::TABLE_LENGTH - 1] - centre;
+          centre = rx_model_pkg::fine[s][8];
+          low_end = rx_model_pkg::fine[s][0] - centre;
+          high_end = rx_model_pkg::fine[s][rx_model_pkg::TABLE_LENGTH - 1] - centre;
           for (int i = 0; i < rx_model_pkg::TABLE_LENGTH; i++)
-            set_coarse(s, i, centre + bend(rx_model_pkg::table_codes[i], low_end, high_end));
+            set_fine(s, i, centre + bend(rx_model_pkg::table_codes[i], low_end, high_end));
         end
+      end
+      // an over-equalised channel: a raised-cosine dip of one UI each side of the first post-cursor
+      // takes h1 to -27 mV, and leaves the main cursor and the later cursors as they were
+      "negative_h1": begin
+        int centre;
+        real depth;
+        centre = sample_tick(0) + 32;
+        depth = rx_model_pkg::pulse[centre] + 27.0e-3;
+        for (int j = -15; j <= 15; j++)
+          set_pulse(centre + j, rx_model_pkg::pulse[centre + j] - depth * 0.5 * (1.0 + $cos(3.141592653589793 * j / 16.0)));
+      end
+      // the odd phase samples 4 steps later, where a notch three steps wide turns its h1 to minus the even one
+      "opposite_signs": begin
+        int centre;
+        real depth;
+        set_sample(1, rx_model_pkg::sample_odd + 4.0 * rx_model_pkg::ui / 32.0);
+        centre = sample_tick(1) + 32;
+        if (centre - 2 <= sample_tick(0) + 32) $fatal(1, "tb: the notch of opposite_signs reaches the even phase");
+        depth = rx_model_pkg::pulse[centre] + rx_model_pkg::pulse[sample_tick(0) + 32];
+        for (int j = -2; j <= 2; j++)
+          set_pulse(centre + j, rx_model_pkg::pulse[centre + j] - depth * (1.0 - (j < 0 ? -j : j) / 3.0));
       end
       "timeout_cal", "timeout_lock", "timeout_adapt", "timeout_verify": ;
       default: return 0;
@@ -522,9 +572,6 @@ module rx_tb;
   endfunction
 
   task automatic program_case(string name);
-    int ratio;
-    // a trial value of the range ratio, to choose its reset value, which no case sets
-    if ($value$plusargs("range_ratio=%d", ratio)) apb_write(ADDR_RANGE_RATIO, 32'(ratio));
     case (name)
       "idle_round_trip": apb_write(ADDR_IDLE_WAIT, 32'(IDLE_WAIT_MIN));
       "timeout_cal": apb_write(ADDR_CAL_TIMEOUT, 32'd20);
@@ -563,11 +610,20 @@ module rx_tb;
       end
       "not_quiet": expect_status(STATUS_CAL_NOT_QUIET, "CAL_NOT_QUIET");
       "adapt_range": expect_status(STATUS_ADAPT_RANGE, "ADAPT_RANGE");
-      "opposite_trims", "compressive_range": begin
+      "opposite_trims", "compressive_range", "negative_h1": begin
         expect_status(STATUS_NONE, "NONE");
         expect_trims();
         expect_formed();
         expect_codes();
+        if (name == "negative_h1")
+          notes = {notes, $sformatf(" h1_pulse_mv=%.1f/%.1f", 1.0e3 * h1_true(0), 1.0e3 * h1_true(1))};
+      end
+      "opposite_signs": begin
+        expect_status(STATUS_NONE, "NONE");
+        expect_trims();
+        expect_true(h1_fine[0] == 0.0 && h1_fine[1] == 0.0, $sformatf("h1=%.2f/%.2f(want_0)", h1_fine[0], h1_fine[1]));
+        expect_formed();
+        notes = {notes, $sformatf(" h1_pulse_mv=%.1f/%.1f", 1.0e3 * h1_true(0), 1.0e3 * h1_true(1))};
       end
       "timeout_cal": expect_status(STATUS_CAL_TIMEOUT, "CAL_TIMEOUT");
       "timeout_lock": expect_status(STATUS_LOCK_TIMEOUT, "LOCK_TIMEOUT");
@@ -601,9 +657,9 @@ module rx_tb;
         expect_true(1'b0, library_path ? $sformatf("no_end_within_%0d_polls", POLL_LIMIT)
                                        : $sformatf("no_end_within_%0d_cycles", CYCLE_LIMIT));
       end
-      $display("case %s: %s, status %0d, codes %0d %0d %0d %0d, trims %0d %0d %0d %0d, h1 %.2f %.2f, %0d cycles%s",
+      $display("case %s: %s, status %0d, codes %0d %0d %0d %0d, trims %0d %0d %0d %0d, h1 %.2f %.2f, shift %0d, %0d cycles%s",
                case_name, failures == 0 ? "pass" : "fail", status_code(), codes[0], codes[1], codes[2], codes[3],
-               trims[0], trims[1], trims[2], trims[3], h1_fine[0], h1_fine[1], done_cycles, notes);
+               trims[0], trims[1], trims[2], trims[3], h1_fine[0], h1_fine[1], shift_setting, done_cycles, notes);
     end else begin
       run_harness();
     end
@@ -613,11 +669,12 @@ module rx_tb;
   // training harness
   task automatic run_harness();
     bit ended;
+    string phase_names[2] = '{"even", "odd"};
     if (!$value$plusargs("trace=%s", trace_path)) $fatal(1, "tb: +trace=PATH is missing");
     if (!$value$plusargs("eye=%s", eye_path)) $fatal(1, "tb: +eye=PATH is missing");
     trace_file = $fopen(trace_path, "w");
     if (trace_file == 0) $fatal(1, "tb: cannot write %s", trace_path);
-    $fdisplay(trace_file, "# cycle state e0 e1 o0 o1 dac_range sel_force sel_value");
+    $fdisplay(trace_file, "# cycle state e0 e1 o0 o1 shift sel_force sel_value");
     library_path = 1'b1;
     train();
     program_case("");
@@ -628,6 +685,9 @@ module rx_tb;
     print_figures();
     write_eye();
     $display("eye_bits = %0d", rx_model_pkg::eye_count);
+    foreach (phase_names[phase])
+      for (int previous = 1; previous >= 0; previous--)
+        $display("median_%s_1%0d_mv = %.4f", phase_names[phase], previous, median_mv[phase][previous]);
   endtask
 
 endmodule

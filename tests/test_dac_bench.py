@@ -99,11 +99,58 @@ def test_input_for_rejects_bad_tables():
 
 
 def test_interpolate_between_and_beyond():
-    known = {(0, 0): 0.0, (32, 0): 64e-3, (63, 0): 130e-3, (10, 1): 60e-3}
-    assert dac_bench.interpolate(known, (16, 0)) == pytest.approx(32e-3)
-    assert dac_bench.interpolate(known, (-8, 0)) == pytest.approx(-16e-3)
+    known = {0: 0.0, 32: 64e-3, 63: 130e-3}
+    assert dac_bench.interpolate(known, 16) == pytest.approx(32e-3)
+    assert dac_bench.interpolate(known, -8) == pytest.approx(-16e-3)
     with pytest.raises(dac_bench.BenchError):
-        dac_bench.interpolate(known, (20, 1))
+        dac_bench.interpolate({0: 0.0}, 20)
+
+
+def test_mean_step_over_the_whole_range():
+    trips = {-64: -128e-3, 0: 3e-3, 63: 126e-3}
+    assert dac_bench.mean_step(trips) == pytest.approx(2e-3)
+
+
+def test_mean_step_needs_both_ends_and_a_rising_range():
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.mean_step({-64: -0.1, 0: 0.0})
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.mean_step({-64: np.nan, 63: 0.1})
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.mean_step({-64: 0.1, 63: -0.1})
+
+
+def test_shift_change_picks_the_larger_change_in_both_orders():
+    off = {"even": 2.0e-3, "odd": 2.0e-3}
+    slicer, step_off, step_on, change = dac_bench.shift_change(off, {"even": 2.02e-3, "odd": 1.9e-3})
+    assert (slicer, step_off, step_on) == ("odd", 2.0e-3, 1.9e-3)
+    assert change == pytest.approx(-0.05)
+    slicer, _, step_on, change = dac_bench.shift_change(off, {"even": 1.9e-3, "odd": 2.02e-3})
+    assert (slicer, step_on) == ("even", 1.9e-3)
+    assert change == pytest.approx(-0.05)
+    assert dac_bench.shift_change(off, {"even": 2.0e-3, "odd": 2.08e-3})[3] == pytest.approx(0.04)
+
+
+@pytest.mark.parametrize("on", [{"even": 2e-3}, {"even": 2e-3, "odd": None}, {"even": 2e-3, "odd": np.inf},
+                                {"even": 2e-3, "odd": -2e-3}, {"even": 2e-3, "other": 2e-3}])
+def test_shift_change_rejects_missing_or_garbled_steps(on):
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.shift_change({"even": 2e-3, "odd": 2e-3}, on)
+    with pytest.raises(dac_bench.BenchError):
+        dac_bench.shift_change({}, {})
+
+
+def test_circuit_ties_the_shift_and_leaves_the_dac_without_a_range():
+    codes = {s: [(0, 0)] for s in dac_bench.SLICERS}
+    lines = dac_bench.circuit([(0, 0)], codes, False)
+    assert "xctle inp inn ctp ctn cm ib_ctle shift_on shift1 shift0 vdd 0 rx_ctle" in lines
+    assert "rshift_on 0 shift_on 1k" in lines
+    assert {"rshift1 vhi shift1 1k", "rshift0 vhi shift0 1k"} <= set(lines)
+    assert "rshift_on vhi shift_on 1k" in dac_bench.circuit([(0, 0)], codes, True)
+    dacs = [line.split() for line in lines if line.startswith("xdac_")]
+    assert len(dacs) == 4
+    assert all(len(fields) == 16 and fields[-1] == "rx_dac" and fields[6] == "c6_" + fields[0][5:]
+               for fields in dacs)
 
 
 def test_read_columns(tmp_path):

@@ -189,6 +189,54 @@ def test_h1_error_counts_from_the_trim():
     assert error < 0.001
 
 
+def test_h1_from_levels_is_half_their_difference_and_signed():
+    # levels of 180 and 142 mV are 19 mV of h1; over-equalised, the (1, 0) level lies higher
+    assert link_budget.h1_from_levels(0.180, 0.142) == pytest.approx(0.019)
+    assert link_budget.h1_from_levels(0.142, 0.180) == pytest.approx(-0.019)
+    assert link_budget.h1_from_levels(0.150, 0.150) == 0.0
+
+
+def test_h1_from_levels_refuses_a_missing_level():
+    for pair in ((float("nan"), 0.142), (0.180, None), (0.180, []), (float("inf"), 0.1), ("12mV", 0.1)):
+        with pytest.raises(link_budget.BudgetError):
+            link_budget.h1_from_levels(*pair)
+
+
+def test_h1_error_of_a_negative_h1():
+    # h1 of -18 mV puts branch 1 nine codes below the trim and branch 0 nine above
+    codes = {"e0": 9, "e1": -9, "o0": 9, "o1": -9}
+    trims = {s: 0 for s in codes}
+    h1 = {"even": -0.018, "odd": -0.018}
+    error, _ = link_budget.h1_error(codes, trims, h1, TABLE_CODES, FINE)
+    assert error < 0.001
+    # the same codes against a positive h1 are each 2 h1 away
+    error, _ = link_budget.h1_error(codes, trims, {"even": 0.018, "odd": 0.018}, TABLE_CODES, FINE)
+    assert error == pytest.approx(2 * 0.018, abs=0.001)
+
+
+def test_h1_error_follows_each_phase_reference():
+    # even trained for +18 mV, odd for -18 mV: each phase is judged on its own h1
+    codes = {"e0": -9, "e1": 9, "o0": 9, "o1": -9}
+    trims = {s: 0 for s in codes}
+    error, _ = link_budget.h1_error(codes, trims, {"even": 0.018, "odd": -0.018}, TABLE_CODES, FINE)
+    assert error < 0.001
+    error, worst = link_budget.h1_error(codes, trims, {"even": 0.018, "odd": 0.010}, TABLE_CODES, FINE)
+    assert worst in ("o0", "o1")
+    assert error == pytest.approx(9 * 0.126 / 63 + 0.010, abs=1e-6)
+    error, worst = link_budget.h1_error(codes, trims, {"even": -0.010, "odd": -0.018}, TABLE_CODES, FINE)
+    assert worst in ("e0", "e1")
+    assert error > 0.025
+
+
+def test_h1_error_refuses_a_missing_reference():
+    codes = {"e0": -9, "e1": 9, "o0": -9, "o1": 9}
+    trims = {s: 0 for s in codes}
+    with pytest.raises(KeyError):
+        link_budget.h1_error(codes, trims, {"even": 0.018}, TABLE_CODES, FINE)
+    with pytest.raises(link_budget.BudgetError):
+        link_budget.h1_error(codes, trims, {"even": 0.018, "odd": float("nan")}, TABLE_CODES, FINE)
+
+
 def test_large_signal_ratio_of_a_compressing_front_end():
     assert link_budget.large_signal_ratio(0.2, 0.1, -0.08) == pytest.approx(0.45)
     assert link_budget.large_signal_ratio(0.2, 0.2, -0.2) == pytest.approx(1.0)

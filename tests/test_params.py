@@ -26,12 +26,13 @@ def _values():
         "idle_delay": 3e-9,
         "cm": 0.8,
         "table_codes": params.TABLE_CODES,
+        "shift_lambda": [0.121, 0.152, 0.179, 0.211],
+        "shift_cm": [0.0012, -0.0008, 0.0021, -0.0034],
         "seed": 7,
         "eye_bits": (128, 254),
     }
     for n, slicer in enumerate(params.SLICERS):
         values[f"fine_{slicer}"] = table + n * 1e-3
-        values[f"range_{slicer}"] = 2 * table - n * 1e-3
     return values
 
 
@@ -45,7 +46,9 @@ def test_round_trip_keeps_every_value(tmp_path):
     assert back["eye_bits"] == (128, 254)
     assert np.array_equal(back["pulse"], values["pulse"])
     assert np.array_equal(back["kickback"], values["kickback"])
-    assert np.array_equal(back["range_o1"], values["range_o1"])
+    assert np.array_equal(back["fine_o1"], values["fine_o1"])
+    assert np.array_equal(back["shift_lambda"], values["shift_lambda"])
+    assert np.array_equal(back["shift_cm"], values["shift_cm"])
     assert back["extra_offset_e1"] == -0.03
     assert back["extra_offset_o0"] == 0.0
     assert back["ui"] == 6.25e-10
@@ -60,6 +63,9 @@ def test_file_layout(tmp_path):
     codes = next(line for line in lines if line.startswith("table_codes"))
     assert codes.split()[:3] == ["table_codes", "17", "-64"]
     assert codes.split()[-1] == "63"
+    assert "shift_lambda 4 0.121 0.152 0.179 0.211" in lines
+    assert "shift_cm 4 0.0012 -0.0008 0.0021 -0.0034" in lines
+    assert not any(line.startswith("range_") for line in lines)
     assert lines[-1] == "eye_bits 128 254"
 
 
@@ -72,13 +78,31 @@ def test_write_rejects_missing_and_unknown_keys(tmp_path):
     values["gain"] = 2.0
     with pytest.raises(params.ParamsError, match="gain"):
         params.write(tmp_path / "p.txt", values)
+    for key in ("shift_lambda", "shift_cm"):
+        values = _values()
+        del values[key]
+        with pytest.raises(params.ParamsError, match=key):
+            params.write(tmp_path / "p.txt", values)
+
+
+def test_coarse_tables_are_gone(tmp_path):
+    values = _values()
+    values["range_e0"] = values["fine_e0"]
+    with pytest.raises(params.ParamsError, match="range_e0"):
+        params.write(tmp_path / "p.txt", values)
+    path = params.write(tmp_path / "p.txt", _values())
+    path.write_text(path.read_text() + "range_e0 17 " + " ".join(["0.0"] * 17) + "\n")
+    with pytest.raises(params.ParamsError, match="range_e0"):
+        params.read(path)
 
 
 def test_write_rejects_bad_values(tmp_path):
     for key, value in [("ui", float("nan")), ("fine_e0", [0.0] * 16), ("short_ratio", 1.5),
                        ("table_codes", list(range(-64, -47))[::-1]), ("eye_bits", (10, 0)),
                        ("eye_bits", (0, 254)), ("samples_per_ui", 0), ("kickback", [1.0, 0.2]),
-                       ("kickback", [1.0, 1.6]), ("kickback", [0.9] * 33), ("kickback", [])]:
+                       ("kickback", [1.0, 1.6]), ("kickback", [0.9] * 33), ("kickback", []),
+                       ("shift_lambda", [0.12, 0.15, 0.18]), ("shift_lambda", [0.12, 0.15, 0.18, 0.21, 0.24]),
+                       ("shift_cm", [0.0, 0.0, float("inf"), 0.0]), ("shift_cm", 0.001)]:
         values = _values()
         values[key] = value
         with pytest.raises(params.ParamsError):
@@ -101,6 +125,9 @@ def test_read_rejects_missing_file(tmp_path):
     lambda text: text.replace("kickback 5 1.0 0.9", "kickback 5 1.0 -0.9"),
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("kickback")),
     lambda text: text[: len(text) // 2],
+    lambda text: text.replace("shift_lambda 4", "shift_lambda 3"),
+    lambda text: text.replace("shift_cm 4 0.0012", "shift_cm 4 1.2mV"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("shift_cm")),
 ])
 def test_read_rejects_garbled_file(tmp_path, edit):
     path = params.write(tmp_path / "p.txt", _values())

@@ -16,7 +16,8 @@ def test_read_tiny_trace():
     assert trace["e0"][3] == -16
     assert trace["o1"][5] == 30
     assert trace["e1"][5] == 32
-    assert trace["dac_range"].tolist() == [0, 0, 0, 0, 1, 1, 0]
+    assert trace["shift"].tolist() == [0, 0, 0, 0, 1, 2, 0]
+    assert trace["state"].tolist() == [0, 1, 3, 3, 15, 8, 11]
 
 
 def test_plot_is_small_png(tmp_path):
@@ -41,7 +42,9 @@ def test_missing_trace_fails(tmp_path):
     "1 0 0 0 0 0 0 0 0\n1 0 1 0 0 0 0 0 0\n",
     "5 0 0 0 0 0 0 0 0\n3 0 0 0 0 0 0 0 0\n",
     "1 0 70 0 0 0 0 0 0\n",
-    "1 0 0 0 0 0 2 0 0\n",
+    "1 0 0 0 0 0 5 0 0\n",
+    "1 0 0 0 0 0 -1 0 0\n",
+    "1 0 0 0 0 0 0 2 0\n",
     "1 0 0.5 0 0 0 0 0 0\n",
 ])
 def test_garbled_trace_fails(tmp_path, text):

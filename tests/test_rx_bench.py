@@ -1,8 +1,10 @@
 import importlib.util
+import re
 import sys
 import threading
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,7 +37,7 @@ class FakeSetup:
 
 
 def groups():
-    return [[dict(code=5, coarse=False, kind="table", phase="even")]]
+    return [[dict(code=5, kind="table", phase="even")]]
 
 
 def test_slicer_deck_runs_once_when_the_solver_holds():
@@ -62,3 +64,193 @@ def test_slicer_deck_does_not_retry_other_failures_or_twice():
     with pytest.raises(rx_bench.BenchError, match="Timestep"):
         rx_bench.slicer_deck(setup, "slicers_0", 0.85, groups(), 10, False)
     assert setup.retries == 1
+
+
+def test_dac_instance_has_the_fine_range_alone():
+    setup = FakeSetup([])
+    rx_bench.slicer_deck(setup, "slicers_0", 0.85, groups(), 10, False)
+    text = setup.runs[0][1]
+    dac = [line.split() for line in text.splitlines() if line.startswith("xdac_")]
+    # intp intn clk cm ib c6 .. c0 vdd vss, then the subcircuit
+    assert len(dac) == 1 and len(dac[0]) == 1 + 14 + 1 and dac[0][-1] == "rx_dac"
+    assert dac[0][6:13] == [f"c{b}_s0" for b in range(6, -1, -1)]
+    assert "range" not in text
+
+
+def slice_ports():
+    text = (ROOT / "cir" / "rx_slice.sp").read_text()
+    header = re.search(r"^\.subckt rx_slice(.*?)\n(?!\+)", text, re.MULTILINE | re.DOTALL).group(1)
+    return header.replace("\n+", " ").split()
+
+
+def test_slice_instance_follows_the_ports_of_rx_slice():
+    nodes = rx_bench.slice_instance().split()[1:-1]
+    ports = slice_ports()
+    assert nodes == ["0" if p == "vss" else p for p in ports]
+    assert nodes.index("shift_on") + 3 == nodes.index("sel_force")
+
+
+def test_static_lines_hold_the_shift_off():
+    lines = rx_bench.static_lines({s: 0 for s in rx_bench.SLICERS})
+    for port in ("shift_on", "shift1", "shift0"):
+        assert f"r{port} 0 {port} 1k" in lines
+    assert not any("dac_range" in line for line in lines)
+    assert not any(line.startswith("b") for line in lines)
+
+
+def evaluate_shift_sources(select):
+    """Logic level of each shift port that shift_sources gives for v(select), read back in Python."""
+    levels = {}
+    for line in rx_bench.shift_sources("select"):
+        match = re.fullmatch(r"b(\w+) (\w+)_src 0 v = \((.*)\) \? \{vdd\} : 0", line)
+        if match:
+            test = match.group(3).replace("v(select)", repr(float(select)))
+            test = test.replace("&&", " and ").replace("||", " or ")
+            levels[match.group(1)] = int(bool(eval(test)))
+    return levels
+
+
+def test_shift_sources_walk_off_then_settings_0_to_3():
+    expected = {0: (0, 0, 0), 1: (1, 0, 0), 2: (1, 0, 1), 3: (1, 1, 0), 4: (1, 1, 1)}
+    for select, (on, high, low) in expected.items():
+        assert evaluate_shift_sources(select) == {"shift_on": on, "shift1": high, "shift0": low}
+    lines = rx_bench.static_lines({s: 0 for s in rx_bench.SLICERS}, shift_select="select")
+    for port in ("shift_on", "shift1", "shift0"):
+        assert f"r{port} {port}_src {port} 1k" in lines
+        assert f"r{port} 0 {port} 1k" not in lines
+
+
+LAMBDA = [0.120, 0.151, 0.179, 0.212]
+CM_MOVE = [0.001, -0.002, 0.003, -0.004]
+
+
+def sweep(points=None, swap=False):
+    """Front end dc sweep as wrdata gives it: 10 mV offset, +-170 mV long runs, 0.85 V common mode,
+    the shift lowering outp - outn by LAMBDA (by 0.9 LAMBDA at a long 1) and moving the common mode."""
+    rows = []
+    for drive in (-1, 0, 1):
+        for select in range(5):
+            level = 0.010 + 0.170 * drive
+            cm = 0.85
+            if select:
+                level -= LAMBDA[select - 1] * (0.9 if drive == 1 else 1.0)
+                cm += CM_MOVE[select - 1]
+            ctp, ctn = cm + level / 2, cm - level / 2
+            if swap:
+                ctp, ctn = ctn, ctp
+            rows.append([select, select, drive, ctp, ctn])
+    rows = np.array(rows if points is None else [rows[n] for n in points])
+    return ["v-sweep", "v(select)", "v(dsrc)", "v(xslice.ctp)", "v(xslice.ctn)"], rows
+
+
+def test_shift_steps_of_a_known_sweep():
+    found = rx_bench.sweep_levels(sweep())
+    assert found[(1, None)][0] == pytest.approx(0.180)
+    assert found[(-1, None)][0] == pytest.approx(-0.160)
+    shift = rx_bench.shift_steps(found)
+    assert shift["shift_lambda"] == pytest.approx(LAMBDA, abs=1e-9)
+    assert shift["shift_cm"] == pytest.approx(CM_MOVE, abs=1e-9)
+    assert shift["shift_long_lambda"] == pytest.approx(0.9 * np.array(LAMBDA), abs=1e-9)
+    assert shift["shift_long_cm"] == pytest.approx(CM_MOVE, abs=1e-9)
+
+
+def test_shift_of_swapped_outputs_comes_out_negative():
+    shift = rx_bench.shift_steps(rx_bench.sweep_levels(sweep(swap=True)))
+    assert shift["shift_lambda"] == pytest.approx(-np.array(LAMBDA), abs=1e-9)
+    assert shift["shift_cm"] == pytest.approx(CM_MOVE, abs=1e-9)
+
+
+def test_sweep_levels_refuse_a_missing_repeated_or_stray_point():
+    with pytest.raises(rx_bench.BenchError, match="lacks"):
+        rx_bench.sweep_levels(sweep(points=[n for n in range(15) if n != 8]))
+    with pytest.raises(rx_bench.BenchError, match="twice"):
+        rx_bench.sweep_levels(sweep(points=list(range(15)) + [3]))
+    names, rows = sweep()
+    rows[4, 1] = 4.5
+    with pytest.raises(rx_bench.BenchError, match="off its grid"):
+        rx_bench.sweep_levels((names, rows))
+    names, rows = sweep()
+    with pytest.raises(rx_bench.BenchError, match="v\\(select\\)"):
+        rx_bench.sweep_levels((names[:1] + names[2:], rows[:, [0, 2, 3, 4]]))
+
+
+class FrontEndSetup(FakeSetup):
+    """Answers the front end deck with the known sweep, a flat response and a shorted point."""
+
+    def __init__(self):
+        super().__init__([])
+
+    def run(self, name, text, outputs):
+        self.runs.append((name, text, outputs))
+        step = 1.0 / (rx_bench.SPAN_UI * rx_bench.UI)
+        points = rx_bench.SPAN_UI * rx_bench.AC_SAMPLES_PER_UI // 2
+        freq = 1 + step * np.arange(points + 1)
+        ac = (["frequency", "hre", "him"], np.column_stack([freq, np.full(freq.size, 0.5), np.zeros(freq.size)]))
+        short = (["frequency", "sre"], np.array([[1.0, 0.1]]))
+        return [sweep(), ac, short]
+
+
+def test_front_end_deck_sweeps_the_shift_and_reads_it():
+    setup = FrontEndSetup()
+    setup.cm = 0.6
+    front = rx_bench.front_end(setup)
+    text = setup.runs[0][1]
+    assert "dc vselect 0 4 1 vdata -1 1 1" in text
+    assert "vselect select 0 0" in text
+    assert rx_bench.slice_instance() in text
+    assert front["high"] == pytest.approx(0.180) and front["low"] == pytest.approx(-0.160)
+    assert front["offset"] == pytest.approx(0.010)
+    assert front["output_cm"] == pytest.approx(0.85)
+    assert front["shift_lambda"] == pytest.approx(LAMBDA, abs=1e-9)
+    assert front["shift_cm"] == pytest.approx(CM_MOVE, abs=1e-9)
+    assert front["short_ratio"] == pytest.approx(0.2)
+
+
+MEDIANS = {"median_even_11_mv": "182.5", "median_even_10_mv": "144.5",
+           "median_odd_11_mv": "180.0", "median_odd_10_mv": "146.0"}
+
+
+def test_model_h1_from_the_medians():
+    h1 = rx_bench.model_h1(MEDIANS)
+    assert h1["even"] == pytest.approx(0.019)
+    assert h1["odd"] == pytest.approx(0.017)
+
+
+def test_model_h1_keeps_the_sign_and_the_phase():
+    swapped = {"median_even_11_mv": "144.5", "median_even_10_mv": "182.5",
+               "median_odd_11_mv": "180.0", "median_odd_10_mv": "146.0"}
+    h1 = rx_bench.model_h1(swapped)
+    assert h1["even"] == pytest.approx(-0.019)
+    assert h1["odd"] == pytest.approx(0.017)
+
+
+@pytest.mark.parametrize("name", sorted(MEDIANS))
+def test_model_h1_fails_on_a_missing_or_garbled_median(name):
+    missing = {k: v for k, v in MEDIANS.items() if k != name}
+    with pytest.raises(rx_bench.BenchError, match=name):
+        rx_bench.model_h1(missing)
+    for text in ("nan", "12mV", "inf"):
+        garbled = dict(MEDIANS, **{name: text})
+        with pytest.raises(rx_bench.BenchError, match=name):
+            rx_bench.model_h1(garbled)
+
+
+def test_aperture_slicers_run_alone_on_their_own_step():
+    decks = {name: (groups, step, retry) for name, groups, step, retry in rx_bench.slicer_decks()}
+    groups, step, retry = decks["aperture"]
+    assert [slot["kind"] for group in groups for slot in group] == ["aperture", "aperture"]
+    assert step == 10e-12 and retry == 7e-12
+    for name in ("slicers_0", "slicers_1"):
+        groups, step, _ = decks[name]
+        assert {slot["kind"] for group in groups for slot in group} == {"table"}
+        assert step == rx_bench.SLICER_STEP
+    table = [slot for name in ("slicers_0", "slicers_1") for group in decks[name][0] for slot in group]
+    assert sorted(slot["code"] for slot in table) == sorted(rx_bench.TABLE_CODES)
+
+
+def test_aperture_deck_and_its_retry_take_the_steps_given():
+    setup = FakeSetup(["'Timestep too small'"])
+    aperture = [[dict(code=0, kind="aperture", phase="even", delays=rx_bench.APERTURE_DELAYS[0])]]
+    rx_bench.slicer_deck(setup, "aperture", 0.85, aperture, 10, False, 10e-12, 7e-12)
+    assert [run[0] for run in setup.runs] == ["aperture", "aperture_retry"]
+    assert "0 1e-11\n" in setup.runs[0][1] and "0 7e-12\n" in setup.runs[1][1]

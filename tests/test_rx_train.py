@@ -54,6 +54,44 @@ def test_training_figures_agree(trained):
         assert figures[f"code_{suffix}0"] == figures[f"trim_{suffix}0"] - h1
 
 
+def test_shift_setting_puts_the_levels_midpoint_near_the_trim(trained):
+    # main cursor 158.9 mV: 39 mV above 120 mV, beyond trim + 8 codes (16.8 mV), 9 mV above 150 mV
+    figures, _ = trained
+    assert figures["shift_setting"] == 1
+
+
+def _median_levels(values):
+    """Median noise-free y of each phase on the eye bits, keyed (phase, previous bit), from the pulse alone."""
+    first, count = values["eye_bits"]
+    pulse = values["pulse"]
+    sequence = measure.prbs7(first + count + 8)
+    symbols = 2.0 * sequence - 1.0
+    medians = {}
+    for phase, key in ((0, "sample_even"), (1, "sample_odd")):
+        tick = int(np.floor(values[key] / values["ui"] * 32 + 0.5))
+        # taps from the earliest precursor, so bit k + ahead meets pulse[tick % 32]
+        taps = pulse[tick % 32::32]
+        ahead = tick // 32
+        levels = {0: [], 1: []}
+        for k in range(first, first + count):
+            if k % 2 == phase and sequence[k] == 1:
+                history = symbols[k + ahead - np.arange(taps.size)]
+                levels[sequence[k - 1]].append(float(np.dot(history, taps)))
+        medians[phase] = {previous: float(np.median(v)) for previous, v in levels.items()}
+    return medians
+
+
+def test_median_levels_follow_the_pulse(trained):
+    figures, _ = trained
+    medians = _median_levels(params.read(PARAMS))
+    for phase, name in ((0, "even"), (1, "odd")):
+        for previous in (1, 0):
+            assert figures[f"median_{name}_1{previous}_mv"] == pytest.approx(medians[phase][previous] * 1e3, abs=1e-3)
+        # h1 of the levels, 20.8 mV, against 20.5 mV of the pulse alone
+        h1 = 0.5 * (figures[f"median_{name}_11_mv"] - figures[f"median_{name}_10_mv"])
+        assert 19.0 < h1 < 22.5
+
+
 def test_eye_rows_follow_the_sent_prbs7(trained):
     figures, folder = trained
     first, count = params.read(PARAMS)["eye_bits"]
@@ -79,7 +117,11 @@ def test_trace_starts_at_reset_and_holds_the_final_codes(trained):
     assert np.all(np.diff(rows[:, 0]) > 0)
     assert rows[-1, 2:6].tolist() == [figures["code_e0"], figures["code_e1"], figures["code_o0"],
                                       figures["code_o1"]]
-    assert np.any(rows[:, 6] == 1)
+    shift = rows[:, 6]
+    assert np.all((shift >= 0) & (shift <= 4))
+    assert np.any(shift == 1 + figures["shift_setting"])
+    assert np.all(shift[rows[:, 1] == 15] >= 1)
+    assert shift[-1] == 0
 
 
 def test_missing_or_garbled_parameters_fail(harness, tmp_path):
@@ -90,6 +132,29 @@ def test_missing_or_garbled_parameters_fail(harness, tmp_path):
     short = tmp_path / "short.txt"
     short.write_text("\n".join(line for line in PARAMS.read_text().splitlines() if not line.startswith("cm ")))
     assert _run(harness, tmp_path, short).returncode != 0
+
+
+def test_shift_parameters_are_checked(harness, tmp_path):
+    text = PARAMS.read_text()
+    lines = text.splitlines()
+    cases = {
+        "no_lambda": "\n".join(line for line in lines if not line.startswith("shift_lambda ")),
+        "three_lambdas": text.replace("shift_lambda 4 0.12 0.15 0.18 0.21", "shift_lambda 3 0.12 0.15 0.18"),
+        "cm_beyond": text.replace("shift_cm 4 0.002 0.002 0.002 0.002", "shift_cm 4 0.002 0.002 0.002 0.0051"),
+        "cm_below": text.replace("shift_cm 4 0.002 0.002 0.002 0.002", "shift_cm 4 -0.0051 0.002 0.002 0.002"),
+        "coarse_table": text + "range_e0 17" + " 0.1" * 17 + "\n",
+    }
+    for name, changed in cases.items():
+        assert changed != text, name
+        path = tmp_path / f"{name}.txt"
+        path.write_text(changed)
+        assert _run(harness, tmp_path, path).returncode != 0, name
+
+    # 4.9 mV is still inside the limit
+    inside = tmp_path / "inside.txt"
+    inside.write_text(text.replace("shift_cm 4 0.002 0.002 0.002 0.002", "shift_cm 4 0.002 -0.0049 0.002 0.0049"))
+    done = _run(harness, tmp_path, inside)
+    assert done.returncode == 0, done.stdout + done.stderr
 
 
 def test_kickback_out_of_range_fails(harness, tmp_path):

@@ -307,3 +307,13 @@ def test_error_lines_are_caught():
     assert not trim.ERROR_LINE.search("input_p             =  8.172865e-01")
     match = trim.VALUE_LINE.match("input_p             =  8.172865e-01")
     assert match.group(1) == "input_p" and float(match.group(2)) == pytest.approx(0.8172865)
+
+
+def test_slicer_bank_holds_the_shift_off_and_gives_the_dacs_no_range():
+    lines = trim.slicer_bank_lines({"e0": 0, "o1": 5})
+    assert "xctle isp isn ctp ctn cm ib_ctle shift_on shift1 shift0 vdd 0 rx_ctle" in lines
+    assert {"rshift_on 0 shift_on 1k", "rshift1 0 shift1 1k", "rshift0 0 shift0 1k"} <= set(lines)
+    dacs = [line.split() for line in lines if line.startswith("xdac_")]
+    assert [fields[0] for fields in dacs] == ["xdac_e0", "xdac_o1"]
+    assert all(len(fields) == 16 and fields[5:7] == ["ib_dac", f"dac_{fields[0][5:]}_6"] for fields in dacs)
+    assert not any("range" in line for line in lines)

@@ -13,7 +13,8 @@ GLUE = ROOT / "sw/rx_dpi.c"
 DRIVER = ROOT / "tests/cases/sw/dpi_driver.c"
 PACKAGE = ROOT / "rtl/rx_pkg.sv"
 
-DONE = 0xD02
+# done in state 13 with shift setting 2, fail in state 14
+DONE = 0x2D02
 FAIL = 0xE04
 NEVER = 10**6
 
@@ -77,11 +78,20 @@ def test_done_training_reads_back_unpacked_and_sign_extended(fake):
     assert numbers(lines, "polls") == [4]
     assert numbers(lines, "starts") == [1]
     assert numbers(lines, "ctrl") == [3]
-    assert numbers(lines, "status") == [0, 1, 0, 0, 13]
+    assert numbers(lines, "status") == [0, 1, 0, 0, 13, 2]
     assert numbers(lines, "trims") == [-5, 12, -64, 63]
     assert numbers(lines, "codes") == [-17, 9, -1, 30]
     assert numbers(lines, "levels") == [460, -12, -300, 5]
-    assert numbers(lines, "h1") == [140, 146]
+    assert numbers(lines, "h1") == [140, -146]
+
+
+def test_shift_setting_is_read_from_its_own_two_bits(fake):
+    for setting in range(4):
+        lines = run(fake, "train", 1, 0xD02 | setting << 12, 10, -1)
+        assert numbers(lines, "status") == [0, 1, 0, 0, 13, setting]
+    # the bits beside the field are not part of it
+    lines = run(fake, "train", 1, 0x10D02 | 1 << 12, 10, -1)
+    assert numbers(lines, "status") == [0, 1, 0, 0, 13, 1]
 
 
 def test_each_fail_status_has_its_own_code(fake):
@@ -95,7 +105,7 @@ def test_each_fail_status_has_its_own_code(fake):
         value, named = result(lines, "train")
         assert named == name
         assert value < 0
-        assert numbers(lines, "status") == [0, 0, 1, code, 14]
+        assert numbers(lines, "status") == [0, 0, 1, code, 14, 0]
         errors[name] = value
 
     # a fail without a known code, a time-out, a bus error and a bad argument are told apart from them
@@ -155,9 +165,9 @@ def test_null_argument_returns_its_code_without_a_bus_access(fake):
 
 
 def test_open_rejects_a_device_that_does_not_answer_as_rx_logic(fake):
-    for status, control in ((0x101, 0x1), (0x0, 0x0), (0x10D02, 0x5)):
+    for status, control in ((0x101, 0x1), (0x0, 0x0), (0x10D02, 0x5), (0x13D02, 0x1)):
         assert result(run(fake, "open", status, control), "open")[1] == "OK"
-    for status, control in ((0xFFFFFFFF, 0x1), (0x101, 0xFFFFFFFF), (0x101, 0x3), (0x1101, 0x1)):
+    for status, control in ((0xFFFFFFFF, 0x1), (0x101, 0xFFFFFFFF), (0x101, 0x3), (0x4101, 0x1), (0x109, 0x1)):
         lines = run(fake, "open", status, control)
         assert result(lines, "open")[1] == "NO_DEVICE"
         assert result(lines, "status_after_open")[1] == "BAD_ARGUMENT"
@@ -205,17 +215,17 @@ def test_every_code_has_its_own_name(fake):
 
 def test_dpi_glue_hands_the_accesses_over_one_at_a_time(driver):
     # open reads two registers, then a start, six polls and five reads of the results
-    lines = run(driver, 5, FAIL | 1 << 4, 100)
+    lines = run(driver, 5, FAIL | 1 << 4 | 3 << 12, 100)
     assert lines["start"] == ["0"]
     assert lines["second_start"] == ["BUSY"]
     assert result(lines, "result") == (-11, "CAL_RANGE")
     assert numbers(lines, "accesses") == [13, 1]
     assert numbers(lines, "polls") == [6]
-    assert numbers(lines, "status") == [0, 0, 1, 1, 14, 0]
+    assert numbers(lines, "status") == [0, 0, 1, 1, 14, 0, 3]
     assert numbers(lines, "trims") == [-5, 12, -64, 63]
     assert numbers(lines, "codes") == [-17, 9, -1, 30]
     assert numbers(lines, "levels") == [460, -12, -300, 5]
-    assert numbers(lines, "h1") == [140, 146]
+    assert numbers(lines, "h1") == [140, -146]
     assert numbers(lines, "next_after_end") == [0]
 
     lines = run(driver, NEVER, DONE, 7)

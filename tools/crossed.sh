@@ -31,7 +31,9 @@ jobs=(
     mux_d0_up_q_up mux_d1_up_q_up mux_d1_down_q_down dff_clk_q_up dff_clk_q_down force_errors i_sr i_mux i_dff"
   "demux_function.sp 27 27 edges errors clk200_fall_after_ckd0 load_after_shift load_before_shift i_chain"
   "ctle_ac.sp 27 27 input_cm output_cm dc_gain_db peaking_800m_db supply_ma"
-  "sa_decision.sp 27 27 'vid 10m decision' 'code 63 range 0 current' 'code 63 range 1 current'"
+  "ctle_shift.sp 27 27 lambda_mv_0 lambda_mv_1 lambda_mv_2 lambda_mv_3 cm_move_mv_0 cm_move_mv_3 off_leak_bound_mv \
+    off_toggle_mv tran_lambda_10_minus_11_mv"
+  "sa_decision.sp 27 27 'vid 10m decision' 'code 63 current'"
   "retime_window.sp 27 27 wrong_bits decision_even_max_ps decision_odd_max_ps ckd180_after_cks0_ps \
     setup_margin_ps hold_margin_ps"
 )

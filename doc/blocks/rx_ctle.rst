@@ -1,7 +1,7 @@
 rx_ctle
 =======
 
-rx_ctle is the continuous-time linear equalizer between the input stage and the four slicers. It is an NMOS differential pair with one tail current sink on each source and rppd loads. The degeneration between the two sources is two RC sections in series, each an rppd resistor in parallel with a cap_cmim capacitor. At DC both resistors degenerate the pair and set the DC gain near -5.5 dB. The first section (Ra with Ca, zero at 26 MHz) forms a low-frequency shelf that lifts the gain at 100 MHz by 3.4 to 4.0 dB over DC. The second section (Rb with Cb, zero at 230 MHz) gives the peaking that the cable's loss needs around 800 MHz. A cap_cmim of 55 fF on each output, with the gates of the four slicers, sets the output pole, so the response peaks at 0.9 to 1.2 GHz and falls to -3 dB of its peak at 2.2 to 2.7 GHz. The drains are crossed, so outp follows inp.
+rx_ctle is the continuous-time linear equalizer between the input stage and the four slicers. It is an NMOS differential pair with one tail current sink on each source and rppd loads. The degeneration between the two sources is two RC sections in series, each an rppd resistor in parallel with a cap_cmim capacitor. At DC both resistors degenerate the pair and set the DC gain near -5.5 dB. The first section (Ra with Ca, zero at 26 MHz) forms a low-frequency shelf that lifts the gain at 100 MHz by 3.4 to 4.0 dB over DC. The second section (Rb with Cb, zero at 230 MHz) gives the peaking that the cable's loss needs around 800 MHz. A cap_cmim of about 14 fF on each output, with the drains of the training shift and the gates of the four slicers, sets the output pole, so the response peaks at 0.9 to 1.2 GHz and falls to -3 dB of its peak at 2.2 to 2.7 GHz. The drains are crossed, so outp follows inp. A switched current sink on outp and source on outn move the output down by a fixed amount during training (Training shift below).
 
 The shelf is what holds the residual ISI inside its budget. The cable's skin and dielectric loss keeps rising from 1 MHz up, and at the CTLE's input the response drops by 4.1 dB between 1 and 100 MHz. A single zero near 200 MHz lifts nothing below about 100 MHz, so that slope became a slow tail of post-cursors from h6 on. The shelf cancels most of it. The peaking section is set to leave h1 under-equalized, because the DFE cancels h1, and to keep h2 and the pre-cursor small.
 
@@ -12,18 +12,21 @@ The cm output is a half-circuit replica at 1/20 of the current: one 5 µm finger
 Ports
 -----
 
-====  =========  ==========================================================
-Port  Direction  Function
-====  =========  ==========================================================
-inp   in         from rx_instage, common mode 0.70 to 0.85 V
-inn   in         from rx_instage
-outp  out        to the four slicers, in phase with inp
-outn  out        to the four slicers
-cm    out        replica of the output common mode, for the DAC gates
-ib    in         current of rx_bias into a diode-connected NMOS
-vdd   supply     1.2 V
-vss   supply     ground
-====  =========  ==========================================================
+========  =========  ==========================================================
+Port      Direction  Function
+========  =========  ==========================================================
+inp       in         from rx_instage, common mode 0.70 to 0.85 V
+inn       in         from rx_instage
+outp      out        to the four slicers, in phase with inp
+outn      out        to the four slicers
+cm        out        replica of the output common mode, for the DAC gates
+ib        in         current of rx_bias into a diode-connected NMOS
+shift_on  in         1.2 V CMOS, high turns the training shift on
+shift1    in         1.2 V CMOS, setting of the shift, high bit
+shift0    in         1.2 V CMOS, setting of the shift, low bit
+vdd       supply     1.2 V
+vss       supply     ground
+========  =========  ==========================================================
 
 Devices
 -------
@@ -44,7 +47,15 @@ shelf cap (xcsa)             cap_cmim 41.5 µm / 41.5 µm, m=4, 10.4 pF  shelf z
 peaking resistor (xrsb)      rppd 2 µm / 4.3 µm, 591 Ω                 peaking height
 peaking cap (xcsb)           cap_cmim 28 µm / 28 µm, 1.18 pF           peaking zero at 230 MHz, h2 small at every
                                                                        corner
-output caps (xclp, xcln)     cap_cmim 6 µm / 6 µm, 55 fF               output pole with the slicer gates
+output caps (xclp, xcln)     cap_cmim 3 µm / 3 µm, about 14 fF         output pole with the slicer gates and the
+                                                                       shift's drains, as 55 fF gave without them
+sink units (xsink*)          8.75 µm / 1 µm, 2 fingers, m=4, 1 and 2   about 45 µA and 29 mV of Λ each at tt
+reference units (xref*)      9.7 µm / 1 µm, 2 fingers, m=4, 1 and 2    11% wider, their drains sit about 0.3 V
+                                                                       lower than the sink's
+source (xsource, xmirror)    PMOS 60 µm / 0.3 µm, 12 fingers           saturated at the read levels, gate recovers
+                                                                       within a bit after a shifted zero
+shift switches               10 µm, 5 µm and 2.5 µm / 0.13 µm          0.09 to 0.27 V at full current
+dummies (x*dummy)            as the sink switch and the source         equal drain capacitance on both outputs
 replica                      5 µm / 0.2 µm, one tail unit, 7 kΩ load   1/20 of a side
 ===========================  ========================================  =============================================
 
@@ -160,6 +171,65 @@ The current follows rx_bias, which is a constant-gm reference and gives 36.7 µA
 The peaking at 800 MHz exceeds the block budget of 10 dB by up to 1.1 dB at tt, ss and ff and by 1.5 dB with wcs passives. About 3.5 dB of it is the shelf, which takes out the low-frequency tail, and the rise from 100 to 800 MHz is about 7 dB. Less peaking raises the residual ISI (see Retuning), so the budget was moved for the ISI.
 
 A positive deviation in ctle_dc.sp is a gain expansion. At 0.70 V in, ±250 mV out at DC needs about ±470 mV in, the low side's source falls toward 0.1 V and its tail leaves saturation, which steers a little more current than a linear pair would. This grew from +0.71 dB to +1.14 dB at tt with the lower DC gain. At the slicer inputs the long-run level through the channel is about ±200 mV (ctle_isi.py), and the PRBS7 run with peaks near ±310 mV compresses by less than 0.5 dB. ctle_tran.sp runs two copies of the block, each with its own four clocked slicers, on one PRBS7 pattern (50 ps edges from 20 to 80%), one at ±124 mV differential in and one at a fifth of that, and compares the first with five times the second. The slicers' kickback does not scale with the signal and five times that of the small copy is in the difference, so these two rows overstate the block's own nonlinearity. The kickback is mostly common mode. At the rising clock edges it pulls both outputs down by up to 120 mV below their operating point, and the common-mode row gives its extremes.
+
+Training shift
+--------------
+
+With shift_on high, an NMOS current sink on outp and a PMOS current source on outn move outp − outn down by Λ while the output common mode stays where it was. Both carry 4 + shift units mirrored from ib, the sink directly and the source through a second set of units and a PMOS mirror, so Λ is a fixed fraction of the tail current times the load. shift1 and shift0 select units through series switches behind the shift_on switch, so the setting changes nothing while shift_on is low. The gate of the PMOS mirror is pulled to vdd while the shift is off.
+
+The sink and the source sit at the output nodes, so Λ does not depend on the pair's currents and the pair works as it does in data mode. On the samples whose current bit is 0 the shifted output reaches about −(L + Λ), and outn comes within about 0.1 V of vdd. The source then leaves saturation. Those samples are never read, and the source is kept short so that its gate recovers within the next bit. The input pair and the tails see the same input as in data mode and only the drain of xmn is lower, by Λ/2.
+
+benches/ctle_shift.sp runs the block as ctle_ac.sp does (rx_bias, four rx_sa slicers, 200 Ω a side) together with a second copy whose shift is held off. At each input common mode (0.70, 0.78 and 0.85 V) it measures Λ and the common-mode move at each setting with the input at zero, the output move over the four settings with shift_on low, and the off currents of the shift's output devices. With the shift off, a DC sweep finds the inputs that give −210 mV (a zero at the largest main cursor) and +100 and +200 mV (the two levels that training reads). It then measures Λ at setting 3 at those inputs and vds − vdsat (the model's vdss) of every device at the first. Last, both copies receive a PRBS7 at 1.6 Gb/s and 0.78 V in through a 240 MHz pole that stands in for the channel, and Λ is averaged over 100 ps windows 200 to 300 ps after the centre of each (1, 1) and (1, 0) bit. With the shift on, the zeros reach −385 to −502 mV over the corners, so every (1, 0) bit follows a zero beyond −(L + Λ). One run takes about 2.5 CPU minutes.
+
+::
+
+    tools/bench.sh benches/ctle_shift.sp tt 1.2 27
+    tools/bench.sh benches/ctle_shift.sp ss 1.14 0 wcs
+
+Every figure below is from the schematic, from one run of that deck with tools/bench.sh at each corner. ss is 1.14 V 100 °C with wcs passives, ff 1.26 V 0 °C with bcs passives, and the passive crossings run at 27 °C. Λ at the four settings is given at 0.78 V in and moves by under 1.6 mV over the input common modes. The other rows give the worst over the input common modes.
+
+=====================================  =======  =======  =======  =======  =======  =======  =======
+Figure                                 tt       ss       ff       ss0      ff100    ff/wcs   ss/bcs
+=====================================  =======  =======  =======  =======  =======  =======  =======
+Λ, setting 0 (mV)                      125      125      137      100      162      144      107
+Λ, setting 1 (mV)                      154      154      169      123      200      178      131
+Λ, setting 2 (mV)                      182      182      200      146      236      210      155
+Λ, setting 3 (mV)                      209      209      230      168      272      242      178
+Λ(3) at +100 and +200 mV, range (mV)   212-215  210-213  233-235  170-173  274-276  245-248  179-183
+Λ(3), +200 less +100 mV in, worst      1.9      1.4      2.1      2.0      0.9      2.1      1.7
+common-mode move, worst (mV)           1.4      1.6      1.9      2.0      3.9      2.6      2.0
+shift off, move over settings (mV)     < 0.01   < 0.01   < 0.01   < 0.01   < 0.01   < 0.01   < 0.01
+shift off, off current (nA)            1.6      9.0      2.4      0.03     171      9.1      0.17
+shift off, output move bound (mV)      0.001    0.007    0.001    < 0.001  0.105    0.007    < 0.001
+PRBS7, Λ(3) on (1, 1) (mV)             215.3    214.2    236.0    173.7    277.5    248.9    183.0
+PRBS7, Λ(3) on (1, 0) less (1, 1)      +1.2     +1.8     +1.1     +0.8     +3.8     +1.9     +1.4
+PRBS7, Λ(3) in the windows (mV)        214-218  212-218  235-238  172-177  276-284  247-253  181-186
+PRBS7, lowest shifted output (mV)      -440     -453     -446     -419     -476     -502     -385
+=====================================  =======  =======  =======  =======  =======  =======  =======
+
+The output move bound multiplies the off currents of the sink switch, the source and their dummies by twice the measured Λ per µA of on current, which is more than the load resistance. Toggling the setting with shift_on low moves the output by under 10 µV at every corner.
+
+Saturation margins (vds − vdsat, mV) at the input that gives −210 mV with the shift off, with setting 3 on. The bracketed figures are the same input with the shift off. Each is the worst over the input common modes: 0.85 V in for xmn and 0.70 V in for the tails and the source.
+
+================================  =========  ===========  =========  =========  ==========  =========  =========
+Device                            tt         ss           ff         ss0        ff100       ff/wcs     ss/bcs
+================================  =========  ===========  =========  =========  ==========  =========  =========
+shifted output (mV)               -399       -396         -421       -353       -453        -435       -362
+input device xmn (drain on outp)  -13 [87]   -79 [15]     -9 [99]    68 [151]   -150 [-43]  -52 [58]   34 [121]
+input device xmp                  706        631          730        745        616         693        722
+tail xtp (low source)             -70 [-72]  -103 [-105]  -49 [-51]  -78 [-79]  -80 [-83]   -37 [-40]  -97 [-98]
+tail xtn                          159        102          195        143        141         212        106
+sink units, lowest                268        163          336        229        222         341        184
+reference units, lowest           248        140          327        203        255         349        154
+source xsource                    -91        -113         -74        -101       -85         -65        -117
+mirror xmirror                    372        358          349        425        283         324        417
+================================  =========  ===========  =========  =========  ==========  =========  =========
+
+Λ follows the tail current times the load, which is the output's distance below vdd (about 0.34 V at tt), so the four settings span 100 to 168 mV at ss 0 °C and 162 to 272 mV at ff 100 °C, 22 to 37 mV apart. At tt they are 125 to 209 mV, 27 to 29 mV apart, and the top step is the smallest because the source nears the edge of saturation with the input at zero. At the levels that training reads, Λ(3) is 2.5 to 5.5 mV above its value at zero input, and it differs by at most 2.1 mV between +100 and +200 mV in at DC and by 0.8 to 1.9 mV between the (1, 0) and (1, 1) bits of the PRBS7, 3.8 mV at ff 100 °C. Half of that difference enters h1.
+
+The source is out of saturation by 65 to 117 mV on a shifted zero at every corner, as the placement at the outputs accepts. The tail on the low side (xtp) is already 37 to 105 mV short of vdsat at that input with the shift off, and the shift does not change it. xmn loses about 100 mV of margin to the shift, since its drain falls by Λ/2, and is out of saturation at 0.85 V in at tt, ss, ff and both ff crossings, by up to 150 mV at ff 100 °C, where it is 43 mV short already with the shift off. The PRBS7 rows show the effect on the read levels: the (1, 0) bit, which follows such a zero, sees the same Λ as the (1, 1) bit within the figures above.
+
+With shift_on low the block's other figures are unchanged. ctle_ac.sp at tt gives a DC gain of −5.47 dB, 10.71 dB of peaking at 800 MHz and an output common mode of 0.865 V at 0.78 V in, the same within 0.01 dB and 1 mV as before the shift was added, because the output caps were cut from 55 fF to about 14 fF to make up for the shift's drain capacitance. ctle_dc.sp at tt is unchanged within 0.01 dB, and ctle_isi.py at tt gives the same cursors with and without the shift's devices within 0.1 mV (main cursor 166.6 mV, h1 34.3 mV and residual ISI 28.9 mV with the rx_instage now in the tree). The other corners of these benches were not rerun.
 
 Retuning
 --------

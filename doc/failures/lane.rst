@@ -81,3 +81,10 @@ Sensitivity runs timed out on a loaded machine
 ----------------------------------------------
 
 The CI run of commit feadcca, the first with the logic's flow beside the transistor benches, stopped four of the eighteen sensitivity runs (tt at 0.2 and 0.6 V, 0 and 100 °C) at the bench's limit of 8 minutes, with their ngspice processes still simulating. The same run at tt, 0.2 V and 0 °C ended by itself on a less loaded machine after 281 CPU s with 0 errors, and with the earlier rx_clkbuf after 233 CPU s, so neither the clock buffer's delay nor the circuit held it. The limit was below three times the run's own CPU time, and the machine carried up to eleven runnable processes on eight cores while the flow, the DAC and offset benches and the lanes ran together. The bench now has 20 minutes, three times the longest idle run at tt and 0.2 V. The ss and ff runs took 238 to 311 s of wall time in the same CI run.
+
+Aperture unmeasured at ff, 100 °C and 1.0 V
+-------------------------------------------
+
+The model bench at ff, 1.26 V, 100 °C and an input common mode of 1.0 V stopped before the lane at commit aa9bd9f, because the steps did not span the aperture. The earliest steps, 49 and 34 ps ahead of the clock crossing, counted 0.884 and 0.870 of the full step, and the step 19 ps ahead counted 0.939, so the shares did not even fall with the delay. Every clock of the run made the same decision, the slicer's nodes were precharged alike in every clock (within 1 µV where no step was present), and the early steps had reached the slicer pins (3.94 to 3.99 mV of 4 mV at the crossing), so neither the reset nor the step source was at fault. The two aperture slicers rerun alone with a largest step of 2 ps, or of 0.5 ps with a reltol of 1e-5, gave 0.988, 0.974 and 0.947. In the bench's deck the solver crossed the regeneration in steps of 10 to 18 ps, placed differently in each clock by the 16 table slicers of the same deck, and the latch imbalance was read between those points. Alone on the same 100 ps step, a step 109 ps ahead still counted 0.935 in the clock after the full step. With the later rx_clkbuf (commit 18a807f), which moves the crossing by 8 ps, the same bench went through with 0.992 and 0.972 by the placement of its time points alone.
+
+Fix: the aperture slicers run in a deck of their own with a largest step of 10 ps (Lane bring-up, section Block runs). At commit aa9bd9f the bench then read 0.989, 0.974 and 0.948, measured the aperture from -8.7 to 37.9 ps and trained.

@@ -62,3 +62,18 @@ Benches fed from an ideal bias current
 --------------------------------------
 
 ctle_ac.sp, ctle_dc.sp and ctle_tran.sp fed ib from an ideal 50 µA source, while rx_bias gives 36.7 µA at ss 0 °C and 75.4 µA at ff 100 °C. Every bench now takes ib from an rx_bias instance on a supply of its own, and the pulse-response script runs the whole front end with rx_bias. The output common mode stays inside 0.75 to 0.95 V with the real bias (0.789 to 0.913 V), and the block current follows it from 1.45 to 2.90 mA.
+
+Training shift that moved with the signal
+-----------------------------------------
+
+The first training shift put the sink on outp and the PMOS source into srcp, the source of the input device that drives outn, where every device stays saturated on a shifted zero. At DC most of the source's current went through that device, but during a PRBS7 like that of benches/ctle_shift.sp at tt the degeneration caps spread the current between the two input devices as their transconductances followed the signal. Λ came out 15 to 17 mV higher on the (1, 0) bits than on the (1, 1) bits, so training would have read h1 about 8 mV low. The source now sits on outn itself, where Λ does not depend on the pair, and it is allowed to leave saturation on the shifted zeros, which are never read. The two levels now see Λ within 0.8 to 1.9 mV of each other, 3.8 mV at ff 100 °C.
+
+Training shift held by a slow mirror gate
+-----------------------------------------
+
+With the source on outn, the PMOS mirror and source were first 120 µm / 1.5 µm. On a shifted zero the source went into triode and its gate-drain capacitance kicked the mirror gate, which moved by 33 mV peak to peak in the PRBS7 at tt. Λ then depended on the previous bits and came out 3 to 7 mV higher on the (1, 0) bits than on the (1, 1) bits, depending on the sampling phase. The mirror and source are now 60 µm / 0.3 µm, whose gate recovers within a bit, and still saturated at the read levels.
+
+Peaking lost to the training shift's drains
+-------------------------------------------
+
+The shift's sink switch and source and their dummies add drain capacitance on both outputs. With the 55 fF output caps kept, ctle_ac.sp at tt gave 0.28 dB less peaking at 800 MHz (10.43 dB at 0.78 V in) and the peak moved from 1.05 to 1.00 GHz. The output caps were cut to 3 µm / 3 µm, about 14 fF, which restores the figures within 0.01 dB.

@@ -100,3 +100,8 @@ Singular-matrix warning taken as a failure in the dac bench
 -----------------------------------------------------------
 
 Under KLU, the first Newton attempt of some operating points reports a singular matrix, which gmin stepping then resolves. The dac bench stopped on that warning: first in its DC transfer at ss, when KLU was set for every deck (it is now set for the ramps alone), and then in the ramps at tt, in all four parts of the first every-code run. The bench now judges an ngspice run by the same check as the lane bench (benches/bench_io.py): a time step too small, an aborted analysis, no convergence or an error line stops it, and a warning does not.
+
+Ramps with the shift on placed on the trips with it off
+-------------------------------------------------------
+
+The first version of the dac bench's reading with the training shift on centred its ramps on the trips with the shift off, 2.5 mV plus 5% of the trip either side. In a trial on a stand-in rx_ctle with ideal shift currents (a scratch harness, tt), code 0 of the even slicer made no decision of 1 up to +3.3 mV, because with the shift on every trip moved up by 4 to 7 mV together. Such a move cancels in training and does not count against the step. The windows with the shift on are now 10 mV plus 4% of the trip either side, on 40-cycle ramps, and the bench prints the move of the trip at code 0 (zero_shift_move_mv).

@@ -25,3 +25,13 @@ Range scale of a logic case tied to the old table
 -------------------------------------------------
 
 adapt_range scaled the channel by a fixed 1.8 so that main cursor plus h1 would lie beyond the coarse range. Once the lift's switches followed range the range reached 341 mV at code 63 and the scaled level no longer did, so tracking settled and training ended with done: the case failed because its stimulus had stopped doing what the case is about, not because of the logic. The scale is now worked out from the table itself, a quarter beyond code 63, and the case passes with ADAPT_RANGE again.
+
+Levels converted through one range ratio
+----------------------------------------
+
+Level tracking read L11 and L10 in the DAC's coarse range and converted their difference to fine codes through RANGE_RATIO. The coarse transfer compresses toward its ends and moves with process and temperature, so no constant held: the logic case compressive_range, a table bent by 40% toward its ends, missed its h1 by more than two fine codes, and the ss 0 °C run missed h1_error. Training now reads both levels with one slicer in its fine range while the CTLE's training shift moves the signal down by Λ, so the trim, the slicer's offset and Λ cancel in h1 and no ratio is needed. RANGE_RATIO, its register and the multiplier are gone, and compressive_range, now bending the fine table that training reads, passes in the logic testbench.
+
+h1 clamped at zero
+------------------
+
+h1 was clamped at zero to keep branch 1 above branch 0 in both phases, so an over-equalised channel (h1 about -27 mV) trained both branches to the trim and lost its tap without a report. h1 is now signed. Only where the two phases' h1 differ in sign, which would make the cross-fed muxes an inverting loop, are both set to zero. The logic cases negative_h1 and opposite_signs cover both.

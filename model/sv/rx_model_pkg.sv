@@ -7,6 +7,8 @@ package rx_model_pkg;
   localparam real CM_HIGH = 1.1;
   localparam real SIGNAL_LIMIT = 0.6;
   localparam int KICK_SAMPLES_MAX = 32;
+  localparam int SHIFT_SETTINGS = 4;
+  localparam real SHIFT_CM_LIMIT = 5.0e-3;
   localparam real KICK_LOW = 0.25;
   localparam real KICK_HIGH = 1.5;
 
@@ -38,7 +40,8 @@ package rx_model_pkg;
   real cm;
   int table_codes[TABLE_LENGTH];
   real fine[SLICERS][TABLE_LENGTH];
-  real coarse[SLICERS][TABLE_LENGTH];
+  real shift_lambda[SHIFT_SETTINGS];
+  real shift_cm[SHIFT_SETTINGS];
   real extra_offset[SLICERS];
   int unsigned seed;
   int eye_first;
@@ -95,6 +98,18 @@ package rx_model_pkg;
     return 1;
   endfunction
 
+  function automatic bit read_shift(int fd, string key, output real values[SHIFT_SETTINGS]);
+    int length;
+    if (!read_int(fd, key, length)) return 0;
+    if (length != SHIFT_SETTINGS) begin
+      $display("params: %s holds %0d values, %0d expected", key, length, SHIFT_SETTINGS);
+      return 0;
+    end
+    for (int i = 0; i < SHIFT_SETTINGS; i++)
+      if (!read_real(fd, key, values[i])) return 0;
+    return 1;
+  endfunction
+
   function automatic bit read_key(int fd, string key);
     int length;
     int slicer;
@@ -119,6 +134,8 @@ package rx_model_pkg;
       return 1;
     end
     if (key == "eye_bits") return read_int(fd, key, eye_first) && read_int(fd, key, eye_count);
+    if (key == "shift_lambda") return read_shift(fd, key, shift_lambda);
+    if (key == "shift_cm") return read_shift(fd, key, shift_cm);
 
     if (key == "pulse") begin
       if (!read_int(fd, key, length)) return 0;
@@ -161,12 +178,6 @@ package rx_model_pkg;
       fine[slicer] = row;
       return 1;
     end
-    if (key.len() > 6 && key.substr(0, 5) == "range_") begin
-      slicer = slicer_index(key.substr(6, key.len() - 1));
-      if (slicer < 0 || !read_table(fd, key, row)) return 0;
-      coarse[slicer] = row;
-      return 1;
-    end
     if (key.len() > 13 && key.substr(0, 12) == "extra_offset_") begin
       slicer = slicer_index(key.substr(13, key.len() - 1));
       if (slicer < 0) return 0;
@@ -180,9 +191,9 @@ package rx_model_pkg;
   function automatic string expected_keys();
     string keys;
     keys = "corner ui samples_per_ui pulse sample_even sample_odd aperture_start aperture_stop kickback ";
-    keys = {keys, "front_offset noise_rms short_ratio idle_delay cm table_codes seed eye_bits"};
+    keys = {keys, "front_offset noise_rms short_ratio idle_delay cm table_codes shift_lambda shift_cm seed eye_bits"};
     for (int i = 0; i < SLICERS; i++)
-      keys = {keys, " fine_", slicer_name(i), " range_", slicer_name(i), " extra_offset_", slicer_name(i)};
+      keys = {keys, " fine_", slicer_name(i), " extra_offset_", slicer_name(i)};
     return keys;
   endfunction
 
@@ -219,6 +230,12 @@ package rx_model_pkg;
       $display("params: table_codes outside -64 to 63");
       ok = 0;
     end
+    // the dac's replica follows the ctle's common mode, not the shifted output
+    for (int i = 0; i < SHIFT_SETTINGS; i++)
+      if (shift_cm[i] >= SHIFT_CM_LIMIT || shift_cm[i] <= -SHIFT_CM_LIMIT) begin
+        $display("params: shift_cm of setting %0d is %g V, beyond %g V", i, shift_cm[i], SHIFT_CM_LIMIT);
+        ok = 0;
+      end
     return ok;
   endfunction
 
@@ -280,12 +297,26 @@ package rx_model_pkg;
     extra_offset[slicer] = value;
   endfunction
 
-  function automatic void set_coarse(int slicer, int index, real value);
-    coarse[slicer][index] = value;
+  function automatic void set_fine(int slicer, int index, real value);
+    fine[slicer][index] = value;
+  endfunction
+
+  function automatic void set_pulse(int index, real value);
+    pulse[index] = value;
+  endfunction
+
+  function automatic void set_sample(int phase, real instant);
+    if (phase == 0) sample_even = instant;
+    else sample_odd = instant;
+  endfunction
+
+  // fall of the slicer input while the training shift is on
+  function automatic real shift_level(logic on, logic [1:0] setting);
+    return on ? shift_lambda[setting] : 0.0;
   endfunction
 
   // trip point of one slicer, linear between the table's codes
-  function automatic real trip(int slicer, bit range_high, int code);
+  function automatic real trip(int slicer, int code);
     int segment;
     real low;
     real high;
@@ -295,19 +326,19 @@ package rx_model_pkg;
       $fatal(1, "model: code %0d of slicer %s outside its table", code, slicer_name(slicer));
     segment = 0;
     while (segment < TABLE_LENGTH - 2 && code > table_codes[segment + 1]) segment++;
-    low = range_high ? coarse[slicer][segment] : fine[slicer][segment];
-    high = range_high ? coarse[slicer][segment + 1] : fine[slicer][segment + 1];
+    low = fine[slicer][segment];
+    high = fine[slicer][segment + 1];
     share = real'(code - table_codes[segment]) / real'(table_codes[segment + 1] - table_codes[segment]);
     return low + share * (high - low) + extra_offset[slicer];
   endfunction
 
   // fractional code whose trip equals a voltage, for the testbench's checks
-  function automatic real code_for(int slicer, bit range_high, real voltage);
+  function automatic real code_for(int slicer, real voltage);
     real low;
     real high;
     for (int i = 0; i < TABLE_LENGTH - 1; i++) begin
-      low = trip(slicer, range_high, table_codes[i]);
-      high = trip(slicer, range_high, table_codes[i + 1]);
+      low = trip(slicer, table_codes[i]);
+      high = trip(slicer, table_codes[i + 1]);
       if ((voltage >= low && voltage <= high) || i == TABLE_LENGTH - 2 && voltage > high || i == 0 && voltage < low)
         return table_codes[i] + (voltage - low) / (high - low) * (table_codes[i + 1] - table_codes[i]);
     end

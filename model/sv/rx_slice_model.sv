@@ -8,7 +8,8 @@ module rx_slice_model (
   input  logic [6:0]                   dac_e1,
   input  logic [6:0]                   dac_o0,
   input  logic [6:0]                   dac_o1,
-  input  logic                         dac_range,
+  input  logic                         shift_on,
+  input  logic [1:0]                   shift,
   input  logic                         sel_force,
   input  logic                         sel_value,
   input  logic                         cal_short,
@@ -30,7 +31,7 @@ module rx_slice_model (
 
   real                noise;
   real                symbol;
-  logic [31:0]        previous;
+  logic [33:0]        previous;
   logic [3:0]         outp;
   logic [3:0]         outn;
   logic [3:0]         latch;
@@ -67,21 +68,21 @@ module rx_slice_model (
   end
 
   always @(posedge tick) begin
-    if ({dac_e0, dac_e1, dac_o0, dac_o1, dac_range, sel_force, sel_value, cal_short} != previous[31:0]) begin
-      previous = {dac_e0, dac_e1, dac_o0, dac_o1, dac_range, sel_force, sel_value, cal_short};
+    if ({dac_e0, dac_e1, dac_o0, dac_o1, shift_on, shift, sel_force, sel_value, cal_short} != previous) begin
+      previous = {dac_e0, dac_e1, dac_o0, dac_o1, shift_on, shift, sel_force, sel_value, cal_short};
       version <= version + 1;
     end
   end
 
   // slicers and latches
   rx_slicer_model #(.INDEX(rx_model_pkg::E0)) slicer_e0 (.clk(ck0), .count, .y, .noise, .code(dac_e0),
-    .dac_range, .stamp(version), .outp(outp[0]), .outn(outn[0]), .tag(slicer_tag[0]));
+    .shift_on, .shift, .stamp(version), .outp(outp[0]), .outn(outn[0]), .tag(slicer_tag[0]));
   rx_slicer_model #(.INDEX(rx_model_pkg::E1)) slicer_e1 (.clk(ck0), .count, .y, .noise, .code(dac_e1),
-    .dac_range, .stamp(version), .outp(outp[1]), .outn(outn[1]), .tag(slicer_tag[1]));
+    .shift_on, .shift, .stamp(version), .outp(outp[1]), .outn(outn[1]), .tag(slicer_tag[1]));
   rx_slicer_model #(.INDEX(rx_model_pkg::O0)) slicer_o0 (.clk(ck180), .count, .y, .noise, .code(dac_o0),
-    .dac_range, .stamp(version), .outp(outp[2]), .outn(outn[2]), .tag(slicer_tag[2]));
+    .shift_on, .shift, .stamp(version), .outp(outp[2]), .outn(outn[2]), .tag(slicer_tag[2]));
   rx_slicer_model #(.INDEX(rx_model_pkg::O1)) slicer_o1 (.clk(ck180), .count, .y, .noise, .code(dac_o1),
-    .dac_range, .stamp(version), .outp(outp[3]), .outn(outn[3]), .tag(slicer_tag[3]));
+    .shift_on, .shift, .stamp(version), .outp(outp[3]), .outn(outn[3]), .tag(slicer_tag[3]));
 
   for (genvar i = 0; i < 4; i++) begin : latches
     rx_sr_model latch_i (.tick, .s(outp[i]), .r(outn[i]), .tag_in(slicer_tag[i]), .q(latch[i]),

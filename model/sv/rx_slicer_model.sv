@@ -6,7 +6,8 @@ module rx_slicer_model #(
   input  real                      y,
   input  real                      noise,
   input  logic [6:0]               code,
-  input  logic                     dac_range,
+  input  logic                     shift_on,
+  input  logic [1:0]               shift,
   input  logic [31:0]              stamp,
   output logic                     outp,
   output logic                     outn,
@@ -29,10 +30,10 @@ module rx_slicer_model #(
       outp <= 1'b0;
       outn <= 1'b0;
     end else begin
-      if ($isunknown({code, dac_range}))
-        $fatal(1, "model: slicer %s has an unknown code or range", rx_model_pkg::slicer_name(INDEX));
-      threshold = rx_model_pkg::trip(INDEX, dac_range, int'($signed(code)));
-      decision = y + noise > threshold;
+      if ($isunknown({code, shift_on, shift}))
+        $fatal(1, "model: slicer %s has an unknown code or shift", rx_model_pkg::slicer_name(INDEX));
+      threshold = rx_model_pkg::trip(INDEX, int'($signed(code)));
+      decision = y - rx_model_pkg::shift_level(shift_on, shift) + noise > threshold;
       outp <= decision;
       outn <= !decision;
       stamped = '0;

@@ -9,10 +9,10 @@ module reset_tb;
 
   rx_logic dut (.*);
 
-  localparam int OUTPUT_BITS = 86;
+  localparam int OUTPUT_BITS = 88;
 
   logic [OUTPUT_BITS-1:0] outputs;
-  assign outputs = {prdata, pready, pslverr, dac_e0, dac_e1, dac_o0, dac_o1, dac_range, sel_force,
+  assign outputs = {prdata, pready, pslverr, dac_e0, dac_e1, dac_o0, dac_o1, shift_on, shift, sel_force,
                     sel_value, cal_short, sender_idle, word, word_clk, train_done, train_fail};
 
   always #2.5 clk = ~clk;

@@ -19,9 +19,9 @@ module standin_tb;
   localparam int IDLE_DELAY_CYCLES = 44;
 
   real  fine_step = 1.9e-3;
-  real  coarse_step = 4.18e-3;
+  real  shift_lambda [4] = '{0.120, 0.150, 0.180, 0.210};
   real  main_cursor = 0.120;
-  real  h1_cursor = 0.040;
+  real  h1_cursor [2] = '{0.040, 0.040};
   real  front_offset = 3.0e-3;
   real  short_ratio = 0.0;
   real  offset_e0 = 20.0e-3;
@@ -43,10 +43,8 @@ module standin_tb;
   endfunction
 
   function automatic real threshold(input int phase, input logic branch);
-    real step;
     real offset;
     logic [6:0] code;
-    step = dac_range ? coarse_step : fine_step;
     if (phase == 0) begin
       offset = branch ? offset_e1 : offset_e0;
       code = branch ? dac_e1 : dac_e0;
@@ -54,7 +52,7 @@ module standin_tb;
       offset = branch ? offset_o1 : offset_o0;
       code = branch ? dac_o1 : dac_o0;
     end
-    return offset + step * code_value(code);
+    return offset + fine_step * code_value(code);
   endfunction
 
   always @(negedge clk) begin
@@ -74,7 +72,8 @@ module standin_tb;
       feedback = far_state[6] ^ far_state[5];
       far_state = {far_state[5:0], feedback};
       level = far_idle ? 0.0 : (feedback ? 1.0 : -1.0);
-      input_v = front_offset + gain * (main_cursor * level + h1_cursor * previous_level);
+      input_v = front_offset + gain * (main_cursor * level + h1_cursor[i % 2] * previous_level)
+                - (shift_on ? shift_lambda[shift] : 0.0);
       previous_level = level;
       branch = sel_force ? sel_value : previous_decision;
       decisions[i] = input_v > threshold(i % 2, branch);
@@ -131,7 +130,7 @@ module standin_tb;
   endtask
 
   task automatic restore_slice();
-    main_cursor = 0.120; h1_cursor = 0.040; front_offset = 3.0e-3; short_ratio = 0.0;
+    main_cursor = 0.120; h1_cursor = '{0.040, 0.040}; front_offset = 3.0e-3; short_ratio = 0.0;
     offset_e0 = 20.0e-3; offset_e1 = -20.0e-3; offset_o0 = -8.0e-3; offset_o1 = 12.0e-3;
     ignore_idle = 1'b0;
   endtask
@@ -181,7 +180,6 @@ module standin_tb;
 
     // normal training, opposite trims in the even phase
     reset_dut();
-    apb_write(ADDR_RANGE_RATIO, 32'd35);
     wait_end(status_word, cycles);
     trace = 1'b0;
     cases++;
@@ -197,8 +195,9 @@ module standin_tb;
              code_of(trims, 2), code_of(trims, 3));
     $display("  codes e0 %0d e1 %0d o0 %0d o1 %0d", code_of(codes, 0), code_of(codes, 1),
              code_of(codes, 2), code_of(codes, 3));
-    $display("  h1 even %.3f odd %.3f fine codes", h1_word[15:0] / 16.0, h1_word[31:16] / 16.0);
-    $display("  level sums even %0d %0d, odd %0d %0d (1/32 coarse code)", $signed(levels_even[15:0]),
+    $display("  h1 even %.3f odd %.3f fine codes, shift setting %0d", $signed(h1_word[15:0]) / 16.0,
+             $signed(h1_word[31:16]) / 16.0, status_word[13:12]);
+    $display("  level sums even %0d %0d, odd %0d %0d (1/32 fine code)", $signed(levels_even[15:0]),
              $signed(levels_even[31:16]), $signed(levels_odd[15:0]), $signed(levels_odd[31:16]));
     check(train_done && !train_fail && status_word[7:4] == STATUS_NONE, "normal: done");
     check(value < 20000, "normal: within 100 us");
@@ -232,9 +231,27 @@ module standin_tb;
     reset_dut();
     expect_failure("cal range", STATUS_CAL_RANGE);
 
-    // level beyond the coarse range
+    // levels of 192 and 184 mV lie above trim + 8 codes (18 mV) until the third setting (180 mV);
+    // two levels this close never straddle the threshold, so no count ties
     restore_slice();
-    main_cursor = 0.250;
+    main_cursor = 0.185;
+    h1_cursor = '{0.004, 0.004};
+    reset_dut();
+    wait_end(status_word, cycles);
+    cases++;
+    apb_read(ADDR_CODES, codes);
+    check(train_done && status_word[7:4] == STATUS_NONE, "shift setting: done");
+    check(status_word[13:12] == 2'd2, $sformatf("shift setting: %0d, expected 2", status_word[13:12]));
+    expected = '{-9 - 2, 12 + 2, 5 - 2, -5 + 2};
+    for (int k = 0; k < 4; k++) begin
+      check(code_of(codes, k) - expected[k] <= 1 && expected[k] - code_of(codes, k) <= 1,
+            $sformatf("shift setting: code %0d is %0d, expected %0d", k, code_of(codes, k), expected[k]));
+    end
+    $display("shift setting    status %0d, setting %0d after %0d cycles", status_word[7:4], status_word[13:12], cycles);
+
+    // levels beyond the largest shift, the lower one 53 mV above the threshold at 210 mV
+    restore_slice();
+    main_cursor = 0.300;
     reset_dut();
     expect_failure("adapt range", STATUS_ADAPT_RANGE);
 
@@ -242,23 +259,39 @@ module standin_tb;
     restore_slice();
     offset_e1 = -0.091;
     reset_dut();
-    apb_write(ADDR_RANGE_RATIO, 32'd35);
     expect_failure("threshold range", STATUS_ADAPT_RANGE);
     apb_read(ADDR_TRIM, trims);
     check(code_of(trims, 1) == 49, $sformatf("threshold range: trim e1 %0d, expected 49", code_of(trims, 1)));
 
-    // a negative tap gives h1 = 0, so the thresholds are the trims
+    // a negative tap of 19 mV, 10 codes, lowers branch 1 and raises branch 0
     restore_slice();
-    h1_cursor = -0.020;
+    h1_cursor = '{-0.019, -0.019};
     reset_dut();
-    apb_write(ADDR_RANGE_RATIO, 32'd35);
+    wait_end(status_word, cycles);
+    cases++;
+    apb_read(ADDR_H1, h1_word);
+    apb_read(ADDR_CODES, codes);
+    check(train_done && status_word[7:4] == STATUS_NONE, "negative h1: done");
+    expected = '{-9 + 10, 12 - 10, 5 + 10, -5 - 10};
+    for (int k = 0; k < 4; k++) begin
+      check(code_of(codes, k) - expected[k] <= 1 && expected[k] - code_of(codes, k) <= 1,
+            $sformatf("negative h1: code %0d is %0d, expected %0d", k, code_of(codes, k), expected[k]));
+    end
+    $display("negative h1      status %0d, h1 %.3f %.3f, codes e0 %0d e1 %0d o0 %0d o1 %0d", status_word[7:4],
+             $signed(h1_word[15:0]) / 16.0, $signed(h1_word[31:16]) / 16.0, code_of(codes, 0), code_of(codes, 1),
+             code_of(codes, 2), code_of(codes, 3));
+
+    // taps of opposite sign in the two phases set both to zero, so the thresholds are the trims
+    restore_slice();
+    h1_cursor = '{0.040, -0.040};
+    reset_dut();
     wait_end(status_word, cycles);
     cases++;
     apb_read(ADDR_H1, h1_word);
     apb_read(ADDR_TRIM, trims);
     apb_read(ADDR_CODES, codes);
-    check(train_done && h1_word == 32'd0 && codes == trims, "negative h1: clamped at zero");
-    $display("negative h1      status %0d, h1 %0h, codes %0h, trims %0h", status_word[7:4], h1_word, codes, trims);
+    check(train_done && h1_word == 32'd0 && codes == trims, "opposite signs: both h1 zero");
+    $display("opposite signs   status %0d, h1 %0h, codes %0h, trims %0h", status_word[7:4], h1_word, codes, trims);
 
     // every time-out, forced by a small register value
     restore_slice();
@@ -277,7 +310,6 @@ module standin_tb;
 
     // one flipped bit in the counted window
     reset_dut();
-    apb_write(ADDR_RANGE_RATIO, 32'd35);
     wait (dut.state_code == 4'(STATE_VERIFY));
     repeat (1000) @(negedge clk);
     flip_bit = 5;
@@ -296,11 +328,11 @@ module standin_tb;
     // manual mode drives the slice controls from the registers
     apb_write(ADDR_CTRL, 32'h4);
     apb_write(ADDR_MANUAL_CODES, 32'h3F_40_05_7B);
-    apb_write(ADDR_MANUAL_CTRL, 32'h1B);
+    apb_write(ADDR_MANUAL_CTRL, 32'h5B);
     @(posedge clk);
     #1 cases++;
     check(dac_e0 == 7'h7B && dac_e1 == 7'h05 && dac_o0 == 7'h40 && dac_o1 == 7'h3F, "manual: codes");
-    check(dac_range && sel_force && !sel_value && cal_short && sender_idle, "manual: controls");
+    check(shift_on && shift == 2'd2 && sel_force && !sel_value && cal_short && sender_idle, "manual: controls");
     apb_read(ADDR_MANUAL_CODES, value);
     check(value == 32'h3F_40_05_7B, "manual: read back");
 

@@ -49,13 +49,14 @@ SEED = 1
 EYE_COUNT = 254
 
 # rx_dac trip points at tt, 8-code grid, mV, from the model bench at tt (signoff sim signoff/rx.toml
-# model --corner tt, schematic), with the lift's switches following range; range high lifts the
-# threshold by about 140 mV
+# model --corner tt, schematic)
 TABLE_CODES = [-64, -56, -48, -40, -32, -24, -16, -8, 0, 8, 16, 24, 32, 40, 48, 56, 63]
 FINE_MV = [-135.54, -119.13, -101.97, -86.23, -69.82, -53.00, -35.61, -17.61, -0.38,
            16.80, 34.81, 52.20, 69.02, 85.83, 101.97, 118.73, 130.74]
-COARSE_MV = [-29.98, -13.71, 2.69, 20.75, 39.76, 61.82, 85.92, 113.97, 139.97,
-             162.01, 185.07, 208.17, 233.20, 255.41, 284.79, 310.84, 340.95]
+
+# training shift of rx_ctle, settings 0 to 3: the plan's values, not a measurement
+SHIFT_LAMBDA = [0.120, 0.150, 0.180, 0.210]
+SHIFT_CM = [0.002, 0.002, 0.002, 0.002]
 
 
 def ctle_pole():
@@ -92,7 +93,6 @@ def values():
     sample = round(link_budget.best_phase(time, pulse, UI) / tick) * tick
     cursors = link_budget.cursors(time, pulse, sample, UI)
     table = np.array(FINE_MV) * 1e-3
-    coarse = np.array(COARSE_MV) * 1e-3
     result = {
         "corner": "tt",
         "ui": UI,
@@ -109,12 +109,13 @@ def values():
         "idle_delay": IDLE_DELAY,
         "cm": COMMON_MODE,
         "table_codes": TABLE_CODES,
+        "shift_lambda": SHIFT_LAMBDA,
+        "shift_cm": SHIFT_CM,
         "seed": SEED,
         "eye_bits": (PULSE_UI, EYE_COUNT),
     }
     for slicer in params.SLICERS:
         result[f"fine_{slicer}"] = table
-        result[f"range_{slicer}"] = coarse
     return result, cursors
 
 
@@ -128,6 +129,7 @@ def main():
         "# pulse from model/channel.py (delay-free, t line kept) and pole-zero fits of rx_instage and of the first rx_ctle (before its two-section retune) at tt",
         f"# main cursor {cursors[0] * 1e3:.1f} mV, h1 {cursors[1] * 1e3:.1f} mV, residual isi {residual * 1e3:.1f} mV",
         "# dac tables: rx_dac trip points at tt, equal for the four slicers (no mismatch)",
+        "# training shift: the plan's settings of 120 to 210 mV with a common-mode move of 2 mV, not measured",
         "# kickback: none, a ratio of 1 at every sample",
     ]
     output.write_text("\n".join(note) + "\n" + output.read_text())

@@ -25,7 +25,7 @@ int main(int argc, char **argv)
   int reads = 0;
   int writes = 0;
   int started_twice;
-  int status[6];
+  int status[7];
   int trims[4];
   int codes[4];
   int levels[4];
@@ -54,7 +54,7 @@ int main(int argc, char **argv)
       if (address == 0x0C) value = 0x1E7F096Fu;
       if (address == 0x18) value = 0xFFF401CCu;
       if (address == 0x1C) value = 0x0005FED4u;
-      if (address == 0x20) value = 0x0092008Cu;
+      if (address == 0x20) value = 0xFF6E008Cu;
     }
     rx_dpi_reply(to_int(value), 0);
   }
@@ -63,7 +63,8 @@ int main(int argc, char **argv)
   printf("result %d %s\n", result, rx_error_name(result));
   printf("accesses %d %d\n", reads, writes);
   printf("polls %lu\n", polls);
-  printf("status %d %d %d %d %d %d\n", status[0], status[1], status[2], status[3], status[4], status[5]);
+  printf("status %d %d %d %d %d %d %d\n", status[0], status[1], status[2], status[3], status[4], status[5],
+         status[6]);
   printf("trims %d %d %d %d\n", trims[0], trims[1], trims[2], trims[3]);
   printf("codes %d %d %d %d\n", codes[0], codes[1], codes[2], codes[3]);
   printf("levels %d %d %d %d\n", levels[0], levels[1], levels[2], levels[3]);

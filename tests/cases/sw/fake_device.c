@@ -80,7 +80,7 @@ static int fake_write(void *user, uint32_t address, uint32_t value)
   return 0;
 }
 
-/* trims -5 12 -64 63, codes -17 9 -1 30, levels 460 -12 -300 5, h1 140 146 */
+/* trims -5 12 -64 63, codes -17 9 -1 30, levels 460 -12 -300 5, h1 140 -146 */
 static void set_up(struct fake *fake, long fail_at)
 {
   memset(fake, 0, sizeof *fake);
@@ -90,7 +90,7 @@ static void set_up(struct fake *fake, long fail_at)
   fake->registers[CODES / 4] = 0x1E7F096Fu;
   fake->registers[LEVEL_EVEN / 4] = 0xFFF401CCu;
   fake->registers[LEVEL_ODD / 4] = 0x0005FED4u;
-  fake->registers[H1 / 4] = 0x0092008Cu;
+  fake->registers[H1 / 4] = 0xFF6E008Cu;
   fake->fail_at = fail_at;
 }
 
@@ -111,7 +111,7 @@ static int train(char **argv)
   struct rx_device device;
   struct rx_status status;
   int values[4];
-  unsigned h1[2];
+  int h1[2];
   int result;
 
   set_up(&fake, atol(argv[4]));
@@ -126,7 +126,8 @@ static int train(char **argv)
   printf("polls %lu\n", fake.polls);
   printf("starts %d\n", fake.starts);
   printf("ctrl %u\n", (unsigned)fake.last_ctrl);
-  printf("status %d %d %d %d %d\n", status.busy, status.done, status.fail, status.code, status.state);
+  printf("status %d %d %d %d %d %d\n", status.busy, status.done, status.fail, status.code, status.state,
+         status.shift);
 
   result = rx_read_trims(&device, values);
   print_result("read_trims", result);
@@ -139,7 +140,7 @@ static int train(char **argv)
   if (result == RX_OK) printf("levels %d %d %d %d\n", values[0], values[1], values[2], values[3]);
   result = rx_read_h1(&device, h1);
   print_result("read_h1", result);
-  if (result == RX_OK) printf("h1 %u %u\n", h1[0], h1[1]);
+  if (result == RX_OK) printf("h1 %d %d\n", h1[0], h1[1]);
   return 0;
 }
 
@@ -184,7 +185,7 @@ static int null_arguments(void)
   struct rx_device device;
   struct rx_status status;
   int values[4];
-  unsigned h1[2];
+  int h1[2];
 
   set_up(&fake, -1);
   print_result("open_device", rx_open(NULL, fake_read, fake_write, &fake));
