@@ -44,6 +44,9 @@ END_GUESS = 0.107
 END_REACH = 0.030
 # the final codes run in this many transients side by side
 FINAL_PARTS = 4
+# a slicer that sits at its trip in the middle of a ramp can hold the solver on one point (at tt a
+# final ramp stopped with a time step too small); the same deck reruns once on this finer grid
+RETRY_STEP = 70e-12
 # with the clocks running the slicer input sits 1 to 1.4 mV above what the DC transfer (clocks
 # low) gives, so every ramp starts that much high; a trip near a window's low end then left one
 # decision of 0 on the ramp, too few for its turn (code 63 at ss, and with mismatch at tt)
@@ -147,6 +150,11 @@ class Setup:
                 raise BenchError(f"missing file {path}")
         self.work.mkdir(parents=True, exist_ok=True)
         self.lock = threading.Lock()
+        self.retries = 0
+
+    def count_retry(self):
+        with self.lock:
+            self.retries += 1
 
     def run(self, name, body, output):
         text = "\n".join([f"dac trip points, {name}", f".include {self.header}",
@@ -275,15 +283,7 @@ def ramps(setup, name, plan, table, cycles, shift):
     saves = ["v(cks0)", "v(cks180)", "v(ctp)", "v(ctn)", "v(cm)"]
     for slicer in SLICERS:
         saves += [f"v(op_{slicer})", f"v(on_{slicer})"]
-    body = "\n".join(circuit(inputs, codes, shift) + [
-        # gear integration, because under the trapezoidal rule a run of the end codes at ss once
-        # stopped on a time step too small; klu, as in the model bench
-        ".options klu method=gear",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        f"save {' '.join(saves)}",
-        f"tran 100p {stop:.6g}",
-        f"wrdata {name}.txt {' '.join(saves)}", ".endc"])
-    data = setup.run(name, body, f"{name}.txt")
+    data = transient(setup, name, circuit(inputs, codes, shift), saves, stop)
     for vector in saves + ["time"]:
         if vector not in data:
             raise BenchError(f"vector {vector} missing from {name}")
@@ -301,6 +301,30 @@ def ramps(setup, name, plan, table, cycles, shift):
                 trips.append(None)
         result[slicer] = trips
     return result
+
+
+def transient(setup, name, lines, saves, stop):
+    """One ramp transient, rerun once on a finer time grid if the solver stops with a time step too
+    small; the rerun is counted."""
+    def run(deck, step):
+        limit = "" if step is None else f" 0 {step:.6g}"
+        body = "\n".join(lines + [
+            # gear integration, because under the trapezoidal rule a run of the end codes at ss once
+            # stopped on a time step too small; klu, as in the model bench
+            ".options klu method=gear",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"save {' '.join(saves)}",
+            f"tran 100p {stop:.6g}{limit}",
+            f"wrdata {deck}.txt {' '.join(saves)}", ".endc"])
+        return setup.run(deck, body, f"{deck}.txt")
+
+    try:
+        return run(name, None)
+    except BenchError as failure:
+        if "timestep too small" not in str(failure).lower():
+            raise
+    setup.count_retry()
+    return run(f"{name}_retry", RETRY_STEP)
 
 
 # search
@@ -431,6 +455,7 @@ def main():
     every = every_code_range()
     if every is not None:
         measure_every_code(setup, every, known, off["table"], slope)
+        figure("ramp_retries", setup.retries)
         figure("cpu_s", cpu_seconds())
         return
 
@@ -472,6 +497,7 @@ def main():
     figure("step_shift_on_mv", step_on * 1e3)
     figure("step_shift_change_pct", abs(change) * 100)
     figure("zero_shift_move_mv", moves[max(moves, key=lambda s: abs(moves[s]))] * 1e3)
+    figure("ramp_retries", setup.retries)
     figure("cpu_s", cpu_seconds())
 
 

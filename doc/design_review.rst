@@ -198,3 +198,53 @@ The first lane was read as netlists and waveforms, and its benches were rerun at
      - eats the trim limit
      - The partner holds H1_INIT, a register whose reset value the offset bench reads from the RTL.
      - Bench offset.
+
+Review of the trained lane
+--------------------------
+
+The lane with its flow, C library and datasheet was read against the specification a third time, by reading its runs and the logic's levels. R5.1 and R5.3 were repaired in this change, and the plan's work item for the training shift was read once more (R6.1 to R6.5) before it was built. R5.2, R5.4 and R5.5 belong to the model's static front end, the DAC's mismatch runs and the measured noise, and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5.1
+     - Levels read in the DAC's coarse range reached fine codes only through RANGE_RATIO, while the coarse range compresses and moves with the slicer, the process and the temperature. compressive_range missed, h1 missed its two fine steps at ss 0 °C, and the unsigned h1 trained an over-equalised channel to the trims.
+     - trains wrong without knowing it
+     - rx_ctle carries a training shift (shift_on, shift[1:0], Λ of 125, 154, 182 and 209 mV at tt). rx_dac has its fine range alone. The logic reads both levels with one slicer in fine codes and sets signed thresholds, with no ratio.
+     - Logic testbench (bench logic): 16 cases, 0 failures, compressive_range with its 40% bend on the fine table and the new cases negative_h1 and opposite_signs. Bench model on the schematic: h1_error_mv 0.54 mV at ss against 3.70 mV, and 2.16 mV at ss, 1.14 V, 0 °C with offsets of +30 and -30 mV against 3.81 mV (commit 476cb13). The CI run gives tt, ss and ff. The logic fault logic_h1_sign now fails logic_failures on its copy (7 cases).
+   * - R5.3
+     - At ff, 1.26 V, 100 °C and 1.0 V the model bench stopped on its aperture, a step 120 ps ahead of the clock counting 88 to 89%.
+     - a corner of the range is unmeasured
+     - Neither the slicer's reset nor the step source was at fault. The solver crossed the latch's regeneration in 10 to 18 ps steps on a different grid in each clock, and the share was read between those points. The aperture slicers now run in a deck of their own with a largest step of 10 ps (doc/failures/lane.rst).
+     - ``signoff sim signoff/rx.toml lane --corner ff --at temp=100 --at cm=1.0`` on commit 476cb13: aperture -8.4 to 37.9 ps, training done, 0 errors of 254 counted bits (314 simulated), eye 182.5 mV, agreement 3.1%, 7.53 pJ a bit (schematic, rx_term and rx_instage extracted).
+   * - R6.1
+     - A shift setting chosen on L(1,1) alone leaves L(1,0) out of reach for h1 near -27 mV, and gives ADAPT_RANGE at a main cursor of 200 mV though the largest setting fits.
+     - blocks training
+     - The setting is the smallest at which at most half of the samples with b(k) = 1 decide 1 at the trim plus 8 codes, counted in each phase, and none reports ADAPT_RANGE.
+     - Logic cases normal (setting 1), negative_h1 and adapt_range (ADAPT_RANGE at setting 3). The model bench prints shift_setting at each corner.
+   * - R6.2
+     - The DAC's replica follows the CTLE's common-mode replica, not the shifted output, so a common-mode move changes the fine step during level reading.
+     - biases h1
+     - Source and sink from one reference. The common mode moves by at most 3.9 mV over the four settings (benches/ctle_shift.sp, tt, ss, ff and both crossings). The dac bench reads the mean step with setting 3 on and off.
+     - Not met: the step with the shift on is 2.26% (tt), 3.10% (ss) and 1.76% (ff) smaller, because the CTLE's tails leave saturation at the levels read with the shift on and its output common mode rises with the level. Three recorded attempts (the pages Training shift step, attempts 1 to 3), listed as dac-shift-step.
+   * - R6.3
+     - Reading L(1,0) with S(phase, 0) and L(1,1) with S(phase, 1) puts the difference of their trims into h1.
+     - biases h1
+     - S(phase, 1) reads both levels.
+     - Logic case opposite_trims (slicer offsets of +30 and -30 mV in the even phase) ends done with its codes within two of the pulse's h1.
+   * - R6.4
+     - h1_error_mv compared against the linear pulse's h1 while the model's levels compress.
+     - fails correct training
+     - The reference is half the difference of the model's own median samples on (1, 1) and (1, 0) of each phase, printed by the training harness.
+     - Bench model: h1_model_mv_even and _odd beside the pulse's h1_mv (31.9 and 28.8 mV at tt), tests of link_budget.h1_from_levels.
+   * - R6.5
+     - Opposite signs of h1 in the two phases make one mux a buffer and the other an inverter, and the cross-fed pair oscillates.
+     - breaks data mode
+     - Both phases share one sign, and opposite signs set both to zero.
+     - Logic case opposite_signs: pulse h1 of +20.5 and -20.5 mV give h1 0 and 0 and codes equal to the trims.

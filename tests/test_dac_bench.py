@@ -196,3 +196,66 @@ def test_split_keeps_the_order_and_shares_evenly():
     assert dac_bench.split([1, 2, 3], 1) == [[1, 2, 3]]
     with pytest.raises(dac_bench.BenchError):
         dac_bench.split([1, 2], 0)
+
+
+class FakeSetup:
+    def __init__(self, failures):
+        self.failures = list(failures)
+        self.runs = []
+        self.retries = 0
+
+    def run(self, name, body, output):
+        self.runs.append((name, body, output))
+        if self.failures:
+            raise dac_bench.BenchError(self.failures.pop(0))
+        return {"time": np.array([0.0])}
+
+    def count_retry(self):
+        self.retries += 1
+
+
+def run_transient(setup):
+    return dac_bench.transient(setup, "final_0", ["vsup vdd 0 {vdd}"], ["v(ctp)", "v(ctn)"], 9.6e-8)
+
+
+def test_transient_runs_once_when_the_solver_holds():
+    setup = FakeSetup([])
+    run_transient(setup)
+    assert [run[0] for run in setup.runs] == ["final_0"] and setup.retries == 0
+    assert "tran 100p 9.6e-08\n" in setup.runs[0][1]
+    assert "wrdata final_0.txt v(ctp) v(ctn)" in setup.runs[0][1]
+
+
+def test_transient_reruns_once_on_a_finer_grid_after_a_time_step_too_small():
+    setup = FakeSetup(["ngspice reports 'doAnalyses: TRAN:  Timestep too small; time = 2.50089e-08' in final_0.log"])
+    assert "time" in run_transient(setup)
+    assert [run[0] for run in setup.runs] == ["final_0", "final_0_retry"]
+    assert setup.runs[1][2] == "final_0_retry.txt"
+    assert "tran 100p 9.6e-08 0 7e-11" in setup.runs[1][1]
+    assert "wrdata final_0_retry.txt v(ctp) v(ctn)" in setup.runs[1][1]
+    assert setup.retries == 1
+
+
+def test_transient_does_not_retry_other_failures_or_twice():
+    setup = FakeSetup(["ngspice failed on final_0, see final_0.log"])
+    with pytest.raises(dac_bench.BenchError):
+        run_transient(setup)
+    assert len(setup.runs) == 1 and setup.retries == 0
+    setup = FakeSetup(["ngspice reports 'Timestep too small' in final_0.log"] * 2)
+    with pytest.raises(dac_bench.BenchError):
+        run_transient(setup)
+    assert [run[0] for run in setup.runs] == ["final_0", "final_0_retry"] and setup.retries == 1
+
+
+def test_setup_counts_retries(monkeypatch, tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    setup = dac_bench.Setup()
+    assert setup.retries == 0
+    setup.count_retry()
+    setup.count_retry()
+    assert setup.retries == 2

@@ -229,6 +229,8 @@ mirror xmirror                    372        358          349        425        
 
 The source is out of saturation by 65 to 117 mV on a shifted zero at every corner, as the placement at the outputs accepts. The tail on the low side (xtp) is already 37 to 105 mV short of vdsat at that input with the shift off, and the shift does not change it. xmn loses about 100 mV of margin to the shift, since its drain falls by Λ/2, and is out of saturation at 0.85 V in at tt, ss, ff and both ff crossings, by up to 150 mV at ff 100 °C, where it is 43 mV short already with the shift off. The PRBS7 rows show the effect on the read levels: the (1, 0) bit, which follows such a zero, sees the same Λ as the (1, 1) bit within the figures above.
 
+The common-mode move in the table is taken at zero input. A slicer that reads a level with the shift on sits near its own trip while the pair carries the unshifted level, and at ss the tail on the low source node leaves saturation there, so the two tails lose current and the output common mode rises with the level. At setting 3 the slicer inputs at the trips of DAC codes −64, 0 and +63 sat 3.0, 14.3 and 28.5 mV above their level with the shift off at ss, and 2.0, 7.9 and 20.2 mV above it at tt (the dac bench's circuit, DC with the clocks low, schematic). cm comes from the replica at the midpoint of the inputs and does not follow, so the DAC's step at the upper codes is smaller with the shift on than off, by more than the 2% that the design review allows (rx_dac page, Figures). The failure notes of this block give the analysis, and it is not repaired.
+
 With shift_on low the block's other figures are unchanged. ctle_ac.sp at tt gives a DC gain of −5.47 dB, 10.71 dB of peaking at 800 MHz and an output common mode of 0.865 V at 0.78 V in, the same within 0.01 dB and 1 mV as before the shift was added, because the output caps were cut from 55 fF to about 14 fF to make up for the shift's drain capacitance. ctle_dc.sp at tt is unchanged within 0.01 dB, and ctle_isi.py at tt gives the same cursors with and without the shift's devices within 0.1 mV (main cursor 166.6 mV, h1 34.3 mV and residual ISI 28.9 mV with the rx_instage now in the tree). The other corners of these benches were not rerun.
 
 Retuning

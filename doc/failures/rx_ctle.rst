@@ -77,3 +77,23 @@ Peaking lost to the training shift's drains
 -------------------------------------------
 
 The shift's sink switch and source and their dummies add drain capacitance on both outputs. With the 55 fF output caps kept, ctle_ac.sp at tt gave 0.28 dB less peaking at 800 MHz (10.43 dB at 0.78 V in) and the peak moved from 1.05 to 1.00 GHz. The output caps were cut to 3 µm / 3 µm, about 14 fF, which restores the figures within 0.01 dB.
+
+Output common mode that rises at the levels read with the shift on
+------------------------------------------------------------------
+
+With the training shift on, a slicer reads a level near its own trip, so the pair carries the unshifted level, Λ plus the trip, while the slicer inputs sit near balance. With setting 3 that is 110 to 300 mV of unshifted output across the fine range. At ss (1.14 V, 100 °C, wcs passives) the low source node of the pair then falls to 0.12 to 0.2 V, the tail on it leaves saturation, and the two tails together lose up to 7% of their current (1.775 mA at zero input, 1.647 mA at 298 mV). The output common mode therefore rises with the size of the level, by 1.7, 9.7 and 24.6 mV at about 100, 200 and 300 mV with the shift off. The replica that drives cm does not see this, because its input is the midpoint of inp and inn. In the dac bench's circuit (DC, clocks low, schematic) the slicer input common mode at the trips of codes −64, 0 and +63 was 802.6, 812.5 and 828.0 mV with the shift on, against 799.6, 798.2 and 799.5 mV with it off. The shift's own source-to-sink difference adds 1.7 to 3.1 mV of that. At tt the same figures are +2.0, +7.9 and +20.2 mV.
+
+The dac bench at ss gave a mean step 3.1% smaller with the shift on than off (the limit is 2%, design review R6.2). Short decks of the bench's own circuit and ramp code (codes −64, 0 and +63 on both measured slicers, 24-cycle ramps, ss, schematic) separated the causes. In two of them an ideal current, a function of the input difference, on both outputs held the output common mode at its level with the shift off (with the real devices, the slicer inputs then sat within 0.7 to 3.2 mV of it at the three trips). In two others ideal current sources replaced the shift's devices and dummies. The table gives the even slicer, and the odd one agrees within 0.4%.
+
+=============================================  =================  ==================
+Deck                                           trips moved by     change of the step
+=============================================  =================  ==================
+present rx_ctle                                +7.0, +5.2, +0.5   −3.34%
+present rx_ctle, common mode held              +6.8, +5.3, +6.3   −0.24%
+ideal shift currents                           +5.8, +5.7, +2.8   −1.43%
+ideal shift currents, common mode held         +5.1, +5.7, +8.6   +1.72%
+=============================================  =================  ==================
+
+The trips are those of codes −64, 0 and +63, in mV, against the same deck with the shift off (for the last row, the deck with ideal currents whose common mode is not held, since the hold changes little with the shift off). Holding the common mode moves the change by +3.1% with either kind of shift, so the rise costs about 3.1% of the step at ss, nearly all of it at the upper codes. With the real devices and the common mode held, every trip moves up by about 6 mV together, which cancels in training, and the step keeps its value. The rest depends on the load of the outputs: without the shift's devices and dummies (about 40 fF an output) the step with the shift off is 4% larger (1.601 against 1.537 mV).
+
+The cause lies in the pair's headroom at ss, not in the shift devices, and it was not repaired. Shorter or wider tails lowered the rise and, in one case, brought the change under 2%, but moved the DC gain and the peaking of data mode, and a weaker shift source removed too little (doc/attempts, training shift step, attempts 1 to 3).

@@ -105,3 +105,8 @@ Ramps with the shift on placed on the trips with it off
 -------------------------------------------------------
 
 The first version of the dac bench's reading with the training shift on centred its ramps on the trips with the shift off, 2.5 mV plus 5% of the trip either side. In a trial on a stand-in rx_ctle with ideal shift currents (a scratch harness, tt), code 0 of the even slicer made no decision of 1 up to +3.3 mV, because with the shift on every trip moved up by 4 to 7 mV together. Such a move cancels in training and does not count against the step. The windows with the shift on are now 10 mV plus 4% of the trip either side, on 40-cycle ramps, and the bench prints the move of the trip at code 0 (zero_shift_move_mv).
+
+Ramp transient stopped on a slicer at its trip
+----------------------------------------------
+
+A run of the dac bench at tt stopped in the first of the four final transients with a time step too small at 25.0 ns, reported at the CTLE input node inp. The failure repeats with the same deck. At that instant the odd slicer was 0.3 ns into its evaluation with its input near the trip of code 63, in the middle of the ramp, and its outputs were still rising together (0.46 and 0.91 V) instead of splitting, so the solver had cut its step at a slow regeneration. The input ramp and the codes have no breakpoint near that instant, and the last clock edge had ended 0.27 ns before. The same deck with a largest time step of 70 ps ran to its end. Every ramp transient now reruns once with a largest step of 70 ps when ngspice stops with a time step too small, as the model bench does with its slicer decks, and the bench counts the reruns in the figure ramp_retries.
