@@ -109,6 +109,19 @@ def side_by_side(*calls):
         return [future.result() for future in futures]
 
 
+def rerun_on_stall(setup, run, name, step, retry_step):
+    """run(name, step), and once more as NAME_retry on retry_step when ngspice stopped on a time step
+    too small; the rerun is counted with setup.count_retry(). Any other failure, or a second stall,
+    is raised."""
+    try:
+        return run(name, step)
+    except BenchError as failure:
+        if "timestep too small" not in str(failure).lower():
+            raise
+    setup.count_retry()
+    return run(f"{name}_retry", retry_step)
+
+
 # a singular matrix in the first Newton attempt of an operating point is only a warning, which gmin
 # stepping resolves; a run that really failed shows one of these, in its log or on its console
 FAILURES = ("timestep too small", "aborted", "no convergence")

@@ -318,13 +318,7 @@ def transient(setup, name, lines, saves, stop):
             f"wrdata {deck}.txt {' '.join(saves)}", ".endc"])
         return setup.run(deck, body, f"{deck}.txt")
 
-    try:
-        return run(name, None)
-    except BenchError as failure:
-        if "timestep too small" not in str(failure).lower():
-            raise
-    setup.count_retry()
-    return run(f"{name}_retry", RETRY_STEP)
+    return bench_io.rerun_on_stall(setup, run, name, None, RETRY_STEP)
 
 
 # search

@@ -394,15 +394,9 @@ def slicer_deck(setup, name, cm, groups, clocks, odd_clock, step=SLICER_STEP, re
         (data,) = setup.run(deck, setup.deck(f"slicer runs {deck}", "\n".join(lines + control)), [f"{deck}.txt"])
         return data
 
-    try:
-        return run(name, step)
-    except BenchError as failure:
-        if "timestep too small" not in str(failure).lower():
-            raise
     # a slicer left at its trip by the search can hold the solver on one point; the same deck on
     # another time grid gets past it (at ss and 0 C one of two decks did), once, and is counted
-    setup.count_retry()
-    return run(f"{name}_retry", retry_step)
+    return bench_io.rerun_on_stall(setup, run, name, step, retry_step)
 
 
 def slicer_decks():

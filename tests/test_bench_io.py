@@ -115,3 +115,36 @@ def test_signoff_inputs_must_name_files(tmp_path, monkeypatch):
         bench_io.check_signoff_inputs()
     monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
     bench_io.check_signoff_inputs()
+
+
+class StallSetup:
+    def __init__(self, failures):
+        self.failures = list(failures)
+        self.runs = []
+        self.retries = 0
+
+    def count_retry(self):
+        self.retries += 1
+
+    def run(self, name, step):
+        self.runs.append((name, step))
+        if self.failures:
+            raise bench_io.BenchError(self.failures.pop(0))
+        return name
+
+
+def test_rerun_on_stall_reruns_once_on_the_retry_step_and_counts_it():
+    setup = StallSetup(["ngspice: Timestep too small in ramp.log"])
+    assert bench_io.rerun_on_stall(setup, setup.run, "ramp", 1e-10, 7e-11) == "ramp_retry"
+    assert setup.runs == [("ramp", 1e-10), ("ramp_retry", 7e-11)] and setup.retries == 1
+
+
+def test_rerun_on_stall_raises_other_failures_and_a_second_stall():
+    setup = StallSetup(["ngspice failed on ramp, see ramp.log"])
+    with pytest.raises(bench_io.BenchError, match="failed"):
+        bench_io.rerun_on_stall(setup, setup.run, "ramp", None, 7e-11)
+    assert setup.retries == 0
+    setup = StallSetup(["timestep too small", "Timestep too small"])
+    with pytest.raises(bench_io.BenchError, match="Timestep"):
+        bench_io.rerun_on_stall(setup, setup.run, "ramp", None, 7e-11)
+    assert setup.retries == 1 and len(setup.runs) == 2
