@@ -4,6 +4,7 @@ CORNERS := "tt 1.2 27" "ss 1.14 100" "ff 1.26 0"
 CROSSED := "ss 1.14 0" "ff 1.26 100"
 
 .PHONY: all test unit signoff lane model channel layout rtl train standin crossed model-ss-cold-offsets dac-every-code \
+        agreement-ends \
         instage-sweeps instage-grid instage-benches flow clean
 
 all: channel rtl train layout
@@ -64,6 +65,20 @@ crossed:
 # recorded run: training at the slow, cold crossing with opposite slicer offsets
 model-ss-cold-offsets: channel train
 	RX_EXTRA_OFFSET_MV=30,-30,-30,30 signoff sim signoff/rx.toml model --corner ss --at temp=0
+
+# recorded run: lane and model at both ends of the input common mode, where the front end compresses,
+# side by side, one ngspice thread each
+agreement-ends: channel train
+	@mkdir -p build/agreement
+	@signoff sim -j 1 --out build/agreement/ss_cold_low signoff/rx.toml lane --corner ss --at temp=0 --at cm=0.2 \
+	  > build/agreement/ss_cold_low.log 2>&1 & low=$$!; \
+	signoff sim -j 1 --out build/agreement/ff_hot_high signoff/rx.toml lane --corner ff --at temp=100 --at cm=1.0 \
+	  > build/agreement/ff_hot_high.log 2>&1 & high=$$!; \
+	wait $$low; first=$$?; wait $$high; second=$$?; \
+	grep -H "^\(errors\|eye_mv\|eye_model_mv\|agreement_pct\|energy_pj\|fit_residual_mv\|large_signal_ratio\) =" \
+	  build/agreement/*/spec/lane/*/command.log; \
+	if [ $$first -ne 0 ] || [ $$second -ne 0 ] || grep -q "not measured" build/agreement/*.log; then \
+	  echo "agreement-ends: a run failed, see build/agreement/*.log"; exit 1; fi
 
 # every fine code at tt in four parts side by side, one ngspice thread each, to check that the six
 # steps of the dac bench bound the largest; a recorded run, never part of CI

@@ -18,9 +18,11 @@ rx_clock_model            ck0 rises at the even sampling instants, n = round(sam
 rx_far_end_model          PRBS7 (x^7 + x^6 + 1) from seed 0x7F, a_k = ±1. From idle_delay after sender_idle rises
                           until idle_delay after it falls, a_k = 0 (the line at its common mode). Two options:
                           ignore_idle keeps sending, round_trip adds twice the channel's bulk delay (2 × 111 ns).
-rx_channel_model          y(n) = front_offset + s g Σ a_k p(n − 32k), with p the pulse of the parameter file,
-                          g = short_ratio while cal_short is high and 1 otherwise, and s a case scale (1 unless
-                          a case sets it)
+rx_channel_model          x(n) = s Σ a_k p(n − 32k) at the pads, with p the pulse of the parameter file and s a
+                          case scale (1 unless a case sets it). u(n) = G(x(n)) through the static table, and
+                          y(n) = front_offset + c (Σ h_j u(n − j) + Σ t_m U(n − J − 32m)), with h the J fast
+                          taps, t the tail's mean taps, U(n) the sum of u over the last 32 steps, and
+                          c = short_ratio while cal_short is high and 1 otherwise (Static front end)
 rx_noise_model            a fresh Gaussian sample of noise_rms every step, added to y at the slicer inputs
 rx_slicer_model           on the rising edge of its clock, decides y − shift_on Λ[shift] + noise > T, where Λ is
                           shift_lambda, T is the trip point of its fine DAC table, linear between the 17 table
@@ -53,12 +55,18 @@ The decisions stay on y + noise without the kick. The DAC tables come from a tri
 
 In data mode the two slicers of a phase decide alike, so a kick that depends on their decisions is odd in the input and is contained in the ratio measured on a long run of ones. A least-squares fit on the waveforms of the lane run at tt (a ratio and a term in the sign of the decision at each delay) gave a decision term of at most 7.5 mV inside the aperture and up to 18 mV from 120 to 200 ps, after the latch has regenerated. The model carries no separate decision term.
 
-Large-signal ratio
-------------------
+Static front end
+----------------
 
-The model bench takes the pulse from the small-signal response of the front end, which cannot see that rx_instage compresses the lane's swing. The same block run reads the slicer input for a long 1 and a long 0 of the far end (two operating points), and the pulse is scaled by the ratio of that long-run level to the small-signal level at DC. The ratio is printed as model.large_signal_ratio. It treats the compression as one gain at the long-run swing, which holds as long as the eye is set by levels near that swing.
+rx_instage compresses large swings, and the most where its input common mode sits near a rail. A linear pulse cannot show this, because a long run at the pads compresses while a fast pattern, which the channel has already shrunk, does not, and the CTLE then lifts the fast part again. The model therefore splits the front end into its measured static transfer followed by its linear response (a Hammerstein model). The model bench takes both from its front end run, on the whole slice behind the far end and the channel at the corner and the input common mode:
 
-Without the ratio, the lane with the drawn rx_term and rx_instage gave a model agreement of 15.6, 6.7 and 25.3% at tt, ss and ff (CI run on commit 7d54494), while the ratios of that run were 0.83, 0.91 and 0.82 and the lane's eye over the model's 0.87, 0.94 and 0.80.
+1. The pulse p is the differential voltage at the pads for one bit, from the ac response of v(padp, padn) to the far end's data input.
+2. The static table maps the pad voltage x to G(x) = (y(x) − y(0)) / g₀, where y is v(ctp, ctn) in a DC sweep of the far end's data input from −1.25 to +1.25 in steps of 0.05 (51 points, shift off) and g₀ is the small-signal gain from the pads to v(ctp, ctn) at DC. Small inputs pass unchanged, and a long run reaches exactly its swept level. Outside the table the model follows the end segments.
+3. The linear response is the ratio of the two ac responses, v(ctp, ctn) over v(padp, padn). Its taps start one unit interval ahead of zero time, which holds the ringing that the top of the ac grid (6.4 GHz) puts ahead of the response, and p is moved one unit interval earlier to match. 192 taps are applied at the full rate, and the rest, to 64 unit intervals, as one mean tap a unit interval on the running sum of the last 32 inputs, because the CTLE settles with a slow time constant of about 4 ns. The bench stops if the taps leave more than 10⁻³ of the response's energy out or give the DC gain to worse than 10⁻³.
+
+At ss, 1.14 V, 0 °C and 0.2 V the table gives 0.266 V for 0.468 V at the pads (the far end's data input at 1.25) and 0.209 V for 0.281 V, while the long run of a unit bit compresses to 0.63 of the small-signal level. The mean taps from six unit intervals on moved the pad pulse through the front end by 0.03 mV against full taps to 64 unit intervals (the same run, offline).
+
+The error-rate estimate needs a linear pulse. The bench fits one, by least squares at each of the 32 phases, to 4,096 random bits (seed 1) sent through the same static table and taps, over 160 bits of history. model.main_mv, h1_mv, residual_isi_mv, the sampling instants and the estimate use the fitted pulse. model.fit_residual_mv is the rms of what the fit leaves at the sampling phases, the part of the samples that depends on the pattern through the compression. model.small_signal_main_mv is the main cursor of the small-signal pulse, and model.large_signal_ratio the long-run ratio that the model used to scale its whole pulse before the static table replaced it.
 
 Training shift
 --------------
@@ -96,8 +104,14 @@ Key and values                      Meaning
 corner NAME                         corner of the block runs behind the file
 ui T                                unit interval (s)
 samples_per_ui 32                   samples of the pulse a unit interval, which must equal the model's 32
-pulse N v0 ... v(N−1)               differential pulse at the slicer input for a bit of +1 against the mid level,
-                                    sample k at k ui/32 after the bit's launch, large-signal ratio included (V)
+pulse N v0 ... v(N−1)               differential pulse at the pads for a bit of +1 against the mid level, sample
+                                    k at k ui/32 after the bit's launch, less the front end's lead (V)
+front_impulse J h0 ... h(J−1)       fast taps of the front end's linear response, a step apart, from its lead on
+front_tail M t0 ... t(M−1)          mean taps of the rest of that response, a unit interval apart, after the fast
+                                    taps
+static_in K x0 ... x(K−1)           pad voltages of the static table, increasing (V)
+static_out K u0 ... u(K−1)          input to the linear response at each, increasing (V); a linear front end
+                                    has the table −1, 1 to −1, 1, one tap of 1 and a tail of 0
 sample_even T, sample_odd T         time after a bit's launch at which its phase samples it (s)
 aperture_start T, aperture_stop T   window around the sampling instant over which the eye is read (s)
 kickback N r0 ... r(N−1)            ratio of the slicer input to its value ahead of the clock edge, sample j at
@@ -144,7 +158,7 @@ code known and inside the table's codes             every decision
 Test parameter set
 ------------------
 
-tests/cases/model_params_tt.txt is written by tests/cases/make_model_params.py, and says so in its first line. The pulse is the channel of model/channel.py without its bulk delay but with the 3-UI T line of channel.sp, behind a far end taken as 0.7 V behind 100 Ω (its 350 mV into the termination at DC), through pole-zero fits of the front end at tt: rx_instage with 1.9 dB and a pole at 0.88 GHz, rx_ctle with −4.13 dB, a zero at 198 MHz and a double pole at 1.06 GHz that gives its 8.5 dB of peaking at 800 MHz. At the best sampling instant (2.773 ns after launch) the main cursor is 158.9 mV, h1 20.5 mV and the residual ISI 78.0 mV. short_ratio (0.278) follows from the 99.7 Ω termination and the 19.2 Ω switch against the 100 Ω of the line, and idle_delay (3.75 ns) is the T line crossed both ways. The DAC tables are those of rx_dac at tt, the same for all four slicers, and the file has no offsets of its own. Its training shift is the plan's, not a measurement: Λ of 120, 150, 180 and 210 mV with a common-mode move of 2 mV at every setting. Its kickback is 1 at each of 8 samples, because the pole-zero fits carry no slicer load. When the model bench writes a parameter file at tt, it can replace this one.
+tests/cases/model_params_tt.txt is written by tests/cases/make_model_params.py, and says so in its first line. The pulse is the channel of model/channel.py without its bulk delay but with the 3-UI T line of channel.sp, behind a far end taken as 0.7 V behind 100 Ω (its 350 mV into the termination at DC), through pole-zero fits of the front end at tt: rx_instage with 1.9 dB and a pole at 0.88 GHz, rx_ctle with −4.13 dB, a zero at 198 MHz and a double pole at 1.06 GHz that gives its 8.5 dB of peaking at 800 MHz. At the best sampling instant (2.773 ns after launch) the main cursor is 158.9 mV, h1 20.5 mV and the residual ISI 78.0 mV. short_ratio (0.278) follows from the 99.7 Ω termination and the 19.2 Ω switch against the 100 Ω of the line, and idle_delay (3.75 ns) is the T line crossed both ways. The DAC tables are those of rx_dac at tt, the same for all four slicers, and the file has no offsets of its own. Its training shift is the plan's, not a measurement: Λ of 120, 150, 180 and 210 mV with a common-mode move of 2 mV at every setting. Its kickback is 1 at each of 8 samples, because the pole-zero fits carry no slicer load. Its front end is linear (an identity static table, one tap of 1 and a tail of 0), since the whole front end is already in the pulse. When the model bench writes a parameter file at tt, it can replace this one.
 
 Training harness
 ----------------

@@ -1,6 +1,7 @@
 """Pulse response, cursors, statistical eye and bit error rate estimate of the lane."""
 
 import numpy as np
+from scipy import signal
 from scipy.special import log_ndtr, logsumexp
 
 
@@ -56,8 +57,7 @@ def large_signal_ratio(dc, high, low):
     """Gain at the long-run swing against the small-signal gain at DC.
 
     high and low are the levels for a long 1 and a long 0 of a unit bit, dc the small-signal
-    response at zero frequency. A front end that compresses gives a ratio below one, and the
-    model scales its linear pulse response by it.
+    response at zero frequency. A front end that compresses gives a ratio below one.
     """
     dc, high, low = (float(_finite(name, value)) for name, value in (("dc", dc), ("high", high), ("low", low)))
     if dc <= 0:
@@ -65,6 +65,124 @@ def large_signal_ratio(dc, high, low):
     if high <= low:
         raise BudgetError("the level of a long 1 is not above that of a long 0")
     return 0.5 * (high - low) / dc
+
+
+def front_static(pad, out, gain):
+    """Static transfer of the front end as an input-referred table.
+
+    pad and out are the differential pad voltage and slicer input of a DC sweep, gain the
+    small-signal gain from pad to slicer input at DC. The table maps the pad voltage to the pad
+    voltage that the linear response, of DC gain gain, must see to give the swept level, less the
+    level at zero input (the front end's offset, which the model adds on its own).
+    """
+    pad = _finite("static sweep input", pad).astype(float)
+    out = _finite("static sweep output", out).astype(float)
+    if pad.shape != out.shape or pad.size < 3:
+        raise BudgetError("the static sweep needs at least three points of input and output")
+    if float(gain) <= 0:
+        raise BudgetError("the front end's small-signal gain at DC is not positive")
+    order = np.argsort(pad)
+    pad, out = pad[order], out[order]
+    if np.any(np.diff(pad) <= 0):
+        raise BudgetError("the static sweep holds a pad voltage twice")
+    if np.any(np.diff(out) <= 0):
+        raise BudgetError("the front end's static transfer is not monotonic")
+    if not pad[0] < 0 < pad[-1]:
+        raise BudgetError("the static sweep does not span zero input")
+    return pad, (out - np.interp(0.0, pad, out)) / float(gain)
+
+
+def static_transfer(x, table_in, table_out):
+    """Value of a static table, linear inside it and along its end segments outside."""
+    x = np.asarray(x, dtype=float)
+    inside = np.interp(x, table_in, table_out)
+    low_slope = (table_out[1] - table_out[0]) / (table_in[1] - table_in[0])
+    high_slope = (table_out[-1] - table_out[-2]) / (table_in[-1] - table_in[-2])
+    below = table_out[0] + (x - table_in[0]) * low_slope
+    above = table_out[-1] + (x - table_in[-1]) * high_slope
+    return np.where(x < table_in[0], below, np.where(x > table_in[-1], above, inside))
+
+
+def front_impulse(freq, response, dc, ui, samples_per_ui, lead, fast, tail_ui, taper=0.75):
+    """Taps at ui / samples_per_ui of a linear response given on the grid of pulse_response.
+
+    The first fast taps start lead steps ahead of zero time, which holds the ringing that the top of
+    the grid puts ahead of the response; the caller moves its input lead steps earlier to match. The
+    tail after them, to tail_ui unit intervals, is given as one mean tap a unit interval, which the
+    model applies to a running sum of its last samples_per_ui inputs. The response is tapered to
+    zero by a raised cosine from taper times its top frequency. Returns the fast taps, the tail's
+    mean taps, the share of the energy that lies outside both, and the DC gain that they give.
+    """
+    freq = _finite("frequency", freq).astype(float)
+    response = _finite("response", response).astype(complex)
+    if freq.shape != response.shape:
+        raise BudgetError("frequency and response differ in length")
+    step = freq[0]
+    if step <= 0 or not np.allclose(np.diff(freq), step, rtol=1e-6):
+        raise BudgetError("frequency grid must be uniform and start at one step")
+    dt = ui / samples_per_ui
+    count = int(round(1.0 / (step * dt)))
+    span = tail_ui * samples_per_ui
+    if not 0 <= lead < fast <= span <= count or (span - fast) % samples_per_ui:
+        raise BudgetError("front end taps: lead, fast taps and tail do not fit the grid")
+    half = count // 2
+    used = min(half, freq.size)
+    spectrum = np.zeros(half + 1, dtype=complex)
+    spectrum[1:used + 1] = response[:used]
+    spectrum[0] = float(dc)
+    top = freq[used - 1]
+    grid = np.arange(half + 1) * step
+    share = np.clip((grid - taper * top) / ((1.0 - taper) * top), 0.0, 1.0)
+    spectrum *= 0.5 * (1.0 + np.cos(np.pi * share))
+    taps = np.roll(np.fft.irfft(spectrum, count), lead)
+    energy = float(np.sum(taps ** 2))
+    if energy <= 0:
+        raise BudgetError("the front end's response is zero")
+    lost = 1.0 - float(np.sum(taps[:span] ** 2)) / energy
+    tail = taps[fast:span].reshape(-1, samples_per_ui).mean(axis=1)
+    gain = float(np.sum(taps[:fast]) + samples_per_ui * np.sum(tail))
+    return taps[:fast], tail, lost, gain
+
+
+def expand_taps(fast, tail, samples_per_ui):
+    """Full-rate taps of the fast taps and the tail's mean taps, each held for a unit interval."""
+    return np.concatenate((np.asarray(fast, dtype=float), np.repeat(np.asarray(tail, dtype=float), samples_per_ui)))
+
+
+def hammerstein(symbols, pulse, table_in, table_out, taps, samples_per_ui):
+    """Slicer input of the static front end: each symbol's pulse at the pad, summed, through the
+    static table, then through the linear taps. One sample each ui / samples_per_ui, zero offset."""
+    symbols = _finite("symbols", symbols).astype(float)
+    pulse = _finite("pulse", pulse).astype(float)
+    taps = _finite("taps", taps).astype(float)
+    train = np.zeros(symbols.size * samples_per_ui)
+    train[::samples_per_ui] = symbols
+    pad = signal.fftconvolve(train, pulse)[:train.size]
+    linear = static_transfer(pad, table_in, table_out)
+    return signal.fftconvolve(linear, taps)[:train.size]
+
+
+def effective_pulse(pulse, table_in, table_out, taps, samples_per_ui, length_ui, bits=4096, seed=1):
+    """Least-squares linear pulse of the static front end, and the rms of what it leaves at each
+    phase.
+
+    A fixed-seed random bit run goes through hammerstein; at each of the samples_per_ui phases the
+    samples are fitted by the symbols of the length_ui bits that reach them. The pulse is what a
+    statistical eye of the lane can use; the residual is the part of the samples that no linear
+    pulse gives (compression that depends on the pattern).
+    """
+    symbols = 2.0 * np.random.default_rng(seed).integers(0, 2, bits + length_ui) - 1.0
+    wave = hammerstein(symbols, pulse, table_in, table_out, taps, samples_per_ui)
+    rows = np.arange(length_ui, symbols.size)
+    history = np.stack([symbols[rows - k] for k in range(length_ui)], axis=1)
+    design = np.column_stack([history, np.ones(rows.size)])
+    targets = np.stack([wave[rows * samples_per_ui + phase] for phase in range(samples_per_ui)], axis=1)
+    solution, _, rank, _ = np.linalg.lstsq(design, targets, rcond=None)
+    if rank < design.shape[1]:
+        raise BudgetError("the bit run is too short to fit the pulse")
+    result = solution[:-1].reshape(-1)
+    residual = np.sqrt(np.mean((targets - design @ solution) ** 2, axis=0))
+    return result, residual
 
 
 def cursors(time, pulse, sample_time, ui, pre=2, post=160):

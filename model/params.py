@@ -1,8 +1,8 @@
 """Parameter file of the real-number model of the receive slice.
 
 The file is text with one key a line followed by its values, whitespace-separated, in SI units.
-Every vector but eye_bits carries its count first (pulse, kickback, table_codes, fine_*, shift_lambda,
-shift_cm).
+Every vector but eye_bits carries its count first (pulse, front_impulse, front_tail, static_in, static_out,
+kickback, table_codes, fine_*, shift_lambda, shift_cm).
 """
 
 import math
@@ -21,9 +21,11 @@ SCALARS = ("ui", "sample_even", "sample_odd", "aperture_start", "aperture_stop",
            "front_offset", "noise_rms", "short_ratio", "idle_delay", "cm")
 TABLES = tuple(f"fine_{s}" for s in SLICERS)
 SHIFTS = ("shift_lambda", "shift_cm")
+FRONT = ("front_impulse", "front_tail", "static_in", "static_out")
+FRONT_TAPS_MAX = 1024
 OFFSETS = tuple(f"extra_offset_{s}" for s in SLICERS)
 
-ORDER = ("corner", "ui", "samples_per_ui", "pulse", "sample_even", "sample_odd",
+ORDER = ("corner", "ui", "samples_per_ui", "pulse") + FRONT + ("sample_even", "sample_odd",
          "aperture_start", "aperture_stop", "kickback", "front_offset", "noise_rms", "short_ratio",
          "idle_delay", "cm", "table_codes") + TABLES + SHIFTS + OFFSETS + ("seed", "eye_bits")
 
@@ -79,6 +81,8 @@ def _check(values):
         checked[key] = _real(key, values[key])
     checked["samples_per_ui"] = _integer("samples_per_ui", values["samples_per_ui"])
     checked["pulse"] = _vector("pulse", values["pulse"])
+    for key in FRONT:
+        checked[key] = _vector(key, values[key])
     checked["kickback"] = _vector("kickback", values["kickback"])
     checked["table_codes"] = _vector("table_codes", values["table_codes"], TABLE_LENGTH)
     for key in TABLES:
@@ -103,6 +107,14 @@ def _check(values):
         raise ParamsError("idle_delay must not be negative")
     if checked["aperture_start"] > checked["aperture_stop"]:
         raise ParamsError("aperture_start lies after aperture_stop")
+    for key in ("front_impulse", "front_tail"):
+        if checked[key].size > FRONT_TAPS_MAX:
+            raise ParamsError(f"{key} holds {checked[key].size} taps, at most {FRONT_TAPS_MAX}")
+    table_in, table_out = checked["static_in"], checked["static_out"]
+    if table_in.size < 2 or table_in.size != table_out.size:
+        raise ParamsError("static_in and static_out need the same count, at least 2")
+    if np.any(np.diff(table_in) <= 0) or np.any(np.diff(table_out) <= 0):
+        raise ParamsError("static_in and static_out must increase")
     kick = checked["kickback"]
     if kick.size > KICK_SAMPLES_MAX:
         raise ParamsError(f"kickback holds {kick.size} samples, at most {KICK_SAMPLES_MAX}")
@@ -146,7 +158,7 @@ def write(path, values):
             lines.append(f"eye_bits {value[0]} {value[1]}")
         elif key == "table_codes":
             lines.append(f"table_codes {value.size} " + " ".join(str(int(c)) for c in value))
-        elif key in ("pulse", "kickback") or key in TABLES or key in SHIFTS:
+        elif key in ("pulse", "kickback") or key in TABLES or key in SHIFTS or key in FRONT:
             lines.append(f"{key} {value.size} " + " ".join(_text(v) for v in value))
         else:
             lines.append(f"{key} {_text(value)}")
@@ -178,7 +190,7 @@ def read(path):
             if len(rest) != 1:
                 raise ParamsError(f"{where}: corner takes one word")
             values[key] = rest[0]
-        elif key in ("pulse", "kickback", "table_codes") or key in TABLES or key in SHIFTS:
+        elif key in ("pulse", "kickback", "table_codes") or key in TABLES or key in SHIFTS or key in FRONT:
             count = _integer(f"{where} {key} count", rest[0])
             if count != len(rest) - 1:
                 raise ParamsError(f"{where}: {key} counts {count}, holds {len(rest) - 1}")

@@ -249,3 +249,130 @@ def test_large_signal_ratio_refuses_swapped_levels_and_bad_gain():
         link_budget.large_signal_ratio(-0.2, 0.1, -0.08)
     with pytest.raises(link_budget.BudgetError):
         link_budget.large_signal_ratio(float("nan"), 0.1, -0.08)
+
+
+def test_front_static_refers_the_sweep_to_the_input_and_drops_the_offset():
+    pad = np.linspace(-0.5, 0.5, 21)
+    out = 2.0 * np.tanh(pad) + 0.01
+    table_in, table_out = link_budget.front_static(pad, out, 2.0)
+    assert np.allclose(table_in, pad)
+    assert np.allclose(table_out, np.tanh(pad), atol=1e-12)
+    table_in, table_out = link_budget.front_static(pad[::-1], out[::-1], 2.0)
+    assert np.allclose(table_out, np.tanh(pad), atol=1e-12)
+
+
+@pytest.mark.parametrize("pad, out, gain, words", [
+    (np.linspace(-0.5, 0.5, 11), -np.linspace(-0.5, 0.5, 11), 1.0, "monotonic"),
+    (np.linspace(-0.5, 0.5, 11), np.linspace(-0.5, 0.5, 11), 0.0, "gain"),
+    (np.linspace(0.1, 0.5, 11), np.linspace(0.1, 0.5, 11), 1.0, "zero"),
+    (np.array([-0.1, 0.0, 0.0, 0.1]), np.array([-0.1, 0.0, 0.01, 0.1]), 1.0, "twice"),
+    (np.array([-0.1, np.nan, 0.1]), np.array([-0.1, 0.0, 0.1]), 1.0, "finite"),
+    (np.array([-0.1, 0.1]), np.array([-0.1, 0.1]), 1.0, "three"),
+])
+def test_front_static_refuses_a_bad_sweep(pad, out, gain, words):
+    with pytest.raises(link_budget.BudgetError, match=words):
+        link_budget.front_static(pad, out, gain)
+
+
+def test_static_transfer_follows_its_end_segments_outside():
+    table_in = np.array([-1.0, -0.5, 0.0, 0.5, 1.0])
+    table_out = np.array([-0.6, -0.4, 0.0, 0.4, 0.6])
+    assert link_budget.static_transfer(0.25, table_in, table_out) == pytest.approx(0.2)
+    assert link_budget.static_transfer(2.0, table_in, table_out) == pytest.approx(1.0)
+    assert link_budget.static_transfer(-1.5, table_in, table_out) == pytest.approx(-0.8)
+
+
+def triple_pole(pole, gain, top_ui=8):
+    step = 1.0 / (1024 * UI)
+    freq = step * np.arange(1, 1024 * top_ui // 2 + 1)
+    return freq, gain / (1.0 + 1j * freq / pole) ** 3
+
+
+def test_front_impulse_of_a_triple_pole():
+    pole = 1.5e9
+    freq, response = triple_pole(pole, 2.0)
+    fast, tail, lost, gain = link_budget.front_impulse(freq, response, 2.0, UI, 32, 16, 256, 32)
+    taps = link_budget.expand_taps(fast, tail, 32)
+    assert fast.size == 256 and tail.size == 24 and taps.size == 32 * 32
+    assert gain == pytest.approx(2.0, rel=1e-3)
+    assert lost < 1e-4
+    # g t^2 / (2 tau^3) exp(-t / tau) dt from the lead on, peaking at 2 tau
+    dt = UI / 32
+    tau = 1.0 / (2 * np.pi * pole)
+    t = np.arange(60) * dt
+    expected = 2.0 * t ** 2 / (2 * tau ** 3) * np.exp(-t / tau) * dt
+    assert abs(int(np.argmax(taps)) - 16 - int(np.argmax(expected))) <= 1
+    assert np.allclose(taps[16:76], expected, atol=0.05 * np.max(expected))
+    assert np.max(abs(taps[:12])) < 0.05 * np.max(expected)
+
+
+def test_front_impulse_tail_holds_the_mean_of_each_unit_interval():
+    # a slow pole of 5 ns beside a unit direct path: its tail runs far past the fast taps
+    tau = 5e-9
+    step = 1.0 / (1024 * UI)
+    freq = step * np.arange(1, 1024 * 4 + 1)
+    response = (0.5 + 0.5 / (1.0 + 2j * np.pi * freq * tau)) / (1.0 + 1j * freq / 3e9) ** 2
+    fast, tail, lost, gain = link_budget.front_impulse(freq, response, 1.0, UI, 32, 16, 256, 64)
+    assert gain == pytest.approx(1.0, rel=2e-3)
+    assert lost < 1e-3
+    dt = UI / 32
+    middle = (256 - 16 + 32 * np.arange(tail.size) + 15.5) * dt
+    assert np.allclose(tail, 0.5 * dt / tau * np.exp(-middle / tau), rtol=0.03)
+
+
+def test_front_impulse_reports_a_response_ahead_of_time():
+    freq, response = triple_pole(0.5e9, 1.0)
+    _, _, lost, _ = link_budget.front_impulse(freq, np.conj(response), 1.0, UI, 32, 16, 256, 32)
+    assert lost > 0.5
+
+
+def test_front_impulse_refuses_taps_that_do_not_fit():
+    freq, response = triple_pole(1.5e9, 1.0)
+    for lead, fast, tail_ui in ((256, 256, 32), (16, 250, 32), (16, 256, 4096)):
+        with pytest.raises(link_budget.BudgetError, match="fit"):
+            link_budget.front_impulse(freq, response, 1.0, UI, 32, lead, fast, tail_ui)
+
+
+def test_hammerstein_of_a_linear_front_end_is_the_convolution():
+    pulse = np.zeros(96)
+    pulse[10:40] = 0.1
+    symbols = np.array([1.0, -1.0, -1.0, 1.0, 1.0, 1.0])
+    wave = link_budget.hammerstein(symbols, pulse, [-1.0, 1.0], [-1.0, 1.0], [1.0], 32)
+    train = np.zeros(symbols.size * 32)
+    train[::32] = symbols
+    assert np.allclose(wave, np.convolve(train, pulse)[:train.size])
+
+
+def test_hammerstein_compresses_long_runs_and_not_fast_patterns():
+    # a channel that passes 0.5 of each bit to the next: a long run reaches 1.0, alternation 0.5
+    pulse = np.zeros(64)
+    pulse[:32] = 1.0 / 1.5
+    pulse[32:] = 0.5 / 1.5
+    table_in = np.array([-2.0, -0.5, 0.5, 2.0])
+    table_out = np.array([-0.875, -0.5, 0.5, 0.875])
+    run = link_budget.hammerstein(np.ones(8), pulse, table_in, table_out, [1.0], 32)
+    alternating = link_budget.hammerstein(np.array([1.0, -1.0] * 4), pulse, table_in, table_out, [1.0], 32)
+    assert run[-1] == pytest.approx(0.625)
+    assert abs(alternating[-1]) == pytest.approx(1.0 / 3.0)
+
+
+def test_effective_pulse_of_a_linear_front_end_is_its_pulse():
+    pulse = np.zeros(8 * 32)
+    pulse[16:48] = 0.12
+    pulse[48:80] = -0.03
+    fitted, residual = link_budget.effective_pulse(pulse, [-1.0, 1.0], [-1.0, 1.0], [0.5, 0.5], 32, 8,
+                                                   bits=512)
+    expected = 0.5 * (pulse + np.concatenate(([0.0], pulse[:-1])))
+    assert np.allclose(fitted, expected, atol=1e-9)
+    assert np.max(residual) < 1e-9
+
+
+def test_effective_pulse_of_a_compressing_front_end_leaves_a_residual():
+    # cursors 0.3, 0.2, 0.1 into a table linear to 0.2 and at half slope beyond
+    pulse = np.zeros(4 * 32)
+    pulse[:32], pulse[32:64], pulse[64:96] = 0.3, 0.2, 0.1
+    fitted, residual = link_budget.effective_pulse(pulse, [-1.0, -0.2, 0.2, 1.0], [-0.6, -0.2, 0.2, 0.6],
+                                                   [1.0], 32, 4, bits=1024)
+    assert 0.2 < fitted[0] < 0.28
+    assert fitted[32] < 0.2 and fitted[64] < 0.1
+    assert 0.01 < np.max(residual) < 0.05

@@ -15,6 +15,10 @@ def _values():
         "ui": 6.25e-10,
         "samples_per_ui": 32,
         "pulse": [0.0, 0.01, 0.15, 0.022, 0.003],
+        "front_impulse": [0.2, 0.5, 0.1],
+        "front_tail": [0.001, 0.0005],
+        "static_in": [-0.4, 0.0, 0.3],
+        "static_out": [-0.3, 0.0, 0.25],
         "sample_even": 4.1e-10,
         "sample_odd": 4.2e-10,
         "aperture_start": -2e-11,
@@ -59,7 +63,9 @@ def test_file_layout(tmp_path):
     lines = path.read_text().splitlines()
     assert lines[0] == "corner tt"
     assert lines[3] == "pulse 5 0.0 0.01 0.15 0.022 0.003"
-    assert lines[8] == "kickback 5 1.0 0.9 0.7 0.85 1.02"
+    assert lines[4] == "front_impulse 3 0.2 0.5 0.1"
+    assert lines[5] == "front_tail 2 0.001 0.0005"
+    assert lines[12] == "kickback 5 1.0 0.9 0.7 0.85 1.02"
     codes = next(line for line in lines if line.startswith("table_codes"))
     assert codes.split()[:3] == ["table_codes", "17", "-64"]
     assert codes.split()[-1] == "63"
@@ -102,7 +108,10 @@ def test_write_rejects_bad_values(tmp_path):
                        ("eye_bits", (0, 254)), ("samples_per_ui", 0), ("kickback", [1.0, 0.2]),
                        ("kickback", [1.0, 1.6]), ("kickback", [0.9] * 33), ("kickback", []),
                        ("shift_lambda", [0.12, 0.15, 0.18]), ("shift_lambda", [0.12, 0.15, 0.18, 0.21, 0.24]),
-                       ("shift_cm", [0.0, 0.0, float("inf"), 0.0]), ("shift_cm", 0.001)]:
+                       ("shift_cm", [0.0, 0.0, float("inf"), 0.0]), ("shift_cm", 0.001),
+                       ("front_impulse", []), ("front_impulse", [0.001] * 1025), ("front_tail", []),
+                       ("static_in", [-0.4, 0.3]), ("static_in", [0.3, 0.0, -0.4]),
+                       ("static_out", [-0.3, 0.26, 0.25]), ("static_in", [-0.4]), ]:
         values = _values()
         values[key] = value
         with pytest.raises(params.ParamsError):
@@ -128,6 +137,9 @@ def test_read_rejects_missing_file(tmp_path):
     lambda text: text.replace("shift_lambda 4", "shift_lambda 3"),
     lambda text: text.replace("shift_cm 4 0.0012", "shift_cm 4 1.2mV"),
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("shift_cm")),
+    lambda text: text.replace("static_in 3", "static_in 2"),
+    lambda text: text.replace("front_impulse 3 0.2", "front_impulse 3 x"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("static_out")),
 ])
 def test_read_rejects_garbled_file(tmp_path, edit):
     path = params.write(tmp_path / "p.txt", _values())

@@ -7,6 +7,7 @@ package rx_model_pkg;
   localparam real CM_HIGH = 1.1;
   localparam real SIGNAL_LIMIT = 0.6;
   localparam int KICK_SAMPLES_MAX = 32;
+  localparam int FRONT_TAPS_MAX = 1024;
   localparam int SHIFT_SETTINGS = 4;
   localparam real SHIFT_CM_LIMIT = 5.0e-3;
   localparam real KICK_LOW = 0.25;
@@ -28,6 +29,10 @@ package rx_model_pkg;
   real ui;
   int samples_per_ui;
   real pulse[];
+  real front_impulse[];
+  real front_tail[];
+  real static_in[];
+  real static_out[];
   real sample_even;
   real sample_odd;
   real aperture_start;
@@ -110,6 +115,19 @@ package rx_model_pkg;
     return 1;
   endfunction
 
+  function automatic bit read_vector(int fd, string key, int most, output real values[]);
+    int length;
+    if (!read_int(fd, key, length)) return 0;
+    if (length < 1 || length > most) begin
+      $display("params: %s holds %0d values, 1 to %0d expected", key, length, most);
+      return 0;
+    end
+    values = new[length];
+    for (int i = 0; i < length; i++)
+      if (!read_real(fd, key, values[i])) return 0;
+    return 1;
+  endfunction
+
   function automatic bit read_key(int fd, string key);
     int length;
     int slicer;
@@ -136,6 +154,10 @@ package rx_model_pkg;
     if (key == "eye_bits") return read_int(fd, key, eye_first) && read_int(fd, key, eye_count);
     if (key == "shift_lambda") return read_shift(fd, key, shift_lambda);
     if (key == "shift_cm") return read_shift(fd, key, shift_cm);
+    if (key == "front_impulse") return read_vector(fd, key, FRONT_TAPS_MAX, front_impulse);
+    if (key == "front_tail") return read_vector(fd, key, FRONT_TAPS_MAX, front_tail);
+    if (key == "static_in") return read_vector(fd, key, FRONT_TAPS_MAX, static_in);
+    if (key == "static_out") return read_vector(fd, key, FRONT_TAPS_MAX, static_out);
 
     if (key == "pulse") begin
       if (!read_int(fd, key, length)) return 0;
@@ -190,7 +212,8 @@ package rx_model_pkg;
 
   function automatic string expected_keys();
     string keys;
-    keys = "corner ui samples_per_ui pulse sample_even sample_odd aperture_start aperture_stop kickback ";
+    keys = "corner ui samples_per_ui pulse front_impulse front_tail static_in static_out sample_even sample_odd ";
+    keys = {keys, "aperture_start aperture_stop kickback "};
     keys = {keys, "front_offset noise_rms short_ratio idle_delay cm table_codes shift_lambda shift_cm seed eye_bits"};
     for (int i = 0; i < SLICERS; i++)
       keys = {keys, " fine_", slicer_name(i), " extra_offset_", slicer_name(i)};
@@ -219,6 +242,17 @@ package rx_model_pkg;
         ok = 0;
         break;
       end
+    if (static_in.size() < 2 || static_in.size() != static_out.size()) begin
+      $display("params: static_in and static_out need the same count, at least 2");
+      ok = 0;
+    end else begin
+      for (int i = 1; i < static_in.size(); i++)
+        if (static_in[i] <= static_in[i - 1] || static_out[i] <= static_out[i - 1]) begin
+          $display("params: static_in and static_out must increase");
+          ok = 0;
+          break;
+        end
+    end
     if (eye_first < 1 || eye_count < 1) begin $display("params: eye_bits needs FIRST >= 1 and COUNT >= 1"); ok = 0; end
     for (int i = 1; i < TABLE_LENGTH; i++)
       if (table_codes[i] <= table_codes[i - 1]) begin
@@ -308,6 +342,30 @@ package rx_model_pkg;
   function automatic void set_sample(int phase, real instant);
     if (phase == 0) sample_even = instant;
     else sample_odd = instant;
+  endfunction
+
+  // static transfer of the front end, linear inside its table and along its end segments outside
+  function automatic real static_transfer(real x);
+    int last;
+    int segment;
+    last = static_in.size() - 1;
+    if (x <= static_in[1]) segment = 0;
+    else if (x >= static_in[last - 1]) segment = last - 1;
+    else begin
+      int low;
+      int high;
+      low = 1;
+      high = last - 1;
+      while (high - low > 1) begin
+        int middle;
+        middle = (low + high) / 2;
+        if (x < static_in[middle]) high = middle;
+        else low = middle;
+      end
+      segment = low;
+    end
+    return static_out[segment] + (x - static_in[segment]) * (static_out[segment + 1] - static_out[segment])
+           / (static_in[segment + 1] - static_in[segment]);
   endfunction
 
   // fall of the slicer input while the training shift is on

@@ -98,6 +98,10 @@ def values():
         "ui": UI,
         "samples_per_ui": SAMPLES_PER_UI,
         "pulse": np.round(pulse[:PULSE_UI * SAMPLES_PER_UI], 9),
+        "front_impulse": [1.0],
+        "front_tail": [0.0],
+        "static_in": [-1.0, 1.0],
+        "static_out": [-1.0, 1.0],
         "sample_even": sample,
         "sample_odd": sample,
         "aperture_start": APERTURE[0],
@@ -131,6 +135,7 @@ def main():
         "# dac tables: rx_dac trip points at tt, equal for the four slicers (no mismatch)",
         "# training shift: the plan's settings of 120 to 210 mV with a common-mode move of 2 mV, not measured",
         "# kickback: none, a ratio of 1 at every sample",
+        "# front end: linear, its whole response in the pulse (one unit tap and a zero tail, an identity static table)",
     ]
     output.write_text("\n".join(note) + "\n" + output.read_text())
     print(f"wrote {output}: main {cursors[0] * 1e3:.1f} mV, h1 {cursors[1] * 1e3:.1f} mV, "
