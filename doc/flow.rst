@@ -84,6 +84,11 @@ slice outputs   clk200 at the port           1.0 ns      0         the wire and 
                                                                    cycles follows every change
 word[15:0]      rise of word_clk at the      0.5 ns      -4.0 ns   the user's setup and the skew between the pins,
                 port                                               and a clock tree of up to 4 ns at the user
+word_clk, in    clk200, mean clock arrival   4.0 ns      none      holds the port within 0.9 ns of the registers'
+the flow only   at the registers                                   clock (the period less the budget and the
+                                                                   uncertainty), so that word_clk trails word by
+                                                                   less than the 1 ns that word's hold budget
+                                                                   allows
 rst_n           clk200 at the port, 0 ns     5 ns bound  no check  asynchronous, to the reset synchroniser only
 ==============  ===========================  ==========  ========  =================================================
 
@@ -93,19 +98,22 @@ Three exceptions are set. paddr and psel are held from the APB setup phase throu
 
 word_clk is the toggle flop of rx_gearbox. A generated clock on the flop's own output crashes the tree builder, and one on the port crashed timing-driven global placement here with an assertion in OpenSTA's required-time search. With two corners in one session, OpenSTA also gave word_clk the fast corner's latency against slow data and the reverse, and the flow repaired the hold misses that this made up with as many as five delay cells on a word bit. word_clk and word's budgets are therefore created only after the tree and with one corner loaded, that is in flow/sta.tcl, and the flow leaves word unconstrained. check_setup then reports only word_clk as an unconstrained output.
 
+Before the tree, and with both corners loaded after it, the flow times word_clk as a data output of clk200 with a maximum output delay of 4.0 ns from the mean clock arrival and no minimum. The toggle flop also drives the enables of the 24 word and first_half flip-flops, so the placer buffers its net for the Liberty fanout limit. Without the budget it once left the port two loaded sg13g2_buf_1 deep, 1.5 ns behind the flop's clock at the slow corner against 0.4 ns for word, and missed word's hold (Logic flow failures). With it, timing-driven placement and every repair see that path. word's hold against word_clk rests on the difference of the two clock to output times, and flow/sta.tcl checks it.
+
 Results
 -------
 
-The figures come from ``signoff sim signoff/rx.toml flow`` on commit 76a4b2f, which ran the flow into build/signoff/rx.sim.flow and met all five flow rows. It took 19 min 12 s of wall time and 32 min of CPU time beside other benches. The flow's steps took 1,022 s, of which detailed routing took 784 s (five iterations with 1,976, 792, 541, 2 and 0 violations), global routing 58 s, placement 75 s, the tree with its repair 26 s and synthesis 25 s. Timing is from the routed layout, with the flow's OpenRCX extraction (6_final.spef) and one Liberty corner at a time.
+The figures come from ``flow/run.sh`` run into a folder of its own on commit 49bb4e8 with the word_clk budget of Constraints, and read by ``python3 benches/flow_bench.py --read``, which met all five flow rows. The run took 18 min 42 s of wall time and 1,893 s of CPU time on two threads. The flow's steps took 989 s, of which detailed routing took 753 s (five iterations with 1,848, 579, 503, 9 and 0 violations), global routing 70 s, placement 73 s, the tree with its repair 25 s and synthesis 24 s. An earlier run of the same inputs gave the same final database. Timing is from the routed layout, with the flow's OpenRCX extraction (6_final.spef) and one Liberty corner at a time.
 
 ================================  ==========================================  ==========================================
 Figure                            slow, 1.08 V, 125 °C                        fast, 1.32 V, -40 °C
 ================================  ==========================================  ==========================================
-worst setup slack                 0.316 ns, sequencer.state_code[2] to        1.454 ns, penable to pslverr
+worst setup slack                 0.382 ns, sequencer.state_code[1] to        1.407 ns, penable to pslverr
                                   prdata[0]
-worst hold slack                  0.238 ns, reset_sync[0] to reset_sync[1]    0.072 ns, reset_sync[0] to reset_sync[1]
-word against word_clk             4.877 ns setup, 0.281 ns hold               4.658 ns setup, 0.689 ns hold
-reset recovery, removal           2.177 ns, 0.873 ns                          3.755 ns, 0.332 ns
+worst hold slack                  0.235 ns, reset_sync[0] to reset_sync[1]    0.071 ns, reset_sync[0] to reset_sync[1]
+word against word_clk             4.394 ns setup, 0.895 ns hold               4.456 ns setup, 0.950 ns hold
+word_clk, flop clock to pin       0.443 ns                                    0.186 ns
+reset recovery, removal           2.269 ns, 0.598 ns                          3.786 ns, 0.202 ns
 ================================  ==========================================  ==========================================
 
 =================================  =============================================================================
@@ -114,24 +122,24 @@ Figure                             Value
 detailed-route DRC violations      0
 unrouted nets                      0
 antenna violations                 0 nets, 0 pins (the flow's check after routing)
-cells                              6,381 (715 flip-flops, 4,309 logic, 800 repair buffers, 246 clock buffers,
-                                   69 clock inverters, 242 inverters) and 34,079 fill cells
-cell area                          98,250 µm², 45% of the core
-core, die                          469.0 µm by 464.9 µm (218,038 µm²), die 504.4 µm square
-synthesis                          6,127 cells, 88,128 µm² (the flow's Yosys on the typical Liberty)
+cells                              5,718 (631 flip-flops, 3,833 logic, 748 repair buffers, 210 clock buffers,
+                                   73 clock inverters, 223 inverters) and 30,822 fill cells
+cell area                          87,744 µm², 45% of the core
+core, die                          443.5 µm by 442.3 µm (196,151 µm²), die 478.8 µm square
+synthesis                          5,471 cells, 78,791 µm² (the flow's Yosys on the typical Liberty)
 period, derate                     5 ns, 5%
 =================================  =============================================================================
 
-The tightest setup paths at the slow corner are register reads to prdata, and the tightest hold path is the reset synchroniser's two flip-flops in a row, 72 ps at the fast corner.
+The tightest setup paths at the slow corner are register reads to prdata, and the tightest hold path is the reset synchroniser's two flip-flops in a row, 71 ps at the fast corner.
 
 What was not done
 -----------------
 
-- The flow takes about 19 minutes, not the few minutes aimed at. Detailed routing on ihp-sg13g2 takes up to four and a half minutes an iteration on two threads for this block, and five iterations were needed. Trial runs at 50% and 35% utilization without the padding began with 2,783 and 2,496 violations against 1,976 in the recorded run, and the one that finished took 21 minutes.
+- The flow takes 19 to 24 minutes, not the few minutes aimed at. Detailed routing on ihp-sg13g2 takes up to four and a half minutes an iteration on two threads for this block, and five iterations were needed. Trial runs at 50% and 35% utilization without the padding began with 2,783 and 2,496 violations against 1,976 in the run of commit 76a4b2f, and the one that finished took 21 minutes.
 - LVS of the routed block was not run, because the flow's ``make lvs`` fails as installed.
-- The routed GDS was not checked by the kit's full DRC deck. The platform's minimal KLayout deck (the flow's ``make drc``, run afterwards on the same run folder in 2 min 21 s) found 13 errors, each a global density rule over the whole block (Metal1 to Metal5, their fill, TopMetal1, TopMetal2 and active fill), because the flow's density fill is not run. It found no width, space or enclosure error. Fill is left to the level that places the block.
+- The routed GDS was not checked by the kit's full DRC deck. The platform's minimal KLayout deck (the flow's ``make drc``, run afterwards on the same run folder in 1 min 58 s) found 13 errors, each a global density rule over the whole block (Metal1 to Metal5, their fill, TopMetal1, TopMetal2 and active fill), because the flow's density fill is not run. It found no width, space or enclosure error. Fill is left to the level that places the block.
 - Parasitics come from one OpenRCX extraction with the platform's rules, used at both corners. No minimum or maximum RC corner was run, and the typical Liberty corner was not timed.
-- The flow does not repair word against word_clk. Only flow/sta.tcl times it.
+- The flow does not time word against word_clk. It bounds word_clk's clock to output alone, and only flow/sta.tcl checks word's setup and hold against it.
 - The ports lie where the flow's pin placer put them, not at the slice's floorplan.
 - The routed netlist was not simulated, and no equivalence check against the RTL was run.
 - signoff/rx.toml is a configuration of the models kind, so sign-off's own checks of a digital block (its extraction, timing, crossings and equivalence) were not applied. Only the bench's figures are judged.

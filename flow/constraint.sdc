@@ -74,4 +74,9 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built && ![sta::multi_scen
   # word changes only on the clk200 edge that takes word_clk low, never on the one that takes it high,
   # so its hold check moves one clk200 period later, to the change that follows the capture edge
   set_multicycle_path -hold 1 -start -from [get_clocks clk200] -to [get_ports {word[*]}]
+} else {
+  # until then word_clk is timed as data of clk200, so that placement and repair keep its port within 0.9 ns
+  # of the registers' clock. The user's hold budget above lets word_clk trail word by about 1 ns, and
+  # without this the fanout buffers of the toggle flop put the port two buffers deep.
+  set_output_delay {*}[at_mean_arrival clk200] -max 4.0 [get_ports word_clk]
 }
