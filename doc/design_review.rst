@@ -202,7 +202,7 @@ The first lane was read as netlists and waveforms, and its benches were rerun at
 Review of the trained lane
 --------------------------
 
-The lane with its flow, C library and datasheet was read against the specification a third time, by reading its runs and the logic's levels. R5.1 and R5.3 were repaired in this change, and the plan's work item for the training shift was read once more (R6.1 to R6.5) before it was built. R5.2, R5.4 and R5.5 belong to the model's static front end, the DAC's mismatch runs and the measured noise, and are not in this table yet.
+The lane with its flow, C library and datasheet was read against the specification a third time, by reading its runs and the logic's levels. R5.1 and R5.3 were repaired with the training shift, and the plan's work item for it was read once more (R6.1 to R6.5) before it was built. R5.2, R5.4 and R5.5 were repaired with the model's static front end, the DAC's mismatch runs and the measured noise.
 
 .. list-table::
    :header-rows: 1
@@ -218,6 +218,11 @@ The lane with its flow, C library and datasheet was read against the specificati
      - trains wrong without knowing it
      - rx_ctle carries a training shift (shift_on, shift[1:0], Λ of 125, 154, 182 and 209 mV at tt). rx_dac has its fine range alone. The logic reads both levels with one slicer in fine codes and sets signed thresholds, with no ratio.
      - Logic testbench (bench logic): 16 cases, 0 failures, compressive_range with its 40% bend on the fine table and the new cases negative_h1 and opposite_signs. Bench model on the schematic: h1_error_mv 0.54 mV at ss against 3.70 mV, and 2.16 mV at ss, 1.14 V, 0 °C with offsets of +30 and -30 mV against 3.81 mV (commit 476cb13). The CI run gives tt, ss and ff. The logic fault logic_h1_sign now fails logic_failures on its copy (7 cases).
+   * - R5.2
+     - The model scaled its linear pulse by one large-signal ratio (0.63 at ss, 1.14 V, 0 °C and 0.2 V), so it shrank fast patterns as much as long runs. Its eye was 134.3 mV against the lane's 181.8 mV, an agreement of 26.1%, at a point that CI does not run.
+     - model misleads at the common-mode ends
+     - The front end is modelled as its measured static transfer (a DC sweep of the whole slice at the corner and common mode) ahead of its linear response (the ratio of the ac responses at the slicer input and at the pads). The link budget takes a linear pulse fitted to the model's own samples (Real-number model and logic testbench, section Static front end).
+     - ``make agreement-ends`` on commit 49bb4e8, lane with rx_term and rx_instage extracted, 254 counted bits (314 simulated) each: ss, 1.14 V, 0 °C, cm 0.2 gives 0 errors, lane eye 174.2 mV, model eye 169.1 mV, agreement 2.9%. ff, 1.26 V, 100 °C, cm 1.0 gives 0 errors, lane 182.5 mV, model 196.3 mV, agreement 7.6%. CI keeps model_agreement at cm 0.6.
    * - R5.3
      - At ff, 1.26 V, 100 °C and 1.0 V the model bench stopped on its aperture, a step 120 ps ahead of the clock counting 88 to 89%.
      - a corner of the range is unmeasured

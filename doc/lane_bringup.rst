@@ -1,7 +1,7 @@
 Lane bring-up
 =============
 
-benches/rx_bench.py serves two command benches. As bench ``model`` it measures the blocks at the corner, writes the parameter file of the SystemVerilog model, trains rx_logic on the model with the training harness and reads the model's eye. As bench ``lane`` it does the same and then runs the whole slice in transistors (cir/rx_slice.sp) behind the far-end driver (model/far_end.sp) and the channel without its bulk delay (model/channel.sp), with exactly the four codes that rx_logic found on the model. No code from the numpy link budget reaches the lane. The link budget gives the estimated bit error rate only.
+benches/rx_bench.py serves two command benches. Its block runs are in benches/rx_blocks.py and the transistor lane in benches/rx_lane.py. As bench ``model`` it measures the blocks at the corner, writes the parameter file of the SystemVerilog model, trains rx_logic on the model with the training harness and reads the model's eye. As bench ``lane`` it does the same and then runs the whole slice in transistors (cir/rx_slice.sp) behind the far-end driver (model/far_end.sp) and the channel without its bulk delay (model/channel.sp), with exactly the four codes that rx_logic found on the model. No code from the numpy link budget reaches the lane. The link budget gives the estimated bit error rate only.
 
 Block runs
 ----------
@@ -12,8 +12,11 @@ Each run is one ngspice process with one thread in the bench's own folder, and i
 Run             What it measures
 ==============  ============================================================================================
 front_end       a DC sweep of the far end's data input (-1, 0 and +1) with the CTLE's training shift stepped
-                inside it (off, then settings 0 to 3), and an AC sweep from that input to v(ctp, ctn)
-                through channel, pads, termination, rx_instage and rx_ctle, with rx_slice as the load.
+                inside it (off, then settings 0 to 3), a second DC sweep of that input alone from -1.25
+                to +1.25 in steps of 0.05 with the shift off (the front end's static transfer, read at
+                the pads and at v(ctp, ctn)), and an AC sweep from that input to v(padp, padn) and to
+                v(ctp, ctn) through channel, pads, termination, rx_instage and rx_ctle, with rx_slice as
+                the load.
                 The AC grid runs from 1 Hz (the DC point) in steps of 1.5625 MHz (1,024 UI) to 6.4 GHz,
                 where the response is 73 dB below DC at tt. A second AC point at 1 Hz with cal_short
                 high gives the short ratio.

@@ -23,6 +23,7 @@ Each figure names the run that made it and whether it comes from the model, the 
 | inner eye at the slicer inputs, worst over the slicer's aperture, against the selected slicer | 185.0 mV (tt), 174.9 mV (ss), 176.3 mV (ff) | 50 mV at ss, extracted | extracted rx_term and rx_instage, bench lane |
 | energy per bit, clock buffers included | 4.99 pJ (tt), 4.46 pJ (ss), 6.11 pJ (ff) | 12 pJ at tt | extracted rx_term and rx_instage, bench lane, over the 254 counted bits |
 | model eye against the lane | 11.4% (tt), 5.3% (ss), 4.4% (ff) | 20% | SystemVerilog model and the lane with extracted rx_term and rx_instage, bench lane |
+| model eye against the lane at the ends of the input common mode | 2.9% at ss, 1.14 V, 0 °C, cm 0.2 (lane 174.2 mV, model 169.1 mV; 26.1% before the static front end); 7.6% at ff, 1.26 V, 100 °C, cm 1.0 (lane 182.5 mV, model 196.3 mV); 0 errors of 254 counted bits (314 simulated) in both | 20% (met at both) | SystemVerilog model and the lane with extracted rx_term and rx_instage, `make agreement-ends` on commit 49bb4e8 |
 | retiming margin in the lane, mux output to its retiming edge | 440 ps (tt), 362 ps (ss), 489 ps (ff) | recorded | extracted rx_term and rx_instage, bench lane |
 | training time, rx_logic on the model through the C library | 34.1 µs at tt, ss and ff | 100 µs | model, bench model |
 | training done | 1 at tt, ss and ff, shift setting 0, codes e0/e1/o0/o1 of -14/13/-13/13 (tt), -24/23/-23/23 (ss), -11/11/-11/11 (ff) | 1 | model, bench model |
@@ -61,14 +62,14 @@ The whole lane in transistors at the typical corner, after training on the model
 
     make lane
 
-Recorded runs that CI does not make: `make crossed` runs each block's shortest bench at the crossed corners (doc/crossed_corners.rst), `make model-ss-cold-offsets` trains the model at ss and 0 °C with slicer offsets of +30 and -30 mV, `make dac-every-code` measures every fine code of rx_dac at tt in four parts side by side, and `make instage-sweeps` and `make instage-benches` rerun the input stage's device and common-mode sweeps. `tools/bench.sh DECK PROCESS VDD TEMP [PASSIVE]` runs any design bench under benches/ at one corner.
+Recorded runs that CI does not make: `make agreement-ends` runs the lane and the model at ss, 0 °C, cm 0.2 and at ff, 100 °C, cm 1.0 side by side, `make crossed` runs each block's shortest bench at the crossed corners (doc/crossed_corners.rst), `make model-ss-cold-offsets` trains the model at ss and 0 °C with slicer offsets of +30 and -30 mV, `make dac-every-code` measures every fine code of rx_dac at tt in four parts side by side, and `make instage-sweeps` and `make instage-benches` rerun the input stage's device and common-mode sweeps. `tools/bench.sh DECK PROCESS VDD TEMP [PASSIVE]` runs any design bench under benches/ at one corner.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cir/ | one block a file, and the top level rx_slice.sp |
-| benches/ | design benches of each block, the termination bench and rx_bench.py, the script of the model and lane benches |
+| benches/ | design benches of each block, the termination bench, and the model and lane benches: rx_bench.py (model, link budget), rx_blocks.py (block runs) and rx_lane.py (transistor lane) |
 | model/ | the channel and its generator, the far-end bench driver, the SystemVerilog real-number model, the link budget and the measurement code |
 | layout/ | the KLayout scripts that draw rx_term and rx_instage from the kit's PCells, and plot.py, which draws their PNGs |
 | signoff/ | the configurations (rx.toml for the slice, rx_term.toml and rx_instage.toml for the drawn blocks), the copies of the locked limits and the pending list |
