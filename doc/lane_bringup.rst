@@ -49,11 +49,15 @@ The bench writes params.txt in its folder through model/params.py.
 ==================================  =====================================================================================
 Key                                 Source
 ==================================  =====================================================================================
-pulse                               the AC response times the spectrum of one bit with the lane's 50 ps data edges, at
-                                    32 samples a UI, taken as zero above 6.4 GHz, the first 160 UI, scaled by
-                                    large_signal_ratio
-sample_even                         the link budget's best phase (widest peak-distortion eye with h1 cancelled) less the
-                                    middle of the aperture, so that the aperture is centred on the best phase
+pulse                               the AC response at the pads times the spectrum of one bit with the lane's 50 ps data
+                                    edges, at 32 samples a UI, taken as zero above 6.4 GHz, 160 UI from one UI after
+                                    the launch
+front_impulse, front_tail           taps of the ratio of the AC responses at the slicer input and at the pads, from one
+                                    UI ahead of zero time (Real-number model and logic testbench, section Static front
+                                    end)
+static_in, static_out               the static sweep, pads against slicer input, referred to the pads
+sample_even                         the best phase of the fitted linear pulse (widest peak-distortion eye with h1
+                                    cancelled) less the middle of the aperture, so that the aperture is centred on it
 sample_odd                          sample_even plus the difference of the two measured clock buffer delays
 aperture_start, aperture_stop       the measured aperture, from the clock crossing at the slicer pins
 kickback                            the kickback run, 8 samples from the clock crossing
@@ -73,7 +77,7 @@ seed                                1
 eye_bits                            the lane's preamble and its 254 counted bits
 ==================================  =====================================================================================
 
-The AC response is linear. Over a long run of ones the front end compresses, so the long-run level from the sweep (long_run_mv) is lower than the 1 Hz gain, and the pulse is scaled by their ratio, large_signal_ratio (Real-number model and logic testbench, section Large-signal ratio). The bench prints all three.
+The AC response is linear. Over a long run of ones the front end compresses, so the long-run level from the sweep (long_run_mv) is lower than the 1 Hz gain. Their ratio (large_signal_ratio) is printed, and the static table carries the compression into the model (Real-number model and logic testbench, section Static front end).
 
 Training and the model's eye
 ----------------------------

@@ -75,7 +75,7 @@ The block runs' slicer deck was split into two decks run side by side to halve i
 Model agreement missed at ff with the drawn input stage
 -------------------------------------------------------
 
-The first CI run with rx_term and rx_instage drawn and extracted (commit 7d54494) gave a model agreement of 25.3% at ff against 20%, with 0 errors at every corner. The lane's eye fell from 203.7 to 168.0 mV there, the model's only from 235.5 to 210.5 mV. The repaired input stage compresses more (its latch loop gain rose from about 0.1 to 0.2), and the model took its pulse from the small-signal response alone. The long-run level at the slicer input was 0.82 of the small-signal level at DC at ff, against 0.85 before the repair. The model bench now scales the pulse by that ratio (Real-number model and logic testbench, section Large-signal ratio).
+The first CI run with rx_term and rx_instage drawn and extracted (commit 7d54494) gave a model agreement of 25.3% at ff against 20%, with 0 errors at every corner. The lane's eye fell from 203.7 to 168.0 mV there, the model's only from 235.5 to 210.5 mV. The repaired input stage compresses more (its latch loop gain rose from about 0.1 to 0.2), and the model took its pulse from the small-signal response alone. The long-run level at the slicer input was 0.82 of the small-signal level at DC at ff, against 0.85 before the repair. The model bench then scaled the pulse by that ratio. The ratio has since given way to the front end's measured static transfer ahead of its linear response (Real-number model and logic testbench, section Static front end), because one ratio shrank fast patterns as much as long runs.
 
 Sensitivity runs timed out on a loaded machine
 ----------------------------------------------
