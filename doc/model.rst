@@ -1,7 +1,7 @@
 Real-number model and logic testbench
 =====================================
 
-The model is the receive slice in SystemVerilog with real numbers, one block a file under model/sv/. It runs on a fixed time step of ui/32 (19.53 ps at 1.6 Gb/s) and takes every figure from a parameter file. rx_logic is trained on it in two places: the training harness build/model/rx_train, which the model bench runs at each corner, and the logic testbench, which benches/logic_bench.py runs case by case. Both are one Verilator binary, built from the same sources by tb/Makefile. Every figure on this page comes from the model, not from a schematic or an extracted layout.
+The model is the receive slice in SystemVerilog with real numbers, one block a file under model/sv/. It runs on a fixed time step of ui/32 (19.53 ps at 1.6 Gb/s) and takes every figure from a parameter file. rx_logic is trained on it in two places: the training harness build/model/rx_train, which the model bench runs at each corner, and the logic testbench, which benches/logic_bench.py runs case by case. Both are one Verilator binary, built from the same sources by tb/Makefile. Every figure on this page comes from the model, not from a schematic or an extracted layout, except the measured noise in section Noise.
 
 Blocks
 ------
@@ -43,6 +43,21 @@ Noise
 -----
 
 The noise is Gaussian with an rms of noise_rms, independent from step to step, so each decision sees an independent sample of that rms. It is drawn by xorshift64* and the Box-Muller transform from the file's seed, so that runs repeat exactly. The test parameter set uses 1.0 mV rms. A scratch run of the noise block alone gave 1.003 mV rms and a mean of −0.003 mV over 102,908 steps. The eye file reports the noise-free y, because the transistor lane it is compared with has no noise.
+
+The noise measured on the transistors comes from the bench noise of signoff/rx.toml (benches/rx_noise.py). A .noise of the whole slice, from a 100 Ω differential source at the sender's 0.6 V common mode to v(xslice.ctp, xslice.ctn), with both clocks low so that the four slicers sit idle in reset, gives the front end's noise at the slicer input. It is integrated from 1 MHz to 20 GHz, with rx_term and rx_instage from their extracted layouts and the other blocks from their schematics, and runs without KLU, which breaks .noise. The slicer's own input-referred noise (page rx_sa, section Noise) adds to it as a root sum of squares.
+
+================================================  ===========  ===========  ===========
+Figure                                            tt           ss           ff
+================================================  ===========  ===========  ===========
+front end, rms at the slicer input                1.072 mV     1.121 mV     1.058 mV
+front end density at 100 MHz                      18.5 nV/√Hz  20.6 nV/√Hz  17.6 nV/√Hz
+front end density at 800 MHz                      27.2 nV/√Hz  28.0 nV/√Hz  26.5 nV/√Hz
+front end density at 2 GHz                        12.1 nV/√Hz  12.0 nV/√Hz  12.8 nV/√Hz
+slicer, input-referred (220 decisions)            0.662 mV     0.674 mV     0.603 mV
+input noise, root sum of squares                  1.260 mV     1.308 mV     1.218 mV
+================================================  ===========  ===========  ===========
+
+The runs are ``signoff sim -j 1 signoff/rx.toml noise --corner tt`` (ss, ff) on commit 6e1e5eb with the bench noise added. The front end's .noise took 13 to 16 s of CPU a corner. The input noise is 1.22 to 1.31 mV, above the 1.0 mV of the test parameter set.
 
 Kickback
 --------

@@ -63,6 +63,29 @@ offset at code 0 (dac_trip.sp)                 −0.06 mV    −0.12 mV    +0.07
 
 The budget is 0.6 mA for the four slicers and 0.8 mA for their DACs. The current at tt, 0.71 mA for four slicers with their DACs, is within the sum of the two. It changes by less than 4% with the code and the range.
 
+Noise
+-----
+
+The slicer's own noise is measured by the bench noise of signoff/rx.toml (benches/rx_noise.py) on the schematic. Its input-referred rms is 0.60 to 0.67 mV. At tt about two thirds of its power comes from the reset switches, which leave kT/C noise on the latch nodes (0.67 to 0.79 mV rms on each over the corners) and on the int nodes (0.45 to 0.51 mV) when the clock rises. The rest is the channel noise of the input pair, the tail and the latch devices during integration and regeneration.
+
+ngspice's devices are silent in a transient, so the bench adds the noise itself. Each MOS device of rx_sa except the output inverters and the reset switches carries a current source from drain to source. Its current is a seeded Gaussian sequence at points 20 ps apart, linear between them, and each point's rms is sqrt(S / (2 × 20 ps)), where S is the device's drain thermal noise density at that instant of the clock cycle. S is the kit model's own value (PSP's sid), read along a noise-free cycle at +1 mV, so each source follows its device from reset through integration to regeneration, and its density is that of the device up to about 15 GHz. The sources are on from 160 ps before each clock edge at the source to 400 ps after it, which spans the end of reset and the decision. The reset switches settle their nodes in about 5 ps, far faster than such points can follow. Each one therefore pulls its node to vdd plus a voltage drawn afresh in every cycle, changed while the switch is off, whose rms is the noise that this switch leaves on its node in a .noise of the slicer held in reset (1 MHz to 1 THz). A transient with the switches' noise as 10 ps current points gave 0.52 mV rms of v(intp, intn) in reset at tt, against 0.66 mV from the .noise, which is why the switches are treated apart.
+
+Two slicers, each with its rx_dac at code 0 and its rx_sr, share one rx_clkbuf and one rx_bias, as the two slicers of a phase do in the slice. Each is driven through 300 Ω a side at the CTLE's output common mode, taken from an operating point of the slice at the corner. The input takes one of eight levels (±0.4, ±0.8, ±1.2 and ±1.6 mV) in each cycle, every level once in each block of eight cycles in a shuffled order, and moves 750 ps after the previous edge. The run counts 220 decisions, 110 a slicer after two cycles of warm-up. The probability of a 1 is fitted by maximum likelihood with Φ((v − offset) / σ), and σ is the input-referred noise. Its standard error comes from the fit's Fisher information. The bench stops when fewer than two levels give both decisions, when the levels do not reach 20% and 80% of the fitted curve, or when the standard error exceeds half of σ. The seeds are fixed, and two runs each at tt and ss gave the same figures.
+
+The method assumes that the noise follows the noise-free cycle, which holds up to the decision at these small inputs. Flicker noise is left out. It would move the offset slowly rather than each decision. The noise of rx_dac, rx_bias, rx_clkbuf and rx_sr is left out, and the 300 Ω sources are silent. The front end's noise at the slicer input is measured apart (Real-number model, section Noise).
+
+=============================================  ==================  ==================  ==================
+Figure (schematic, 220 decisions)              tt                  ss                  ff
+=============================================  ==================  ==================  ==================
+input-referred noise σ                         0.662 ± 0.071 mV    0.674 ± 0.070 mV    0.603 ± 0.069 mV
+offset of the fit                              −0.245 mV           −0.063 mV           −0.384 mV
+reset noise on each latch node (.noise)        0.705 mV            0.793 mV            0.667 mV
+reset noise on each int node (.noise)          0.466 mV            0.513 mV            0.452 mV
+CPU time of the slicer runs                    139 s               133 s               150 s
+=============================================  ==================  ==================  ==================
+
+The runs are ``signoff sim -j 1 signoff/rx.toml noise --corner tt`` (ss, ff) on commit 6e1e5eb with the bench noise added, two at a time on the shared machine. The CPU time grows with the machine's load, and a scratch run of 172 decisions took 67 s with fewer runs beside it. At tt the same deck with only the reset switches' noise gave 0.533 ± 0.062 mV, and with only the other devices' noise 0.477 ± 0.058 mV (scratch runs, same seeds and levels).
+
 Not met
 -------
 
