@@ -4,7 +4,7 @@ CORNERS := "tt 1.2 27" "ss 1.14 100" "ff 1.26 0"
 CROSSED := "ss 1.14 0" "ff 1.26 100"
 
 .PHONY: all test unit signoff lane model channel layout rtl train standin crossed model-ss-cold-offsets dac-every-code \
-        agreement-ends \
+        agreement-ends noise-table \
         instage-sweeps instage-grid instage-benches flow clean
 
 all: channel rtl train layout
@@ -79,6 +79,17 @@ agreement-ends: channel train
 	  build/agreement/*/spec/lane/*/command.log; \
 	if [ $$first -ne 0 ] || [ $$second -ne 0 ] || grep -q "not measured" build/agreement/*.log; then \
 	  echo "agreement-ends: a run failed, see build/agreement/*.log"; exit 1; fi
+
+# recorded run: the noise bench at tt, ss and ff side by side, then the table of measured noise and
+# jitter that the model bench and the bathtub read
+NOISE_CORNERS := tt ss ff
+noise-table: layout
+	@mkdir -p build/noise
+	@pids=""; for corner in $(NOISE_CORNERS); do \
+	  signoff sim -j 1 --out build/noise/$$corner signoff/rx.toml noise --corner $$corner \
+	    > build/noise/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+	$(PYTHON) tools/noise_table.py "commit $$(git rev-parse --short HEAD)" build/noise model/noise_table.toml
 
 # every fine code at tt in four parts side by side, one ngspice thread each, to check that the six
 # steps of the dac bench bound the largest; a recorded run, never part of CI

@@ -13,10 +13,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import link_budget  # noqa: E402
+from model import link_budget, noise_table  # noqa: E402
 
-NOISE = 1.0e-3
-JITTER_UI = 0.02
 FLOOR = -30.0
 PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 DEFAULT_RUNS = ["build/ctle_isi/tt-1.2V-27C/pulse.json", "build/ctle_isi/ss-1.14V-100C/pulse.json"]
@@ -50,7 +48,14 @@ def load_pulse(path):
     if not (step > 0 and ui > 0 and np.isfinite(sample_time) and np.isfinite(offset)):
         raise BathtubError(f"{path} holds a bad time step, ui, sampling time or offset")
     return dict(time=np.arange(pulse.size) * step, pulse=pulse, ui=ui, sample_time=sample_time,
-                offset=offset, label=label, name=name)
+                offset=offset, label=label, name=name, process=data["process"])
+
+
+def measured_noise(process):
+    """Noise at the slicer input (front end and slicer, root sum of squares) and clock jitter in UI,
+    from the recorded table at the pulse's process corner."""
+    found = noise_table.figures(process)
+    return float(np.hypot(found["front_end_noise"], found["slicer_noise"])), found["clock_jitter_ui"]
 
 
 def thresholds(run):
@@ -59,7 +64,7 @@ def thresholds(run):
     return (run["offset"] - values[1], run["offset"] + values[1])
 
 
-def bathtub(run, phases_ui, noise=NOISE, jitter_ui=JITTER_UI):
+def bathtub(run, phases_ui, noise, jitter_ui):
     """log10 of the estimated bit error rate at sample_time + phase * ui for each phase."""
     levels = thresholds(run)
     result = []
@@ -105,7 +110,7 @@ def plot(curves, phases_ui, output):
     axes.set_ylim(FLOOR, 0)
     axes.set_xlabel("sampling phase from the best (UI)", fontsize=8)
     axes.set_ylabel("log10 estimated BER", fontsize=8)
-    axes.set_title(f"model estimate, {NOISE * 1e3:.1f} mV rms noise, {JITTER_UI:.2f} UI rms jitter", fontsize=8)
+    axes.set_title("estimate from the rx_ctle pulse (schematic), measured noise and jitter", fontsize=8)
     axes.tick_params(labelsize=7)
     axes.legend(fontsize=7, loc="lower center")
     figure.tight_layout()
@@ -122,9 +127,12 @@ def main(argv):
     curves = []
     for path in options.runs:
         run = load_pulse(ROOT / path)
-        values = bathtub(run, phases_ui)
-        curves.append((run["label"], values))
+        noise, jitter_ui = measured_noise(run["process"])
+        values = bathtub(run, phases_ui, noise, jitter_ui)
+        curves.append((f"{run['label']}, {noise * 1e3:.2f} mV, {jitter_ui:.4f} UI", values))
         name = run["name"]
+        print(f"{name}_noise_mv = {noise * 1e3:.4g}")
+        print(f"{name}_jitter_ui = {jitter_ui:.4g}")
         quarter = max(np.interp(-0.25, phases_ui, values), np.interp(0.25, phases_ui, values))
         print(f"{name}_log10_ber_centre = {np.interp(0.0, phases_ui, values):.4g}")
         print(f"{name}_log10_ber_quarter = {quarter:.4g}")
@@ -136,6 +144,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (BathtubError, link_budget.BudgetError) as failure:
+    except (BathtubError, link_budget.BudgetError, noise_table.NoiseTableError) as failure:
         print(f"bathtub stopped: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -16,19 +16,18 @@ import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
-from model import link_budget, measure, params, trip  # noqa: E402
+from model import link_budget, measure, noise_table, params, trip  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench_io  # noqa: E402
 import rx_lane  # noqa: E402
+import rx_noise  # noqa: E402
 from bench_io import BenchError, cpu_seconds, figure  # noqa: E402
 from rx_blocks import (DATA_EDGE, SAMPLES_PER_UI, SHIFT_SETTINGS, SLICERS, UI, Setup,  # noqa: E402
                        clock_and_kick, front_end, slicer_run)
 from rx_lane import COUNTED  # noqa: E402
 
 PULSE_UI = 160
-NOISE = 1.0e-3
-JITTER_UI = 0.02
 SEED = 1
 # the front end's taps: one ui ahead of zero time for the ringing of the ac grid's top, 5 ui in
 # full, then one mean tap a ui to 64 ui for the slow settling of the ctle (about 4 ns); they must
@@ -126,8 +125,18 @@ def run_model(setup, offsets):
     channel = channel_module()
     figure("channel_loss_db", float(channel.loss_db(800e6)))
     front = front_end(setup)
-    slicers, ((delay0, delay180), (kickback, kick_spread, kick_level)) = bench_io.side_by_side(
-        (slicer_run, setup, front["output_cm"]), (clock_and_kick, setup, front["output_cm"]))
+    slicers, ((delay0, delay180), (kickback, kick_spread, kick_level)), front_noise = bench_io.side_by_side(
+        (slicer_run, setup, front["output_cm"]), (clock_and_kick, setup, front["output_cm"]),
+        (rx_noise.front_end_noise, setup, setup.cm))
+
+    # the front end's noise is measured here at the bench's own point, the slicer's noise and the
+    # clocks' jitter, which cost about 300 CPU s a corner, come from the recorded table
+    try:
+        measured = noise_table.figures(setup.corner)
+    except noise_table.NoiseTableError as error:
+        raise BenchError(str(error)) from error
+    noise = math.hypot(front_noise, measured["slicer_noise"])
+    jitter_ui = measured["clock_jitter_ui"]
     figure("slicer_retries", setup.retries)
     table_codes = slicers["codes"]
     tables = {s: slicers["fine"] for s in SLICERS}
@@ -170,7 +179,7 @@ def run_model(setup, offsets):
     values = dict(corner=setup.corner, ui=UI, samples_per_ui=SAMPLES_PER_UI, pulse=pad_pulse,
                   front_impulse=fast, front_tail=tail, static_in=static_in, static_out=static_out,
                   sample_even=sample_even, sample_odd=sample_odd, aperture_start=start,
-                  aperture_stop=stop, kickback=kickback, front_offset=front["offset"], noise_rms=NOISE,
+                  aperture_stop=stop, kickback=kickback, front_offset=front["offset"], noise_rms=noise,
                   short_ratio=front["short_ratio"], idle_delay=idle_delay, cm=front["output_cm"],
                   table_codes=table_codes, shift_lambda=front["shift_lambda"], shift_cm=front["shift_cm"],
                   seed=SEED, eye_bits=(first, COUNTED))
@@ -198,10 +207,10 @@ def run_model(setup, offsets):
     for phase in ("even", "odd"):
         middle = samples[phase] + 0.5 * (start + stop)
         centre_ber = max(centre_ber, link_budget.log10_ber(time, pulse, middle, UI, thresholds[phase],
-                                                           NOISE, JITTER_UI, front["offset"]))
+                                                           noise, jitter_ui, front["offset"]))
         for side in (-0.25, 0.25):
             worst_ber = max(worst_ber, link_budget.log10_ber(time, pulse, middle + side * UI, UI,
-                                                             thresholds[phase], NOISE, JITTER_UI,
+                                                             thresholds[phase], noise, jitter_ui,
                                                              front["offset"]))
     cursor = link_budget.cursors(time, pulse, centre, UI)
     residual = sum(abs(v) for k, v in cursor.items() if k not in (0, 1))
@@ -250,8 +259,10 @@ def run_model(setup, offsets):
     for name in ("train_us", "trained"):
         figure(name, measure.number(found, name))
     figure("h1_error_mv", error * 1e3)
-    figure("noise_mv_rms", NOISE * 1e3)
-    figure("jitter_ui_rms", JITTER_UI)
+    figure("noise_front_mv", front_noise * 1e3)
+    figure("noise_slicer_mv", measured["slicer_noise"] * 1e3)
+    figure("noise_mv_rms", noise * 1e3)
+    figure("jitter_ui_rms", jitter_ui)
     figure("log10_ber_centre", centre_ber)
     figure("log10_ber", worst_ber)
     return dict(codes=codes, thresholds=thresholds, tables=tables, table_codes=table_codes,
