@@ -110,7 +110,7 @@ def plot(curves, phases_ui, output):
     axes.set_ylim(FLOOR, 0)
     axes.set_xlabel("sampling phase from the best (UI)", fontsize=8)
     axes.set_ylabel("log10 estimated BER", fontsize=8)
-    axes.set_title("estimate from the rx_ctle pulse (schematic), measured noise and jitter", fontsize=8)
+    axes.set_title("rx_ctle pulse (schematic), measured noise and jitter", fontsize=8)
     axes.tick_params(labelsize=7)
     axes.legend(fontsize=7, loc="lower center")
     figure.tight_layout()
