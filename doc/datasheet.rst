@@ -160,7 +160,7 @@ Plots
 
 .. figure:: bathtub.png
 
-   Bathtub at tt and ss, an estimate of the link budget (model/link_budget.py) on the pulse responses of rx_ctle's schematic bench ctle_isi.py, assuming 1.0 mV rms noise at the slicer input and 0.02 UI rms random jitter (doc/blocks/rx_ctle.rst).
+   Bathtub at tt and ss, an estimate of the link budget (model/link_budget.py) on the pulse responses of rx_ctle's schematic bench ctle_isi.py, with the noise and jitter measured at each corner (model/noise_table.toml from ``make noise-table``): 1.26 mV rms at the slicer input and 0.0034 UI rms at tt, 1.31 mV and 0.0051 UI at ss (doc/blocks/rx_ctle.rst, doc/blocks/rx_sa.rst, doc/blocks/rx_clkbuf.rst).
 
 .. figure:: training_trace_tt.png
 

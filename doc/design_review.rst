@@ -228,6 +228,11 @@ The lane with its flow, C library and datasheet was read against the specificati
      - a corner of the range is unmeasured
      - Neither the slicer's reset nor the step source was at fault. The solver crossed the latch's regeneration in 10 to 18 ps steps on a different grid in each clock, and the share was read between those points. The aperture slicers now run in a deck of their own with a largest step of 10 ps (doc/failures/lane.rst).
      - ``signoff sim signoff/rx.toml lane --corner ff --at temp=100 --at cm=1.0`` on commit 476cb13: aperture -8.4 to 37.9 ps, training done, 0 errors of 254 counted bits (314 simulated), eye 182.5 mV, agreement 3.1%, 7.53 pJ a bit (schematic, rx_term and rx_instage extracted).
+   * - R5.5
+     - The error-rate estimate and the bathtub assumed 1.0 mV rms of noise at the slicer input and 0.02 UI rms of jitter, while the front end alone gave 1.10 to 1.16 mV rms (schematic .noise) before the slicer's own noise.
+     - margin claims rest on assumptions
+     - The bench noise measures the front end's .noise on the whole slice with rx_term and rx_instage extracted (no KLU), the slicer's input-referred noise by a seeded noise transient (each device's own thermal noise as seeded point lists, the reset switches' kT/C, a Gaussian fit to the decision probability over 8 input levels), and the jitter at the slicer pins from rx_clkbuf under 30 mV rms of seeded supply noise. The model bench measures the front end's noise at its own point and takes the slicer's noise and the jitter from model/noise_table.toml. The bathtub takes all three from the table.
+     - ``make noise-table`` on commit ee23429 (tt / ss / ff, 0.6 V): front end 1.07 / 1.12 / 1.06 mV, slicer 0.66 / 0.67 / 0.60 mV (±0.07 mV, 220 decisions), together 1.26 / 1.31 / 1.22 mV; jitter 2.10 / 3.21 / 1.42 ps, 0.0034 / 0.0051 / 0.0023 UI. Bench model at tt on commit 35b80f0: noise_mv_rms 1.26 mV, jitter_ui_rms 0.0034, log10_ber -547. The CI run gives ss and ff. Left out: flicker noise, the noise of rx_dac, rx_bias and rx_clkbuf's own devices, and the clock source's jitter.
    * - R6.1
      - A shift setting chosen on L(1,1) alone leaves L(1,0) out of reach for h1 near -27 mV, and gives ADAPT_RANGE at a main cursor of 200 mV though the largest setting fits.
      - blocks training

@@ -63,7 +63,8 @@ aperture_start, aperture_stop       the measured aperture, from the clock crossi
 kickback                            the kickback run, 8 samples from the clock crossing
 front_offset, cm                    mean of the sweep's points at +1 and -1 with the shift off, at the slicer input
                                     (differential and common mode)
-noise_rms                           1.0 mV, assumed
+noise_rms                           the front end's .noise at the bench's corner and common mode and the slicer's own
+                                    noise from model/noise_table.toml, as a root sum of squares
 short_ratio                         differential gain at 1 Hz with cal_short high over the gain with it low, from the
                                     project's own termination and switch behind the channel
 idle_delay                          twice the channel's bulk delay (model/channel.py, bulk_delay()), for the idle request
@@ -98,8 +99,10 @@ h1_error_mv         largest distance, over the four slicers, of the trip of the 
                     h1_model_mv_odd (Real-number model and logic testbench, section h1 error)
 h1_mv               the pulse's h1 at the eye centre, for comparison
 log10_ber           estimate from the numpy link budget at 0.25 UI either side of the aperture's middle,
-                    worse phase and side, with the trained thresholds, 1.0 mV rms Gaussian noise at the
-                    slicer input (noise_mv_rms) and 0.02 UI rms random clock jitter (jitter_ui_rms)
+                    worse phase and side, on the fitted linear pulse with the trained thresholds, Gaussian
+                    noise at the slicer input (noise_mv_rms, the root sum of noise_front_mv, measured by
+                    a .noise in this bench, and noise_slicer_mv from model/noise_table.toml) and random
+                    clock jitter (jitter_ui_rms, from the same table)
 channel_loss_db     model/channel.py at 800 MHz, package to package
 shift_*_mv_K        Λ and common-mode move of shift setting K from the front-end run, at a zero input and
                     at a long 1 (Real-number model and logic testbench, section Training shift)

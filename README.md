@@ -36,7 +36,7 @@ Each figure names the run that made it and whether it comes from the model, the 
 | largest DAC step, fine range, six steps | 1.75 mV (tt), 1.64 mV (ss), 2.11 mV (ff) | 3 mV | schematic, bench dac; every code and the mismatch samples were run only on the earlier rx_dac with its coarse range (doc/blocks/rx_dac.rst) |
 | fine step with the training shift at setting 3, against off | 2.26% (tt), 3.10% (ss), 1.76% (ff) smaller | 2% (design review R6.2, missed, listed) | schematic, bench dac |
 | training shift Λ at settings 0 to 3 | 125 / 154 / 182 / 209 mV (tt), 125 / 153 / 181 / 208 mV (ss), 137 / 169 / 200 / 230 mV (ff), common mode moving by at most 1.8 mV | about 120 to 210 mV, under 5 mV | schematic, bench model |
-| estimated bit error rate at 0.25 UI | 10^-209 (tt), 10^-173 (ss), 10^-156 (ff) | 10^-12 (stretch) | model, bench model, an estimate assuming 1.0 mV rms noise at the slicer input and 0.02 UI rms random jitter, without the kickback |
+| estimated bit error rate at 0.25 UI | 10^-547 at tt (bench model on commit 35b80f0, before CI) | 10^-12 (stretch) | model, bench model: an estimate from the linear pulse fitted to the model's static front end, with measured noise and jitter at each corner (the front end's .noise at the bench's own point, 1.07 mV at tt, with rx_term and rx_instage extracted; the slicer's own noise, 0.66 / 0.67 / 0.60 mV at tt / ss / ff, and the sampling clocks' jitter under 30 mV rms of supply noise, 0.0034 / 0.0051 / 0.0023 UI rms, from model/noise_table.toml, `make noise-table`), without the kickback and without the pattern-dependent part that the fit leaves (model.fit_residual_mv) |
 | channel loss at 800 MHz | 14.00 dB | 13.8 to 14.2 dB | model, `python3 model/channel.py` (scikit-rf) |
 | termination at DC, cm 0.2 to 1.0 V | 99.7 Ω (tt), 108.7 Ω (ss), 91.2 Ω (ff) | 85 to 115 Ω | extracted layout, bench term of signoff/rx_term.toml, and at the pads with rx_pad beside it in signoff/rx.toml |
 | input stage gain at DC into rx_ctle, cm 0.2, 0.6 and 1.0 V, 0 and 100 °C | 0.80 to 2.17 dB (tt), 0.33 to 2.02 dB (ss), 1.52 to 2.76 dB (ff) | at least 0 dB | extracted layout, bench instage of signoff/rx_instage.toml |
