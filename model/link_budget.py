@@ -16,6 +16,19 @@ def _finite(name, values):
     return array
 
 
+def _grid(freq, response, ui, samples_per_ui):
+    """Checked response on its uniform grid, the grid's step and the samples of one period at
+    ui / samples_per_ui."""
+    freq = _finite("frequency", freq).astype(float)
+    response = _finite("response", response).astype(complex)
+    if freq.shape != response.shape:
+        raise BudgetError("frequency and response differ in length")
+    step = freq[0]
+    if step <= 0 or not np.allclose(np.diff(freq), step, rtol=1e-6):
+        raise BudgetError("frequency grid must be uniform and start at one step")
+    return freq, response, step, int(round(samples_per_ui / (step * ui)))
+
+
 def bit_spectrum(freq, ui, edge):
     """Spectrum of one bit of unit height, centred on ui / 2, with linear edges of full width edge."""
     freq = np.asarray(freq, dtype=float)
@@ -31,15 +44,8 @@ def pulse_response(freq, response, ui, edge, samples_per_ui=32, amplitude=1.0, d
     taken from the first point when not given. With top set, a grid that stops short of half
     the sample rate is taken as zero above its last point.
     """
-    freq = _finite("frequency", freq).astype(float)
-    response = _finite("response", response).astype(complex)
-    if freq.shape != response.shape:
-        raise BudgetError("frequency and response differ in length")
-    step = freq[0]
-    if step <= 0 or not np.allclose(np.diff(freq), step, rtol=1e-6):
-        raise BudgetError("frequency grid must be uniform and start at one step")
+    freq, response, step, count = _grid(freq, response, ui, samples_per_ui)
     dt = ui / samples_per_ui
-    count = int(round(1.0 / (step * dt)))
     half = count // 2
     if freq.size < half and not top:
         raise BudgetError("frequency grid stops short of half the sample rate")
@@ -113,15 +119,7 @@ def front_impulse(freq, response, dc, ui, samples_per_ui, lead, fast, tail_ui, t
     zero by a raised cosine from taper times its top frequency. Returns the fast taps, the tail's
     mean taps, the share of the energy that lies outside both, and the DC gain that they give.
     """
-    freq = _finite("frequency", freq).astype(float)
-    response = _finite("response", response).astype(complex)
-    if freq.shape != response.shape:
-        raise BudgetError("frequency and response differ in length")
-    step = freq[0]
-    if step <= 0 or not np.allclose(np.diff(freq), step, rtol=1e-6):
-        raise BudgetError("frequency grid must be uniform and start at one step")
-    dt = ui / samples_per_ui
-    count = int(round(1.0 / (step * dt)))
+    freq, response, step, count = _grid(freq, response, ui, samples_per_ui)
     span = tail_ui * samples_per_ui
     if not 0 <= lead < fast <= span <= count or (span - fast) % samples_per_ui:
         raise BudgetError("front end taps: lead, fast taps and tail do not fit the grid")
