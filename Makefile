@@ -4,7 +4,7 @@ CORNERS := "tt 1.2 27" "ss 1.14 100" "ff 1.26 0"
 CROSSED := "ss 1.14 0" "ff 1.26 100"
 
 .PHONY: all test unit signoff lane model channel layout rtl train standin crossed model-ss-cold-offsets dac-every-code \
-        agreement-ends noise-table \
+        agreement-ends noise-table dac-seeds \
         instage-sweeps instage-grid instage-benches flow clean
 
 all: channel rtl train layout
@@ -90,6 +90,11 @@ noise-table: layout
 	    > build/noise/$$corner.log 2>&1 & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 	$(PYTHON) tools/noise_table.py "commit $$(git rev-parse --short HEAD)" build/noise model/noise_table.toml
+
+# recorded run: the dac bench's steps at the carries and ends over 20 fixed mismatch seeds at tt, two
+# seeds at a time, with a summary of every step
+dac-seeds:
+	tools/dac_seeds.sh 20 build/dac_seeds
 
 # every fine code at tt in four parts side by side, one ngspice thread each, to check that the six
 # steps of the dac bench bound the largest; a recorded run, never part of CI

@@ -51,6 +51,19 @@ RETRY_STEP = 70e-12
 # low) gives, so every ramp starts that much high; a trip near a window's low end then left one
 # decision of 0 on the ramp, too few for its turn (code 63 at ss, and with mismatch at tt)
 LOW_MARGIN = 1.5e-3
+# recorded run with mismatch: code 0 is found first on a ramp wide enough for the slicers' own
+# offsets (20.6 mV in the worst of the offset bench's 20 samples), then code 0 and one code of
+# each carry pair on coarse ramps, the inner ones first, and again on fine ones, and last the
+# other code of each pair
+ZERO_REACH = 0.040
+STEP_GUESS = END_GUESS / 63
+INNER_CODES = (-32, -16, 0, 16, 32)
+# the 32 codes beyond +-32 moved the trip by 0.86 to 0.90 times as much as the 32 codes from 0 in
+# the plain run and a mismatch sample at tt
+END_SHAPE = 0.89
+OUTER_CODES = (-64, -48, 48, 63)
+COARSE_CYCLES = 14
+CARRY_PARTS = 2
 
 
 # measurement
@@ -181,13 +194,15 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def circuit(inputs, codes, shift):
+def circuit(inputs, codes, shift, offsets=None):
     """The slicer pair of each phase on one clock buffer and bias, behind rx_ctle.
 
     inputs: pwl points of the ctle input difference; codes: pwl points of each measured
     slicer's code, as {slicer: [(time, code)]}; shift: whether the training shift is on, at
-    its largest setting.
+    its largest setting; offsets: pwl points of a difference that ideal sources, half on each
+    side, add to a measured slicer's input, as {slicer: [(time, volts)]}.
     """
+    offsets = offsets or {}
     lines = ["vsup vdd 0 {vdd}", "vlogic vhi 0 {vdd}",
              f"vcmin cmin 0 {INPUT_CM}",
              f"vdif dif 0 {pwl(inputs)}",
@@ -214,7 +229,12 @@ def circuit(inputs, codes, shift):
              ("odd", "cks180", None), ("odd_partner", "cks180", -PARTNER_CODE)]
     for name, clock, static in slots:
         bits = " ".join(f"c{bit}_{name}" for bit in range(6, -1, -1))
-        lines += [f"xsa_{name} ctp ctn {clock} op_{name} on_{name} ip_{name} in_{name} vdd 0 rx_sa",
+        inputs_of = "ctp ctn"
+        if offsets.get(name):
+            inputs_of = f"ctp_{name} ctn_{name}"
+            lines += [f"vop_{name} ctp_{name} ctp {pwl([(t, v / 2) for t, v in offsets[name]])}",
+                      f"von_{name} ctn_{name} ctn {pwl([(t, -v / 2) for t, v in offsets[name]])}"]
+        lines += [f"xsa_{name} {inputs_of} {clock} op_{name} on_{name} ip_{name} in_{name} vdd 0 rx_sa",
                   f"xdac_{name} ip_{name} in_{name} {clock} cm ib_dac {bits} vdd 0 rx_dac",
                   f"xsr_{name} op_{name} on_{name} q_{name} vdd 0 rx_sr",
                   f"cw_op_{name} op_{name} 0 2f", f"cw_on_{name} on_{name} 0 2f"]
@@ -251,9 +271,11 @@ def transfer(setup, shift):
 
 
 def ramps(setup, name, plan, table, cycles, shift):
-    """One transient through a list of segments, each (codes, low, high) at the slicer input.
+    """One transient through a list of segments, each (codes, low, high, offsets) with low and
+    high at the ctle output.
 
-    codes is {slicer: code}. Returns {slicer: [trip of each segment]}.
+    codes is {slicer: code}, offsets {slicer: volts} added to that slicer's input during the
+    segment, empty for none. Returns {slicer: [trip of each segment]} at each slicer's own input.
     """
     table_in, table_out = table
     cycle = PERIOD
@@ -263,12 +285,14 @@ def ramps(setup, name, plan, table, cycles, shift):
     offset = PERIOD / 4 + UI + UI / 2
     inputs = []
     codes = {s: [] for s in SLICERS}
+    moved = sorted({slicer for segment in plan for slicer in segment[3]})
+    offsets = {s: [(0.0, plan[0][3].get(s, 0.0))] for s in moved}
     spans = []
     first_low = input_for(table_in, table_out, plan[0][1])
     inputs.append((0.0, first_low))
     for slicer in SLICERS:
         codes[slicer].append((0.0, plan[0][0][slicer]))
-    for index, (segment_codes, low, high) in enumerate(plan):
+    for index, (segment_codes, low, high, segment_offsets) in enumerate(plan):
         begin = start + index * length + offset
         ramp_start = begin + SETTLE_CYCLES * cycle
         end = begin + length
@@ -278,19 +302,27 @@ def ramps(setup, name, plan, table, cycles, shift):
                    (end - CODE_EDGE, high_in)]
         for slicer in SLICERS:
             codes[slicer] += [(begin, codes[slicer][-1][1]), (begin + CODE_EDGE, segment_codes[slicer])]
+        for slicer in moved:
+            offsets[slicer] += [(begin, offsets[slicer][-1][1]),
+                                (begin + INPUT_EDGE, segment_offsets.get(slicer, 0.0))]
         spans.append((ramp_start, end))
     stop = start + len(plan) * length + offset + cycle
     saves = ["v(cks0)", "v(cks180)", "v(ctp)", "v(ctn)", "v(cm)"]
     for slicer in SLICERS:
         saves += [f"v(op_{slicer})", f"v(on_{slicer})"]
-    data = transient(setup, name, circuit(inputs, codes, shift), saves, stop)
+    for slicer in moved:
+        saves += [f"v(ctp_{slicer})", f"v(ctn_{slicer})"]
+    data = transient(setup, name, circuit(inputs, codes, shift, offsets), saves, stop)
     for vector in saves + ["time"]:
         if vector not in data:
             raise BenchError(f"vector {vector} missing from {name}")
     time = data["time"]
-    difference = data["v(ctp)"] - data["v(ctn)"]
     result = {}
     for slicer, clock in zip(SLICERS, ("v(cks0)", "v(cks180)")):
+        if slicer in moved:
+            difference = data[f"v(ctp_{slicer})"] - data[f"v(ctn_{slicer})"]
+        else:
+            difference = data["v(ctp)"] - data["v(ctn)"]
         edges, inputs_read, bits = trip.sampled_decisions(time, data[clock], data[f"v(op_{slicer})"],
                                                           data[f"v(on_{slicer})"], difference)
         trips = []
@@ -337,19 +369,30 @@ def split(items, parts):
     return runs
 
 
-def search(setup, name, codes, estimates, table, cycles, half, parts=1, shift=False):
+def search(setup, name, codes, estimates, table, cycles, half, parts=1, shift=False, align=False,
+           missing_ok=False):
     """Trip of each code on both slicers, with ramps of 2 * half(code) around the estimates.
 
     estimates is {slicer: {code: trip}}. Segments run from the highest window down, so that the
-    ctle input always steps down between them and settles from below into its ramp. With parts
-    above 1 the segments are shared among that many transients, run side by side.
+    ctle input always steps down between them and settles from below into its ramp. With align,
+    ideal sources move the odd slicer's input by the difference of the two estimates, so that
+    one ramp as narrow as for a single slicer serves both; otherwise the ramp spans both
+    estimates. With parts above 1 the segments are shared among that many transients, run side
+    by side. A code that does not trip inside its window stops the search, or with missing_ok
+    gives None.
     """
-    windows = []
+    plan = []
     for code in codes:
-        centres = [estimates[slicer][code] for slicer in SLICERS]
-        windows.append((min(centres) - half(code) - LOW_MARGIN, max(centres) + half(code)))
-    order = sorted(range(len(codes)), key=lambda n: -windows[n][1])
-    plan = [({slicer: codes[n] for slicer in SLICERS}, *windows[n]) for n in order]
+        if align:
+            moves = {slicer: estimates[slicer][code] - estimates[SLICERS[0]][code] for slicer in SLICERS[1:]}
+            centres = [estimates[SLICERS[0]][code]]
+        else:
+            moves = {}
+            centres = [estimates[slicer][code] for slicer in SLICERS]
+        plan.append(({slicer: code for slicer in SLICERS}, min(centres) - half(code) - LOW_MARGIN,
+                     max(centres) + half(code), moves))
+    order = sorted(range(len(codes)), key=lambda n: -plan[n][2])
+    plan = [plan[n] for n in order]
     runs = split(plan, parts)
     names = [name] if len(runs) == 1 else [f"{name}_{n}" for n in range(len(runs))]
     found_runs = bench_io.side_by_side(*[(ramps, setup, deck, run, table, cycles, shift)
@@ -359,9 +402,11 @@ def search(setup, name, codes, estimates, table, cycles, half, parts=1, shift=Fa
     for position, n in enumerate(order):
         for slicer in SLICERS:
             value = found[slicer][position]
-            if value is None:
+            if value is None and not missing_ok:
+                low, high = plan[position][1:3]
+                moved = plan[position][3].get(slicer, 0.0)
                 raise BenchError(f"{name}: code {codes[n]} of the {slicer} slicer did not trip between "
-                                 f"{windows[n][0] * 1e3:.1f} and {windows[n][1] * 1e3:.1f} mV")
+                                 f"{(low + moved) * 1e3:.1f} and {(high + moved) * 1e3:.1f} mV")
             result[slicer][codes[n]] = value
     return result
 
@@ -423,8 +468,144 @@ def measure_every_code(setup, codes, known, table, slope):
     figure("every_step_mv", max(worst) * 1e3)
 
 
+def carry_weight(low):
+    """Largest binary weight that turns on or off between code low and low + 1, both on one side;
+    0 at the sign change, where the side changes.
+
+    A positive code enables its own bits c5..c0 on intn; a negative code -k enables the binary
+    value k - 1 (the complement of c5..c0) on intp, plus the extra unit.
+    """
+    if not -64 <= low < 63:
+        raise BenchError(f"code {low} has no upper neighbour")
+    if low == -1:
+        return 0
+    below, above = (low, low + 1) if low >= 0 else (-low - 1, -low - 2)
+    return 1 << ((below ^ above).bit_length() - 1)
+
+
+# the carries of weights 32 and 16 on both sides, and both ends
+CARRY_PAIRS = tuple(sorted({(low, low + 1) for low in range(-64, 63) if carry_weight(low) >= 16}
+                           | {(-64, -63), (62, 63)}))
+CARRY_CODES = tuple(sorted({code for pair in CARRY_PAIRS for code in pair} | {0}))
+
+
+def carries_requested():
+    """Recorded-run option RX_DAC_CARRIES=1, the steps at the carries; False if unset or 0."""
+    text = os.environ.get("RX_DAC_CARRIES", "").strip()
+    if text in ("", "0"):
+        return False
+    if text != "1":
+        raise BenchError(f"RX_DAC_CARRIES={text} is neither 0 nor 1")
+    return True
+
+
+def worst_carry(found, pairs):
+    """Largest |step| over the pairs of every slicer, as (step, slicer, lower code)."""
+    if not found:
+        raise BenchError("no slicer measured")
+    worst = None
+    for slicer in sorted(found):
+        step, low = worst_step(found[slicer], pairs)
+        if worst is None or step > worst[0]:
+            worst = (step, slicer, low)
+    return worst
+
+
+def search_widening(setup, name, codes, estimates, table, cycles, half):
+    """search, aligned, in two transients side by side; a code that misses its window is searched
+    again on a ramp three times as wide, and then once more on a ramp of the first width around
+    what it found.
+
+    Returns the trips and the number of codes searched again.
+    """
+    found = search(setup, name, codes, estimates, table, cycles, half, CARRY_PARTS, align=True, missing_ok=True)
+    missed = [code for code in codes if any(found[slicer][code] is None for slicer in SLICERS)]
+    if missed:
+        print(f"{name}: codes {' '.join(map(str, missed))} missed their windows and are searched again")
+        wide = search(setup, f"{name}_wide", missed, estimates, table, 2 * cycles, lambda code: 3 * half(code),
+                      CARRY_PARTS, align=True)
+        again = search(setup, f"{name}_again", missed, wide, table, cycles, half, CARRY_PARTS, align=True)
+        for slicer in SLICERS:
+            found[slicer].update(again[slicer])
+    return found, len(missed)
+
+
+def outer_guess(inner, code):
+    """Trip of an outer code from the inner ones, the steps beyond +-32 END_SHAPE times those
+    between 0 and +-32."""
+    side = 32 if code > 0 else -32
+    for known in (0, side):
+        if known not in inner:
+            raise BenchError(f"code {known} is missing")
+    return inner[side] + (inner[side] - inner[0]) * END_SHAPE * (abs(code) - 32) / 32
+
+
+def measure_carries(setup, table):
+    """Steps at the carries and both ends on both slicers, for a run with mismatch."""
+    print(f"seed {os.environ.get('SIGNOFF_SEED', 'none')}")
+    zero = search(setup, "carry_zero", [0], {s: {0: 0.0} for s in SLICERS}, table, 32,
+                  lambda code: ZERO_REACH)
+    for slicer in SLICERS:
+        print(f"{slicer}: code 0 trips at {zero[slicer][0] * 1e3:.2f} mV on the wide ramp")
+
+    # 12% of the trip covers the mean step at tt, ss and ff; beyond +-32 the steps shrink, and the
+    # outer codes are guessed from the inner ones with END_SHAPE
+    def inner_half(code):
+        return 0.003 + 0.12 * abs(code) * STEP_GUESS
+
+    def outer_half(code):
+        return 0.003 + 0.06 * abs(code) * STEP_GUESS
+
+    guess = {s: {code: zero[s][0] + code * STEP_GUESS for code in INNER_CODES} for s in SLICERS}
+    inner, widened = search_widening(setup, "carry_inner", list(INNER_CODES), guess, table, COARSE_CYCLES,
+                                     inner_half)
+    guess = {s: {code: outer_guess(inner[s], code) for code in OUTER_CODES} for s in SLICERS}
+    outer, again = search_widening(setup, "carry_outer", list(OUTER_CODES), guess, table, COARSE_CYCLES,
+                                   outer_half)
+    widened += again
+
+    # the fine windows hold half a coarse ramp's step a cycle either way, plus 1.4 mV for the band
+    # in which a slicer's decisions alternate and for the two decisions that the turn needs at
+    # either end (a ramp's last decisions can also sit below its DC target)
+    coarse = {s: {**inner[s], **outer[s]} for s in SLICERS}
+    rate = {code: (2 * inner_half(code) + LOW_MARGIN) / COARSE_CYCLES for code in INNER_CODES}
+    rate |= {code: (2 * outer_half(code) + LOW_MARGIN) / COARSE_CYCLES for code in OUTER_CODES}
+    found, again = search_widening(setup, "carry_fine", sorted(rate), coarse, table, 20,
+                                   lambda code: 0.0014 + 0.5 * rate[code])
+    widened += again
+
+    # each partner lies a step from its coarse code, and its window holds steps of about 0 to 4 mV
+    partners = [code for code in CARRY_CODES if code not in rate]
+    estimate = {s: {code: interpolate(found[s], code) for code in partners} for s in SLICERS}
+    partner, again = search_widening(setup, "carry_partner", partners, estimate, table, 26,
+                                     lambda code: 0.0024 + 0.006 * abs(code) * STEP_GUESS)
+    widened += again
+    fine = {s: {**found[s], **partner[s]} for s in SLICERS}
+
+    spans = []
+    for slicer in SLICERS:
+        trips = fine[slicer]
+        spans.append(trip.span(trips))
+        for code in CARRY_CODES:
+            print(f"{slicer} fine {code:4d} {trips[code] * 1e3:9.3f} mV")
+        for low, high in CARRY_PAIRS:
+            print(f"{slicer} step {low:4d} to {high:4d} {local_step(trips, low, high) * 1e3:7.3f} mV")
+    step, slicer, low = worst_carry(fine, CARRY_PAIRS)
+    print(f"largest step {step * 1e3:.3f} mV, {slicer} slicer, {low} to {low + 1}")
+    figure("carry_step_mv", step * 1e3)
+    figure("carry_step_from", low)
+    figure("carry_span_mv", min(spans) * 1e3)
+    figure("carry_searched_again", widened)
+
+
 def main():
     setup = Setup()
+    if carries_requested():
+        measure_carries(setup, transfer(setup, False)["table"])
+        figure("ramp_retries", setup.retries)
+        figure("cpu_s", cpu_seconds())
+        return
+
     off, on = bench_io.side_by_side((transfer, setup, False), (transfer, setup, True))
     figure("slicer_cm_v", off["slicer_cm"])
     figure("cm_pin_v", off["cm_pin"])
