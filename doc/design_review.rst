@@ -228,6 +228,11 @@ The lane with its flow, C library and datasheet was read against the specificati
      - a corner of the range is unmeasured
      - Neither the slicer's reset nor the step source was at fault. The solver crossed the latch's regeneration in 10 to 18 ps steps on a different grid in each clock, and the share was read between those points. The aperture slicers now run in a deck of their own with a largest step of 10 ps (doc/failures/lane.rst).
      - ``signoff sim signoff/rx.toml lane --corner ff --at temp=100 --at cm=1.0`` on commit 476cb13: aperture -8.4 to 37.9 ps, training done, 0 errors of 254 counted bits (314 simulated), eye 182.5 mV, agreement 3.1%, 7.53 pJ a bit (schematic, rx_term and rx_instage extracted).
+   * - R5.4
+     - Two mismatch samples at tt gave largest DAC steps of 2.79 and 2.70 mV at the carries from 31 to 32 and 62 to 63, against 3 mV, and twenty samples were never run.
+     - step may pass 3 mV on silicon
+     - The dac bench measures the steps at the carries of weight 32 and 16 of both signs and at both ends, on both slicers, with the kit's mismatch (``make dac-seeds``, 20 fixed seeds at tt, two at a time).
+     - Partly met. The run on commit 8479b09 was stopped after 9 of its 20 seeds, at about 2,200 CPU s a seed, to leave the machine to CI: largest step 2.478 mV (seed 1, even slicer, 15 to 16), none of 144 steps above 3 mV, smallest span 104.0 mV (schematic). The carry from 31 to 32 has a mean of 1.35 mV and a sigma of 0.68 mV over the 18 slicers, so a tail beyond 3 mV is not ruled out, and the step from -1 to 0 is not measured. The unit array is unchanged, and dac-mismatch stays listed.
    * - R5.5
      - The error-rate estimate and the bathtub assumed 1.0 mV rms of noise at the slicer input and 0.02 UI rms of jitter, while the front end alone gave 1.10 to 1.16 mV rms (schematic .noise) before the slicer's own noise.
      - margin claims rest on assumptions

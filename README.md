@@ -33,7 +33,7 @@ Each figure names the run that made it and whether it comes from the model, the 
 | offset before trim, worst of 20 samples | 20.6 mV | recorded | schematic, bench offset at tt, 4 mV brackets |
 | 30 mV PRBS7 at 0.2, 0.6 and 1.0 V common mode, 0 and 100 °C | 0 errors in 127 decisions in all 18 runs, eye 20.2 to 25.7 mV | 0 | extracted rx_term and rx_instage, bench sensitivity at tt, ss and ff |
 | DAC span, fine range alone, slicer behind rx_ctle | 106.9 mV (tt), 96.3 mV (ss), 111.2 mV (ff) | 90 mV | schematic, bench dac; the plan's 97 mV at ss is missed (listed) |
-| largest DAC step, fine range, six steps | 1.75 mV (tt), 1.64 mV (ss), 2.11 mV (ff) | 3 mV | schematic, bench dac; every code and the mismatch samples were run only on the earlier rx_dac with its coarse range (doc/blocks/rx_dac.rst) |
+| largest DAC step, fine range, six steps | 1.75 mV (tt), 1.64 mV (ss), 2.11 mV (ff) | 3 mV | schematic, bench dac; with the kit's mismatch at the carries and ends, 2.478 mV in 9 of 20 seeds of `make dac-seeds` at tt on commit 8479b09 (stopped for CI, listed); every code was run only on the earlier rx_dac with its coarse range (doc/blocks/rx_dac.rst) |
 | fine step with the training shift at setting 3, against off | 2.26% (tt), 3.10% (ss), 1.76% (ff) smaller | 2% (design review R6.2, missed, listed) | schematic, bench dac |
 | training shift Λ at settings 0 to 3 | 125 / 154 / 182 / 209 mV (tt), 125 / 153 / 181 / 208 mV (ss), 137 / 169 / 200 / 230 mV (ff), common mode moving by at most 1.8 mV | about 120 to 210 mV, under 5 mV | schematic, bench model |
 | estimated bit error rate at 0.25 UI | 10^-547 at tt (bench model on commit 35b80f0, before CI) | 10^-12 (stretch) | model, bench model: an estimate from the linear pulse fitted to the model's static front end, with measured noise and jitter at each corner (the front end's .noise at the bench's own point, 1.07 mV at tt, with rx_term and rx_instage extracted; the slicer's own noise, 0.66 / 0.67 / 0.60 mV at tt / ss / ff, and the sampling clocks' jitter under 30 mV rms of supply noise, 0.0034 / 0.0051 / 0.0023 UI rms, from model/noise_table.toml, `make noise-table`), without the kickback and without the pattern-dependent part that the fit leaves (model.fit_residual_mv) |
@@ -62,7 +62,7 @@ The whole lane in transistors at the typical corner, after training on the model
 
     make lane
 
-Recorded runs that CI does not make: `make agreement-ends` runs the lane and the model at ss, 0 °C, cm 0.2 and at ff, 100 °C, cm 1.0 side by side, `make crossed` runs each block's shortest bench at the crossed corners (doc/crossed_corners.rst), `make model-ss-cold-offsets` trains the model at ss and 0 °C with slicer offsets of +30 and -30 mV, `make dac-every-code` measures every fine code of rx_dac at tt in four parts side by side, and `make instage-sweeps` and `make instage-benches` rerun the input stage's device and common-mode sweeps. `tools/bench.sh DECK PROCESS VDD TEMP [PASSIVE]` runs any design bench under benches/ at one corner.
+Recorded runs that CI does not make: `make agreement-ends` runs the lane and the model at ss, 0 °C, cm 0.2 and at ff, 100 °C, cm 1.0 side by side, `make crossed` runs each block's shortest bench at the crossed corners (doc/crossed_corners.rst), `make model-ss-cold-offsets` trains the model at ss and 0 °C with slicer offsets of +30 and -30 mV, `make dac-every-code` measures every fine code of rx_dac at tt in four parts side by side, `make dac-seeds` measures its steps at the carries over 20 mismatch seeds, `make noise-table` runs the bench noise at tt, ss and ff and writes model/noise_table.toml, and `make instage-sweeps` and `make instage-benches` rerun the input stage's device and common-mode sweeps. `tools/bench.sh DECK PROCESS VDD TEMP [PASSIVE]` runs any design bench under benches/ at one corner.
 
 ## Layout of the repository
 
