@@ -156,7 +156,7 @@ Plots
 
 .. figure:: lane_eye_ss.png
 
-   Eye at the slicer inputs at ss, rx_term and rx_instage extracted, other blocks schematic, 314 bits simulated, bench lane of the CI run of commit 6cebb7a.
+   Eye at the slicer inputs at ss, rx_term and rx_instage extracted, other blocks schematic, 314 bits simulated, bench lane of the CI run of commit c7b7ee1.
 
 .. figure:: bathtub.png
 
@@ -164,7 +164,7 @@ Plots
 
 .. figure:: training_trace_tt.png
 
-   Training trace of rx_logic on the model at tt through the C library, bench model of the CI run of commit 6cebb7a.
+   Training trace of rx_logic on the model at tt through the C library, bench model of the CI run of commit c7b7ee1.
 
 .. figure:: blocks/rx_term_layout.png
 

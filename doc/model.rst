@@ -57,7 +57,7 @@ slicer, input-referred (220 decisions)            0.662 mV     0.674 mV     0.60
 input noise, root sum of squares                  1.260 mV     1.308 mV     1.218 mV
 ================================================  ===========  ===========  ===========
 
-The runs are ``signoff sim -j 1 signoff/rx.toml noise --corner tt`` (ss, ff) on commit 6e1e5eb with the bench noise added. The front end's .noise took 13 to 16 s of CPU a corner. The input noise is 1.22 to 1.31 mV, above the 1.0 mV of the test parameter set.
+The runs are ``signoff sim -j 1 signoff/rx.toml noise --corner tt`` (ss, ff) on commit 6e1e5eb with the bench noise added. The front end's .noise took 13 to 16 s of CPU a corner. The input noise is 1.22 to 1.31 mV, above the 1.0 mV of the test parameter set. ``signoff run`` leaves the bench noise out, because no row of the specification uses it. ``make noise-table`` runs it at the three corners and writes model/noise_table.toml (commit ee23429 gave the figures above again to the last digit). The model bench repeats the front end's .noise at its own corner and common mode and takes the slicer's noise and the clocks' jitter (page rx_clkbuf) from that table, and so does the bathtub for all three.
 
 Kickback
 --------
